@@ -1,0 +1,55 @@
+* fagel powerup: supply and reference ramped from near zero, then a tone through the whole circuit
+.include board.sp
+
+.param iref=2.7m
+.param tone_dbm=-35
+.param amp={sqrt(8 * 50 * 1e-3 * 10^(tone_dbm / 10))}
+
+xboard p1 out vsup irefb fagel_board
+
+* 20 ns ramps from small non-zero values, since the kit's HBTs may stall at exactly zero
+vsup vsup 0 dc 0 pwl(0 10m 20n {vdd})
+iref vsup irefb dc 0 pwl(0 10u 20n {iref})
+
+* tone from 250 ns, window from 400 ns
+vtone src 0 dc 0 sin(0 {amp} 1.8g 250n)
+rsrc src p1 50
+rload out 0 50
+
+.save v(src) v(out) v(vsup) v(irefb) i(vsup)
+.save v(xboard.xdut.e) v(xboard.xdut.c1) v(xboard.xdut.c2) v(xboard.xdut.xbias.ref)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+tran 10p 425n 0 10p
+
+* supply current before the tone
+meas tran supply_avg avg i(vsup) from=200n to=245n
+let idd_ma = -1000 * supply_avg
+print idd_ma
+
+* every HBT: input array, cascode and replica, over power-up and the tone
+let vce_input = v(xboard.xdut.c1) - v(xboard.xdut.e)
+let vce_cascode = v(xboard.xdut.c2) - v(xboard.xdut.c1)
+let vce_replica = v(xboard.xdut.xbias.ref) - v(xboard.xdut.e)
+meas tran vce_input_max max vce_input
+meas tran vce_cascode_max max vce_cascode
+meas tran vce_replica_max max vce_replica
+let vce_max_v = max(vce_input_max, max(vce_cascode_max, vce_replica_max))
+print vce_max_v
+meas tran vce_input_min min vce_input from=200n to=425n
+
+* voltage left across the reference current source
+let compliance = v(vsup) - v(irefb)
+meas tran iref_compliance_v min compliance from=200n to=425n
+
+linearize v(src) v(out)
+wrdata tone.dat v(src) v(out)
+
+* cpu time for the bench budget
+rusage time
+.endc
+.end

@@ -1,0 +1,44 @@
+* fagel sparam: S21 and S11 in band, stability factor mu from 10 MHz to 20 GHz
+.include board.sp
+
+.param iref=2.7m
+
+xboard p1 p2 vsup irefb fagel_board
+vsup vsup 0 dc {vdd}
+iref vsup irefb dc {iref}
+vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+op
+print i(vsup)
+
+* band, 5 MHz steps
+sp lin 21 1.75g 1.85g
+let s21_db = db(s_2_1[10])
+let s11_db = vecmax(db(s_1_1))
+print s21_db s11_db
+
+* mu, 100 points a decade
+sp dec 100 10meg 20g
+let d_re = real(s_1_1)*real(s_2_2) - imag(s_1_1)*imag(s_2_2) - real(s_1_2)*real(s_2_1) + imag(s_1_2)*imag(s_2_1)
+let d_im = real(s_1_1)*imag(s_2_2) + imag(s_1_1)*real(s_2_2) - real(s_1_2)*imag(s_2_1) - imag(s_1_2)*real(s_2_1)
+let x_re = real(s_2_2) - (real(s_1_1)*d_re + imag(s_1_1)*d_im)
+let x_im = imag(s_2_2) - (real(s_1_1)*d_im - imag(s_1_1)*d_re)
+let mu = (1 - mag(s_1_1)^2) / (sqrt(x_re^2 + x_im^2) + mag(s_1_2)*mag(s_2_1))
+let mu_min = vecmin(mu)
+let mu_10meg = mu[0]
+print mu_min mu_10meg
+
+* curves for the datasheet plots
+set wr_singlescale
+set wr_vecnames
+let s21_curve = db(s_2_1)
+let s11_curve = db(s_1_1)
+let s22_curve = db(s_2_2)
+wrdata sparam.dat s21_curve s11_curve s22_curve mu
+
+* cpu time for the bench budget
+rusage time
+.endc
+.end

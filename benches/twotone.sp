@@ -1,0 +1,37 @@
+* fagel twotone: IIP3 from tones at 1.80 and 1.84 GHz, two levels, coherent 25 ns window
+.include board.sp
+
+.param iref=2.7m
+.param tone_dbm=-40
+.param amp={sqrt(8 * 50 * 1e-3 * 10^(tone_dbm / 10))}
+
+xboard p1 out vsup irefb fagel_board
+vsup vsup 0 dc {vdd}
+iref vsup irefb dc {iref}
+
+* two tones in series behind 50 ohm, v(src) is the open-circuit source voltage
+vtone1 src mid dc 0 sin(0 {amp} 1.80g)
+vtone2 mid 0 dc 0 sin(0 {amp} 1.84g)
+rsrc src p1 50
+rload out 0 50
+
+* the window opens after 150 ns, over ten base time constants of the dc block and r_b
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+tran 5p 175n 150n 5p
+linearize v(src) v(out)
+wrdata twotone_lo.dat v(src) v(out)
+
+alterparam tone_dbm=-35
+reset
+tran 5p 175n 150n 5p
+linearize v(src) v(out)
+wrdata twotone_hi.dat v(src) v(out)
+
+* cpu time for the bench budget
+rusage time
+.endc
+.end

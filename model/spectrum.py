@@ -1,0 +1,398 @@
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# the fits are small, and a BLAS thread per core only slows them on a shared machine
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+SOURCE_OHMS = 50.0
+LOAD_OHMS = 50.0
+
+LOWER_TONE_HZ = 1.80e9
+UPPER_TONE_HZ = 1.84e9
+SINGLE_TONE_HZ = 1.80e9
+MIN_WINDOW_S = 25e-9
+
+COLUMNS = ("time", "v(src)", "v(out)")
+MIN_ROWS = 8
+
+# tolerances, as fractions of one time step
+STEP_TOLERANCE = 0.01
+COHERENCE_TOLERANCE = 0.01
+
+DRIFT_LIMIT_DB = 0.01
+SOURCE_RESIDUAL_LIMIT = 1e-3
+TONE_BALANCE_DB = 0.1
+MIN_LEVEL_STEP_DB = 1.0
+IM3_RATIO_FLOOR = 1e-9
+IM3_FLOOR_MARGIN = 10.0
+
+# two-tone products as (m, n) in m * f1 + n * f2, up to third order plus the in-band fifth
+TWO_TONE_ORDERS = (
+    (1, 0), (0, 1),
+    (2, -1), (-1, 2),
+    (3, -2), (-2, 3),
+    (-1, 1), (2, 0), (1, 1), (0, 2),
+    (3, 0), (2, 1), (1, 2), (0, 3),
+)
+LOWER = (1, 0)
+UPPER = (0, 1)
+IM3_LOWER = (2, -1)
+IM3_UPPER = (-1, 2)
+
+SINGLE_TONE_HARMONICS = (1, 2, 3)
+
+
+class RecordError(Exception):
+    pass
+
+
+class DriftError(RecordError):
+    def __init__(self, drift_db, message):
+        super().__init__(message)
+        self.drift_db = drift_db
+
+
+@dataclass
+class Record:
+    path: Path
+    time: np.ndarray
+    source: np.ndarray
+    output: np.ndarray
+
+
+@dataclass
+class Window:
+    count: int
+    period: float
+
+
+def read_record(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such record") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise RecordError(f"{path}: cannot be read ({error})") from None
+
+    numbered = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not numbered:
+        raise RecordError(f"{path}: empty record")
+
+    header_number, header = numbered[0]
+    names = [name.lower() for name in header.split()]
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise RecordError(f"{path}:{header_number}: header {header.strip()!r} lacks {', '.join(missing)}")
+    if len(set(names)) != len(names):
+        raise RecordError(f"{path}:{header_number}: header {header.strip()!r} repeats a name")
+
+    rows = []
+    for number, line in numbered[1:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows) < MIN_ROWS:
+        raise RecordError(f"{path}: short record, {len(rows)} rows")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: record holds nan or inf")
+
+    return Record(
+        path=path,
+        time=data[:, names.index("time")],
+        source=data[:, names.index("v(src)")],
+        output=data[:, names.index("v(out)")],
+    )
+
+
+def coherent_window(record, frequencies):
+    time = record.time
+    count = len(time)
+    step = np.polyfit(np.arange(count), time, 1)[0]
+    if not step > 0:
+        raise RecordError(f"{record.path}: time does not increase")
+
+    steps = np.diff(time)
+    if np.max(np.abs(steps - step)) > STEP_TOLERANCE * step:
+        raise RecordError(
+            f"{record.path}: time step not uniform ({steps.min():.4g} to {steps.max():.4g} s), "
+            "the record must be linearized"
+        )
+
+    highest = max(frequencies)
+    if highest >= 0.5 / step:
+        raise RecordError(f"{record.path}: step of {step:.4g} s aliases {highest / 1e9:.3f} GHz")
+
+    # ngspice's linearize writes both ends of the window, so its last sample repeats the
+    # phase of the first and is dropped; a record without the closing sample is used whole
+    for used in (count - 1, count):
+        period = used * step
+        errors = [abs(f * period - round(f * period)) / f for f in frequencies]
+        if max(errors) <= COHERENCE_TOLERANCE * step:
+            break
+    else:
+        span = time[-1] - time[0]
+        raise RecordError(
+            f"{record.path}: window of {span * 1e9:.4f} ns holds no whole number of cycles "
+            f"of every tone from {min(frequencies) / 1e9:.3f} to {highest / 1e9:.3f} GHz"
+        )
+
+    if period < MIN_WINDOW_S - COHERENCE_TOLERANCE * step:
+        raise RecordError(
+            f"{record.path}: short record, window of {period * 1e9:.4f} ns "
+            f"where at least {MIN_WINDOW_S * 1e9:.1f} ns is needed"
+        )
+
+    return Window(count=used, period=period)
+
+
+def fit_phasors(time, values, frequencies):
+    offset = time - time[0]
+    columns = [np.ones_like(offset)]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency * offset
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+
+    solution, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < basis.shape[1]:
+        raise RecordError("tone fit is singular, the window is too short for the tones")
+
+    residual = values - basis @ solution
+    return solution[1::2] - 1j * solution[2::2], residual
+
+
+def halves_drift_db(time, values, frequencies, tones):
+    middle = len(time) // 2
+    first, _ = fit_phasors(time[:middle], values[:middle], frequencies)
+    second, _ = fit_phasors(time[middle:], values[middle:], frequencies)
+
+    drifts = []
+    for index in tones:
+        if abs(first[index]) == 0 or abs(second[index]) == 0:
+            raise RecordError(f"no output at {frequencies[index] / 1e9:.3f} GHz in one half of the window")
+        drifts.append(20 * math.log10(abs(second[index]) / abs(first[index])))
+    return drifts
+
+
+def floor_amplitude(values, period, low_hz, high_hz):
+    spectrum = np.abs(np.fft.rfft(values)) * 2 / len(values)
+    bins = np.arange(math.ceil(low_hz * period), math.floor(high_hz * period) + 1)
+    return float(np.median(spectrum[bins]))
+
+
+def check_source(record, source, residual, fundamentals):
+    spread = np.std(source)
+    if spread == 0 or np.sqrt(np.mean(residual**2)) > SOURCE_RESIDUAL_LIMIT * spread:
+        raise RecordError(f"{record.path}: v(src) is not made of the expected tones")
+    if min(fundamentals) < 0.5 * spread:
+        raise RecordError(f"{record.path}: v(src) lacks a fundamental tone")
+
+
+def available_dbm(amplitude):
+    return 10 * math.log10(amplitude**2 / (8 * SOURCE_OHMS) / 1e-3)
+
+
+def delivered_dbm(amplitude):
+    return 10 * math.log10(amplitude**2 / (2 * LOAD_OHMS) / 1e-3)
+
+
+@dataclass
+class TwoToneLevel:
+    path: Path
+    source: dict
+    output: dict
+    drift_db: list
+    floor: float
+
+
+def analyse_two_tone(record):
+    frequencies = [m * LOWER_TONE_HZ + n * UPPER_TONE_HZ for m, n in TWO_TONE_ORDERS]
+    window = coherent_window(record, frequencies)
+    time = record.time[:window.count]
+    source = record.source[:window.count]
+    output = record.output[:window.count]
+
+    tones = [TWO_TONE_ORDERS.index(LOWER), TWO_TONE_ORDERS.index(UPPER)]
+    source_phasors, source_residual = fit_phasors(time, source, frequencies)
+    check_source(record, source, source_residual, [abs(source_phasors[index]) for index in tones])
+    output_phasors, _ = fit_phasors(time, output, frequencies)
+
+    try:
+        drift = halves_drift_db(time, output, frequencies, tones)
+    except RecordError as error:
+        raise RecordError(f"{record.path}: {error}") from None
+
+    # the band from a quarter to three quarters of f1 holds only products above order 20
+    floor = floor_amplitude(output, window.period, LOWER_TONE_HZ / 4, 3 * LOWER_TONE_HZ / 4)
+
+    return TwoToneLevel(
+        path=record.path,
+        source={order: abs(value) for order, value in zip(TWO_TONE_ORDERS, source_phasors)},
+        output={order: abs(value) for order, value in zip(TWO_TONE_ORDERS, output_phasors)},
+        drift_db=drift,
+        floor=floor,
+    )
+
+
+def check_two_tone(level):
+    lower, upper = level.source[LOWER], level.source[UPPER]
+    balance = abs(20 * math.log10(lower / upper))
+    if balance > TONE_BALANCE_DB:
+        raise RecordError(f"{level.path}: source tones differ by {balance:.3f} dB")
+
+    for fundamental, product, side in ((LOWER, IM3_LOWER, "lower"), (UPPER, IM3_UPPER, "upper")):
+        im3 = level.output[product]
+        reference = level.output[fundamental]
+        if reference == 0:
+            raise RecordError(f"{level.path}: no output tone on the {side} side")
+        if im3 <= IM3_RATIO_FLOOR * reference or im3 <= IM3_FLOOR_MARGIN * level.floor:
+            raise RecordError(
+                f"{level.path}: {side} IM3 not resolved ({im3:.3g} V against a fundamental of "
+                f"{reference:.3g} V and a record floor of {level.floor:.3g} V)"
+            )
+
+
+def side_figures(level, fundamental, product):
+    pin = available_dbm(level.source[fundamental])
+    fund = delivered_dbm(level.output[fundamental])
+    im3 = delivered_dbm(level.output[product])
+    return {"pin": pin, "im3": im3, "gain": fund - pin, "iip3": pin + (fund - im3) / 2}
+
+
+def measure_twotone(directory):
+    directory = Path(directory)
+    low = analyse_two_tone(read_record(directory / "twotone_lo.dat"))
+    high = analyse_two_tone(read_record(directory / "twotone_hi.dat"))
+
+    drift = max(abs(value) for level in (low, high) for value in level.drift_db)
+    if drift > DRIFT_LIMIT_DB:
+        raise DriftError(
+            drift,
+            f"{directory}: fundamental drifts by {drift:.4f} dB across the window "
+            f"(limit {DRIFT_LIMIT_DB} dB), the tones have not settled",
+        )
+
+    check_two_tone(low)
+    check_two_tone(high)
+
+    sides = {"lower": (LOWER, IM3_LOWER), "upper": (UPPER, IM3_UPPER)}
+    figures_low = {side: side_figures(low, *orders) for side, orders in sides.items()}
+    figures_high = {side: side_figures(high, *orders) for side, orders in sides.items()}
+
+    pin_low = float(np.mean([figures["pin"] for figures in figures_low.values()]))
+    pin_high = float(np.mean([figures["pin"] for figures in figures_high.values()]))
+    if pin_high - pin_low < MIN_LEVEL_STEP_DB:
+        raise RecordError(
+            f"{directory}: high level ({pin_high:.2f} dBm) is not at least "
+            f"{MIN_LEVEL_STEP_DB} dB above the low level ({pin_low:.2f} dBm)"
+        )
+
+    slopes = {}
+    for side in sides:
+        rise = figures_high[side]["im3"] - figures_low[side]["im3"]
+        slopes[side] = rise / (figures_high[side]["pin"] - figures_low[side]["pin"])
+
+    iip3_low = min(figures["iip3"] for figures in figures_low.values())
+    iip3_high = min(figures["iip3"] for figures in figures_high.values())
+
+    return {
+        "pin_lo_dbm": pin_low,
+        "pin_hi_dbm": pin_high,
+        "gain_db": min(figures["gain"] for figures in figures_low.values()),
+        "iip3_lo_dbm": iip3_low,
+        "iip3_hi_dbm": iip3_high,
+        "iip3_dbm": min(iip3_low, iip3_high),
+        "im3_slope_lower": slopes["lower"],
+        "im3_slope_upper": slopes["upper"],
+        "im3_slope": max(slopes.values(), key=lambda slope: abs(slope - 3)),
+        "drift_db": drift,
+    }
+
+
+def window_from(record, start):
+    step = np.median(np.diff(record.time))
+    inside = (record.time >= start - step / 2) & (record.time <= start + MIN_WINDOW_S + step / 2)
+    if record.time[-1] < start + MIN_WINDOW_S - step / 2:
+        raise RecordError(f"{record.path}: record ends at {record.time[-1] * 1e9:.4f} ns, before the window closes")
+    return Record(path=record.path, time=record.time[inside], source=record.source[inside], output=record.output[inside])
+
+
+def measure_tone(directory, start=None):
+    record = read_record(Path(directory) / "tone.dat")
+    if start is not None:
+        record = window_from(record, start)
+    frequencies = [harmonic * SINGLE_TONE_HZ for harmonic in SINGLE_TONE_HARMONICS]
+    window = coherent_window(record, frequencies)
+    time = record.time[:window.count]
+    source = record.source[:window.count]
+    output = record.output[:window.count]
+
+    source_phasors, source_residual = fit_phasors(time, source, frequencies)
+    check_source(record, source, source_residual, [abs(source_phasors[0])])
+    output_phasors, _ = fit_phasors(time, output, frequencies)
+
+    try:
+        drift = abs(halves_drift_db(time, output, frequencies, [0])[0])
+    except RecordError as error:
+        raise RecordError(f"{record.path}: {error}") from None
+    if drift > DRIFT_LIMIT_DB:
+        raise DriftError(
+            drift,
+            f"{record.path}: tone drifts by {drift:.4f} dB across the window "
+            f"(limit {DRIFT_LIMIT_DB} dB), the circuit has not settled",
+        )
+
+    ratio = abs(output_phasors[0]) / abs(source_phasors[0])
+    return {"gain_db": 20 * math.log10(2 * ratio), "drift_db": drift}
+
+
+MEASUREMENTS = {"twotone": measure_twotone, "tone": measure_tone}
+DECIMALS = {"drift_db": 6}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.spectrum")
+    parser.add_argument("measurement", choices=sorted(MEASUREMENTS))
+    parser.add_argument("directory", nargs="?", help="run folder, $SIGNOFF_DIR when left out")
+    parser.add_argument("--start", type=float, help="tone: the 25 ns window opens here (s) in a longer record")
+    arguments = parser.parse_args(argv)
+    if arguments.start is not None and arguments.measurement != "tone":
+        parser.error("--start applies to tone only")
+
+    directory = arguments.directory or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        parser.error("no run folder given and SIGNOFF_DIR is not set")
+
+    try:
+        if arguments.start is not None:
+            figures = measure_tone(directory, arguments.start)
+        else:
+            figures = MEASUREMENTS[arguments.measurement](directory)
+    except DriftError as error:
+        print(f"drift_db = {error.drift_db:.{DECIMALS['drift_db']}f}", flush=True)
+        print(f"spectrum: refused: {error}", file=sys.stderr)
+        return 1
+    except RecordError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.{DECIMALS.get(name, 4)}f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
