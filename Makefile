@@ -3,13 +3,14 @@ CONFIG := signoff/fagel.toml
 BENCHES := noise sparam twotone powerup
 PYTHON ?= python3
 
-.PHONY: all test sweep findings times plots clean
+.PHONY: all test sweep findings runs plots clean
 
 all:
 	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner typical --samples 0 | head -1 || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner typical --samples 0 | head -1; \
 	done
-	@cat spec/table.md
+	@head -2 build/signoff/fagel.sim.noise/spec/table.md
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/fagel.sim.$$bench/spec/table.md; done
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -24,8 +25,8 @@ sweep:
 findings:
 	$(PYTHON) scripts/findings.py
 
-times:
-	$(PYTHON) scripts/bench_times.py build/signoff/fagel/report.json > runs/bench_cpu.csv
+runs:
+	$(PYTHON) scripts/signoff_runs.py build/signoff/fagel/report.json > runs/signoff_runs.csv
 
 plots:
 	$(PYTHON) scripts/plots.py

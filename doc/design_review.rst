@@ -51,9 +51,9 @@ schematic with estimated wire loads. "signoff run" is ``signoff run signoff/fage
      - The kit's HBT self-heating stalls at zero current and at -40 C.
      - blocking
      - Every npn13G2 sets selft=0, and the supply and IREF ramps start from 10 mV and 10 uA.
-     - The signoff run completes powerup at all four corners and noise at both cold corners. Findings at
-       typical: 16.091 mA with self-heating off and 16.081 mA with it on. Whether an extracted netlist keeps
-       selft=0 is not run yet, since no layout exists.
+     - The signoff run completes powerup at all four corners and noise at both cold corners
+       (runs/signoff_runs.csv). Findings at typical: 16.091 mA with self-heating off and 16.081 mA with it on.
+       Whether an extracted netlist keeps selft=0 is not run yet, since no layout exists.
    * - R6
      - The matched input's natural gain clips the output at 1.35 V, and IM3 is misread.
      - serious
@@ -73,7 +73,7 @@ schematic with estimated wire loads. "signoff run" is ``signoff run signoff/fage
      - Transients of 300 to 800 HBT instances may take minutes a corner.
      - serious
      - 462 instances of Nx = 1. Bench minutes were set from the first timed runs.
-     - runs/bench_cpu.csv (``make times``) from the signoff run: twotone about 2 minutes and powerup about 2.5
+     - runs/signoff_runs.csv (``make runs``) from the signoff run: twotone about 2 minutes and powerup about 2.5
        minutes a corner, noise and sparam about 1 s. The whole signoff run takes under 5 minutes on 8 cores.
    * - R9
      - vss on gnd returns the cascode's substrate current through the emitter downbond, and a replica bypass

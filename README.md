@@ -94,8 +94,10 @@ figure is extracted.
 | NF, S21, S11 under mismatch (10 samples, typical) | 1.20 dB, 18.1 dB, -17.9 dB (worst samples) | | as above |
 | IREF compliance below vcc | 0.53 V | 0.27 V (slow_cold) | design target 0.25 V |
 
-The model row (model_nf) is open, because the Python model is not built yet. signoff/pending lists every open
-item with its reason.
+Every row of the specification that has a bench is met. S11 at slow_hot and fast_cold (-11.6 and -12.0 dB) is
+short of the plan's -12 dB target at every corner, because the HBTs' input capacitance moves with process and
+temperature. The model row (model_nf) is open, because the Python model is not built yet. signoff/pending lists
+every open item with its reason.
 
 ![S-parameters](doc/sparam.png)
 
@@ -114,7 +116,7 @@ The project needs these tools on the machine:
 | `make test` | pytest, then `signoff run` on every configuration in signoff/ |
 | `make sweep` | the unit sweep, writes runs/unit_sweep.csv |
 | `make findings` | the recorded runs of the design review, writes runs/findings.csv |
-| `make times` | the CPU time of every bench run of the last `signoff run`, writes runs/bench_cpu.csv |
+| `make runs` | every bench run of the last `signoff run` with its CPU time and figures, writes runs/signoff_runs.csv |
 | `make plots` | the PNG plots in doc/ |
 
 The test command is `make test`, which .ci/run calls after setting up the venv.
