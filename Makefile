@@ -1,13 +1,17 @@
-# benches at typical through signoff sim, tests, and the recorded runs
 CONFIG := signoff/fagel.toml
 BENCHES := noise sparam twotone powerup
 PYTHON ?= python3
 
 .PHONY: all test sweep findings runs plots clean
 
+# a missed row makes signoff sim exit 1, which here is a result to print, so only a run with no figures fails
 all:
+	@mkdir -p build
 	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner typical --samples 0 | head -1; \
+		rm -rf build/signoff/fagel.sim.$$bench; \
+		signoff sim $(CONFIG) $$bench --corner typical --samples 0 > build/sim.$$bench.log 2>&1; \
+		head -1 build/sim.$$bench.log | grep -q "^$$bench typical: [a-z_0-9]*=" || { cat build/sim.$$bench.log; exit 1; }; \
+		head -1 build/sim.$$bench.log; \
 	done
 	@head -2 build/signoff/fagel.sim.noise/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/fagel.sim.$$bench/spec/table.md; done
@@ -26,10 +30,11 @@ findings:
 	$(PYTHON) scripts/findings.py
 
 runs:
-	$(PYTHON) scripts/signoff_runs.py build/signoff/fagel/report.json > runs/signoff_runs.csv
+	$(PYTHON) scripts/signoff_runs.py build/signoff/fagel/report.json > build/signoff_runs.csv
+	mv build/signoff_runs.csv runs/signoff_runs.csv
 
 plots:
 	$(PYTHON) scripts/plots.py
 
 clean:
-	rm -rf build spec
+	rm -rf build

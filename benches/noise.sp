@@ -3,8 +3,9 @@
 
 .param iref=2.7m
 
-xboard p1 p2 vsup irefb fagel_board
+xboard p1 p2 vcore irefb fagel_board
 vsup vsup 0 dc {vdd}
+vsense vsup vcore dc 0
 iref vsup irefb dc {iref}
 
 * noiseless ports, so F = 1 + S_added / (4 k 290 K 50 ohm) at every corner
@@ -13,9 +14,11 @@ rsrc src p1 50 noisy=0
 rload p2 0 50 noisy=0
 
 .control
+* supply current, and the vcc pin's share without the reference current
 op
 let idd_op_ma = -1000 * i(vsup)
-print idd_op_ma
+let vcc_op_ma = 1000 * i(vsense)
+print idd_op_ma vcc_op_ma
 
 noise v(p2) vsrc lin 1 1.8g 1.8g
 setplot noise1

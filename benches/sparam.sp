@@ -19,6 +19,12 @@ let s21_db = db(s_2_1[10])
 let s11_db = vecmax(db(s_1_1))
 print s21_db s11_db
 
+* input impedance at port 1, through LB
+let zin = 50 * (1 + s_1_1[10]) / (1 - s_1_1[10])
+let zin_re_ohm = real(zin)
+let zin_im_ohm = imag(zin)
+print zin_re_ohm zin_im_ohm
+
 * mu, 100 points a decade
 sp dec 100 10meg 20g
 let d_re = real(s_1_1)*real(s_2_2) - imag(s_1_1)*imag(s_2_2) - real(s_1_2)*real(s_2_1) + imag(s_1_2)*imag(s_2_1)

@@ -15,7 +15,7 @@ vtone2 mid 0 dc 0 sin(0 {amp} 1.84g)
 rsrc src p1 50
 rload out 0 50
 
-* the window opens after 150 ns, over ten base time constants of the dc block and r_b
+* the window opens after 150 ns, about 14 time constants of the 10 pF dc block with r_b and the array's r_pi
 .control
 set wr_singlescale
 set wr_vecnames

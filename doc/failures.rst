@@ -30,6 +30,14 @@ A single rhigh resistor drawn five times as long as r_b gave 24.6 kohm against 5
 because the contact heads do not scale with length. r_ref is five r_b segments in series, which keeps the
 ratio exact at every corner.
 
+Core current spread under mismatch
+----------------------------------
+
+The first mismatch run spread the supply current from 15.3 to 17.0 mA over ten samples (sigma 3.5 %), against
+the 1.5 % that the replica's 42 units allow. The base-current drops on r_b and r_ref are about 60 mV, and the
+mismatch of 1 um wide rhigh segments moves them by several millivolts, which the mirror turns into current.
+The segments are 3 um wide at the same resistance, and the sigma is 1.3 %.
+
 Lumped coil inside a listed cell
 --------------------------------
 

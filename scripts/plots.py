@@ -1,5 +1,3 @@
-"""Datasheet plots: the unit sweep and the S-parameters at typical (schematic)."""
-
 import subprocess
 import sys
 from pathlib import Path

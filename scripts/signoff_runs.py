@@ -1,5 +1,3 @@
-"""Every bench run of a signoff run: its CPU time (ngspice's own count) and the figures it printed."""
-
 import re
 import sys
 from pathlib import Path

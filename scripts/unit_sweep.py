@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""NFmin, Zopt, Rn, fT and beta of one npn13G2 unit against collector current at 1.8 GHz."""
-
 import math
 import os
 import shutil
@@ -18,7 +16,7 @@ from model import noise  # noqa: E402
 
 RUN_DIR = REPO / "build" / "unit_sweep"
 CSV_PATH = REPO / "runs" / "unit_sweep.csv"
-COMMAND = ".venv/bin/python scripts/unit_sweep.py"
+COMMAND = "make sweep (python3 scripts/unit_sweep.py)"
 
 # operating conditions
 FREQUENCY = 1.8e9

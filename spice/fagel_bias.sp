@@ -1,24 +1,25 @@
 .subckt fagel_bias iref b e vss
 
-* 48 ohm from the pin: without it the pin's bond and board capacitance, reached through the replica
-* bypass, resonate with LE above the band and mu falls below zero. Larger values also make S11 depend
-* less on the pin's 0 to 10 pF. Its 130 mV is paid for by the smaller r_b in the compliance.
+* 47 ohm pin isolation
+* without it the pin's bond and board capacitance reach LE through the replica bypass, and mu falls below zero
+* its 130 mV comes out of the iref compliance, paid for by the smaller r_b
 xriso iref ref vss rppd w=7u l=1u b=0
 
-* 20 pF replica bypass returns to e, so the replica carries no rf
+* replica bypass, 20 pF to e so the replica carries no rf
 xcbyp ref e cap_cmim w=115u l=115u
 
-* r_b, 3.4 kohm, traded against the isolation resistor within the iref compliance at the slow corners
-xrb ref b vss rhigh w=1u l=2.2u b=0
+* r_b, 3.4 kohm
+xrb ref b vss rhigh w=3u l=7.2u b=0
 
-* r_ref = (210/42) r_b as five r_b segments, so both sides drop the same voltage on their base currents
-xrref1 ref rref1 vss rhigh w=1u l=2.2u b=0
-xrref2 rref1 rref2 vss rhigh w=1u l=2.2u b=0
-xrref3 rref2 rref3 vss rhigh w=1u l=2.2u b=0
-xrref4 rref3 rref4 vss rhigh w=1u l=2.2u b=0
-xrref5 rref4 rbase vss rhigh w=1u l=2.2u b=0
+* r_ref, five r_b segments for the 210 to 42 base-current ratio
+* 3 um wide because their mismatch moves the core current through the 60 mV base drops (1 um gave 3.5 % sigma)
+xrref1 ref rref1 vss rhigh w=3u l=7.2u b=0
+xrref2 rref1 rref2 vss rhigh w=3u l=7.2u b=0
+xrref3 rref2 rref3 vss rhigh w=3u l=7.2u b=0
+xrref4 rref3 rref4 vss rhigh w=3u l=7.2u b=0
+xrref5 rref4 rbase vss rhigh w=3u l=7.2u b=0
 
-* 42 units at the array's density, mirror ratio 210/42; many units keep the current spread near 1.5%
+* replica, 42 units at the array's density
 xq1 ref rbase e vss npn13G2 Nx=1 selft=0
 xq2 ref rbase e vss npn13G2 Nx=1 selft=0
 xq3 ref rbase e vss npn13G2 Nx=1 selft=0

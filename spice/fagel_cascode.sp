@@ -1,10 +1,10 @@
 .subckt fagel_cascode e c vb vss
 
-* 10 ohm in series with the bases keeps the common base resistive up to 20 GHz, above the resonance
-* of the bypass with its downbond. More costs input match through Cbc, less costs stability margin.
+* 10 ohm in series with the bases keeps the common base resistive above the bypass resonance
+* a larger value costs input match through cbc of the input array
 xrbase vb base vss rppd w=20u l=0.5u b=0
 
-* 210 units, the input array's density
+* 210 units at the input array's density
 xq1 c base e vss npn13G2 Nx=1 selft=0
 xq2 c base e vss npn13G2 Nx=1 selft=0
 xq3 c base e vss npn13G2 Nx=1 selft=0

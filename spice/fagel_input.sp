@@ -1,16 +1,17 @@
 .subckt fagel_input in b c e vss
 
-* dc block, 10 pF, so it adds little to the corner spread of the input reactance
+* dc block, 10 pF
 xcdc in b cap_cmim w=82u l=82u
 
-* added base-emitter capacitance, 1 pF: lowers the array fT so LE grows well past the downbond,
-* and puts half the input capacitance in a MIM that moves less with temperature than the HBTs
+* added base-emitter capacitance, 1 pF
+* it lowers the array's fT so LE grows well past the downbond, and a MIM moves less over the corners than the hbts
 xcbe b e cap_cmim w=26u l=26u
 
-* 210 units of Nx=1 at 64 uA (1.02 mA/um2). J_opt is 26 uA (0.42 mA/um2, NFmin 0.217 dB) and the design
-* density sits 0.015 dB up the flat floor for linearity. Rs-opt of one unit there is 10.53 kohm, so the
-* sweep asks for 210.6 units; 210 give 50.1 ohm and an exact 5:1 mirror with the 42 replica units.
-* selft=0 on every unit: the kit's self-heating stalls at zero current and at -40 C, and the rise here is under 1 K
+* input array, 210 units of Nx=1 at 64 uA (1.02 mA/um2)
+* j_opt is 26 uA (0.42 mA/um2, nfmin 0.217 dB), and 64 uA sits 0.015 dB up the flat floor
+* rs-opt of one unit at 64 uA is 10.53 kohm, so the sweep asks for 210.6 units
+* 210 units give 50.1 ohm and an exact 5 to 1 mirror with the 42 replica units
+* selft=0 because the kit's self-heating stalls at zero current and at -40 C, and the rise here is under 1 K
 xq1 c b e vss npn13G2 Nx=1 selft=0
 xq2 c b e vss npn13G2 Nx=1 selft=0
 xq3 c b e vss npn13G2 Nx=1 selft=0

@@ -1,5 +1,4 @@
-* lumped coil and bond-wire model
-* half the loss is metal resistance in series and half a parallel resistor, so q holds at 1.8 GHz
+* half the loss is series metal resistance and half a parallel resistor, so q holds at 1.8 GHz
 * cwinding sets the self-resonance, so sweeps to 20 GHz see it
 .subckt fagel_coil a b l=1n q=20 srf=30g
 lseries a m {l}
