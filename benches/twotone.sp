@@ -21,6 +21,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
+* the low-level IM3 lies about 80 dB below the tones, and the default reltol moved its slope from 3.0 to 3.4
+option reltol=1e-5 vntol=1e-8
+
 tran 5p 175n 150n 5p
 linearize v(src) v(out)
 wrdata twotone_lo.dat v(src) v(out)

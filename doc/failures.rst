@@ -1,8 +1,6 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing Fagel, with its cause and the fix that is in the design now.
-
 Emitter downbond missing from every simulation
 ----------------------------------------------
 
@@ -14,14 +12,26 @@ Input resistance short of 50 ohm
 --------------------------------
 
 With LE = 50 ohm / (2 pi fT) the real part of the input impedance was 10 to 30 ohm, and it did not follow LE
-upwards: it saturated near 35 to 45 ohm. Three effects add up. Cbc of the 210-unit array is a shunt at the base
-that transforms the degenerated input down, the pad and ESD capacitance at rfin does the same, and the
-cascode's emitter looks inductive (its base resistance times jw/wT, raised by the output current that Cbc of
-the cascode feeds into its base), which through Cbc of the input array gives a negative input conductance.
-The fix takes LE to 0.6 nH in all, adds 1 pF of base-emitter MIM capacitance so that less of the input
-capacitance belongs to the HBTs, uses a 10 pF DC block, and sets the output network so that the collector
-impedance seen by Cbc of the cascode stays low. Re(Zin) is about 38 ohm at typical and S11 is about -17 dB.
-The 45 to 60 ohm that the plan expected from the sizing is not reached.
+upwards. It saturated near 35 to 45 ohm. Cbc of the 210-unit array is a shunt at the base that transforms the
+degenerated input down, and the pad and ESD capacitance at rfin does the same. The cascode's emitter also looks
+inductive, because the output current that Cbc of the cascode feeds into its base flows through the 10 ohm base
+resistor, and through Cbc of the input array that gives a negative input conductance. The fix takes LE to
+0.6 nH in all, adds 1 pF of base-emitter MIM capacitance so that less of the input capacitance belongs to the
+HBTs, uses a 10 pF DC block, and sets the output network so that the collector impedance seen by Cbc of the
+cascode stays low. At typical Re(Zin) at port 1 is 40.9 ohm and S11 is -18.7 dB.
+
+The recorded runs show how much of the shortfall is the cascode base resistor's. With it shorted, Re(Zin) is
+49.1 ohm and S11 -27.7 dB at typical. It stays at 10 ohm for stability margin, since with a 0.5 nH gndc return
+mu is 1.00 at fast_cold with 10 ohm and 0.87 with 5 ohm. The 45 to 60 ohm that the sizing aimed at is not
+reached.
+
+Core current spread under mismatch
+----------------------------------
+
+The first mismatch run spread the vcc current from 12.6 to 14.3 mA over ten samples (sigma 4.2 %), against the
+1.5 % that the replica's 42 units allow. The base-current drops on r_b and r_ref are about 60 mV, and the
+mismatch of 1 um wide rhigh segments moves them by several millivolts, which the mirror turns into current.
+The segments are 3 um wide at the same resistance, and the sigma is 1.6 %.
 
 Mirror ratio off by the resistor heads
 --------------------------------------
@@ -29,14 +39,6 @@ Mirror ratio off by the resistor heads
 A single rhigh resistor drawn five times as long as r_b gave 24.6 kohm against 5.04 kohm, a ratio of 4.87,
 because the contact heads do not scale with length. r_ref is five r_b segments in series, which keeps the
 ratio exact at every corner.
-
-Core current spread under mismatch
-----------------------------------
-
-The first mismatch run spread the supply current from 15.3 to 17.0 mA over ten samples (sigma 3.5 %), against
-the 1.5 % that the replica's 42 units allow. The base-current drops on r_b and r_ref are about 60 mV, and the
-mismatch of 1 um wide rhigh segments moves them by several millivolts, which the mirror turns into current.
-The segments are 3 um wide at the same resistance, and the sigma is 1.3 %.
 
 Lumped coil inside a listed cell
 --------------------------------
@@ -48,17 +50,39 @@ the emitter coil.
 Instability through the iref pin
 --------------------------------
 
-With the replica node tied straight to the iref pin, the pin's 1 nH bond and 5 pF of board capacitance load
-the emitter through the 20 pF replica bypass. In simulation mu fell to -1.9 at typical and S11 rose to +7 dB
-with 10 pF on the pin. A 33 ohm rppd between the pin and the replica node damps the branch, and the board
-fixture gives the pin its bond, pad and 0 to 10 pF of capacitance in every bench.
+With the replica node tied straight to the iref pin, the pin's 1 nH bond and its board capacitance load the
+emitter through the 20 pF replica bypass. mu fell to -3.6 at typical with 5 pF on the pin, and S11 rose to
++7.4 dB with 10 pF. A 47 ohm rppd between the pin and the replica node damps the branch, and the board fixture
+gives the pin its bond, pad and 0 to 10 pF of capacitance in every bench. r_b went down from 5 to 3.4 kohm to
+keep the reference current's compliance above 0.25 V.
 
 Gain peaking below the band
 ---------------------------
 
 The first output network (5 nH load coil, 3 pF series capacitor) gave 19 dB at 1.8 GHz but 21 dB near
-1.1 GHz, which would favour blockers below the band. The load coil is 3.5 nH and the series capacitor
-1.7 pF, with a 300 ohm de-Q resistor, which centres the gain on the band and brings S22 to about -20 dB.
+1.1 GHz, which would favour blockers below the band. The load coil is 3.5 nH and the series capacitor 1.7 pF,
+with a 300 ohm de-Q resistor. The gain now peaks at 1.5 GHz, 0.7 dB above its value at 1.8 GHz, and S22 is
+about -20 dB in band.
+
+mu near 1.1 up to 1 GHz
+-----------------------
+
+With a 1 kohm output bleed, mu sat at 1.098 from 10 MHz to about 1 GHz, where it equals 1/abs(S22) behind the
+DC blocks. The bleed is 450 ohm, which costs 0.3 dB of S21 and keeps mu at 1.23 or more at every corner.
+
+Cascode overshoot at power-up
+-----------------------------
+
+With a 940 ohm feed into the 10 pF cascode-base bypass, the cascode base lagged the 20 ns supply ramp while its
+collector followed vcc. Its collector-emitter voltage peaked at 1.37 V at fast_cold at the end of the ramp,
+against about 0.8 V once settled. The feed is 280 ohm, and the peak is 0.97 V there.
+
+Operating point stalled at slow_hot
+-----------------------------------
+
+After the bleed change, the sparam bench at slow_hot stopped in ngspice's dynamic gmin stepping and ran into
+its time-out, with a singular matrix reported at the base nodes of two input units. Every simulation now runs
+with gmin = 1e-10 (100 pS across each junction), and the operating point converges directly at every corner.
 
 Farad-sized parts in the unit sweep
 -----------------------------------

@@ -12,7 +12,7 @@ xcbyp ref e cap_cmim w=115u l=115u
 xrb ref b vss rhigh w=3u l=7.2u b=0
 
 * r_ref, five r_b segments for the 210 to 42 base-current ratio
-* 3 um wide because their mismatch moves the core current through the 60 mV base drops (1 um gave 3.5 % sigma)
+* 3 um wide because their mismatch moves the core current through the 60 mV base drops (1 um gave 4.2 % sigma)
 xrref1 ref rref1 vss rhigh w=3u l=7.2u b=0
 xrref2 rref1 rref2 vss rhigh w=3u l=7.2u b=0
 xrref3 rref2 rref3 vss rhigh w=3u l=7.2u b=0
