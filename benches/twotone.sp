@@ -16,21 +16,20 @@ rsrc src p1 50
 rload out 0 50
 
 * the window opens after 150 ns, about 14 time constants of the 10 pF dc block with r_b and the array's r_pi
+* 2.5 ps steps because the low-level IM3 lies about 80 dB below the tones, and with 5 ps the error of
+* interpolating onto the window's grid moved IIP3 by 0.45 dB and the IM3 slope off 3
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* the low-level IM3 lies about 80 dB below the tones, and the default reltol moved its slope from 3.0 to 3.4
-option reltol=1e-5 vntol=1e-8
-
-tran 5p 175n 150n 5p
+tran 2.5p 175n 150n 2.5p
 linearize v(src) v(out)
 wrdata twotone_lo.dat v(src) v(out)
 
 alterparam tone_dbm=-35
 reset
-tran 5p 175n 150n 5p
+tran 2.5p 175n 150n 2.5p
 linearize v(src) v(out)
 wrdata twotone_hi.dat v(src) v(out)
 
