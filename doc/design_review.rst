@@ -48,9 +48,9 @@ cases each edit one thing in a copy of the project.
      - The NFmin minimum may lie at 23 to 50 uA, where the array current is too low for IIP3.
      - serious
      - J_opt is 26 uA a unit. The design density is 64 uA, 0.015 dB above the floor, and M = 210 for 50 ohm.
-     - runs/unit_sweep.csv (``make sweep``), and row iip3 at every corner (R4_IIP3 at worst). The findings
+     - runs/unit_sweep.csv (``make sweep``), and row iip3 at every corner (0.0 dBm at worst, slow_hot). The findings
        run the added capacitance at 0, 0.5 and 1 pF with LE and LB as built: NF 0.99, 1.05 and 1.19 dB, S11
-       -8.7, -13.7 and -18.7 dB, S21 20.2, 19.1 and 18.0 dB, and IIP3 R4_SWEEP dBm. No run yet shows how much
+       -8.7, -13.7 and -18.7 dB, S21 20.2, 19.1 and 18.0 dB, and IIP3 -0.8, 0.0 and 0.9 dBm. No run yet shows how much
        current the IIP3 limit needs.
    * - R5
      - The kit's HBT self-heating stalls at zero current and at -40 C.
@@ -65,7 +65,7 @@ cases each edit one thing in a copy of the project.
      - serious
      - S21 is set near 18 dB at typical by the 300 ohm de-Q resistor and the output network. Tones are -40 and
        -35 dBm.
-     - twotone prints the IM3 slope over the two levels, R6_SLOPES at the four corners. The compression sweep
+     - twotone prints the IM3 slope over the two levels, 2.98 to 3.12 at the four corners. The compression sweep
        as a make target is not built yet.
    * - R7
      - A window opened just after the tones start sees the base bias still settling.
@@ -73,14 +73,15 @@ cases each edit one thing in a copy of the project.
      - The window opens after 150 ns, about 14 time constants of the 10 pF DC block with r_b and the array's
        r_pi. model/spectrum.py refuses a record whose fundamental moves by more than 0.01 dB between the
        window's halves.
-     - pytest refuses a 1 % drift and passes 0.05 %. The signoff run prints drift_db of R7_DRIFT dB at most.
+     - pytest refuses a 1 % drift and passes 0.05 %. The signoff run prints drift_db under 0.001 dB.
        The sweep of IIP3 against settling time as a make target is not built yet.
    * - R8
      - Transients of 300 to 800 HBT instances may take minutes a corner.
      - serious
      - 462 instances of Nx = 1. Bench minutes were set from the first timed runs.
-     - runs/signoff_runs.csv gives the CPU time of every run. R8_TIMES The whole signoff run takes R8_WALL on
-       8 cores.
+     - runs/signoff_runs.csv gives the CPU time of every run. twotone takes 4 to 4.5 minutes a corner at 2.5 ps
+       steps, powerup 2.5 to 3 minutes, and noise and sparam about 1 s. .ci/run takes about 9 minutes on 8
+       cores.
    * - R9
      - vss on gnd returns the cascode's substrate current through the emitter downbond, and a replica bypass
        on vss shunts the emitter coil.

@@ -84,6 +84,15 @@ After the bleed change, the sparam bench at slow_hot stopped in ngspice's dynami
 its time-out, with a singular matrix reported at the base nodes of two input units. Every simulation now runs
 with gmin = 1e-10 (100 pS across each junction), and the operating point converges directly at every corner.
 
+IM3 slope off 3 at the low tone level
+-------------------------------------
+
+With 5 ps steps the two-tone bench gave IM3 slopes from 2.6 to 3.5 and different intercepts at the two levels,
+and tightening reltol to 1e-5 or 1e-7 moved them without bringing them together. The IM3 at -40 dBm a tone
+lies about 80 dB below the tones, and the error of interpolating ngspice's uneven time points onto the
+window's grid reached it. At 2.5 ps the slopes are 3.00 and 3.01 at typical and the two levels agree within
+0.03 dB, while IIP3 moved from 1.33 to 0.88 dBm. The bench costs about 7 minutes a corner.
+
 Farad-sized parts in the unit sweep
 -----------------------------------
 

@@ -34,7 +34,7 @@ figure is extracted. The limits are those of the specification.
 | S21 at 1.8 GHz | 18.0 dB | 16.6 dB (slow_hot) | at least 12 dB |
 | S11, 1.75 to 1.85 GHz | -18.7 dB | -11.8 dB (slow_hot) | at most -10 dB |
 | S11 with 0 to 10 pF on the iref pin | -18.2 dB (10 pF) | -11.5 dB (slow_hot, 10 pF) | at most -10 dB |
-| IIP3, tones at 1.80 and 1.84 GHz | IIP3_TYP | IIP3_WORST | at least -12 dBm |
+| IIP3, tones at 1.80 and 1.84 GHz | 0.9 dBm | 0.0 dBm (slow_hot) | at least -12 dBm |
 | mu, 10 MHz to 20 GHz | 1.25 | 1.23 (slow_hot) | above 1 |
 | Supply current, including the 2.7 mA reference | 16.1 mA | | at most 28 mA, typical |
 | Largest collector-emitter voltage, power-up and tone | 0.91 V | 1.00 V (slow_cold) | below 1.5 V |
@@ -45,9 +45,9 @@ figure is extracted. The limits are those of the specification.
 
 Every row of the specification that has a bench is met. The model row (model_nf) is open, because the Python
 model is not built yet, and signoff/pending lists every open item with its reason. Against the design targets
-the first cut is short in three places. NF is 1.19 dB at typical and 1.83 dB at slow_hot (targets 1.0 and
-1.4 dB), and S11 at slow_hot and fast_cold (-11.8 and -12.0 dB) misses the -12 dB target, because the HBTs'
-input capacitance moves with process and temperature.
+the first cut falls short on NF and on S11 at the extreme corners. NF is 1.19 dB at typical and 1.83 dB at
+slow_hot (targets 1.0 and 1.4 dB). S11 at slow_hot and fast_cold (-11.8 and -12.0 dB) misses the -12 dB target,
+because the HBTs' input capacitance moves with process and temperature.
 
 ![S-parameters](doc/sparam.png)
 
@@ -118,7 +118,7 @@ stalled in gmin stepping at slow_hot from the default start.
 |---|---|---|
 | noise | .op and .noise at 1.8 GHz, noiseless 50 ohm ports, F = 1 + S_added / (4 k 290 K 50 ohm) | nf_db, idd_op_ma, vcc_op_ma |
 | sparam | .sp over the band in 5 MHz steps and from 10 MHz to 20 GHz at 100 points a decade | s21_db, s11_db, zin_re_ohm, zin_im_ohm, mu_min, mu_10meg |
-| twotone | transient, tones at -40 and -35 dBm, 25 ns coherent window after 150 ns | iip3_dbm, IM3 slopes, gain_db, drift_db |
+| twotone | transient at 2.5 ps steps, tones at -40 and -35 dBm, 25 ns coherent window after 150 ns | iip3_dbm, IM3 slopes, gain_db, drift_db |
 | powerup | transient, supply and IREF ramped in 20 ns from 10 mV and 10 uA, tone at -35 dBm from 250 ns, window from 400 ns | idd_ma, vce_max_v, iref_compliance_v, gain_db, drift_db |
 
 The spectrum code (model/spectrum.py) fits the tones by least squares over a whole number of cycles, and it
