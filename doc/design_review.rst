@@ -26,8 +26,9 @@ cases each edit one thing in a copy of the project.
        sweep the gndc return at typical and fast_cold. 0.3 nH keeps mu at 1.17, 0.5 nH gives 1.00 and 1 nH
        gives 0.72, so the cascode needs the downbond.
    * - R2
-     - The ground slip of the lecture notes (section "Practical considerations", cascode bypass ground)
-       cannot be told from the undamped design, and the damped design may survive it.
+     - The ground slip of "Low noise amplifier lecture notes: multi-mode LNA design, broadband LNA design,
+       bipolar LNA design" (section "Practical considerations", cascode bypass ground) cannot be told from the
+       undamped design, and the damped design may survive it.
      - blocking
      - The mu fault bonds gndc by a 1 nH wire (tests/faults/cascode_ground_wire.patch). Shorting the 10 ohm base
        resistor alone keeps mu at 1.09 or more at every corner (findings), so it is not the fault.

@@ -65,7 +65,7 @@ parameters at 1.8 GHz from .noise runs at six source impedances.
 | M | 210 (the sweep gives 210.6, and 210 units are 50.1 ohm and an exact 5:1 mirror with 42 replica units) |
 | Array current | 13.4 mA, reference current 2.7 mA |
 
-The design density follows the IIP3 budget of the architecture (about 60 uA a unit). No run yet shows how
+The design density follows an IIP3 budget estimated before design (about 60 uA a unit). No run yet shows how
 much current the IIP3 limit needs, and IIP3 is well above it at 64 uA.
 
 LE was set from the simulated input impedance with the cascode, pad, DC block and downbond in place. The real
