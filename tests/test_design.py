@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from model.noise import optimum_density, read_sweep
+from model.noise import check_design_density, optimum_density, read_sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN_UA = 64.0
@@ -59,8 +59,8 @@ def test_replica_base_resistor_scaled_by_the_mirror_ratio():
 
 
 def test_design_density_on_the_floor(sweep):
-    best_density, best_nfmin = optimum_density(sweep["density_ma_um2"], sweep["nfmin_db"])
+    best_density, _ = optimum_density(sweep["density_ma_um2"], sweep["nfmin_db"])
     row = sweep_row(sweep, DESIGN_UA)
 
     assert best_density < row["density_ma_um2"]
-    assert row["nfmin_db"] - best_nfmin <= 0.05
+    check_design_density(sweep["density_ma_um2"], sweep["nfmin_db"], row["density_ma_um2"], 0.05)
