@@ -1,16 +1,17 @@
 .subckt fagel_input in b c e vss
 
 * dc block, 10 pF
-xcdc in b cap_cmim w=82u l=82u
+* top plate on b, so the bottom plate's substrate capacitance hangs on the pad side
+xcdc b in cap_cmim w=82u l=82u
 
-* added base-emitter capacitance, 1 pF
+* added base-emitter capacitance, 0.5 pF
 * it lowers the array's fT so LE grows well past the downbond, and a MIM moves less over the corners than the hbts
-xcbe b e cap_cmim w=26u l=26u
+xcbe b e cap_cmim w=18.3u l=18.3u
 
 * input array, 210 units of Nx=1 at 64 uA (1.02 mA/um2)
 * j_opt is 26 uA (0.42 mA/um2, nfmin 0.217 dB), and 64 uA sits 0.015 dB up the flat floor
 * rs-opt of one unit at 64 uA is 10.53 kohm, so the sweep asks for 210.6 units
-* 210 units give 50.1 ohm and an exact 5 to 1 mirror with the 42 replica units
+* 210 units give 50.1 ohm and an exact 10 to 1 mirror with the 21 replica units
 * selft=0 because the kit's self-heating stalls at zero current and at -40 C, and the rise here is under 1 K
 xq1 c b e vss npn13G2 Nx=1 selft=0
 xq2 c b e vss npn13G2 Nx=1 selft=0

@@ -1,0 +1,15 @@
+.include fagel_input.sp
+.include fagel_cascode.sp
+.include fagel_bias.sp
+.include fagel_cbias.sp
+.include fagel_decap.sp
+
+.subckt fagel_core rfin e c2 vcc iref gndc vss
+
+xinput rfin b c1 e vss fagel_input
+xcascode c1 c2 vb vss fagel_cascode
+xbias iref b e vss fagel_bias
+xcbias vcc vb gndc vss fagel_cbias
+xdecap vcc vss fagel_decap
+
+.ends fagel_core
