@@ -1,6 +1,6 @@
 .include ../spice/fagel.sp
 
-.param lb=5n cext_iref=5p
+.param lb=4.6n cext_iref=5p
 
 .subckt fagel_board p1 p2 vsup irefb
 

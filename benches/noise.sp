@@ -1,12 +1,13 @@
 * fagel noise: NF at 1.8 GHz from .noise with a noiseless 50 ohm source
 .include board.sp
 
-.param iref=2.7m
+.param iref=1.34m
 
 xboard p1 p2 vcore irefb fagel_board
 vsup vsup 0 dc {vdd}
 vsense vsup vcore dc 0
-iref vsup irefb dc {iref}
+* the reference is a mirror from the supply, so its current collapses as its headroom goes
+biref vsup irefb i = {iref} * tanh(max(v(vsup, irefb), 0) / 50m)
 
 * noiseless ports, so F = 1 + S_added / (4 k 290 K 50 ohm) at every corner
 vsrc src 0 dc 0 ac 1

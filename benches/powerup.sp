@@ -1,15 +1,16 @@
 * fagel powerup: supply and reference ramped from near zero, then a tone through the whole circuit
 .include board.sp
 
-.param iref=2.7m
+.param iref=1.34m
 .param tone_dbm=-35
 .param amp={sqrt(8 * 50 * 1e-3 * 10^(tone_dbm / 10))}
 
 xboard p1 out vsup irefb fagel_board
 
 * 20 ns ramps from small non-zero values, since the kit's HBTs may stall at exactly zero
+* the reference is a mirror from the supply, so its current collapses as its headroom goes
 vsup vsup 0 dc 0 pwl(0 10m 20n {vdd})
-iref vsup irefb dc 0 pwl(0 10u 20n {iref})
+biref vsup irefb i = (10u + ({iref} - 10u) * min(time / 20n, 1)) * tanh(max(v(vsup, irefb), 0) / 50m)
 
 * tone from 250 ns, window from 400 ns
 vtone src 0 dc 0 sin(0 {amp} 1.8g 250n)

@@ -1,11 +1,12 @@
 * fagel sparam: S21 and S11 in band, stability factor mu from 10 MHz to 20 GHz
 .include board.sp
 
-.param iref=2.7m
+.param iref=1.34m
 
 xboard p1 p2 vsup irefb fagel_board
 vsup vsup 0 dc {vdd}
-iref vsup irefb dc {iref}
+* the reference is a mirror from the supply, so its current collapses as its headroom goes
+biref vsup irefb i = {iref} * tanh(max(v(vsup, irefb), 0) / 50m)
 vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -13,11 +14,18 @@ vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 op
 print i(vsup)
 
-* band, 5 MHz steps
-sp lin 21 1.75g 1.85g
+* band, 5 MHz steps, with noise parameters
+* this NF takes the circuit temperature as its reference, so it is compared with NFmin only
+sp lin 21 1.75g 1.85g 1
 let s21_db = db(s_2_1[10])
 let s11_db = vecmax(db(s_1_1))
 print s21_db s11_db
+let nfmin_db = NFmin[10]
+let nf_minus_nfmin_db = NF[10] - NFmin[10]
+let zopt = 50 * (1 + SOpt[10]) / (1 - SOpt[10])
+let zopt_re_ohm = real(zopt)
+let zopt_im_ohm = imag(zopt)
+print nfmin_db nf_minus_nfmin_db zopt_re_ohm zopt_im_ohm
 
 * input impedance at port 1, through LB
 let zin = 50 * (1 + s_1_1[10]) / (1 - s_1_1[10])

@@ -1,13 +1,14 @@
 * fagel twotone: IIP3 from tones at 1.80 and 1.84 GHz, two levels, coherent 25 ns window
 .include board.sp
 
-.param iref=2.7m
+.param iref=1.34m
 .param tone_dbm=-40
 .param amp={sqrt(8 * 50 * 1e-3 * 10^(tone_dbm / 10))}
 
 xboard p1 out vsup irefb fagel_board
 vsup vsup 0 dc {vdd}
-iref vsup irefb dc {iref}
+* the reference is a mirror from the supply, so its current collapses as its headroom goes
+biref vsup irefb i = {iref} * tanh(max(v(vsup, irefb), 0) / 50m)
 
 * two tones in series behind 50 ohm, v(src) is the open-circuit source voltage
 vtone1 src mid dc 0 sin(0 {amp} 1.80g)

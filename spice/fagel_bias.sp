@@ -1,9 +1,11 @@
 .subckt fagel_bias iref b e vss
 
-* pin isolation, 47 ohm, and pin bypass, 10 pF
+* pin isolation, 100 ohm, and a damped pin bypass, 20 ohm and 5 pF
 * the bypass holds the pin's board capacitance away from LE, which the replica bypass would otherwise load
-xriso iref ref vss rppd w=7u l=1u b=0
-xcpin iref vss cap_cmim w=82u l=82u
+* the isolation's 134 mV comes out of the iref compliance, so r_b cannot grow
+xriso iref ref vss rppd w=3.3u l=1u b=0
+xrpin iref pinb vss rppd w=10u l=0.5u b=0
+xcpin pinb vss cap_cmim w=57u l=57u
 
 * replica bypass, 20 pF to e so the replica carries no rf
 xcbyp ref e cap_cmim w=115u l=115u
