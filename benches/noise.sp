@@ -21,12 +21,16 @@ let idd_op_ma = -1000 * i(vsup)
 let vcc_op_ma = 1000 * i(vsense)
 print idd_op_ma vcc_op_ma
 
-noise v(p2) vsrc lin 1 1.8g 1.8g
+noise v(p2) vsrc lin 1 1.8g 1.8g 1
 setplot noise1
 let s_added = inoise_spectrum * inoise_spectrum
 let f = 1 + s_added / (4 * 1.380649e-23 * 290 * 50)
 let nf_db = 10 * log10(f)
 print nf_db
+
+* every device's output noise, for make budget
+set filetype=ascii
+write noise_devices.raw
 
 * cpu time for the bench budget
 rusage time

@@ -1,0 +1,61 @@
+import re
+from pathlib import Path
+
+# contributor, pattern on the instance path below the bench's top
+CONTRIBUTORS = [
+    ("input array", r"xdut\.xcore\.xinput\.xq\d+\."),
+    ("cascode HBTs", r"xdut\.xcore\.xcascode\.xq\d+\."),
+    ("cascode base resistor", r"xdut\.xcore\.xcascode\.xrbase\."),
+    ("r_b", r"xdut\.xcore\.xbias\.xrb\."),
+    ("replica and r_ref", r"xdut\.xcore\.xbias\.(xq|xrref)\d+\."),
+    ("pin isolation", r"xdut\.xcore\.xbias\.xriso\."),
+    ("pin bypass resistor", r"xdut\.xcore\.xbias\.xrpin\."),
+    ("cascode bias feed", r"xdut\.xcore\.xcbias\."),
+    ("supply damping", r"xdut\.xcore\.xdecap\."),
+    ("de-Q resistor", r"xdut\.xload\.xrdeq\."),
+    ("output bleed", r"xdut\.xload\.xrbleed\."),
+    ("LE coil", r"xdut\.xle\."),
+    ("load coil", r"xdut\.xlcoil\."),
+    ("LB", r"xboard\.xlb\."),
+    ("input bond wire", r"xboard\.xbondin\."),
+    ("emitter downbond", r"xboard\.xdowngnde\."),
+    ("other bonds and downbonds", r"xboard\.x(bond|down)\w+\."),
+    ("MIM plate resistance", r"xdut\.x\w+\.(x\w+\.)?xc\w+\.r1\."),
+]
+
+
+def read_raw(path):
+    """names and first-point values of an ngspice ascii raw file"""
+    lines = Path(path).read_text().splitlines()
+    count = next(int(line.split(":")[1]) for line in lines if line.startswith("No. Variables:"))
+    start = lines.index("Variables:") + 1
+    names = [lines[start + index].split("\t")[2] for index in range(count)]
+    values_at = lines.index("Values:", start + count)
+    values = []
+    for line in lines[values_at + 1:values_at + 1 + count]:
+        field = line.split("\t")[-1].strip()
+        values.append(float(field.split(",")[0]))
+    if len(values) != count:
+        raise ValueError(f"{path}: {count} variables but {len(values)} values")
+    return dict(zip(names, values))
+
+
+def device_totals(vectors):
+    """onoise of each device, leaving out its separate sources"""
+    devices = {name[len("onoise_"):]: value for name, value in vectors.items()
+               if name.startswith("onoise_") and name != "onoise_spectrum"}
+    def is_source(name):
+        return any(name[:cut] in devices for cut in range(len(name)) if name[cut] == "_")
+
+    return {name: value for name, value in devices.items() if not is_source(name)}
+
+
+def shares(totals):
+    powers = {}
+    for device, density in totals.items():
+        label = next((label for label, pattern in CONTRIBUTORS if re.search(pattern, device + ".")), None)
+        if label is None:
+            raise ValueError(f"noise source {device} belongs to no contributor")
+        powers[label] = powers.get(label, 0.0) + density ** 2
+    total = sum(powers.values())
+    return {label: power / total for label, power in sorted(powers.items(), key=lambda item: -item[1])}
