@@ -18,7 +18,7 @@ rsrc src p1 50
 rload out 0 50
 
 .save v(src) v(out) v(vsup) v(irefb) i(vsup)
-.save v(xboard.xdut.e) v(xboard.xdut.c1) v(xboard.xdut.c2) v(xboard.xdut.xbias.ref)
+.save v(xboard.xdut.e) v(xboard.xdut.xcore.c1) v(xboard.xdut.c2) v(xboard.xdut.xcore.xbias.ref)
 
 .control
 set wr_singlescale
@@ -33,9 +33,9 @@ let idd_ma = -1000 * supply_avg
 print idd_ma
 
 * every HBT: input array, cascode and replica, over power-up and the tone
-let vce_input = v(xboard.xdut.c1) - v(xboard.xdut.e)
-let vce_cascode = v(xboard.xdut.c2) - v(xboard.xdut.c1)
-let vce_replica = v(xboard.xdut.xbias.ref) - v(xboard.xdut.e)
+let vce_input = v(xboard.xdut.xcore.c1) - v(xboard.xdut.e)
+let vce_cascode = v(xboard.xdut.c2) - v(xboard.xdut.xcore.c1)
+let vce_replica = v(xboard.xdut.xcore.xbias.ref) - v(xboard.xdut.e)
 meas tran vce_input_max max vce_input
 meas tran vce_cascode_max max vce_cascode
 meas tran vce_replica_max max vce_replica
