@@ -12,8 +12,9 @@ xboard p1 out vsup irefb fagel_board
 vsup vsup 0 dc 0 pwl(0 10m 20n {vdd})
 biref vsup irefb i = (10u + ({iref} - 10u) * min(time / 20n, 1)) * tanh(max(v(vsup, irefb), 0) / 50m)
 
-* tone from 250 ns, window from 400 ns
-vtone src 0 dc 0 sin(0 {amp} 1.8g 250n)
+* tone from 350 ns, window from 500 ns
+* the array turns on only after about 170 ns at slow_cold, where r_b charges the dc block from a 1.34 mA reference
+vtone src 0 dc 0 sin(0 {amp} 1.8g 350n)
 rsrc src p1 50
 rload out 0 50
 
@@ -25,10 +26,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-tran 10p 425n 0 10p
+tran 10p 525n 0 10p
 
 * supply current before the tone
-meas tran supply_avg avg i(vsup) from=200n to=245n
+meas tran supply_avg avg i(vsup) from=300n to=345n
 let idd_ma = -1000 * supply_avg
 print idd_ma
 
@@ -41,11 +42,11 @@ meas tran vce_cascode_max max vce_cascode
 meas tran vce_replica_max max vce_replica
 let vce_max_v = max(vce_input_max, max(vce_cascode_max, vce_replica_max))
 print vce_max_v
-meas tran vce_input_min min vce_input from=200n to=425n
+meas tran vce_input_min min vce_input from=300n to=525n
 
 * voltage left across the reference current source
 let compliance = v(vsup) - v(irefb)
-meas tran iref_compliance_v min compliance from=200n to=425n
+meas tran iref_compliance_v min compliance from=300n to=525n
 
 linearize v(src) v(out)
 wrdata tone.dat v(src) v(out)

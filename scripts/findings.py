@@ -15,10 +15,22 @@ WORKERS = 4
 
 SELF_HEATING = [(f"spice/{cell}.sp", "selft=0", "selft=1") for cell in ("fagel_input", "fagel_cascode", "fagel_bias")]
 VSS_ON_GNDE = [("benches/board.sp", "gndc gndv gndv fagel", "gndc gndv gnde fagel")]
-BASE_RESISTOR_SHORTED = [("spice/fagel_cascode.sp", "xrbase vb base vss rppd w=20u l=0.5u b=0", "xrbase vb base vss rppd w=4000u l=0.5u b=0")]
-IREF_MISSING = [("benches/powerup.sp", "iref vsup irefb dc 0 pwl(0 10u 20n {iref})", "iref vsup irefb dc 0 pwl(0 10u 20n 10u)")]
-BYPASS_ON_GNDE = [("spice/fagel.sp", "xcbias vcc vb gndc vss fagel_cbias", "xcbias vcc vb gnde vss fagel_cbias")]
-NO_IREF_RESISTOR = [("spice/fagel_bias.sp", "xriso iref ref vss rppd w=7u l=1u b=0", "xriso iref ref vss rppd w=2000u l=0.5u b=0")]
+BASE_RESISTOR = "xrbase vb base vss rppd w=40u l=0.5u b=0"
+BASE_RESISTOR_SHORTED = [("spice/fagel_cascode.sp", BASE_RESISTOR, "xrbase vb base vss rppd w=4000u l=0.5u b=0")]
+BASE_RESISTOR_10 = [("spice/fagel_cascode.sp", BASE_RESISTOR, "xrbase vb base vss rppd w=20u l=0.5u b=0")]
+IREF_RAMP = "(10u + ({iref} - 10u) * min(time / 20n, 1))"
+IREF_MISSING = [("benches/powerup.sp", IREF_RAMP, "10u")]
+BYPASS_ON_GNDE = [("spice/fagel.sp", "xcore rfin e c2 vcc iref gndc vss fagel_core", "xcore rfin e c2 vcc iref gnde vss fagel_core")]
+ISOLATION = "xriso iref ref vss rppd w=3.3u l=1u b=0"
+NO_IREF_RESISTOR = [("spice/fagel_bias.sp", ISOLATION, "xriso iref ref vss rppd w=2000u l=0.5u b=0")]
+PIN_BYPASS_UNDAMPED = [("spice/fagel_bias.sp", "xrpin iref pinb vss rppd w=10u l=0.5u b=0", "xrpin iref pinb vss rppd w=4000u l=0.5u b=0")]
+NO_PIN_BYPASS = [("spice/fagel_bias.sp", "xcpin pinb vss cap_cmim w=57u l=57u", "* no pin bypass")]
+
+# loads that drawing adds, before the core is extracted, and the cascode-base loop on chip
+DRAWN_LOADS = [("spice/fagel_core.sp", "xdecap vcc vss fagel_decap\n",
+                "xdecap vcc vss fagel_decap\ncwb b vss 100f\ncwbc b c1 25f\ncwe e vss 110f\ncwc1 c1 vss 30f\n"),
+               ("benches/board.sp", "xdowngndc gndc 0 fagel_coil l=0.15n q=20 srf=60g",
+                "xloopgndc gndc gndcb fagel_coil l=0.1n q=20 srf=60g\nxdowngndc gndcb 0 fagel_coil l=0.15n q=20 srf=60g")]
 
 
 def gndc_return(henry):
@@ -26,51 +38,79 @@ def gndc_return(henry):
 
 
 def iref_load(farad):
-    return [("benches/board.sp", ".param lb=5n cext_iref=5p", f".param lb=5n cext_iref={farad}")]
+    return [("benches/board.sp", "cext_iref=5p", f"cext_iref={farad}")]
 
 
 def emitter_coil(henry):
-    return [("spice/fagel.sp", "xle e gnde fagel_coil l=0.45n q=6 srf=40g", f"xle e gnde fagel_coil l={henry} q=6 srf=40g")]
+    return [("spice/fagel.sp", "xle e gnde fagel_coil l=0.3n q=6 srf=40g", f"xle e gnde fagel_coil l={henry} q=6 srf=40g")]
 
 
 def added_capacitance(side):
     line = f"xcbe b e cap_cmim w={side} l={side}" if side else "* no added capacitance"
-    return [("spice/fagel_input.sp", "xcbe b e cap_cmim w=26u l=26u", line)]
+    return [("spice/fagel_input.sp", "xcbe b e cap_cmim w=18.3u l=18.3u", line)]
+
+
+def array_units(count):
+    """count units at the same density, so the 21 replica units keep 1.34 mA"""
+    edits = []
+    for cell, base in (("fagel_input", "b"), ("fagel_cascode", "base")):
+        text = (ROOT / "spice" / f"{cell}.sp").read_text()
+        old = "\n".join(line for line in text.splitlines() if re.match(r"xq\d+ ", line))
+        new = "\n".join(f"xq{index} c {base} e vss npn13G2 Nx=1 selft=0" for index in range(1, count + 1))
+        edits.append((f"spice/{cell}.sp", old, new))
+    text = (ROOT / "spice" / "fagel_bias.sp").read_text()
+    old = "\n".join(line for line in text.splitlines() if re.match(r"xrref\d+ ", line))
+    segments = count // 21
+    new = "\n".join(f"xrref{index} {'ref' if index == 1 else f'rref{index - 1}'} "
+                    f"{'rbase' if index == segments else f'rref{index}'} vss rhigh w=3u l=9u b=0"
+                    for index in range(1, segments + 1))
+    edits.append(("spice/fagel_bias.sp", old, new))
+    return edits
 
 
 def replica_fault():
     return [("patch", "tests/faults/replica_ratio.patch", "")]
 
 
+CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
+
 CASES = [
     ("R5", "self-heating off (as built)", "noise", ["typical"], []),
     ("R5", "self-heating on", "noise", ["typical"], SELF_HEATING),
     ("R5", "reference current left at 10 uA through power-up", "powerup", ["fast_cold"], IREF_MISSING),
-    ("R2", "cascode base resistor shorted", "sparam", ["typical", "slow_hot", "slow_cold", "fast_cold"], BASE_RESISTOR_SHORTED),
+    ("R2", "cascode base resistor shorted", "sparam", CORNERS, BASE_RESISTOR_SHORTED),
     ("R3", "emitter coil 0.15 nH on chip", "sparam", ["typical"], emitter_coil("0.15n")),
-    ("R3", "emitter coil 0.3 nH on chip", "sparam", ["typical"], emitter_coil("0.3n")),
-    ("R3", "emitter coil 0.45 nH on chip (as built)", "sparam", ["typical"], []),
-    ("R3", "emitter coil 0.6 nH on chip", "sparam", ["typical"], emitter_coil("0.6n")),
+    ("R3", "emitter coil 0.3 nH on chip (as built)", "sparam", ["typical"], []),
+    ("R3", "emitter coil 0.45 nH on chip", "sparam", ["typical"], emitter_coil("0.45n")),
     ("R4", "no added base-emitter capacitance", "sparam", ["typical"], added_capacitance(None)),
     ("R4", "no added base-emitter capacitance", "noise", ["typical"], added_capacitance(None)),
     ("R4", "no added base-emitter capacitance", "twotone", ["typical"], added_capacitance(None)),
-    ("R4", "added base-emitter capacitance 0.5 pF", "sparam", ["typical"], added_capacitance("18.3u")),
-    ("R4", "added base-emitter capacitance 0.5 pF", "noise", ["typical"], added_capacitance("18.3u")),
-    ("R4", "added base-emitter capacitance 0.5 pF", "twotone", ["typical"], added_capacitance("18.3u")),
-    ("R4", "added base-emitter capacitance 1 pF (as built)", "noise", ["typical"], []),
-    ("R4", "added base-emitter capacitance 1 pF (as built)", "twotone", ["typical"], []),
+    ("R4", "added base-emitter capacitance 0.5 pF (as built)", "sparam", ["typical"], []),
+    ("R4", "added base-emitter capacitance 0.5 pF (as built)", "twotone", ["typical"], []),
+    ("R4", "added base-emitter capacitance 1 pF", "sparam", ["typical"], added_capacitance("26u")),
+    ("R4", "added base-emitter capacitance 1 pF", "noise", ["typical"], added_capacitance("26u")),
+    ("R4", "added base-emitter capacitance 1 pF", "twotone", ["typical"], added_capacitance("26u")),
     ("R9", "vss on gndv (as built)", "sparam", ["typical"], []),
     ("R9", "vss on gnde", "sparam", ["typical"], VSS_ON_GNDE),
     ("R2", "cascode bypass on gndc (as built)", "sparam", ["typical", "fast_cold"], []),
     ("R2", "cascode bypass on the core ground gnde", "sparam", ["typical", "fast_cold"], BYPASS_ON_GNDE),
-    ("R10", "replica ratio fault", "sparam", ["typical", "slow_hot", "slow_cold", "fast_cold"], replica_fault()),
+    ("R10", "replica ratio fault", "sparam", CORNERS, replica_fault()),
     ("R1", "gndc return 0.3 nH", "sparam", ["typical", "fast_cold"], gndc_return("0.3n")),
     ("R1", "gndc return 0.5 nH", "sparam", ["typical", "fast_cold"], gndc_return("0.5n")),
     ("R1", "gndc return 1 nH", "sparam", ["typical", "fast_cold"], gndc_return("1n")),
-    ("iref pin", "iref pin 0 pF, with 47 ohm isolation (as built)", "sparam", ["typical", "fast_cold"], iref_load("1f")),
-    ("iref pin", "iref pin 10 pF, with 47 ohm isolation (as built)", "sparam", ["typical", "fast_cold"], iref_load("10p")),
-    ("iref pin", "iref pin 5 pF, isolation resistor shorted", "sparam", ["typical", "fast_cold"], NO_IREF_RESISTOR),
-    ("iref pin", "iref pin 10 pF, isolation resistor shorted", "sparam", ["typical", "fast_cold"], NO_IREF_RESISTOR + iref_load("10p")),
+    ("F3", "iref pin 0 pF (as built)", "sparam", ["typical", "fast_cold"], iref_load("1f")),
+    ("F3", "iref pin 10 pF (as built)", "sparam", ["typical", "fast_cold"], iref_load("10p")),
+    ("F3", "iref pin 5 pF, isolation resistor shorted", "sparam", ["typical", "fast_cold"], NO_IREF_RESISTOR),
+    ("F3", "iref pin 0 pF, no pin bypass", "sparam", ["typical", "fast_cold"], NO_PIN_BYPASS + iref_load("1f")),
+    ("F3", "iref pin 10 pF, no pin bypass", "sparam", ["typical", "fast_cold"], NO_PIN_BYPASS + iref_load("10p")),
+    ("L2", "drawn loads (as built)", "sparam", CORNERS, DRAWN_LOADS),
+    ("L2", "drawn loads (as built)", "noise", ["typical", "slow_hot"], DRAWN_LOADS),
+    ("L2", "drawn loads, pin bypass undamped", "sparam", CORNERS, DRAWN_LOADS + PIN_BYPASS_UNDAMPED),
+    ("F1", "drawn loads, cascode base resistor 10 ohm", "sparam", CORNERS, DRAWN_LOADS + BASE_RESISTOR_10),
+    ("F1", "drawn loads, cascode base resistor shorted", "sparam", ["typical", "fast_cold"], DRAWN_LOADS + BASE_RESISTOR_SHORTED),
+    ("F1", "drawn loads, 252 units", "sparam", ["typical"], DRAWN_LOADS + array_units(252)),
+    ("F1", "drawn loads, 294 units", "sparam", ["typical"], DRAWN_LOADS + array_units(294)),
+    ("F1", "drawn loads, no added base-emitter capacitance", "sparam", ["typical", "slow_hot", "fast_cold"], DRAWN_LOADS + added_capacitance(None)),
 ]
 
 
@@ -99,7 +139,8 @@ def run_case(case, corner):
     with tempfile.TemporaryDirectory(prefix="fagel-finding-") as folder:
         folder = Path(folder)
         copy_project(folder, edits)
-        done = subprocess.run(["signoff", "sim", "signoff/fagel.toml", bench, "--corner", corner, "--samples", "0"],
+        done = subprocess.run(["signoff", "sim", "signoff/fagel.toml", bench, "--corner", corner, "--samples", "0",
+                               "--schematic"],
                               cwd=folder, capture_output=True, text=True)
         run = folder / "build" / "signoff" / f"fagel.sim.{bench}" / "spec" / bench / corner
         found = figures(run) if run.is_dir() else {}
@@ -117,7 +158,7 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(lambda job: run_case(*job), jobs))
     with OUTPUT.open("w", newline="") as handle:
-        handle.write("# generated by: make findings (python3 scripts/findings.py), schematic, signoff sim, no mismatch\n")
+        handle.write("# generated by: make findings (python3 scripts/findings.py), schematic with signoff sim --schematic, no mismatch\n")
         writer = csv.writer(handle)
         writer.writerow(["finding", "case", "bench", "corner", "figures", "note"])
         for finding, name, bench, corner, found, note in results:
