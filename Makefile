@@ -2,7 +2,7 @@ CONFIG := signoff/fagel.toml
 BENCHES := noise sparam twotone powerup
 PYTHON ?= python3
 
-.PHONY: all test sweep findings runs plots clean
+.PHONY: all test sweep findings crossings runs plots clean
 
 # a missed row makes signoff sim exit 1, which here is a result to print, so only a run with no figures fails
 all:
@@ -28,6 +28,9 @@ sweep:
 
 findings:
 	$(PYTHON) scripts/findings.py
+
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 runs:
 	$(PYTHON) scripts/signoff_runs.py build/signoff/fagel/report.json > build/signoff_runs.csv

@@ -4,6 +4,15 @@
 
 .subckt fagel_board p1 p2 vsup irefb
 
+xfixture p1 p2 vsup irefb rfin rfout vcc iref gnde gndc gndv fagel_fixture
+
+* vss shares the gndv downbond
+xdut rfin rfout vcc iref gnde gndc gndv gndv fagel
+
+.ends fagel_board
+
+.subckt fagel_fixture p1 p2 vsup irefb rfin rfout vcc iref gnde gndc gndv
+
 * self-resonances are estimates, about 5 GHz for a 0402 chip inductor and 40 to 60 GHz for wires
 xlb p1 n1 fagel_coil l={lb} q=30 srf=5g
 xbondin n1 rfin fagel_coil l=1n q=20 srf=40g
@@ -24,7 +33,4 @@ xdowngnde gnde 0 fagel_coil l=0.15n q=20 srf=60g
 xdowngndc gndc 0 fagel_coil l=0.15n q=20 srf=60g
 xdowngndv gndv 0 fagel_coil l=0.15n q=20 srf=60g
 
-* vss shares the gndv downbond
-xdut rfin rfout vcc iref gnde gndc gndv gndv fagel
-
-.ends fagel_board
+.ends fagel_fixture

@@ -1,7 +1,7 @@
 * fagel noise: NF at 1.8 GHz from .noise with a noiseless 50 ohm source
 .include board.sp
 
-.param iref=2.7m
+.param iref=1.34m
 
 xboard p1 p2 vcore irefb fagel_board
 vsup vsup 0 dc {vdd}

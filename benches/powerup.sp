@@ -1,7 +1,7 @@
 * fagel powerup: supply and reference ramped from near zero, then a tone through the whole circuit
 .include board.sp
 
-.param iref=2.7m
+.param iref=1.34m
 .param tone_dbm=-35
 .param amp={sqrt(8 * 50 * 1e-3 * 10^(tone_dbm / 10))}
 
@@ -17,7 +17,7 @@ rsrc src p1 50
 rload out 0 50
 
 .save v(src) v(out) v(vsup) v(irefb) i(vsup)
-.save v(xboard.xdut.e) v(xboard.xdut.c1) v(xboard.xdut.c2) v(xboard.xdut.xbias.ref)
+.save v(xboard.xdut.e) v(xboard.xdut.xcore.c1) v(xboard.xdut.c2) v(xboard.xdut.xcore.xbias.ref)
 
 .control
 set wr_singlescale
@@ -32,9 +32,9 @@ let idd_ma = -1000 * supply_avg
 print idd_ma
 
 * every HBT: input array, cascode and replica, over power-up and the tone
-let vce_input = v(xboard.xdut.c1) - v(xboard.xdut.e)
-let vce_cascode = v(xboard.xdut.c2) - v(xboard.xdut.c1)
-let vce_replica = v(xboard.xdut.xbias.ref) - v(xboard.xdut.e)
+let vce_input = v(xboard.xdut.xcore.c1) - v(xboard.xdut.e)
+let vce_cascode = v(xboard.xdut.c2) - v(xboard.xdut.xcore.c1)
+let vce_replica = v(xboard.xdut.xcore.xbias.ref) - v(xboard.xdut.e)
 meas tran vce_input_max max vce_input
 meas tran vce_cascode_max max vce_cascode
 meas tran vce_replica_max max vce_replica

@@ -1,7 +1,7 @@
 * fagel sparam: S21 and S11 in band, stability factor mu from 10 MHz to 20 GHz
 .include board.sp
 
-.param iref=2.7m
+.param iref=1.34m
 
 xboard p1 p2 vsup irefb fagel_board
 vsup vsup 0 dc {vdd}

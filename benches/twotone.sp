@@ -1,7 +1,7 @@
 * fagel twotone: IIP3 from tones at 1.80 and 1.84 GHz, two levels, coherent 25 ns window
 .include board.sp
 
-.param iref=2.7m
+.param iref=1.34m
 .param tone_dbm=-40
 .param amp={sqrt(8 * 50 * 1e-3 * 10^(tone_dbm / 10))}
 

@@ -1,19 +1,20 @@
 .include lumped.sp
-.include fagel_input.sp
-.include fagel_cascode.sp
-.include fagel_bias.sp
-.include fagel_cbias.sp
+.include fagel_core.sp
 .include fagel_load.sp
-.include fagel_decap.sp
 
 .subckt fagel rfin rfout vcc iref gnde gndc gndv vss
 
-xinput rfin b c1 e vss fagel_input
-xcascode c1 c2 vb vss fagel_cascode
-xbias iref b e vss fagel_bias
-xcbias vcc vb gndc vss fagel_cbias
+xcore rfin e c2 vcc iref gndc vss fagel_core
+
+* the core's inner nets b, c1 and vb are reached by their hierarchical names, which ngspice ties to the
+* nets inside xcore, so their wire loads stay out of the drawn cell
+xperiphery rfout vcc gnde gndv vss e c2 xcore.b xcore.c1 xcore.vb fagel_periphery
+
+.ends fagel
+
+.subckt fagel_periphery rfout vcc gnde gndv vss e c2 b c1 vb
+
 xload vcc c2 rfout gndv vss fagel_load
-xdecap vcc vss fagel_decap
 
 * emitter coil, 0.45 nH on chip, self-resonances of both coils estimated
 * LE is 0.6 nH with the downbond, set from the simulated input impedance for the best s11 over the corners
@@ -29,4 +30,4 @@ cwc1 c1 vss 30f
 cwc2 c2 vss 30f
 cwvb vb vss 20f
 
-.ends fagel
+.ends fagel_periphery

@@ -7,7 +7,7 @@ from model.noise import check_design_density, optimum_density, read_sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN_UA = 64.0
-REPLICA_UNITS = 42
+REPLICA_UNITS = 21
 
 
 def units(cell):

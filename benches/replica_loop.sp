@@ -1,0 +1,79 @@
+* fagel replica loop: loop gain of the replica mirror, opened between the replica collectors and ref
+.include board.sp
+
+.param iref=1.34m
+
+* closed loop, the whole circuit as in the other testbenches
+xclosed p1c p2c vsupc irefc fagel_board
+vsupc vsupc 0 dc {vdd}
+irefc vsupc irefc dc {iref}
+rsrcc p1c 0 50
+rloadc p2c 0 50
+
+* open loop, the same cells wired as fagel_board, fagel, fagel_core and fagel_bias
+* these lines must follow those four cells, and the closed loop's operating point printed beside this one's shows it
+xfixture p1 p2 vsup irefb rfin rfout vcc iref gnde gndc gndv fagel_fixture
+xperiphery rfout vcc gnde gndv gndv e c2 b c1 vb fagel_periphery
+xinput rfin b c1 e gndv fagel_input
+xcascode c1 c2 vb gndv fagel_cascode
+xfeed iref ref b e gndv fagel_bias_feed
+xreplica collector ref e gndv fagel_replica
+xcbias vcc vb gndc gndv fagel_cbias
+xdecap vcc gndv fagel_decap
+vsup vsup 0 dc {vdd}
+iref vsup irefb dc {iref}
+rsrc p1 0 50
+rload p2 0 50
+
+* break, voltage and current injection (Middlebrook), both dc-transparent
+vinject ref collector dc 0 ac 0
+iinject 0 ref dc 0 ac 0
+
+.control
+op
+
+* operating point, open beside closed
+* the closed loop has no probe in the collector, so its replica current is the sum over the 21 units
+let replica_open_ma = 1000 * i(vinject)
+let replica_closed_ma = 0
+let unit = 1
+while unit <= 21
+  let replica_closed_ma = replica_closed_ma + 1000 * @q.xclosed.xdut.xcore.xbias.xreplica.xq{$&unit}.qnpn13g2[ic]
+  let unit = unit + 1
+end
+let supply_open_ma = -1000 * i(vsup)
+let supply_closed_ma = -1000 * i(vsupc)
+let ref_open_v = v(ref)
+let ref_closed_v = v(xclosed.xdut.xcore.xbias.ref)
+print replica_open_ma replica_closed_ma supply_open_ma supply_closed_ma ref_open_v ref_closed_v
+
+* voltage injection
+alter @vinject[acmag] = 1
+ac dec 50 10k 10g
+let tv = -v(collector) / v(ref)
+
+* current injection
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 50 10k 10g
+let ti = i(vinject) / (1 - i(vinject))
+
+* loop gain, positive at low frequency for the mirror's negative feedback
+let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let loop_mag = mag(loop)
+let loop_phase_deg = 180 / pi * cph(loop)
+let loop_gain_db = db(loop[0])
+print loop_gain_db
+
+* margin at the first and the last unity crossing, the worse of the two
+meas ac unity_hz when loop_mag=1 fall=1
+meas ac unity_last_hz when loop_mag=1 fall=last
+meas ac phase_first find loop_phase_deg at=unity_hz
+meas ac phase_last find loop_phase_deg at=unity_last_hz
+let phase_margin_deg = 180 + min(phase_first, phase_last)
+print phase_margin_deg
+
+* cpu time for the bench budget
+rusage time
+.endc
+.end
