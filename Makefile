@@ -2,7 +2,7 @@ CONFIG := signoff/fagel.toml
 BENCHES := noise sparam twotone powerup
 PYTHON ?= python3
 
-.PHONY: all test sweep findings budget runs plots clean
+.PHONY: all test sweep findings budget crossings runs plots clean
 
 # a missed row makes signoff sim exit 1, which here is a result to print, so only a run with no figures fails
 all:
@@ -31,6 +31,9 @@ findings:
 
 budget:
 	$(PYTHON) scripts/budget.py
+
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 runs:
 	$(PYTHON) scripts/signoff_runs.py build/signoff/fagel/report.json > build/signoff_runs.csv
