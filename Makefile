@@ -1,8 +1,9 @@
 CONFIG := signoff/fagel.toml
 BENCHES := noise sparam twotone powerup
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test sweep findings runs plots clean
+.PHONY: all test sweep findings runs plots clean gds straps png
 
 # a missed row makes signoff sim exit 1, which here is a result to print, so only a run with no figures fails
 all:
@@ -38,3 +39,6 @@ plots:
 
 clean:
 	rm -rf build
+
+gds:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/core.py build/gds/fagel_core.gds
