@@ -123,27 +123,29 @@ def unit_xy(row, col):
 def unit(row, col, kind):
     x, y = unit_xy(row, col)
     place(npn, x, y)
-    if kind == "dummy":
-        rect("M1", x - 0.35, y - 1.26, x + 0.35, y + 1.25)
-        rect("M1", x - 0.35, y - 3.33, x + 0.35, y + 3.78)
+    if kind.startswith("dummy"):
+        rect("M1", x - 0.35, y - 3.0, x + 0.35, y + 1.25)
         rect("M1", x - 3.35, y - 3.0, x + 3.35, y - 2.6)
+        if kind == "dummy_column":
+            rect("M1", x - 0.35, y - 3.33, x + 0.35, y + 3.78)
     elif kind == "replica":
         rect("M1", x - 0.45, y + 1.01, x + 0.45, y + 3.15)
-        rect("M1", x - 0.45, y - 3.1, x + 0.45, y - 1.02)
+        rect("M1", x - 0.45, y - 3.35, x + 0.45, y - 1.02)
         vias("M1", x - 0.45, y + 2.7, x + 0.45, y + 3.1)
-        vias("M1", x - 0.45, y - 3.1, x + 0.45, y - 2.7)
+        stack("M1", "M3", x - 0.45, y - 3.35, x + 0.45, y - 2.95)
+    elif kind == "input":
+        # base straight down to its Metal2 row, collector up to its Metal5 column
+        rect("M1", x - 0.975, y - 1.9, x + 0.975, y - 1.02)
+        vias("M1", x - 0.975, y - 1.9, x + 0.975, y - 1.25)
+        rect("M1", x + 0.5, y + 1.01, x + 2.95, y + 2.4)
+        stack("M1", "M5", x + 1.5, y + 1.3, x + 2.9, y + 2.35)
+        vias("M2", x - 0.8, y - 0.7, x + 0.8, y + 0.7)
     else:
         rect("M1", x - 2.95, y - 2.4, x - 0.5, y - 1.02)
         stack("M1", "M3", x - 2.9, y - 2.35, x - 1.5, y - 1.3)
-        if kind == "input":
-            rect("M1", x + 0.5, y + 1.01, x + 2.95, y + 2.4)
-            stack("M1", "M4", x + 1.5, y + 1.3, x + 2.9, y + 2.35)
-        else:
-            rect("M1", x - 2.95, y + 1.01, x - 0.5, y + 2.4)
-            stack("M1", "M3", x - 2.9, y + 1.3, x - 1.5, y + 2.35)
-            stack("M2", "M4", x + 1.5, y - 0.7, x + 2.9, y + 0.7)
-    if kind == "input":
-        vias("M2", x - 0.8, y - 0.7, x + 0.8, y + 0.7)
+        rect("M1", x - 2.95, y + 1.01, x - 0.5, y + 2.4)
+        stack("M1", "M3", x - 2.9, y + 1.3, x - 1.5, y + 2.35)
+        stack("M2", "M5", x + 1.5, y - 0.7, x + 2.9, y + 0.7)
 
 
 def row_bus(name, row, y1, y2, strap=None):
@@ -151,9 +153,9 @@ def row_bus(name, row, y1, y2, strap=None):
     rect(name, -PX / 2, y + y1, (COLS - 1) * PX + PX / 2, y + y2, strap)
 
 
-# base stack from Metal3 to TopMetal2
-def base_stack(x, y):
-    stack("M3", "M5", x - 2.9, y - 2.35, x - 1.5, y - 1.3)
+# base stack up to TopMetal2
+def base_stack(x, y, low):
+    stack(low, "M5", x - 2.9, y - 2.35, x - 1.5, y - 1.3)
     rect("TM1", x - 3.15, y - 2.8, x - 1.25, y - 0.85)
     vias("M5", x - 2.9, y - 2.35, x - 1.5, y - 1.3, 0.1)
     rect("TM2", x - 3.2, y - 2.8, x - 1.2, y - 0.85)
@@ -167,20 +169,16 @@ for row in range(INPUT_ROWS):
         unit(row, col, "replica" if (row, col) in replicas else "input")
     row_bus("M2", row, -0.785, 0.77, "e_row_m2")
     row_bus("M3", row, -0.785, 0.77, "e_row_m3")
-    row_bus("M3", row, -2.35, -1.3, "b_row")
-    row_bus("M3", row, 1.3, 2.35)
-    rect("M2", -16.0, row * PY - 3.1, (COLS - 1) * PX + PX / 2, row * PY - 2.7)
+    row_bus("M2", row, -1.9, -1.3, "b_row")
+    rect("M3", -16.0, row * PY - 3.35, (COLS - 1) * PX + PX / 2, row * PY - 2.95)
     rect("M2", -13.5, row * PY + 2.7, (COLS - 1) * PX + PX / 2, row * PY + 3.1)
-    vias("M2", -13.5, row * PY + 2.6, -12.5, row * PY + 3.2)
-    vias("M2", -16.0, row * PY - 3.2, -15.0, row * PY - 2.6)
-    rect("M2", -13.5, row * PY + 2.6, -12.5, row * PY + 3.2)
-    rect("M2", -16.0, row * PY - 3.2, -15.0, row * PY - 2.6)
+    stack("M2", "M4", -13.5, row * PY + 2.6, -12.5, row * PY + 3.2)
     for col in E_COLS:
         x, y = unit_xy(row, col)
         stack("M3", "M5", x - 0.8, y - 0.77, x + 0.8, y + 0.77)
         vias("M5", x - 0.8, y - 0.77, x + 0.8, y + 0.77, 0.1)
     for col in B_COLS:
-        base_stack(*unit_xy(row, col))
+        base_stack(*unit_xy(row, col), "M2")
 
 # cascode array
 for row in range(ROW_CASCODE, ROW_CASCODE + CASCODE_ROWS):
@@ -189,7 +187,7 @@ for row in range(ROW_CASCODE, ROW_CASCODE + CASCODE_ROWS):
     row_bus("M2", row, -0.785, 0.77)
     row_bus("M3", row, -2.35, -1.3, "base_row")
     row_bus("M3", row, 1.3, 2.35)
-    base_stack(*unit_xy(row, VB_COL))
+    base_stack(*unit_xy(row, VB_COL), "M3")
     for col in C2_COLS:
         x, y = unit_xy(row, col)
         stack("M3", "M5", x - 2.9, y + 1.3, x - 1.5, y + 2.35)
@@ -200,7 +198,7 @@ top_row = ROW_CASCODE + CASCODE_ROWS
 for row in range(-1, top_row + 1):
     for col in range(-1, COLS + 1):
         if row in (-1, INPUT_ROWS, top_row) or col in (-1, COLS):
-            unit(row, col, "dummy")
+            unit(row, col, "dummy_column" if col in (-1, COLS) else "dummy")
 
 # substrate ties beside the dummy columns, tied to the dummies and up to Metal5
 y_low, y_high = -PY - 3.33, top_row * PY + 3.78
@@ -218,7 +216,7 @@ for row in range(-1, top_row + 1):
 # c1 from each input collector straight up to the cascode emitters
 for col in range(COLS):
     x = col * PX
-    rect("M4", x + 1.5, 1.3, x + 2.9, (top_row - 1) * PY + 0.7, "c1_column" if col == 0 else None)
+    rect("M5", x + 1.5, 1.3, x + 2.9, (top_row - 1) * PY + 0.7, "c1_column" if col == 0 else None)
 
 # emitter spines down to the emitter strap
 for col in E_COLS:
@@ -282,7 +280,7 @@ vias("M5", cbyp_x, -11.0, -21.0, E_STRAP[1])
 label("TM1", "e", VB_COL * PX, sum(E_STRAP) / 2)
 ref_top = CBYP_REF[1] + 1.0
 rect("TM1", -22.0, ref_top, -12.0, ref_top + 2.0)
-stack("M3", "M5", -13.5, ref_top, -12.5, ref_top + 2.0)
+stack("M4", "M5", -13.5, ref_top, -12.5, ref_top + 2.0)
 vias("M5", -13.5, ref_top + 0.4, -12.5, ref_top + 1.6, 0.1)
 
 # dc block, b on its top plate, rfin on the bottom plate
@@ -322,15 +320,14 @@ rect("TM2", rb_x + 0.02, bar_high + 2.0, rb_x + 2.98, B_STRAP[0] + 1.0)
 rect("M2", -13.5, bar_low - 1.0, rb_x + 2.98, bar_low - 0.2)
 for index in (0, 5):
     vias("M1", bank_x + index * bank_pitch + 0.02, bar_low - 1.0, bank_x + index * bank_pitch + 2.98, bar_low - 0.2)
-vias("M2", -13.5, bar_low - 1.0, -12.5, bar_low - 0.2)
-rect("M3", -13.5, bar_low - 1.0, -12.5, ref_top + 2.0, "ref_line")
+stack("M2", "M4", -13.5, bar_low - 1.0, -12.5, bar_low - 0.2)
+rect("M4", -13.5, bar_low - 1.0, -12.5, ref_top + 2.0, "ref_line")
 # rbase from the bottom of r_ref10
 rbase_x = bank_x + 10 * bank_pitch
 rect("M1", rbase_x + 0.02, bar_low - 3.0, rbase_x + 2.98, bar_low)
-stack("M1", "M4", rbase_x + 0.02, bar_low - 3.0, rbase_x + 2.98, bar_low - 1.6)
-rect("M4", -16.0, bar_low - 3.0, rbase_x + 2.98, bar_low - 1.6)
-vias("M3", -16.0, bar_low - 3.0, -15.0, bar_low - 1.6)
-rect("M3", -16.0, bar_low - 3.0, -15.0, (INPUT_ROWS - 1) * PY - 2.6)
+stack("M1", "M3", rbase_x + 0.02, bar_low - 3.0, rbase_x + 2.98, bar_low - 1.6)
+rect("M3", -16.0, bar_low - 3.0, rbase_x + 2.98, bar_low - 1.6)
+rect("M3", -16.0, bar_low - 3.0, -15.0, (INPUT_ROWS - 1) * PY - 2.95)
 
 
 # wide resistor with stacked bars; the low bar reaches TopMetal1 below, the high bar above
@@ -394,9 +391,9 @@ capacitor(cpin_x, cpin_y, CPIN, "bottom")
 iso_x, iso_y = -22.0 - RISO[0], ref_top + 7.0
 place(pcell("rppd", w=um(RISO[0]), l=um(RISO[1]), b="0"), iso_x, iso_y)
 rect("M1", iso_x + 0.02, iso_y - 3.0, iso_x + RISO[0] - 0.02, iso_y - 0.13)
-stack("M1", "M3", iso_x + 0.02, iso_y - 3.0, iso_x + RISO[0] - 0.02, iso_y - 1.5)
-rect("M3", iso_x, iso_y - 3.0, -12.5, iso_y - 1.5)
-rect("M3", -13.5, ref_top, -12.5, iso_y - 1.5)
+stack("M1", "M4", iso_x + 0.02, iso_y - 3.0, iso_x + RISO[0] - 0.02, iso_y - 1.5)
+rect("M4", iso_x, iso_y - 3.0, -12.5, iso_y - 1.5)
+rect("M4", -13.5, ref_top, -12.5, iso_y - 1.5)
 iso_high = iso_y + RISO[1] + 0.13
 rect("M1", iso_x + 0.02, iso_high, iso_x + RISO[0] - 0.02, iso_high + 4.0)
 stack("M1", "TM1", iso_x + 0.02, iso_high + 2.0, iso_x + RISO[0] - 0.02, iso_high + 4.0)
