@@ -42,3 +42,9 @@ clean:
 
 gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/core.py build/gds/fagel_core.gds
+
+straps: gds
+	$(PYTHON) scripts/straps.py build/gds/fagel_core.straps.csv runs/straps.csv benches/straps.sp
+
+png: gds
+	klayout -zz -r layout/png.py -rd gds=build/gds/fagel_core.gds -rd png=doc/layout.png

@@ -36,11 +36,12 @@ B_COLS = [4, 10, 16]
 E_COLS = [2, 6, 14, 18]
 C2_COLS = [2, 6, 14, 18]
 VB_COL = 10
+VB_COLS = [7, 10, 13]
 ROW_CASCODE = INPUT_ROWS + 1
 
 # straps, um
 E_STRAP = (-12.0, -5.0)
-B_STRAP = (-44.0, -38.0)
+B_STRAP = (-46.0, -38.0)
 C2_STRAP = (161.0, 167.0)
 
 ly = pya.Layout()
@@ -51,27 +52,30 @@ METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 LAYER = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0)}
 CUT = {"M1": ((19, 0), 0.19, 0.29, 0.06), "M2": ((29, 0), 0.19, 0.29, 0.06), "M3": ((49, 0), 0.19, 0.29, 0.06),
        "M4": ((66, 0), 0.19, 0.29, 0.06), "M5": ((125, 0), 0.42, 0.42, 0.42), "TM1": ((133, 0), 0.9, 1.06, 0.5)}
-straps = []
 
 
 def layer(name):
     return ly.layer(*LAYER[name])
 
 
-def rect(name, x1, y1, x2, y2, strap=None):
+def rect(name, x1, y1, x2, y2):
     top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-    if strap:
-        straps.append((strap, name, abs(x2 - x1), abs(y2 - y1)))
 
 
-def vias(lower, x1, y1, x2, y2, enclosure=None):
+def via_grid(lower, x1, y1, x2, y2, enclosure=None):
     (cut, size, space, default) = CUT[lower]
     enclosure = default if enclosure is None else enclosure
     pitch = size + space
     width, height = x2 - x1 - 2 * enclosure, y2 - y1 - 2 * enclosure
-    nx, ny = int((width - size) / pitch + 1e-6) + 1, int((height - size) / pitch + 1e-6) + 1
     if width < size - 1e-6 or height < size - 1e-6:
         raise ValueError(f"no room for a via above {lower} at {x1:.3f},{y1:.3f}")
+    return int((width - size) / pitch + 1e-6) + 1, int((height - size) / pitch + 1e-6) + 1
+
+
+def vias(lower, x1, y1, x2, y2, enclosure=None):
+    (cut, size, space, default) = CUT[lower]
+    pitch = size + space
+    nx, ny = via_grid(lower, x1, y1, x2, y2, enclosure)
     x0 = (x1 + x2) / 2 - ((nx - 1) * pitch + size) / 2
     y0 = (y1 + y2) / 2 - ((ny - 1) * pitch + size) / 2
     shapes = top.shapes(ly.layer(*cut))
@@ -148,14 +152,17 @@ def unit(row, col, kind):
         stack("M2", "M5", x + 1.5, y - 0.7, x + 2.9, y + 0.7)
 
 
-def row_bus(name, row, y1, y2, strap=None):
+def row_bus(name, row, y1, y2):
     y = row * PY
-    rect(name, -PX / 2, y + y1, (COLS - 1) * PX + PX / 2, y + y2, strap)
+    rect(name, -PX / 2, y + y1, (COLS - 1) * PX + PX / 2, y + y2)
 
 
-# base stack up to TopMetal2
+# base stack up to TopMetal2, a micron right of the base strip to keep it off the c1 column on its left
 def base_stack(x, y, low):
-    stack(low, "M5", x - 2.9, y - 2.35, x - 1.5, y - 1.3)
+    x += 1.0
+    stack(low, "M4", x - 3.2, y - 2.6, x - 1.2, y - 1.3)
+    rect("M5", x - 2.9, y - 2.35, x - 1.5, y - 1.3)
+    vias("M4", x - 2.9, y - 2.35, x - 1.5, y - 1.3)
     rect("TM1", x - 3.15, y - 2.8, x - 1.25, y - 0.85)
     vias("M5", x - 2.9, y - 2.35, x - 1.5, y - 1.3, 0.1)
     rect("TM2", x - 3.2, y - 2.8, x - 1.2, y - 0.85)
@@ -167,9 +174,9 @@ replicas = set(REPLICAS)
 for row in range(INPUT_ROWS):
     for col in range(COLS):
         unit(row, col, "replica" if (row, col) in replicas else "input")
-    row_bus("M2", row, -0.785, 0.77, "e_row_m2")
-    row_bus("M3", row, -0.785, 0.77, "e_row_m3")
-    row_bus("M2", row, -1.9, -1.3, "b_row")
+    row_bus("M2", row, -0.785, 0.77)
+    row_bus("M3", row, -0.785, 0.77)
+    row_bus("M2", row, -1.9, -1.3)
     rect("M3", -16.0, row * PY - 3.35, (COLS - 1) * PX + PX / 2, row * PY - 2.95)
     rect("M2", -13.5, row * PY + 2.7, (COLS - 1) * PX + PX / 2, row * PY + 3.1)
     stack("M2", "M4", -13.5, row * PY + 2.6, -12.5, row * PY + 3.2)
@@ -185,9 +192,10 @@ for row in range(ROW_CASCODE, ROW_CASCODE + CASCODE_ROWS):
     for col in range(COLS):
         unit(row, col, "cascode")
     row_bus("M2", row, -0.785, 0.77)
-    row_bus("M3", row, -2.35, -1.3, "base_row")
+    row_bus("M3", row, -2.35, -1.3)
     row_bus("M3", row, 1.3, 2.35)
-    base_stack(*unit_xy(row, VB_COL), "M3")
+    for col in VB_COLS:
+        base_stack(*unit_xy(row, col), "M3")
     for col in C2_COLS:
         x, y = unit_xy(row, col)
         stack("M3", "M5", x - 2.9, y + 1.3, x - 1.5, y + 2.35)
@@ -216,25 +224,26 @@ for row in range(-1, top_row + 1):
 # c1 from each input collector straight up to the cascode emitters
 for col in range(COLS):
     x = col * PX
-    rect("M5", x + 1.5, 1.3, x + 2.9, (top_row - 1) * PY + 0.7, "c1_column" if col == 0 else None)
+    rect("M5", x + 1.5, 1.3, x + 2.9, (top_row - 1) * PY + 0.7)
 
 # emitter spines down to the emitter strap
 for col in E_COLS:
     x = col * PX
-    rect("TM1", x - 1.2, E_STRAP[0], x + 1.2, (INPUT_ROWS - 1) * PY + 1.2, "e_spine" if col == E_COLS[0] else None)
-rect("TM1", E_COLS[0] * PX - 1.2, E_STRAP[0], E_COLS[-1] * PX + 1.2, E_STRAP[1], "e_strap")
+    rect("TM1", x - 1.2, E_STRAP[0], x + 1.2, (INPUT_ROWS - 1) * PY + 1.2)
+rect("TM1", E_COLS[0] * PX - 1.2, E_STRAP[0], E_COLS[-1] * PX + 1.2, E_STRAP[1])
 
 # base spines down to the base strap, away from c1
 for col in B_COLS:
     x = col * PX
-    rect("TM2", x - 3.2, B_STRAP[0], x - 1.2, (INPUT_ROWS - 1) * PY - 0.85, "b_spine" if col == B_COLS[1] else None)
-rect("TM2", -70.0, B_STRAP[0], B_COLS[-1] * PX - 1.2, B_STRAP[1], "b_strap")
+    rect("TM2", x - 2.2, B_STRAP[0], x - 0.2, (INPUT_ROWS - 1) * PY - 0.85)
+bank_x, bank_y, bank_pitch = -73.0, -58.0, 5.0
+rect("TM2", bank_x + 5 * bank_pitch - 1.0, B_STRAP[0], B_COLS[-1] * PX - 0.9, B_STRAP[1])
 
 # c2 spines up to the c2 strap
 for col in C2_COLS:
     x = col * PX
     rect("TM1", x - 3.2, ROW_CASCODE * PY + 1.0, x - 1.2, C2_STRAP[1])
-rect("TM1", C2_COLS[0] * PX - 3.2, C2_STRAP[0], COLS * PX + 12.0, C2_STRAP[1], "c2_strap")
+rect("TM1", C2_COLS[0] * PX - 3.2, C2_STRAP[0], COLS * PX + 12.0, C2_STRAP[1])
 label("TM1", "c2", COLS * PX + 9.0, sum(C2_STRAP) / 2)
 
 
@@ -268,14 +277,12 @@ cbe_x = VB_COL * PX - CBE[0] / 2
 capacitor(cbe_x, -35.0, CBE, "bottom")
 rect("M5", cbe_x - 0.6, -35.0 + CBE[1], cbe_x + CBE[0] + 0.6, E_STRAP[1])
 vias("M5", cbe_x, E_STRAP[0] + 0.5, cbe_x + CBE[0], E_STRAP[1])
-rect("TM1", cbe_x + 0.05, B_STRAP[0], cbe_x + CBE[0] - 0.05, -37.0)
-vias("TM1", cbe_x + 0.05, B_STRAP[0], cbe_x + CBE[0] - 0.05, B_STRAP[1])
 
 # replica bypass, ref on its top plate, e under it
 cbyp_x = -21.0 - (CBYP_REF[0] + 3.2 * (math.ceil(CBYP_REF[0] * CBYP_REF[1] / MIM_MAX) - 1))
 capacitor(cbyp_x, 0.0, CBYP_REF, "top")
 rect("M5", cbyp_x - 0.6, -11.0, -21.0 + 0.6, -0.6)
-rect("TM1", cbyp_x, E_STRAP[0], E_COLS[0] * PX, E_STRAP[1], "e_strap_left")
+rect("TM1", cbyp_x, E_STRAP[0], E_COLS[0] * PX, E_STRAP[1])
 vias("M5", cbyp_x, -11.0, -21.0, E_STRAP[1])
 label("TM1", "e", VB_COL * PX, sum(E_STRAP) / 2)
 ref_top = CBYP_REF[1] + 1.0
@@ -284,15 +291,16 @@ stack("M4", "M5", -13.5, ref_top, -12.5, ref_top + 2.0)
 vias("M5", -13.5, ref_top + 0.4, -12.5, ref_top + 1.6, 0.1)
 
 # dc block, b on its top plate, rfin on the bottom plate
-cdc_x = -21.0 - (CDC[0] + 3.2 * (math.ceil(CDC[0] * CDC[1] / MIM_MAX) - 1))
+# dc block below the middle of the array, tied with the base-emitter capacitor to the base strap
+cdc_x = VB_COL * PX - (CDC[0] + 3.2 * (math.ceil(CDC[0] * CDC[1] / MIM_MAX) - 1)) / 2
 cdc_y = -58.0 - CDC[1] - 3.0
 capacitor(cdc_x, cdc_y, CDC, "top")
-rect("TM1", -70.0, -58.0, -50.0, B_STRAP[1])
-vias("TM1", -70.0, B_STRAP[0], -50.0, B_STRAP[1])
-label("M5", "rfin", cdc_x + 5.0, cdc_y - 3.0)
+tab = (VB_COL * PX - 10.0, VB_COL * PX + 10.0)
+rect("TM1", tab[0], -58.0, tab[1], -36.0)
+vias("TM1", tab[0], B_STRAP[0], tab[1], B_STRAP[1])
+label("M5", "rfin", VB_COL * PX, cdc_y - 3.0)
 
 # r_b in the middle of the ten r_ref segments, all the same way up
-bank_x, bank_y, bank_pitch = 2.0, -58.0, 5.0
 rhigh = pcell("rhigh", w=um(RREF[0]), l=um(RREF[1]), b="0")
 rb_cell = pcell("rhigh", w=um(RB[0]), l=um(RB[1]), b="0")
 bar_low, bar_high = bank_y - 0.41, bank_y + RREF[1] + 0.41
@@ -317,11 +325,11 @@ rect("M1", rb_x + 0.02, bar_high, rb_x + 2.98, bar_high + 4.0)
 stack("M1", "TM2", rb_x + 0.02, bar_high + 2.0, rb_x + 2.98, bar_high + 4.0)
 rect("TM2", rb_x + 0.02, bar_high + 2.0, rb_x + 2.98, B_STRAP[0] + 1.0)
 # ref to the bottoms of r_ref1 and r_b
-rect("M2", -13.5, bar_low - 1.0, rb_x + 2.98, bar_low - 0.2)
+rect("M2", bank_x, bar_low - 1.0, -12.5, bar_low - 0.2)
 for index in (0, 5):
     vias("M1", bank_x + index * bank_pitch + 0.02, bar_low - 1.0, bank_x + index * bank_pitch + 2.98, bar_low - 0.2)
 stack("M2", "M4", -13.5, bar_low - 1.0, -12.5, bar_low - 0.2)
-rect("M4", -13.5, bar_low - 1.0, -12.5, ref_top + 2.0, "ref_line")
+rect("M4", -13.5, bar_low - 1.0, -12.5, ref_top + 2.0)
 # rbase from the bottom of r_ref10
 rbase_x = bank_x + 10 * bank_pitch
 rect("M1", rbase_x + 0.02, bar_low - 3.0, rbase_x + 2.98, bar_low)
@@ -348,10 +356,14 @@ def wide_resistor(x, y, size):
 rbase_y = C2_STRAP[1] + 1.64 + 3.9
 rbase_left = VB_COL * PX - RBASE[0] / 2
 low, high = wide_resistor(rbase_left, rbase_y, RBASE)
-rect("TM2", rbase_left + 0.02, low[0], rbase_left + RBASE[0] - 0.02, low[0] + 2.0, "base_bar")
+base_bar, vb_bar = low, high
+rect("TM2", rbase_left + 0.02, low[0], rbase_left + RBASE[0] - 0.02, low[0] + 2.0)
 vias("TM1", rbase_left + 0.02, low[0], rbase_left + RBASE[0] - 0.02, low[0] + 1.9)
 x = VB_COL * PX
-rect("TM2", x - 3.2, ROW_CASCODE * PY - 2.8, x - 1.2, low[0] + 1.9, "base_spine")
+for col in VB_COLS:
+    x = col * PX
+    rect("TM2", x - 2.2, ROW_CASCODE * PY - 2.8, x - 0.2, low[0] + 2.0)
+rect("TM2", VB_COLS[0] * PX - 2.2, low[0], rbase_left + RBASE[0] - 0.02, low[0] + 2.0)
 vb_strips = math.ceil(CBYP_VB[0] * CBYP_VB[1] / MIM_MAX)
 vb_width = CBYP_VB[0] + 3.2 * (vb_strips - 1)
 vb_x, vb_y = VB_COL * PX - vb_width / 2, high[1] + 2.0
@@ -379,8 +391,8 @@ rect("TM1", damp_x + 0.02, CBYP_VCC[1] + 1.0, damp_x + RDAMP[0] - 0.02, low[0] +
 rect("TM2", damp_x + 0.02, high[1] - 1.9, damp_x + RDAMP[0] - 0.02, high[1] + 0.1)
 vias("TM1", damp_x + 0.02, high[1] - 1.9, damp_x + RDAMP[0] - 0.02, high[1])
 vcc_y = feed_high + 2.0
-rect("TM2", feed_x + 0.02, vcc_y, damp_x + 2.0, vcc_y + 2.0, "vcc_path")
-rect("TM2", damp_x, high[1] - 1.9, damp_x + 2.0, vcc_y + 2.0, "vcc_path")
+rect("TM2", feed_x + 0.02, vcc_y, damp_x + 2.0, vcc_y + 2.0)
+rect("TM2", damp_x, high[1] - 1.9, damp_x + 2.0, vcc_y + 2.0)
 label("TM2", "vcc", damp_x + 1.0, vcc_y + 1.0)
 
 # pin bypass on iref, isolation resistor down to ref
@@ -410,7 +422,58 @@ out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/fagel_core.gds"
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 ly.write(out)
 
+
+# strap segments of the three paths, read by scripts/straps.py
+# a row or spine that collects current along its length is entered at the mean distance that current travels
+def mean_distance(columns, spines):
+    return PX * sum(min(abs(col - spine) for spine in spines) for col in columns) / len(columns)
+
+
+def stack_vias(low, high, box, top_enclosure=None):
+    names = METALS[METALS.index(low):METALS.index(high)]
+    return [(name, math.prod(via_grid(name, *box, top_enclosure if name == "M5" else None))) for name in names]
+
+
+segments = []
+
+
+def segment(path, name, metal, width, length, parallel=1):
+    segments.append((path, name, metal, width, length, parallel))
+
+
+def via_segments(path, name, counts, parallel):
+    for lower, count in counts:
+        segment(path, name, "via_" + lower, 0, 0, count * parallel)
+
+
+input_mid = (INPUT_ROWS - 1) / 2 * PY
+segment("e", "row", "M2", 1.555, mean_distance(range(COLS), E_COLS), INPUT_ROWS)
+segment("e", "row", "M3", 1.555, mean_distance(range(COLS), E_COLS), INPUT_ROWS)
+via_segments("e", "spine stack", stack_vias("M3", "TM1", (-0.8, -0.77, 0.8, 0.77), 0.1), INPUT_ROWS * len(E_COLS))
+segment("e", "spine", "TM1", 2.4, input_mid - E_STRAP[1], len(E_COLS))
+segment("e", "strap", "TM1", E_STRAP[1] - E_STRAP[0], mean_distance(E_COLS, [VB_COL]), 2)
+
+segment("b", "dc block tab", "TM1", tab[1] - tab[0], B_STRAP[0] - (-58.0))
+via_segments("b", "dc block tab", [("TM1", math.prod(via_grid("TM1", tab[0], B_STRAP[0], tab[1], B_STRAP[1])))], 1)
+segment("b", "strap", "TM2", B_STRAP[1] - B_STRAP[0], mean_distance(B_COLS, [VB_COL]), 2)
+segment("b", "spine", "TM2", 2.0, input_mid - 1.825 - B_STRAP[1], len(B_COLS))
+via_segments("b", "spine stack", stack_vias("M2", "M4", (-3.2, -2.6, -1.2, -1.3))
+             + stack_vias("M4", "TM1", (-2.9, -2.35, -1.5, -1.3), 0.1) + [("TM1", 1)], INPUT_ROWS * len(B_COLS))
+segment("b", "row", "M2", 0.6, mean_distance(range(COLS), B_COLS), INPUT_ROWS)
+via_segments("b", "unit", [("M1", via_grid("M1", -0.975, -1.9, 0.975, -1.25)[0])], INPUT_ROWS * COLS - len(REPLICAS))
+
+cascode_mid = (ROW_CASCODE + (CASCODE_ROWS - 1) / 2) * PY
+segment("vb", "row", "M3", 1.05, mean_distance(range(COLS), VB_COLS), CASCODE_ROWS)
+via_segments("vb", "spine stack", stack_vias("M3", "M4", (-3.2, -2.6, -1.2, -1.3))
+             + stack_vias("M4", "TM1", (-2.9, -2.35, -1.5, -1.3), 0.1) + [("TM1", 1)], CASCODE_ROWS * len(VB_COLS))
+segment("vb", "spine", "TM2", 2.0, base_bar[0] + 1.0 - (cascode_mid - 1.825), len(VB_COLS))
+segment("vb", "base bar", "TM2", 2.0, RBASE[0] / 4, 2)
+segment("vb", "vb bar", "TM1", 1.9, RBASE[0] / 4, 2)
+segment("vb", "vb to bypass", "TM1", RBASE[0], vb_y - vb_bar[1] + 1.0)
+segment("vb", "bypass top plate", "TM1", CBYP_VB[0], CBYP_VB[1] / 2)
+segment("vb", "bypass bottom plate", "M5", CBYP_VB[0], CBYP_VB[1] / 2)
+
 with open(os.path.splitext(out)[0] + ".straps.csv", "w") as table:
-    table.write("name,layer,width_um,length_um\n")
-    for name, metal, dx, dy in straps:
-        table.write(f"{name},{metal},{min(dx, dy):.3f},{max(dx, dy):.3f}\n")
+    table.write("path,segment,layer,width_um,length_um,parallel\n")
+    for path, name, metal, width, length, parallel in segments:
+        table.write(f"{path},{name},{metal},{width:.3f},{length:.3f},{parallel}\n")
