@@ -236,8 +236,8 @@ rect("TM1", E_COLS[0] * PX - 1.2, E_STRAP[0], E_COLS[-1] * PX + 1.2, E_STRAP[1])
 for col in B_COLS:
     x = col * PX
     rect("TM2", x - 2.2, B_STRAP[0], x - 0.2, (INPUT_ROWS - 1) * PY - 0.85)
-bank_x, bank_y, bank_pitch = -73.0, -58.0, 5.0
-rect("TM2", bank_x + 5 * bank_pitch - 1.0, B_STRAP[0], B_COLS[-1] * PX - 0.9, B_STRAP[1])
+bank_x, bank_y, bank_pitch = 2.0, -58.0, 5.0
+rect("TM2", B_COLS[0] * PX - 2.2, B_STRAP[0], B_COLS[-1] * PX - 0.2, B_STRAP[1])
 
 # c2 spines up to the c2 strap
 for col in C2_COLS:
@@ -325,7 +325,7 @@ rect("M1", rb_x + 0.02, bar_high, rb_x + 2.98, bar_high + 4.0)
 stack("M1", "TM2", rb_x + 0.02, bar_high + 2.0, rb_x + 2.98, bar_high + 4.0)
 rect("TM2", rb_x + 0.02, bar_high + 2.0, rb_x + 2.98, B_STRAP[0] + 1.0)
 # ref to the bottoms of r_ref1 and r_b
-rect("M2", bank_x, bar_low - 1.0, -12.5, bar_low - 0.2)
+rect("M2", -13.5, bar_low - 1.0, bank_x + 5 * bank_pitch + 2.98, bar_low - 0.2)
 for index in (0, 5):
     vias("M1", bank_x + index * bank_pitch + 0.02, bar_low - 1.0, bank_x + index * bank_pitch + 2.98, bar_low - 0.2)
 stack("M2", "M4", -13.5, bar_low - 1.0, -12.5, bar_low - 0.2)
@@ -379,21 +379,27 @@ feed_high = high[0] + 0.43 + RFEED[1] + 0.13
 rect("M1", feed_x + 0.02, feed_high, feed_x + RFEED[0] - 0.02, feed_high + 4.0)
 stack("M1", "TM2", feed_x + 0.02, feed_high + 2.0, feed_x + RFEED[0] - 0.02, feed_high + 4.0)
 
-# supply bypass with its damping resistor
-vcc_x = COLS * PX + 12.0
+# supply bypass with its damping resistor in the lower left corner, vss from the left tie
 vcc_strips = math.ceil(CBYP_VCC[0] * CBYP_VCC[1] / MIM_MAX)
 vcc_width = CBYP_VCC[0] + 3.2 * (vcc_strips - 1)
-capacitor(vcc_x, 0.0, CBYP_VCC, "top")
-rect("M5", COLS * PX + 3.5, -6.0, vcc_x, -0.6)
-damp_x, damp_y = vcc_x + vcc_width / 2 - RDAMP[0] / 2, CBYP_VCC[1] + 3.0 + 1.64 + 3.8 + 2.0
+vcc_x, vcc_top = -21.0 - vcc_width, -18.0
+capacitor(vcc_x, vcc_top - CBYP_VCC[1], CBYP_VCC, "bottom")
+rect("M5", vcc_x - 0.6, vcc_top + 0.6, -PX - 3.6, vcc_top + 6.0)
+rect("M5", -PX - 5.2, vcc_top + 0.6, -PX - 3.6, y_low + 1.0)
+damp_x, damp_y = vcc_x + vcc_width / 2 - RDAMP[0] / 2, vcc_top - CBYP_VCC[1] - 9.0
 low, high = wide_resistor(damp_x, damp_y, RDAMP)
-rect("TM1", damp_x + 0.02, CBYP_VCC[1] + 1.0, damp_x + RDAMP[0] - 0.02, low[0] + 1.9)
-rect("TM2", damp_x + 0.02, high[1] - 1.9, damp_x + RDAMP[0] - 0.02, high[1] + 0.1)
-vias("TM1", damp_x + 0.02, high[1] - 1.9, damp_x + RDAMP[0] - 0.02, high[1])
-vcc_y = feed_high + 2.0
-rect("TM2", feed_x + 0.02, vcc_y, damp_x + 2.0, vcc_y + 2.0)
-rect("TM2", damp_x, high[1] - 1.9, damp_x + 2.0, vcc_y + 2.0)
-label("TM2", "vcc", damp_x + 1.0, vcc_y + 1.0)
+rect("TM1", damp_x + 0.02, high[1] - 1.9, damp_x + RDAMP[0] - 0.02, vcc_top - CBYP_VCC[1] - 1.0)
+rect("TM2", damp_x + 0.02, low[0], damp_x + RDAMP[0] - 0.02, low[0] + 2.0)
+vias("TM1", damp_x + 0.02, low[0], damp_x + RDAMP[0] - 0.02, low[0] + 1.9)
+label("TM2", "vcc", damp_x + RDAMP[0] / 2, low[0] + 1.0)
+
+# vcc round the right of the core to the cascode feed
+vcc_y, vcc_right = feed_high + 2.0, COLS * PX + 14.0
+vcc_bottom = cdc_y - 9.0
+rect("TM2", damp_x + RDAMP[0] - 2.5, vcc_bottom, damp_x + RDAMP[0] - 0.02, low[0] + 1.0)
+rect("TM2", damp_x + RDAMP[0] - 2.5, vcc_bottom, vcc_right + 2.0, vcc_bottom + 2.0)
+rect("TM2", vcc_right, vcc_bottom, vcc_right + 2.0, vcc_y + 2.0)
+rect("TM2", feed_x + 0.02, vcc_y, vcc_right + 2.0, vcc_y + 2.0)
 
 # pin bypass on iref, isolation resistor down to ref
 cpin_strips = math.ceil(CPIN[0] * CPIN[1] / MIM_MAX)
