@@ -8,19 +8,19 @@ sys.path[0:0] = [kit + "/libs.tech/klayout/python", kit + "/libs.tech/klayout/py
 import pya
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-# device sizes, um
-CDC = (82.0, 82.0)
-CBE = (18.3, 18.3)
-CPIN = (82.0, 82.0)
-CBYP_REF = (115.0, 115.0)
-CBYP_VB = (82.0, 82.0)
-CBYP_VCC = (115.0, 115.0)
-RBASE = (40.0, 0.5)
-RISO = (7.0, 1.0)
-RB = (3.0, 7.2)
-RREF = (3.0, 7.2)
-RFEED = (4.0, 4.0)
-RDAMP = (20.0, 0.5)
+# passives, (w, l) in um as in the schematic
+CDC = (82.0, 82.0)  # xinput.xcdc
+CBE = (18.3, 18.3)  # xinput.xcbe
+CPIN = (82.0, 82.0)  # xbias.xcpin
+CBYP_REF = (115.0, 115.0)  # xbias.xcbyp
+CBYP_VB = (82.0, 82.0)  # xcbias.xcbyp
+CBYP_VCC = (115.0, 115.0)  # xdecap.xcbyp
+RBASE = (40.0, 0.5)  # xcascode.xrbase
+RISO = (7.0, 1.0)  # xbias.xriso
+RB = (3.0, 7.2)  # xbias.xrb
+RREF = (3.0, 7.2)  # xbias.xrref1 to xrref10
+RFEED = (4.0, 4.0)  # xcbias.xrfeed
+RDAMP = (20.0, 0.5)  # xdecap.xrdamp
 
 # the deck allows 5625 um2 a MIM, so larger capacitors are drawn as parallel strips
 MIM_MAX = 5000.0
@@ -30,12 +30,13 @@ PX, PY = 6.7, 7.11
 COLS = 21
 INPUT_ROWS = 11
 CASCODE_ROWS = 10
+# replica units, one in each column, point-symmetric about the centre unit
 REPLICAS = [(0, 0), (0, 11), (1, 2), (1, 13), (2, 4), (2, 15), (3, 6), (3, 17), (4, 8), (4, 19), (5, 10)]
 REPLICAS += [(10 - r, 20 - c) for r, c in REPLICAS[:-1]]
 B_COLS = [4, 10, 16]
 E_COLS = [2, 6, 14, 18]
 C2_COLS = [2, 6, 14, 18]
-VB_COL = 10
+CENTRE = 10
 VB_COLS = [7, 10, 13]
 ROW_CASCODE = INPUT_ROWS + 1
 
@@ -97,8 +98,8 @@ def label(name, text, x, y):
     top.shapes(ly.layer(LAYER[name][0], 25)).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
 
 
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, pya.DVector(x, y))))
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
 
 
 def um(value):
@@ -180,6 +181,7 @@ for row in range(INPUT_ROWS):
     rect("M3", -16.0, row * PY - 3.35, (COLS - 1) * PX + PX / 2, row * PY - 2.95)
     rect("M2", -13.5, row * PY + 2.7, (COLS - 1) * PX + PX / 2, row * PY + 3.1)
     stack("M2", "M4", -13.5, row * PY + 2.6, -12.5, row * PY + 3.2)
+    # TopVia1 needs 0.42 um of TopMetal1 round it but only 0.1 um of Metal5, and the spine gives the former
     for col in E_COLS:
         x, y = unit_xy(row, col)
         stack("M3", "M5", x - 0.8, y - 0.77, x + 0.8, y + 0.77)
@@ -236,7 +238,6 @@ rect("TM1", E_COLS[0] * PX - 1.2, E_STRAP[0], E_COLS[-1] * PX + 1.2, E_STRAP[1])
 for col in B_COLS:
     x = col * PX
     rect("TM2", x - 2.2, B_STRAP[0], x - 0.2, (INPUT_ROWS - 1) * PY - 0.85)
-bank_x, bank_y, bank_pitch = 2.0, -58.0, 5.0
 rect("TM2", B_COLS[0] * PX - 2.2, B_STRAP[0], B_COLS[-1] * PX - 0.2, B_STRAP[1])
 
 # c2 spines up to the c2 strap
@@ -247,15 +248,25 @@ rect("TM1", C2_COLS[0] * PX - 3.2, C2_STRAP[0], COLS * PX + 12.0, C2_STRAP[1])
 label("TM1", "c2", COLS * PX + 9.0, sum(C2_STRAP) / 2)
 
 
+def capacitor_strips(size):
+    w, l = size
+    strips = max(1, math.ceil(w * l / MIM_MAX))
+    return strips, round(w / strips, 2)
+
+
+def capacitor_width(size):
+    strips, strip_w = capacitor_strips(size)
+    return strips * (strip_w + 3.2) - 3.2
+
+
 # capacitor of w x l um as parallel strips; the top plate is joined on TopMetal1 at one side
 # and the bottom plate on Metal5 at the other, so both can be strapped from outside
 def capacitor(x, y, size, top_side="top"):
-    w, l = size
-    strips = max(1, math.ceil(w * l / MIM_MAX))
-    strip_w = round(w / strips, 2)
+    l = size[1]
+    strips, strip_w = capacitor_strips(size)
     cell = pcell("cmim", w=um(strip_w), l=um(l))
     pitch = strip_w + 3.2
-    right = x + strips * pitch - 3.2
+    right = x + capacitor_width(size)
     for i in range(strips):
         place(cell, x + i * pitch, y)
         plate = (x + i * pitch + 0.05, x + i * pitch + strip_w - 0.05)
@@ -273,34 +284,35 @@ def capacitor(x, y, size, top_side="top"):
 
 
 # base-emitter capacitor between the emitter strap and the base strap
-cbe_x = VB_COL * PX - CBE[0] / 2
+cbe_x = CENTRE * PX - CBE[0] / 2
 capacitor(cbe_x, -35.0, CBE, "bottom")
 rect("M5", cbe_x - 0.6, -35.0 + CBE[1], cbe_x + CBE[0] + 0.6, E_STRAP[1])
 vias("M5", cbe_x, E_STRAP[0] + 0.5, cbe_x + CBE[0], E_STRAP[1])
 
 # replica bypass, ref on its top plate, e under it
-cbyp_x = -21.0 - (CBYP_REF[0] + 3.2 * (math.ceil(CBYP_REF[0] * CBYP_REF[1] / MIM_MAX) - 1))
+cbyp_x = -21.0 - capacitor_width(CBYP_REF)
 capacitor(cbyp_x, 0.0, CBYP_REF, "top")
 rect("M5", cbyp_x - 0.6, -11.0, -21.0 + 0.6, -0.6)
 rect("TM1", cbyp_x, E_STRAP[0], E_COLS[0] * PX, E_STRAP[1])
 vias("M5", cbyp_x, -11.0, -21.0, E_STRAP[1])
-label("TM1", "e", VB_COL * PX, sum(E_STRAP) / 2)
+label("TM1", "e", CENTRE * PX, sum(E_STRAP) / 2)
 ref_top = CBYP_REF[1] + 1.0
 rect("TM1", -22.0, ref_top, -12.0, ref_top + 2.0)
 stack("M4", "M5", -13.5, ref_top, -12.5, ref_top + 2.0)
 vias("M5", -13.5, ref_top + 0.4, -12.5, ref_top + 1.6, 0.1)
 
-# dc block, b on its top plate, rfin on the bottom plate
-# dc block below the middle of the array, tied with the base-emitter capacitor to the base strap
-cdc_x = VB_COL * PX - (CDC[0] + 3.2 * (math.ceil(CDC[0] * CDC[1] / MIM_MAX) - 1)) / 2
+# dc block below the middle of the array, b on its top plate and rfin on the bottom plate,
+# tied with the base-emitter capacitor to the base strap
+cdc_x = CENTRE * PX - capacitor_width(CDC) / 2
 cdc_y = -58.0 - CDC[1] - 3.0
 capacitor(cdc_x, cdc_y, CDC, "top")
-tab = (VB_COL * PX - 10.0, VB_COL * PX + 10.0)
+tab = (CENTRE * PX - 10.0, CENTRE * PX + 10.0)
 rect("TM1", tab[0], -58.0, tab[1], -36.0)
 vias("TM1", tab[0], B_STRAP[0], tab[1], B_STRAP[1])
-label("M5", "rfin", VB_COL * PX, cdc_y - 3.0)
+label("M5", "rfin", CENTRE * PX, cdc_y - 3.0)
 
 # r_b in the middle of the ten r_ref segments, all the same way up
+bank_x, bank_y, bank_pitch = 2.0, -58.0, 5.0
 rhigh = pcell("rhigh", w=um(RREF[0]), l=um(RREF[1]), b="0")
 rb_cell = pcell("rhigh", w=um(RB[0]), l=um(RB[1]), b="0")
 bar_low, bar_high = bank_y - 0.41, bank_y + RREF[1] + 0.41
@@ -354,22 +366,20 @@ def wide_resistor(x, y, size):
 
 # cascode base resistor and bypass, fed from the middle of the cascode array
 rbase_y = C2_STRAP[1] + 1.64 + 3.9
-rbase_left = VB_COL * PX - RBASE[0] / 2
+rbase_left = CENTRE * PX - RBASE[0] / 2
 low, high = wide_resistor(rbase_left, rbase_y, RBASE)
 base_bar, vb_bar = low, high
 rect("TM2", rbase_left + 0.02, low[0], rbase_left + RBASE[0] - 0.02, low[0] + 2.0)
 vias("TM1", rbase_left + 0.02, low[0], rbase_left + RBASE[0] - 0.02, low[0] + 1.9)
-x = VB_COL * PX
 for col in VB_COLS:
     x = col * PX
     rect("TM2", x - 2.2, ROW_CASCODE * PY - 2.8, x - 0.2, low[0] + 2.0)
 rect("TM2", VB_COLS[0] * PX - 2.2, low[0], rbase_left + RBASE[0] - 0.02, low[0] + 2.0)
-vb_strips = math.ceil(CBYP_VB[0] * CBYP_VB[1] / MIM_MAX)
-vb_width = CBYP_VB[0] + 3.2 * (vb_strips - 1)
-vb_x, vb_y = VB_COL * PX - vb_width / 2, high[1] + 2.0
+vb_width = capacitor_width(CBYP_VB)
+vb_x, vb_y = CENTRE * PX - vb_width / 2, high[1] + 2.0
 capacitor(vb_x, vb_y, CBYP_VB, "bottom")
 rect("TM1", rbase_left + 0.02, high[1] - 1.9, rbase_left + RBASE[0] - 0.02, vb_y - 1.0)
-label("M5", "gndc", VB_COL * PX, vb_y + CBYP_VB[1] + 3.0)
+label("M5", "gndc", CENTRE * PX, vb_y + CBYP_VB[1] + 3.0)
 
 # vb feed from vcc, right of the bypass
 feed_x = vb_x + vb_width + 3.0
@@ -380,8 +390,7 @@ rect("M1", feed_x + 0.02, feed_high, feed_x + RFEED[0] - 0.02, feed_high + 4.0)
 stack("M1", "TM2", feed_x + 0.02, feed_high + 2.0, feed_x + RFEED[0] - 0.02, feed_high + 4.0)
 
 # supply bypass with its damping resistor in the lower left corner, vss from the left tie
-vcc_strips = math.ceil(CBYP_VCC[0] * CBYP_VCC[1] / MIM_MAX)
-vcc_width = CBYP_VCC[0] + 3.2 * (vcc_strips - 1)
+vcc_width = capacitor_width(CBYP_VCC)
 vcc_x, vcc_top = -21.0 - vcc_width, -18.0
 capacitor(vcc_x, vcc_top - CBYP_VCC[1], CBYP_VCC, "bottom")
 rect("M5", vcc_x - 0.6, vcc_top + 0.6, -PX - 3.6, vcc_top + 6.0)
@@ -402,8 +411,7 @@ rect("TM2", vcc_right, vcc_bottom, vcc_right + 2.0, vcc_y + 2.0)
 rect("TM2", feed_x + 0.02, vcc_y, vcc_right + 2.0, vcc_y + 2.0)
 
 # pin bypass on iref, isolation resistor down to ref
-cpin_strips = math.ceil(CPIN[0] * CPIN[1] / MIM_MAX)
-cpin_x = -21.0 - (CPIN[0] + 3.2 * (cpin_strips - 1))
+cpin_x = -21.0 - capacitor_width(CPIN)
 cpin_y = ref_top + 16.0
 capacitor(cpin_x, cpin_y, CPIN, "bottom")
 iso_x, iso_y = -22.0 - RISO[0], ref_top + 7.0
@@ -457,11 +465,11 @@ segment("e", "row", "M2", 1.555, mean_distance(range(COLS), E_COLS), INPUT_ROWS)
 segment("e", "row", "M3", 1.555, mean_distance(range(COLS), E_COLS), INPUT_ROWS)
 via_segments("e", "spine stack", stack_vias("M3", "TM1", (-0.8, -0.77, 0.8, 0.77), 0.1), INPUT_ROWS * len(E_COLS))
 segment("e", "spine", "TM1", 2.4, input_mid - E_STRAP[1], len(E_COLS))
-segment("e", "strap", "TM1", E_STRAP[1] - E_STRAP[0], mean_distance(E_COLS, [VB_COL]), 2)
+segment("e", "strap", "TM1", E_STRAP[1] - E_STRAP[0], mean_distance(E_COLS, [CENTRE]), 2)
 
 segment("b", "dc block tab", "TM1", tab[1] - tab[0], B_STRAP[0] - (-58.0))
 via_segments("b", "dc block tab", [("TM1", math.prod(via_grid("TM1", tab[0], B_STRAP[0], tab[1], B_STRAP[1])))], 1)
-segment("b", "strap", "TM2", B_STRAP[1] - B_STRAP[0], mean_distance(B_COLS, [VB_COL]), 2)
+segment("b", "strap", "TM2", B_STRAP[1] - B_STRAP[0], mean_distance(B_COLS, [CENTRE]), 2)
 segment("b", "spine", "TM2", 2.0, input_mid - 1.825 - B_STRAP[1], len(B_COLS))
 via_segments("b", "spine stack", stack_vias("M2", "M4", (-3.2, -2.6, -1.2, -1.3))
              + stack_vias("M4", "TM1", (-2.9, -2.35, -1.5, -1.3), 0.1) + [("TM1", 1)], INPUT_ROWS * len(B_COLS))
