@@ -142,6 +142,7 @@ The project needs these tools on the machine:
   SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT.
 - Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest (.ci/run installs them in a venv).
+- KLayout and a Python with its module ($PYTHON_EXE, or KLAYOUT_PYTHON for make) for the layout.
 
 | Command | What it does |
 |---|---|
@@ -151,11 +152,37 @@ The project needs these tools on the machine:
 | `make findings` | the recorded runs of the design review, writes runs/findings.csv |
 | `make runs` | every bench run of the last `signoff run` with its CPU time and figures, writes runs/signoff_runs.csv |
 | `make plots` | the PNG plots in doc/ |
+| `make gds` | the core layout, writes build/gds/fagel_core.gds |
+| `make straps` | the strap estimate from the layout, writes runs/straps.csv and benches/straps.sp |
+| `make png` | the layout picture, writes doc/layout.png |
 
 The test command is `make test`, which .ci/run calls after setting up the venv.
 
 ## Layout
 
-Not drawn yet. The drawn core will hold fagel_input, fagel_cascode, fagel_bias, fagel_cbias and fagel_decap.
-Once it is drawn, the analog configuration must run the whole circuit and board fixture with the extracted core
-at every corner and gate NF, S21, S11, mu and the model's NF error there, while IIP3 stays on the schematic.
+The core (fagel_core) is drawn by layout/core.py, which `make gds` runs into build/gds/fagel_core.gds. It places
+the kit's fixed npn13G2 cell (6.7 x 7.11 um) from sg13g2_pr.gds and the kit's cmim, rppd, rhigh and ptap1 PCells,
+and draws the wiring as rectangles. The passive sizes are constants at the top of the script, one line a device.
+
+| Part | Placement |
+|---|---|
+| Input array | 11 rows x 21 columns at the cell pitch, 210 input units and 21 replica units, one replica in each column, point-symmetric about the centre unit |
+| Cascode array | 10 rows x 21 columns directly above, on the same columns, so that each c1 column runs straight up on Metal5 |
+| Dummy units | a ring round both arrays with one row shared between them, every terminal on vss (LVS drops them as shorted devices) |
+| Substrate ties | ptap1 strips beside the two dummy columns, the only substrate contacts, on vss |
+| Emitter | Metal2 and Metal3 rows, four TopMetal1 spines down to a strap below the array, e pin at its centre |
+| Base | Metal2 rows, three TopMetal2 spines down to a strap that the dc block and the base-emitter MIM feed at its centre |
+| Cascode base | Metal3 rows, three TopMetal2 spines up to the 5 ohm resistor and the 10 pF bypass centred above the array, gndc pin on the bypass's bottom plate |
+| Bias | r_b in the middle of the ten r_ref segments, all the same way up, below the array; replica bypass and pin bypass on the left |
+| Supply bypass | lower left corner with its damping resistor, vcc taken round the right side to the cascode feed |
+
+The deck refuses a MIM over 5625 um2, so each capacitor above 5000 um2 is drawn as parallel strips of equal area,
+which LVS merges. The core is 125,400 um2 (doc/layout.png).
+
+`make straps` reads the strap lengths and widths that the script writes beside the GDS and gives the series
+resistance and an inductance estimate of the emitter path, the input base path and the cascode base loop in
+runs/straps.csv and as .param lines in benches/straps.sp. Magic extracts no inductance, so these values are the
+only record of the straps' inductance.
+
+The extracted netlist (`signoff extract signoff/core.toml fagel_core`) writes every npn13G2 without selft=0, and it
+keeps the 111 dummy units, whose terminals are all on vss.
