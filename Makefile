@@ -1,8 +1,9 @@
 CONFIG := signoff/fagel.toml
 BENCHES := noise sparam twotone powerup
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test sweep findings budget crossings runs plots clean
+.PHONY: all test sweep findings budget crossings runs plots clean gds straps png
 
 # a missed row makes signoff sim exit 1, which here is a result to print, so only a run with no figures fails
 all:
@@ -16,7 +17,7 @@ all:
 	@head -2 build/signoff/fagel.sim.noise/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/fagel.sim.$$bench/spec/table.md; done
 
-test:
+test: gds
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -44,3 +45,15 @@ plots:
 
 clean:
 	rm -rf build
+
+# the strap estimate is remade with the gds, and the sign-off compares it with the committed copies
+gds:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/core.py build/gds/fagel_core.gds
+	$(PYTHON) scripts/straps.py build/gds/fagel_core.straps.csv build/gds/straps.csv build/gds/straps.sp
+
+straps: gds
+	cp build/gds/straps.csv runs/straps.csv
+	cp build/gds/straps.sp spice/straps.sp
+
+png: gds
+	klayout -zz -r layout/png.py -rd gds=build/gds/fagel_core.gds -rd png=doc/layout.png

@@ -11,15 +11,16 @@ birefc vsupc irefc i = {iref} * tanh(max(v(vsupc, irefc), 0) / 50m)
 rsrcc p1c 0 50
 rloadc p2c 0 50
 
-* open loop, the same cells wired as fagel_board, fagel, fagel_core and fagel_bias
+* open loop, the same cells wired as fagel_board, fagel, fagel_core and fagel_bias, on the schematic
 * these lines must follow those four cells, and the closed loop's operating point printed beside this one's shows it
 xfixture p1 p2 vsup irefb rfin rfout vcc iref gnde gndc gndv fagel_fixture
+xstraps rfin rfinc ec e gndcc gndc fagel_straps
 xperiphery rfout vcc gnde gndv gndv e c2 fagel_periphery
-xinput rfin b c1 e gndv fagel_input
+xinput rfinc b c1 ec gndv fagel_input
 xcascode c1 c2 vb gndv fagel_cascode
-xfeed iref ref b e gndv fagel_bias_feed
-xreplica collector ref e gndv fagel_replica
-xcbias vcc vb gndc gndv fagel_cbias
+xfeed iref ref b ec gndv fagel_bias_feed
+xreplica collector ref ec gndv fagel_replica
+xcbias vcc vb gndcc gndv fagel_cbias
 xdecap vcc gndv fagel_decap
 vsup vsup 0 dc {vdd}
 biref vsup irefb i = {iref} * tanh(max(v(vsup, irefb), 0) / 50m)

@@ -1,13 +1,26 @@
 .include lumped.sp
+.include straps.sp
 .include fagel_core.sp
 .include fagel_load.sp
 
 .subckt fagel rfin rfout vcc iref gnde gndc gndv vss
 
-xcore rfin e c2 vcc iref gndc vss fagel_core
+xcore rfinc ec c2 vcc iref gndcc vss fagel_core
+xstraps rfin rfinc ec e gndcc gndc fagel_straps
 xperiphery rfout vcc gnde gndv vss e c2 fagel_periphery
 
 .ends fagel
+
+* strap resistance and inductance that the capacitance-only extraction leaves out, from the drawn lengths
+* the base strap lies between the dc block and the array, and is taken in series at rfin
+.subckt fagel_straps rfin rfinc ec e gndcc gndc
+lbase rfin base {l_strap_b}
+rbase base rfinc {r_strap_b}
+lemitter ec emitter {l_strap_e}
+remitter emitter e {r_strap_e}
+lloop gndcc loop {l_strap_vb}
+rloop loop gndc {r_strap_vb}
+.ends fagel_straps
 
 .subckt fagel_periphery rfout vcc gnde gndv vss e c2
 

@@ -11,14 +11,14 @@ def test_raw_file_read_by_name_with_spaces():
     vectors = read_raw(CASES / "budget.raw")
 
     assert vectors["frequency"] == 1.8e9
-    assert vectors["onoise_n.xboard.xdut.xcore.xbias.xrb.nr1_body thermal noise"] == 4e-9
+    assert vectors["onoise_n.xboard.xdut.xcore.xbias.xfeed.xrb.nr1_body thermal noise"] == 4e-9
 
 
 def test_device_totals_leave_out_their_sources():
     totals = device_totals(read_raw(CASES / "budget.raw"))
 
-    assert sorted(totals) == ["n.xboard.xdut.xcore.xbias.xrb.nr1", "q.xboard.xdut.xcore.xinput.xq1.qnpn13g2",
-                              "r.xboard.xlb.rseries"]
+    assert sorted(totals) == ["n.xboard.xdut.xcore.xbias.xfeed.xrb.nr1", "q.xboard.xdut.xcore.xinput.xq1.qnpn13g2",
+                              "r.xboard.xfixture.xlb.rseries"]
 
 
 def test_shares_are_power_fractions():
@@ -32,8 +32,8 @@ def test_shares_are_power_fractions():
 
 
 def test_largest_first_in_either_order():
-    first = shares({"q.xboard.xdut.xcore.xinput.xq1.qnpn13g2": 2.0, "r.xboard.xlb.rseries": 1.0})
-    second = shares({"r.xboard.xlb.rseries": 2.0, "q.xboard.xdut.xcore.xinput.xq1.qnpn13g2": 1.0})
+    first = shares({"q.xboard.xdut.xcore.xinput.xq1.qnpn13g2": 2.0, "r.xboard.xfixture.xlb.rseries": 1.0})
+    second = shares({"r.xboard.xfixture.xlb.rseries": 2.0, "q.xboard.xdut.xcore.xinput.xq1.qnpn13g2": 1.0})
 
     assert list(first) == ["input array", "LB"]
     assert list(second) == ["LB", "input array"]
