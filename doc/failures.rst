@@ -99,3 +99,41 @@ Farad-sized parts in the unit sweep
 The unit sweep first used a 1 F DC block and 1 F / 1 H bias tees. At 1.8 GHz they moved the fitted Zopt by
 about 3 % against ngspice's own noise parameters. They are 1 nF and 1 mH, and the block's reactance is
 counted in the source impedance.
+
+Input resistance with the drawn loads
+-------------------------------------
+
+With the loads that drawing was expected to add (100 fF on b, 25 fF from b to c1, 110 fF on e, and 0.1 nH of
+cascode-base loop on chip), S11 at slow_hot fell to -9.9 dB and Re(Zin) to about 33 ohm. The array's input is
+capacitive, so every shunt capacitance on b or rfin transforms the degenerated input resistance down, and a
+longer LE hardly helps. A larger array (252 to 294 units) lowered Re(Zin) further and raised NF. The MIM was
+halved to 0.5 pF, the cascode base resistor halved to 5 ohm, and LB moved to 4.6 nH, which left S11 at -11.4 dB
+at worst with those loads (runs/findings.csv, cases L2 and F1).
+
+Cascode base without its resistor
+---------------------------------
+
+Shorting the cascode base resistor raised Re(Zin) by about 5 ohm, but with 0.1 nH of on-chip loop in series
+with the gndc downbond mu fell to 0.77 to 0.90. A resistor stays in series with the bases.
+
+Undamped pin bypass
+-------------------
+
+A 10 pF bypass from the iref pin straight to vss held S11 within 0.3 dB over 0 to 10 pF on the pin, but it
+resonates with the pin's bond wire and took mu from 1.20 to 1.10 at typical. A 20 ohm resistor in series with a
+5 pF bypass keeps the S11 change at 0.13 dB, and mu at 1.13 with the drawn loads.
+
+Supply current read before the core had settled
+-----------------------------------------------
+
+With the 10 to 1 mirror the reference current is 1.34 mA and r_b is 4.3 kohm, and at slow_cold the array only
+turned on after about 170 ns, as r_b charges the DC block. The powerup bench read 11.3 mA in its 200 to 245 ns
+window against 14.5 mA settled. The bench now reads the supply current from 300 to 345 ns and opens the tone
+window at 500 ns.
+
+Operating point stalled on the extracted core at slow_hot
+---------------------------------------------------------
+
+The extracted netlist runs every HBT with self-heating on. At slow_hot ngspice's gmin stepping stopped with a
+singular matrix at the pin bypass node and the sparam runs ran into their time-out. The same netlist with
+selft=0 converged in 8 s. Every simulation now runs with gmin = 1e-12, which converges at every corner.
