@@ -136,9 +136,9 @@ def unit(row, col, kind):
             rect("M1", x - 0.35, y - 3.33, x + 0.35, y + 3.78)
     elif kind == "replica":
         rect("M1", x - 0.45, y + 1.01, x + 0.45, y + 3.15)
-        rect("M1", x - 0.45, y - 3.35, x + 0.45, y - 1.02)
-        vias("M1", x - 0.45, y + 2.7, x + 0.45, y + 3.1)
-        stack("M1", "M3", x - 0.45, y - 3.35, x + 0.45, y - 2.95)
+        rect("M1", x - 0.45, y - 3.55, x + 0.45, y - 1.02)
+        stack("M1", "M3", x - 0.45, y + 2.7, x + 0.45, y + 3.1)
+        stack("M1", "M3", x - 0.45, y - 3.55, x + 0.45, y - 3.15)
     elif kind == "input":
         # base straight down to its Metal2 row, collector up to its Metal5 column
         rect("M1", x - 0.975, y - 1.9, x + 0.975, y - 1.02)
@@ -178,10 +178,11 @@ for row in range(INPUT_ROWS):
         unit(row, col, "replica" if (row, col) in replicas else "input")
     row_bus("M2", row, -0.785, 0.77)
     row_bus("M3", row, -0.785, 0.77)
-    row_bus("M2", row, -1.9, -1.3)
-    rect("M3", -16.0, row * PY - 3.35, (COLS - 1) * PX + PX / 2, row * PY - 2.95)
-    rect("M2", -13.5, row * PY + 2.7, (COLS - 1) * PX + PX / 2, row * PY + 3.1)
-    stack("M2", "M4", -13.5, row * PY + 2.6, -12.5, row * PY + 3.2)
+    rect("M2", -1.0, row * PY - 1.675, (COLS - 1) * PX + 1.0, row * PY - 1.475)
+    reach = max(col for r, col in REPLICAS if r == row) * PX + 0.45
+    rect("M3", -16.0, row * PY - 3.55, reach, row * PY - 3.15)
+    rect("M3", -13.5, row * PY + 2.7, reach, row * PY + 3.1)
+    stack("M3", "M4", -13.5, row * PY + 2.6, -12.5, row * PY + 3.2)
     # TopVia1 needs 0.42 um of TopMetal1 round it but only 0.1 um of Metal5, and the spine gives the former
     for col in E_COLS:
         x, y = unit_xy(row, col)
