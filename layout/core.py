@@ -40,6 +40,8 @@ C2_COLS = [2, 6, 14, 18]
 CENTRE = 10
 VB_COLS = [7, 10, 13]
 ROW_CASCODE = INPUT_ROWS + 1
+# input base row, from the unit centre
+B_ROW = (-1.725, -1.425)
 
 # straps, um
 E_STRAP = (-12.0, -5.0)
@@ -178,7 +180,7 @@ for row in range(INPUT_ROWS):
         unit(row, col, "replica" if (row, col) in replicas else "input")
     row_bus("M2", row, -0.785, 0.77)
     row_bus("M3", row, -0.785, 0.77)
-    rect("M2", -1.0, row * PY - 1.675, (COLS - 1) * PX + 1.0, row * PY - 1.475)
+    rect("M2", -1.0, row * PY + B_ROW[0], (COLS - 1) * PX + 1.0, row * PY + B_ROW[1])
     reach = max(col for r, col in REPLICAS if r == row) * PX + 0.45
     rect("M3", -16.0, row * PY - 3.55, reach, row * PY - 3.15)
     rect("M3", -13.5, row * PY + 2.7, reach, row * PY + 3.1)
@@ -478,7 +480,7 @@ segment("b", "strap", "TM2", B_STRAP[1] - B_STRAP[0], mean_distance(B_COLS, [CEN
 segment("b", "spine", "TM2", 2.0, input_mid - 1.825 - B_STRAP[1], len(B_COLS))
 via_segments("b", "spine stack", stack_vias("M2", "M4", (-3.2, -2.6, -1.2, -1.3))
              + stack_vias("M4", "TM1", (-2.9, -2.35, -1.5, -1.3), 0.1) + [("TM1", 1)], INPUT_ROWS * len(B_COLS))
-segment("b", "row", "M2", 0.6, mean_distance(range(COLS), B_COLS), INPUT_ROWS)
+segment("b", "row", "M2", B_ROW[1] - B_ROW[0], mean_distance(range(COLS), B_COLS), INPUT_ROWS)
 via_segments("b", "unit", [("M1", via_grid("M1", -0.975, -1.9, 0.975, -1.25)[0])], INPUT_ROWS * COLS - len(REPLICAS))
 
 cascode_mid = (ROW_CASCODE + (CASCODE_ROWS - 1) / 2) * PY
