@@ -171,9 +171,10 @@ and draws the wiring as rectangles. The passive sizes are constants at the top o
 | Dummy units | a ring round both arrays with one row shared between them, every terminal on vss (LVS drops them as shorted devices) |
 | Substrate ties | ptap1 strips beside the two dummy columns, the only substrate contacts, on vss |
 | Emitter | Metal2 and Metal3 rows, four TopMetal1 spines down to a strap below the array, e pin at its centre |
-| Base | Metal2 rows, three TopMetal2 spines down to a strap that the dc block and the base-emitter MIM feed at its centre |
+| Base | Metal2 rows 0.3 um wide below the emitter rows, three TopMetal2 spines down to a strap that the dc block and the base-emitter MIM feed at its centre |
 | Cascode base | Metal3 rows, three TopMetal2 spines up to the 5 ohm resistor and the 10 pF bypass centred above the array, gndc pin on the bypass's bottom plate |
 | Bias | r_b in the middle of the ten r_ref segments, all the same way up, below the array; replica bypass and pin bypass on the left |
+| Replica wiring | ref and rbase on Metal3 rows at the top and bottom of each input row, fed from the left and ending at the row's last replica unit |
 | Supply bypass | lower left corner with its damping resistor, vcc taken round the right side to the cascode feed |
 
 The deck refuses a MIM over 5625 um2, so each capacitor above 5000 um2 is drawn as parallel strips of equal area,
@@ -186,3 +187,20 @@ only record of the straps' inductance.
 
 The extracted netlist (`signoff extract signoff/core.toml fagel_core`) writes every npn13G2 without selft=0, and it
 keeps the 111 dummy units, whose terminals are all on vss.
+
+Every femtofarad from b to a net other than e lowers the input resistance, and the b-e part adds to the base-emitter
+MIM. The extraction gives the following coupling capacitances on b.
+
+| Net | Capacitance to b |
+|---|---|
+| e | 175 fF |
+| vss | 131 fF |
+| c1 | 26 fF |
+| rbase | 16 fF |
+| rfin | 15 fF |
+| ref | 3 fF |
+| others | 2 fF |
+
+About half of the vss part comes from the base stacks, the dc block's top plate and the tab, and the rest from
+the rows and the units' own base contacts. The rfin part is the dc block's top plate fringing onto its own bottom
+plate.
