@@ -9,13 +9,13 @@ import pya
 import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 # passives, (w, l) in um as in the schematic
-CDC = (82.0, 82.0)  # xinput.xcdc
+CDC = (57.7, 57.7)  # xinput.xcdc
 CBE = (18.3, 18.3)  # xinput.xcbe
 CPIN = (57.0, 57.0)  # xbias.xfeed.xcpin
 CBYP_REF = (115.0, 115.0)  # xbias.xfeed.xcbyp
 CBYP_VB = (82.0, 82.0)  # xcbias.xcbyp
 CBYP_VCC = (115.0, 115.0)  # xdecap.xcbyp
-RBASE = (40.0, 0.5)  # xcascode.xrbase
+RBASE = (80.0, 0.5)  # xcascode.xrbase
 RISO = (3.3, 1.0)  # xbias.xfeed.xriso
 RPIN = (10.0, 0.5)  # xbias.xfeed.xrpin
 RB = (3.0, 9.0)  # xbias.xfeed.xrb

@@ -1,8 +1,8 @@
 .subckt fagel_cascode e c vb vss
 
-* 5 ohm in series with the bases keeps the common base resistive above the bypass resonance
-* its noise reaches the input through cbc of the input array, and with none mu falls to 0.8
-xrbase vb base vss rppd w=40u l=0.5u b=0
+* 2.5 ohm in series with the bases keeps the common base resistive above the bypass resonance
+* its noise reaches the input through cbc of the input array, and it lowers Re(Zin), but with none mu falls to 0.8
+xrbase vb base vss rppd w=80u l=0.5u b=0
 
 * 210 units at the input array's density
 xq1 c base e vss npn13G2 Nx=1 selft=0

@@ -1,8 +1,9 @@
 .subckt fagel_input in b c e vss
 
-* dc block, 10 pF
+* dc block, 5 pF
 * top plate on b, so the bottom plate's substrate capacitance hangs on the pad side
-xcdc b in cap_cmim w=82u l=82u
+* 5 pF rather than 10 halves that plate, and LB takes up the extra reactance
+xcdc b in cap_cmim w=57.7u l=57.7u
 
 * added base-emitter capacitance, 0.5 pF
 * it lowers the array's fT so LE grows well past the downbond, and a MIM moves less over the corners than the hbts
