@@ -2,10 +2,12 @@ Design review
 =============
 
 Fagel's plan went through a design review before any design work, and a second review of the plan added three
-cases (S1 to S3). Each finding is kept below with the fix in the design and the run that covers it. Figures
-are from the schematic with estimated wire loads. "signoff run" means ``signoff run signoff/fagel.toml`` as
-``make test`` runs it (runs/signoff_runs.csv), and "findings" means ``make findings`` (runs/findings.csv), whose
-cases each edit one thing in a copy of the project.
+cases (S1 to S3). The first cut was then reviewed on its own runs (F1 to F6), and the plan for the drawn core had
+a review of its own (L1 to L6). Each finding is kept below with the fix in the design and the run that covers
+it. "signoff run" means ``signoff run signoff/fagel.toml`` as ``make test`` runs it (runs/signoff_runs.csv),
+which simulates the extracted core inside the whole circuit and board fixture. "findings" means ``make findings``
+(runs/findings.csv), whose cases each edit one thing in a copy of the project and run the schematic
+(``signoff sim --schematic``), without wire loads unless the case adds the drawn loads of L2.
 
 .. list-table::
    :header-rows: 1

@@ -15,12 +15,14 @@ WORKERS = 4
 
 SELF_HEATING = [(f"spice/{cell}.sp", "selft=0", "selft=1") for cell in ("fagel_input", "fagel_cascode", "fagel_bias")]
 VSS_ON_GNDE = [("benches/board.sp", "gndc gndv gndv fagel", "gndc gndv gnde fagel")]
-BASE_RESISTOR = "xrbase vb base vss rppd w=40u l=0.5u b=0"
+BASE_RESISTOR = "xrbase vb base vss rppd w=80u l=0.5u b=0"
 BASE_RESISTOR_SHORTED = [("spice/fagel_cascode.sp", BASE_RESISTOR, "xrbase vb base vss rppd w=4000u l=0.5u b=0")]
+BASE_RESISTOR_5 = [("spice/fagel_cascode.sp", BASE_RESISTOR, "xrbase vb base vss rppd w=40u l=0.5u b=0")]
 BASE_RESISTOR_10 = [("spice/fagel_cascode.sp", BASE_RESISTOR, "xrbase vb base vss rppd w=20u l=0.5u b=0")]
+DC_BLOCK_10P = [("spice/fagel_input.sp", "xcdc b in cap_cmim w=57.7u l=57.7u", "xcdc b in cap_cmim w=82u l=82u")]
 IREF_RAMP = "(10u + ({iref} - 10u) * min(time / 20n, 1))"
 IREF_MISSING = [("benches/powerup.sp", IREF_RAMP, "10u")]
-BYPASS_ON_GNDE = [("spice/fagel.sp", "xcore rfin e c2 vcc iref gndc vss fagel_core", "xcore rfin e c2 vcc iref gnde vss fagel_core")]
+BYPASS_ON_GNDE = [("spice/fagel.sp", "xstraps rfin rfinc ec e gndcc gndc fagel_straps", "xstraps rfin rfinc ec e gndcc gnde fagel_straps")]
 ISOLATION = "xriso iref ref vss rppd w=3.3u l=1u b=0"
 NO_IREF_RESISTOR = [("spice/fagel_bias.sp", ISOLATION, "xriso iref ref vss rppd w=2000u l=0.5u b=0")]
 PIN_BYPASS_UNDAMPED = [("spice/fagel_bias.sp", "xrpin iref pinb vss rppd w=10u l=0.5u b=0", "xrpin iref pinb vss rppd w=4000u l=0.5u b=0")]
@@ -75,6 +77,9 @@ def replica_fault():
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 
 CASES = [
+    ("schematic", "as built", "noise", CORNERS, []),
+    ("schematic", "as built", "sparam", CORNERS, []),
+    ("schematic", "as built", "powerup", ["typical", "slow_cold"], []),
     ("R5", "self-heating off (as built)", "noise", ["typical"], []),
     ("R5", "self-heating on", "noise", ["typical"], SELF_HEATING),
     ("R5", "reference current left at 10 uA through power-up", "powerup", ["fast_cold"], IREF_MISSING),
@@ -106,7 +111,9 @@ CASES = [
     ("L2", "drawn loads (as built)", "sparam", CORNERS, DRAWN_LOADS),
     ("L2", "drawn loads (as built)", "noise", ["typical", "slow_hot"], DRAWN_LOADS),
     ("L2", "drawn loads, pin bypass undamped", "sparam", CORNERS, DRAWN_LOADS + PIN_BYPASS_UNDAMPED),
+    ("F1", "drawn loads, cascode base resistor 5 ohm", "sparam", CORNERS, DRAWN_LOADS + BASE_RESISTOR_5),
     ("F1", "drawn loads, cascode base resistor 10 ohm", "sparam", CORNERS, DRAWN_LOADS + BASE_RESISTOR_10),
+    ("F1", "drawn loads, 10 pF dc block", "sparam", CORNERS, DRAWN_LOADS + DC_BLOCK_10P),
     ("F1", "drawn loads, cascode base resistor shorted", "sparam", ["typical", "fast_cold"], DRAWN_LOADS + BASE_RESISTOR_SHORTED),
     ("F1", "drawn loads, 252 units", "sparam", ["typical"], DRAWN_LOADS + array_units(252)),
     ("F1", "drawn loads, 294 units", "sparam", ["typical"], DRAWN_LOADS + array_units(294)),
