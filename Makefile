@@ -47,8 +47,10 @@ clean:
 	rm -rf build
 
 # the strap estimate is remade with the gds, and the sign-off compares it with the committed copies
+# the kit's via PCell writes a fixed file name in TMPDIR, so each build keeps its own
 gds:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/core.py build/gds/fagel_core.gds
+	@mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/core.py build/gds/fagel_core.gds
 	$(PYTHON) scripts/straps.py build/gds/fagel_core.straps.csv build/gds/straps.csv build/gds/straps.sp
 
 straps: gds

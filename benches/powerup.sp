@@ -19,7 +19,10 @@ rsrc src p1 50
 rload out 0 50
 
 .save v(src) v(out) v(vsup) v(irefb) i(vsup)
-.save v(xboard.xdut.ec) v(xboard.xdut.xcore.c1) v(xboard.xdut.c2) v(xboard.xdut.xcore.xbias.ref)
+.save v(xboard.xdut.ec) v(xboard.xdut.xcore.c1) v(xboard.xdut.c2) v(xboard.xdut.xcore.ref)
+
+* the KLU solver, since the extracted core's matrix has about 5,000 equations (.noise refuses it, so only the transients set it)
+.options klu
 
 .control
 set wr_singlescale
@@ -36,7 +39,7 @@ print idd_ma
 * every HBT: input array, cascode and replica, over power-up and the tone
 let vce_input = v(xboard.xdut.xcore.c1) - v(xboard.xdut.ec)
 let vce_cascode = v(xboard.xdut.c2) - v(xboard.xdut.xcore.c1)
-let vce_replica = v(xboard.xdut.xcore.xbias.ref) - v(xboard.xdut.ec)
+let vce_replica = v(xboard.xdut.xcore.ref) - v(xboard.xdut.ec)
 meas tran vce_input_max max vce_input
 meas tran vce_cascode_max max vce_cascode
 meas tran vce_replica_max max vce_replica

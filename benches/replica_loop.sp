@@ -39,7 +39,7 @@ let replica_open_ma = 1000 * i(vinject)
 let supply_open_ma = -1000 * i(vsup)
 let supply_closed_ma = -1000 * i(vsupc)
 let ref_open_v = v(ref)
-let ref_closed_v = v(xclosed.xdut.xcore.xbias.ref)
+let ref_closed_v = v(xclosed.xdut.xcore.ref)
 print replica_open_ma supply_open_ma supply_closed_ma ref_open_v ref_closed_v
 
 * voltage injection

@@ -1,4 +1,4 @@
-.subckt fagel_bias iref b e vss
+.subckt fagel_bias iref ref b e vss
 
 * the replica's collectors and the top of r_ref meet only here, so the loop testbench can open the mirror there
 xfeed iref ref b e vss fagel_bias_feed

@@ -8,7 +8,7 @@
 
 xinput rfin b c1 e vss fagel_input
 xcascode c1 c2 vb vss fagel_cascode
-xbias iref b e vss fagel_bias
+xbias iref ref b e vss fagel_bias
 xcbias vcc vb gndc vss fagel_cbias
 xdecap vcc vss fagel_decap
 
