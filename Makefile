@@ -33,7 +33,7 @@ findings:
 budget:
 	$(PYTHON) scripts/budget.py
 
-crossings:
+crossings: gds
 	$(PYTHON) scripts/crossings.py
 
 runs:

@@ -137,3 +137,39 @@ Operating point stalled on the extracted core at slow_hot
 The extracted netlist runs every HBT with self-heating on. At slow_hot ngspice's gmin stepping stopped with a
 singular matrix at the pin bypass node and the sparam runs ran into their time-out. The same netlist with
 selft=0 converged in 8 s. Every simulation now runs with gmin = 1e-12, which converges at every corner.
+
+Input match on the extracted core
+---------------------------------
+
+The first extraction of the drawn core put 367 fF on the input base against the 100 fF that the schematic had
+carried, and 175 fF of it to e. With the 10 pF DC block and the 5 ohm cascode base resistor, S11 at slow_hot was
+-8.4 dB. The DC block went to 5 pF, which halves its bottom plate, with LB taking up the extra reactance, and
+the cascode base resistor to 2.5 ohm, which raises Re(Zin), while mu stays at 1.13 or more. The layout's base
+spines were narrowed, which took the base's capacitance from 226 to 193 fF before the DC block changed. S11 is
+-10.7 dB at worst on the extracted core, which meets the limit but not the 3 dB margin that the plan asked for
+on the schematic (signoff/pending).
+
+Probe lost in the extraction
+----------------------------
+
+The replica loop and power-up benches probed the replica node as ``xcore.xbias.ref``. The extraction flattens
+fagel_core, so the node became ``xbias_ref`` and the replica loop's closed-loop measure failed on every corner.
+ref is now a port of fagel_bias, so the node is ``ref`` in fagel_core in both the schematic and the extraction.
+
+Two fault builds sharing one file
+---------------------------------
+
+The two replica-ratio fault entries each rebuild the GDS with ``make gds``, and they ran at the same time. The
+kit's via PCell writes its code to a fixed file name in the temporary folder, and one build read the other's
+half-written file. ``make gds`` gives KLayout a TMPDIR inside the build folder of its own copy.
+
+Transients over their time-out on the extracted core
+----------------------------------------------------
+
+With the extracted core the two-tone and power-up benches ran past their 25 and 15 minute time-outs in a whole
+sign-off run. The extraction has about 5,150 equations and 552 HBTs with self-heating on, and a time point cost
+about 17 ms. In a 60 ns power-up at typical, self-heating off would save 30 % and dropping the 111 dummy units
+11 %, but the extraction keeps self-heating and the plan keeps the dummies. The KLU solver saves 20 % and is set
+in the two transient benches (.noise refuses it). The two-tone window opens after 75 ns instead of 150 ns, since
+the DC block is now 5 pF, and IIP3 moved by under 0.01 dB at typical on the schematic. The two-tone bench has
+30 minutes and the power-up bench 25.
