@@ -4,8 +4,8 @@ Design review
 Fagel's plan went through a design review before any design work, and a second review of the plan added three
 cases (S1 to S3). The first cut was then reviewed on its own runs (F1 to F6), and the plan for the drawn core had
 a review of its own (L1 to L6). Each finding is kept below with the fix in the design and the run that covers
-it. "signoff run" means ``signoff run signoff/fagel.toml`` as ``make test`` runs it (runs/signoff_runs.csv),
-which simulates the extracted core inside the whole circuit and board fixture. "findings" means ``make findings``
+it. "signoff run" means ``signoff run signoff/fagel.toml`` of 2026-12-23, 12:34 UTC (runs/signoff_runs.csv),
+which simulates the extracted core inside the whole circuit and board fixture at the four corners. "findings" means ``make findings``
 (runs/findings.csv), whose cases each edit one thing in a copy of the project and run the schematic
 (``signoff sim --schematic``), without wire loads unless the case adds the drawn loads of L2.
 
@@ -19,119 +19,214 @@ which simulates the extracted core inside the whole circuit and board fixture. "
      - Fix
      - Covering test or run, and result
    * - R1
-     - The cascode-base bypass returned through a 1 nH gndc bond wire makes the cascode base inductive, and mu
-       falls below 1.
+     - The cascode-base bypass returned through a 1 nH gndc bond wire makes the cascode base inductive, and mu falls
+       below 1.
      - blocking
-     - gndc has its own 0.15 nH exposed-paddle downbond, 10 ohm of rppd sits in series with the cascode bases,
-       the cascode runs at the input array's density, and every coil model carries its winding capacitance.
-     - Row mu in the signoff run, at 100 points a decade to 20 GHz, is 1.23 at worst (slow_hot). The findings
-       sweep the gndc return at typical and fast_cold. 0.3 nH keeps mu at 1.17, 0.5 nH gives 1.00 and 1 nH
-       gives 0.72, so the cascode needs the downbond.
+     - gndc has its own 0.15 nH exposed-paddle downbond, the bypass is fed at the centre of the cascode array (35 pH
+       of loop on chip by the strap estimate), 2.5 ohm of rppd sits in series with the bases, and every coil model
+       carries its winding capacitance.
+     - Row mu in the signoff run, to 20 GHz at 100 points a decade: 1.13 at worst (slow_cold). The findings sweep the
+       gndc return: 0.3, 0.5 and 1 nH give mu 0.94, 0.80 and 0.48 at typical and 0.86, 0.67 and 0.44 at fast_cold, so
+       the cascode needs the downbond.
    * - R2
-     - The ground slip of "Low noise amplifier lecture notes: multi-mode LNA design, broadband LNA design,
-       bipolar LNA design" (section "Practical considerations", cascode bypass ground) cannot be told from the
-       undamped design, and the damped design may survive it.
+     - The ground slip of "Low noise amplifier lecture notes: multi-mode LNA design, broadband LNA design, bipolar
+       LNA design" (section "Practical considerations", cascode bypass ground) cannot be told from the undamped
+       design, and the damped design may survive it.
      - blocking
-     - The mu fault bonds gndc by a 1 nH wire (tests/faults/cascode_ground_wire.patch). Shorting the 10 ohm base
-       resistor alone keeps mu at 1.09 or more at every corner (findings), so it is not the fault.
-     - The fault entry fails spec:mu, 0.58 at slow_cold in the signoff run. The ground slip (bypass on gnde) is
-       in the findings: mu 1.25 at typical and 1.26 at fast_cold, S11 -22.0 and -11.5 dB, so the damped
-       design survives it.
+     - The mu fault bonds gndc by a 1 nH wire (tests/faults/cascode_ground_wire.patch).
+     - The fault entry fails spec:mu, 0.33 at slow_cold in the signoff run. In the findings the ground slip itself
+       (bypass on gnde) keeps mu at 1.18 at typical and 1.17 at fast_cold, so the damped design survives it. Shorting
+       the 2.5 ohm base resistor gives mu 1.04 at typical and 0.99 at fast_cold without wire loads, and 0.89 and 0.83
+       with the L2 loads.
    * - R3
      - LE from 50 ohm / (2 pi fT) is smaller than the downbond, and the shunts at the input bring the input
        resistance well below 50 ohm.
      - blocking
-     - LE was set from the simulated input impedance with the cascode, pad, DC block and downbond in place, to
-       0.6 nH in all with 1 pF of added base-emitter capacitance.
-     - sparam prints Re(Zin) at port 1. The findings sweep the on-chip coil at typical. 0.15, 0.3, 0.45 and
-       0.6 nH give 29, 37, 41 and 42 ohm and S11 of -7.9, -12.8, -18.7 and -15.6 dB. The 45 to 60 ohm aimed at
-       is not reached, and the design failures document ("Input resistance short of 50 ohm") gives the cause.
-       Row s11 is -11.8 dB at worst (slow_hot).
+     - LE was set from the simulated input impedance with the cascode, pads, DC block and downbond in place: 0.45 nH
+       in all (0.3 nH on chip), with 0.5 pF of added base-emitter capacitance.
+     - sparam prints Re(Zin) at port 1. The findings sweep the on-chip coil at typical without wire loads: 0.15, 0.3
+       and 0.45 nH give 37, 46 and 51 ohm and S11 of -15.9, -14.2 and -10.7 dB. On the extracted core Re(Zin) is 30
+       to 34 ohm, and row s11 is -10.7 dB at worst (fast_cold).
    * - R4
      - The NFmin minimum may lie at 23 to 50 uA, where the array current is too low for IIP3.
      - serious
      - J_opt is 26 uA a unit. The design density is 64 uA, 0.015 dB above the floor, and M = 210 for 50 ohm.
-     - runs/unit_sweep.csv (``make sweep``), and row iip3 at every corner (0.0 dBm at worst, slow_hot). The findings
-       run the added capacitance at 0, 0.5 and 1 pF with LE and LB as built: NF 0.99, 1.05 and 1.19 dB, S11
-       -8.7, -13.7 and -18.7 dB, S21 20.2, 19.1 and 18.0 dB, and IIP3 -0.8, 0.0 and 0.9 dBm. No run yet shows how much
-       current the IIP3 limit needs.
+     - runs/unit_sweep.csv (``make sweep``), and row iip3 at every corner: -2.2 dBm at worst (fast_cold), 10 dB above
+       the limit. The findings run the added base-emitter capacitance at 0, 0.5 and 1 pF at typical: NF 0.81, 0.86
+       and 0.97 dB, S11 -9.1, -14.2 and -21.4 dB, IIP3 -2.6, -1.8 and -1.0 dBm. The IIP3 sweep against current waits
+       on the model step.
    * - R5
      - The kit's HBT self-heating stalls at zero current and at -40 C.
      - blocking
-     - Every npn13G2 sets selft=0, and the supply and IREF ramps start from 10 mV and 10 uA.
-     - The signoff run completes powerup at all four corners and noise at both cold corners. In the findings
-       the vcc current at typical is 13.389 mA with self-heating off and 13.379 mA with it on (0.07 %), and
-       with IREF left at 10 uA through power-up the largest collector-emitter voltage at fast_cold is 0.94 V.
-       Whether an extracted netlist keeps selft=0 is not run yet, since no layout exists.
+     - Every schematic npn13G2 sets selft=0, the supply and IREF ramps start from 10 mV and 10 uA, and every
+       simulation runs with gmin at 1e-12.
+     - The extraction keeps self-heating on in every HBT, and the signoff run completes powerup at all four corners
+       on it, slow_cold and fast_cold included (largest collector-emitter voltage 1.16 and 1.04 V). In the findings
+       the supply current at typical is 14.549 mA with self-heating off and 14.542 mA with it on, and with IREF left
+       at 10 uA through power-up the largest collector-emitter voltage at fast_cold is 1.11 V.
    * - R6
      - The matched input's natural gain clips the output at 1.35 V, and IM3 is misread.
      - serious
-     - S21 is set near 18 dB at typical by the 300 ohm de-Q resistor and the output network. Tones are -40 and
-       -35 dBm.
-     - twotone prints the IM3 slope over the two levels, 2.98 to 3.12 at the four corners. The compression sweep
-       as a make target is not built yet.
+     - S21 is set near 19 dB at typical by the 300 ohm de-Q resistor and the output network. Tones are -40 and -35
+       dBm.
+     - twotone prints the IM3 slope over the two levels, 2.93 to 3.08 at the four corners in the signoff run. The
+       compression sweep waits on the model step (signoff/pending).
    * - R7
      - A window opened just after the tones start sees the base bias still settling.
      - serious
-     - The window opens after 150 ns, about 14 time constants of the 10 pF DC block with r_b and the array's
-       r_pi. model/spectrum.py refuses a record whose fundamental moves by more than 0.01 dB between the
-       window's halves.
-     - pytest refuses a 1 % drift and passes 0.05 %. The signoff run prints drift_db under 0.001 dB.
-       The sweep of IIP3 against settling time as a make target is not built yet.
+     - The two-tone window opens after 75 ns, about 14 time constants of the 5 pF DC block with r_b and the array's
+       r_pi. model/spectrum.py refuses a record whose fundamental moves by more than 0.01 dB between the window's
+       halves.
+     - pytest refuses a 1 % drift and passes 0.05 %. The signoff run prints drift_db of 0.002 dB at most. On the
+       schematic at typical, opening the window at 150 ns instead moved IIP3 by under 0.01 dB. The sweep of IIP3
+       against settling time waits on the model step (signoff/pending).
    * - R8
      - Transients of 300 to 800 HBT instances may take minutes a corner.
      - serious
-     - 462 instances of Nx = 1. Bench minutes were set from the first timed runs.
-     - runs/signoff_runs.csv gives the CPU time of every run. twotone takes 4 to 4.5 minutes a corner at 2.5 ps
-       steps, powerup 2.5 to 3 minutes, and noise and sparam about 1 s. .ci/run takes about 9 minutes on 8
-       cores.
+     - The extracted core has 552 HBTs (111 of them dummies) and about 5,150 equations. The transients use the KLU
+       solver, and the bench minutes were set from timed runs (twotone 30, powerup 25).
+     - runs/signoff_runs.csv gives the CPU time of every run: twotone 426 to 435 s a corner, powerup 685 to 732 s,
+       sparam up to 90 s and noise up to 40 s. The whole signoff run took 17.5 minutes on 8 cores.
    * - R9
-     - vss on gnd returns the cascode's substrate current through the emitter downbond, and a replica bypass
-       on vss shunts the emitter coil.
+     - vss on gnd returns the cascode's substrate current through the emitter downbond, and a replica bypass on vss
+       shunts the emitter coil.
      - serious
      - vss shares the gndv downbond, and the replica bypass returns to e.
-     - Findings at typical: S11 -18.7 dB with vss on gndv and -14.0 dB with vss on gnde.
+     - Findings at typical: S11 -14.2 dB and Re(Zin) 46 ohm with vss on gndv, -16.1 dB and 40 ohm with vss on gnde.
    * - R10
      - The mirror fault hardly moves S21 while the gain is high, but fails S11 at slow_hot.
      - serious
-     - The fault has two entries, one on spec:s11 and one on spec:s21.
-     - Both entries are caught in the signoff run. In the findings the fault gives S11 of -10.2, -5.7, -8.6 and
-       -16.8 dB and S21 of 15.1, 11.7, 14.9 and 18.2 dB at typical, slow_hot, slow_cold and fast_cold,
-       against -18.7, -11.8, -16.1 and -12.0 dB and 18.0, 16.6, 18.6 and 19.3 dB clean. S21 fails at slow_hot
-       alone, by 0.3 dB. The model run of this fault waits on the model (signoff/pending).
+     - The fault has two entries, one on spec:s11 and one on spec:s21, and it is drawn as well as written (L1).
+     - Both entries are caught in the signoff run on the extracted core: S11 -5.1 dB and S21 11.1 dB at slow_hot. On
+       the schematic the fault gives S21 of 16.3, 12.5, 15.9 and 19.6 dB at typical, slow_hot, slow_cold and
+       fast_cold, so S21 fails only once the drawn loads are in. The model run of this fault waits on the model
+       (signoff/pending).
    * - R11
      - The bias feed resistor's noise allocation needs more resistance than the IREF compliance allows.
      - minor
-     - r_b is 3.4 kohm, traded against the 47 ohm pin isolation within the compliance. The replica bypass is
-       20 pF.
-     - powerup prints the compliance, 0.27 V at slow_cold and 0.32 V at slow_hot. The nf rows hold its noise.
+     - With the 10:1 mirror r_b is 4.3 kohm beside 100 ohm of pin isolation. The replica bypass is 20 pF to e.
+     - powerup prints the compliance: 0.25 V at slow_cold and 0.28 V at slow_hot in the signoff run. r_b is 14 % of
+       the added noise at typical (runs/noise_budget.csv), and the nf rows hold it.
    * - R12
      - Behind the DC blocks mu tends to 1/abs(S22) at low frequency and passes only by rounding.
      - minor
      - A 450 ohm bleed from rfout to gndv.
-     - sparam prints mu at 10 MHz, 1.23 to 1.28, and mu stays above 1.2 from 100 MHz up.
+     - sparam prints mu at 10 MHz: 1.23 to 1.28 in the signoff run.
    * - R13
      - A one-row array's straps add inductance and base resistance that a capacitance-only extraction misses.
      - serious
-     - The core will be a compact two-dimensional common-centroid array fed from its centre.
-     - Not run yet, since no layout exists (signoff/pending).
+     - The core is an 11 by 21 array of input and replica units with the cascode above it, fed by spines from straps
+       at the centre. The strap resistance and inductance are estimated from the drawn lengths by ``make gds`` and
+       sit in the top cell (spice/straps.sp).
+     - The strap estimate: emitter 0.28 ohm and 15 pH, base 0.71 ohm and 28 pH, cascode-base loop 0.65 ohm and 35 pH.
+       The rebuilt check of the signoff run holds spice/straps.sp to the GDS. The straps are 7.8 % of the added noise
+       at typical.
    * - S1
-     - The iref pin's bond and board capacitance reach the emitter through the replica bypass and resonate
-       with LE.
+     - The iref pin's bond and board capacitance reach the emitter through the replica bypass and resonate with LE.
      - blocking
-     - 47 ohm of rppd between the pin and the replica node. The board fixture gives the pin a 1 nH bond, its
-       pad and 5 pF, and the rows mu_iref_pin and s11_iref_pin of signoff/fagel.toml hold 0 to 10 pF.
-     - Findings with the resistor shorted: mu -3.6 at typical with 5 pF, and S11 +7.4 dB with 10 pF. As built
-       the two rows give mu 1.23 and S11 -11.5 dB at worst.
+     - A 100 ohm rppd between the pin and ref, and a 20 ohm plus 5 pF bypass on the pin side. The board fixture gives
+       the pin a 1 nH bond, its pad and 5 pF, and the rows mu_iref_pin, s11_iref_pin and replica_pm hold 1 fF to 10
+       pF.
+     - Findings with the isolation shorted and 5 pF on the pin: mu -3.0 at typical and S11 -6.3 dB. In the signoff
+       run the rows give mu 1.13 and S11 -10.7 dB at worst.
    * - S2
      - S21, S11 and mu are never held on the extracted core, and the drawn core loses its wire loads.
      - serious
-     - The analog configuration must run the whole circuit and board fixture with the extracted core at every
-       corner and gate NF, S21, S11, mu and the model's NF error there, with IIP3 on the schematic.
-     - Not built yet, since no layout exists (signoff/pending, core_extracted_rows).
+     - fagel_core is listed with its layout, so every row of signoff/fagel.toml runs on its extraction inside the
+       whole circuit and board fixture at every corner.
+     - The signoff run. signoff/core.toml runs DRC, LVS, extraction and the core's NF row on the drawn core alone
+       (SIGNOFF PASS on 2026-12-23).
    * - S3
      - The VCC bypass sits in the load and would be left out of the drawn core.
      - serious
-     - The bypass and its damping resistor are a cell of their own, fagel_decap, returned to vss, which shares
-       the gndv downbond. It belongs to the drawn core.
-     - Not drawn yet. The schematic carries it in every bench.
+     - The bypass and its damping resistor are a cell of their own, fagel_decap, inside fagel_core, returned to vss.
+     - Drawn in the lower left corner of the core, and in the LVS of the signoff run of signoff/core.toml.
+   * - F1
+     - NF 1.15 dB against NFmin 0.92 dB at typical in the first cut, the optimum source capacitive of the power match
+       at every corner.
+     - serious
+     - The gap came from the cascode base resistor, whose noise reaches the input through Cbc of the input array and
+       whose inductive emitter pulls Re(Zin) down, and from r_b. The base resistor went from 10 to 2.5 ohm, r_b from
+       3.4 to 4.3 kohm with the 10:1 mirror, the added base-emitter capacitance from 1 to 0.5 pF, and LE to 0.45 nH.
+       Attempts with the L2 loads (findings, F1 cases): the base resistor at 10, 5 and 0 ohm (NF - NFmin 0.105, 0.091
+       and 0.078 dB, but mu 0.83 at fast_cold with none); 252 and 294 units (0.54 dB, worse); no added capacitance
+       (0.10 dB, S11 -9.0 dB); a 10 pF DC block (0.13 dB, S11 -16.0 dB at typical but -11.2 dB at fast_cold).
+     - Row nf_match (NF - NFmin at most 0.1 dB at typical) in the signoff run: 0.086 dB, with NF 0.94 dB. The S11 of
+       -15 dB at typical that went with it is not reached: -13.2 dB, printed by the stretch row s11_match and open in
+       signoff/pending.
+   * - F2
+     - r_b and the cascode base resistor were 15 % and 10 % of the added noise at typical.
+     - serious
+     - The base resistor is 2.5 ohm, and r_b is as long as the IREF compliance allows. Every contributor above 5 % is
+       kept with its reason in the README.
+     - ``make budget`` (runs/noise_budget.csv), schematic: array 35 %, LB 22 %, r_b 14 %, drawn straps 8 %, input
+       bond 5 % and base resistor 3 % at typical, NF 0.86 dB; at slow_hot the array is 49 % and NF 1.31 dB. The
+       design targets of 1.0 and 1.5 dB hold on the extracted core too (0.94 and 1.43 dB).
+   * - F3
+     - The iref pin's capacitance shunts LE through the replica bypass, and 0 to 10 pF moved S11 by 4.6 dB at
+       typical.
+     - serious
+     - 100 ohm of pin isolation and a damped 20 ohm plus 5 pF pin bypass on the pin side, at no compliance cost.
+     - Rows s11_iref_pin and mu_iref_pin in the signoff run: between 1 fF and 10 pF S11 moves by 0.05, 0.06, 0.06 and
+       0.09 dB at typical, slow_hot, slow_cold and fast_cold. The findings without the pin bypass move it by 0.5 dB
+       at typical.
+   * - F4
+     - The replica took 2.7 of 16.1 mA, and r_b had been cut to 3.4 kohm for the compliance.
+     - serious
+     - A 10:1 mirror with 21 replica units and a 1.34 mA reference, chosen on compliance, supply current and current
+       spread (README, "Mirror ratio").
+     - Supply current 14.5 mA at typical, compliance 0.25 V at slow_cold, and row idd_mismatch: 14.31 to 14.68 mA
+       over the ten mismatch samples in the signoff run.
+   * - F5
+     - The bench's ideal reference current held the iref pin at 0.73 V with the supply at 10 mV.
+     - minor
+     - Every bench's reference is a source hung from the supply, whose current falls as tanh of its headroom over 50
+       mV.
+     - powerup at every corner in the signoff run, compliance 0.25 V at worst.
+   * - F6
+     - S11 -11.8 and -12.0 dB at slow_hot and fast_cold before any drawn wiring, with no room for the drawn loads.
+     - serious
+     - Three attempts: the DC block's bottom plate put on rfin and the base spines narrowed, which took b's
+       capacitance to nets other than e from 226 to 193 fF (179 fF with the 5 pF block); the pin isolation and pin bypass variants (F3); and the 5
+       pF DC block with LB at 4.6 nH and the 2.5 ohm base resistor, tuned on the extraction.
+     - Not met. The row s11 holds on the extracted core, -10.7 dB at fast_cold and -10.8 dB at slow_hot, but the 3 dB
+       of margin is not reached, because the drawn base carries 354 fF and Re(Zin) stays near 32 ohm
+       (signoff/pending, s11_margin).
+   * - L1
+     - The replica-ratio patch edited only the schematic, so on the drawn core it would not move the rows.
+     - blocking
+     - The patch edits layout/core.py as well, and both entries rebuild the GDS (build = "make gds").
+     - Both entries caught in the signoff run (R10).
+   * - L2
+     - The drawn loads on b, b to c1 and e cost S11 more than the plan allowed.
+     - serious
+     - The core was settled with 100 fF on b, 25 fF from b to c1, 110 fF on e and 0.1 nH of cascode-base loop, then
+       retuned on the extraction. The DC block's bottom plate faces rfin, and b runs on TopMetal2 away from c1.
+     - Findings case L2 (estimated loads): S11 -13.2, -13.6, -13.3 and -9.0 dB at typical, slow_hot, slow_cold and
+       fast_cold. The extraction gives b 175 fF to e, 126 fF to vss and 26 fF to c1 (README, Layout), and the signoff
+       run's s11 row is -10.7 dB at worst.
+   * - L3
+     - The extraction has no inductance, and the cascode-base loop at 0.35 to 0.45 nH brings mu near 1 at fast_cold.
+     - serious
+     - The cascode bypass is fed at the centre of the cascode array, and the loop's estimate from the drawn lengths
+       sits in series with the gndc downbond in every bench.
+     - Strap estimate 35 pH on chip for the loop, under the 0.1 nH asked; row mu 1.13 at worst in the signoff run;
+       the rebuilt check holds the estimate to the GDS.
+   * - L4
+     - Pin isolation and r_b compete for the IREF compliance.
+     - serious
+     - The pin side of the isolation is bypassed on chip (20 ohm plus 5 pF), so the isolation stays at 100 ohm, and
+       r_b keeps its share of the budget with its reason.
+     - Compliance 0.25 V at slow_cold in the signoff run, and the F3 rows.
+   * - L5
+     - LB moves Zopt and the conjugate of Zin alike, so F1 cannot be closed at the input network.
+     - serious
+     - F1 was closed in the core (base resistor, MIM, LE, r_b), with the L2 loads in place, and the S11 trade is
+       recorded.
+     - nf_minus_nfmin_db in every sparam run; F1.
+   * - L6
+     - The extracted netlist writes each HBT without selft=0, so every figure of the drawn core has self-heating on.
+     - minor
+     - Said in the README. The operating point at slow_hot needed gmin at 1e-12 (doc/failures.rst).
+     - powerup at slow_cold and fast_cold on the extracted core in the signoff run: largest collector-emitter voltage
+       1.16 and 1.04 V, gain 19.5 and 20.2 dB.

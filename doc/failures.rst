@@ -141,13 +141,13 @@ selft=0 converged in 8 s. Every simulation now runs with gmin = 1e-12, which con
 Input match on the extracted core
 ---------------------------------
 
-The first extraction of the drawn core put 367 fF on the input base against the 100 fF that the schematic had
-carried, and 175 fF of it to e. With the 10 pF DC block and the 5 ohm cascode base resistor, S11 at slow_hot was
--8.4 dB. The DC block went to 5 pF, which halves its bottom plate, with LB taking up the extra reactance, and
-the cascode base resistor to 2.5 ohm, which raises Re(Zin), while mu stays at 1.13 or more. The layout's base
-spines were narrowed, which took the base's capacitance from 226 to 193 fF before the DC block changed. S11 is
--10.7 dB at worst on the extracted core, which meets the limit but not the 3 dB margin that the plan asked for
-on the schematic (signoff/pending).
+The first extractions of the drawn core put about 400 fF on the input base against the 100 fF that the schematic
+had carried: 175 fF to e and 226 fF to other nets. Before the retune, with the 10 pF DC block and the 5 ohm
+cascode base resistor, S11 at slow_hot was -8.4 dB on the extracted core. The base spines were narrowed, which
+took the part to other nets to 193 fF. The DC block went to 5 pF, which halves its bottom plate, with LB taking
+up the extra reactance, and the cascode base resistor to 2.5 ohm, which raises Re(Zin), while mu stays at 1.13 or
+more. The base now carries 354 fF, 179 fF of it to nets other than e. S11 is -10.7 dB at worst on the extracted
+core, which meets the limit but not the 3 dB margin that the plan asked for on the schematic (signoff/pending).
 
 Probe lost in the extraction
 ----------------------------

@@ -51,7 +51,7 @@ def sparameters(path):
     top.set_ylabel("dB")
     top.set_ylim(-40, 25)
     top.legend(fontsize=8)
-    top.set_title("whole circuit with board fixture, typical, schematic (make plots)", fontsize=9)
+    top.set_title("whole circuit with board fixture, typical, extracted core (signoff sim sparam, make plots)", fontsize=9)
     bottom.semilogx(frequency, data["mu"])
     bottom.axhline(1.0, color="k", linestyle=":")
     bottom.set_ylabel("mu")

@@ -4,50 +4,62 @@ Fagel is a 1.8 GHz low-noise amplifier IP on IHP SG13G2 for the antenna port of 
 (1.75 to 1.85 GHz). It is a single-ended cascode of npn13G2 arrays with inductive emitter degeneration. The
 input array is biased at Fukui's optimum current density and sized so that its optimum source resistance is
 50 ohm, so one input network, an off-chip LB with the input bond wire, gives both the noise match and the power
-match. Every block is hand-written SPICE on the kit's devices, and every figure below comes from ngspice on
-transistors.
+match. Every block is hand-written SPICE on the kit's devices. The core (input array, cascode, bias and
+bypass capacitors) is drawn by a KLayout script, and every row of the sign-off runs on its extraction inside the
+whole circuit and board fixture.
 
 ```
- board and package (benches/board.sp)    |  die (spice/fagel.sp)
-                                         |
- port 1 -- LB 5 nH -- bond 1 nH --+-- rfin -- 10 pF --+-- b -- input array, 210 npn13G2 -- e -- LE coil 0.45 nH -- gnde -- downbond 0.15 nH
-                                  |                   |     1 pF b-e MIM              |
-                            pad 100 fF       r_b 3.4 k from the bias                  c1
-                                                                                      |
-                                         vb -- 10 ohm -- cascode, 210 npn13G2         vb bypass 10 pF -- gndc -- own downbond 0.15 nH
-                                                                                      |
- port 2 -- bond 1 nH --+-- rfout -- 1.7 pF --+----------------------------------- c2 -- load coil 3.5 nH || 300 ohm -- vcc -- bond 1 nH -- supply
+ board and package (benches/board.sp)   |  die (spice/fagel.sp; fagel_core drawn, the rest lumped or schematic)
+                                        |
+ port 1 -- LB 4.6 nH -- bond 1 nH --+-- rfin -- 5 pF --+-- b -- input array, 210 npn13G2 -- e -- LE coil 0.3 nH -- gnde -- downbond 0.15 nH
+                                    |                  |     0.5 pF b-e MIM             |
+                              pad 100 fF      r_b 4.3 k from ref                        c1
+                                                                                        |
+                                        vb -- 2.5 ohm -- cascode, 210 npn13G2           vb bypass 10 pF -- gndc -- own downbond 0.15 nH
+                                                                                        |
+ port 2 -- bond 1 nH --+-- rfout -- 1.7 pF --+------------------------------------ c2 -- load coil 3.5 nH || 300 ohm -- vcc -- bond 1 nH -- supply
                        |       |                                                                  |
-                  pad 100 fF  450 ohm bleed to gndv                            20 pF + 10 ohm bypass to vss
- iref pin (bond 1 nH, pad, 0 to 10 pF) -- 47 ohm -- replica, 42 npn13G2, emitters on e, 20 pF to e -- r_b -- b
+                  pad 100 fF  450 ohm bleed to gndv                         20 pF + 10 ohm bypass to vss, 280 ohm feed to vb
+ iref pin (bond 1 nH, pad, 0 to 10 pF) -+- 100 ohm -- ref -- replica, 21 npn13G2 through ten r_b segments, emitters on e; 20 pF ref to e
+                                        +- 20 ohm + 5 pF to vss
 ```
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, in `signoff run signoff/fagel.toml` as run by
-`make test` on 2026-12-23 (runs/signoff_runs.csv holds every bench run of it). No layout is drawn yet, so no
-figure is extracted. The limits are those of the specification.
+Two runs give the figures. The extracted column is `signoff run signoff/fagel.toml` of 2026-12-23, 12:34 UTC,
+on the core drawn by `make gds` (runs/signoff_runs.csv, written by `make runs`, holds every bench run of it). The
+schematic column is `make findings` (runs/findings.csv, case "schematic, as built"), the same benches with the
+schematic core and no wire capacitance, where a figure exists there. The limits are those of the specification;
+the rows nf_match, s11_match and idd_mismatch are the project's own.
 
-| Figure | Typical | Worst corner | Limit |
-|---|---|---|---|
-| NF at 1.8 GHz | 1.19 dB | 1.83 dB (slow_hot) | at most 2.8 dB |
-| S21 at 1.8 GHz | 18.0 dB | 16.6 dB (slow_hot) | at least 12 dB |
-| S11, 1.75 to 1.85 GHz | -18.7 dB | -11.8 dB (slow_hot) | at most -10 dB |
-| S11 with 0 to 10 pF on the iref pin | -18.2 dB (10 pF) | -11.5 dB (slow_hot, 10 pF) | at most -10 dB |
-| IIP3, tones at 1.80 and 1.84 GHz | 0.9 dBm | 0.0 dBm (slow_hot) | at least -12 dBm |
-| mu, 10 MHz to 20 GHz | 1.25 | 1.23 (slow_hot) | above 1 |
-| Supply current, including the 2.7 mA reference | 16.1 mA | | at most 28 mA, typical |
-| Largest collector-emitter voltage, power-up and tone | 0.91 V | 1.00 V (slow_cold) | below 1.5 V |
-| Tone gain after power-up | 18.0 dB | 16.6 dB (slow_hot) | at least 12 dB |
-| NF, S21 and S11 under mismatch (10 samples at typical, worst) | 1.20 dB, 18.0 dB, -18.2 dB | | as above |
-| Supply current under mismatch (10 samples at typical) | 15.8 to 16.4 mA | | |
-| IREF compliance below vcc | 0.53 V | 0.27 V (slow_cold) | design target 0.25 V |
+| Figure | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Limit |
+|---|---|---|---|---|---|
+| NF at 1.8 GHz | 0.86 dB | 1.31 dB (slow_hot) | 0.94 dB | 1.43 dB (slow_hot) | at most 2.8 dB |
+| NF - NFmin at 1.8 GHz | 0.093 dB | 0.144 dB (slow_hot) | 0.086 dB | 0.164 dB (slow_hot) | at most 0.1 dB, typical |
+| S21 at 1.8 GHz | 19.8 dB | 18.5 dB (slow_hot) | 18.9 dB | 17.5 dB (slow_hot) | at least 12 dB |
+| S11, 1.75 to 1.85 GHz | -14.2 dB | -8.8 dB (fast_cold) | -13.2 dB | -10.7 dB (fast_cold) | at most -10 dB |
+| S11 with 0 to 10 pF on the iref pin | -14.1 dB (0 pF) | -8.7 dB (fast_cold, 0 pF) | -13.2 dB | -10.7 dB (fast_cold, 1 fF) | at most -10 dB |
+| S11 at typical, beside the noise match | -14.2 dB | | -13.2 dB | | at most -15 dB (stretch) |
+| IIP3, tones at 1.80 and 1.84 GHz | -1.8 dBm | | -1.7 dBm | -2.2 dBm (fast_cold) | at least -12 dBm |
+| mu, 10 MHz to 20 GHz | 1.21 | 1.18 (slow_cold) | 1.14 | 1.13 (slow_cold) | above 1 |
+| Supply current, with the 1.34 mA reference | 14.5 mA | | 14.5 mA | | at most 28 mA, typical |
+| Largest collector-emitter voltage, power-up and tone | 1.03 V | 1.02 V (slow_cold, the one other corner run) | 1.00 V | 1.16 V (slow_cold) | below 1.5 V |
+| Tone gain after power-up | 19.8 dB | | 18.9 dB | 17.5 dB (slow_hot) | at least 12 dB |
+| NF, S21, S11 under mismatch (10 samples at typical, worst) | | | 0.94 dB, 18.8 dB, -13.2 dB | | as above |
+| Supply current under mismatch (10 samples at typical) | | | 14.31 to 14.68 mA | | at most 28 mA |
+| Replica loop phase margin, 0 to 10 pF on the iref pin | | | 76 deg | 67 deg (fast_cold, 1 fF) | at least 45 deg |
+| IREF compliance below vcc | 0.51 V | 0.25 V (slow_cold) | 0.51 V | 0.25 V (slow_cold) | design target 0.25 V |
 
-Every row of the specification that has a bench is met. The model row (model_nf) is open, because the Python
-model is not built yet, and signoff/pending lists every open item with its reason. Against the design targets
-the first cut falls short on NF and on S11 at the extreme corners. NF is 1.19 dB at typical and 1.83 dB at
-slow_hot (targets 1.0 and 1.4 dB). S11 at slow_hot and fast_cold (-11.8 and -12.0 dB) misses the -12 dB target,
-because the HBTs' input capacitance moves with process and temperature.
+Every row of the specification that has a bench is met on the extracted core at the four corners, and the run
+ends SIGNOFF OPEN with the model row (model_nf) as the one open gating item. `signoff run signoff/core.toml` on
+the same day ends SIGNOFF PASS: DRC clean, LVS matched, the core's own NF row 1.43 dB at worst, and the layout
+fault caught.
+
+The S11 margin is thin. The input was retuned with the extracted base load in place (354 fF on b, see Layout),
+so the schematic without that load is detuned at fast_cold and misses -10 dB there (-8.8 dB); the schematic is not
+what the specification judges. The extracted core has 0.7 dB of margin at fast_cold and 0.8 dB at slow_hot,
+against the 3 dB that the plan asked for on the schematic. S11 at typical is -13.2 dB, not the -15 dB that the
+noise match aimed at. Both are open in signoff/pending with the attempts in doc/design_review.rst (F1, F6).
 
 ![S-parameters](doc/sparam.png)
 
@@ -62,45 +74,82 @@ parameters at 1.8 GHz from .noise runs at six source impedances.
 | Design density | 1.02 mA/um2, 64 uA a unit, NFmin 0.232 dB (0.015 dB above the floor) |
 | Rs-opt of a unit at the design density | 10.53 kohm (Xs-opt 6.8 kohm) |
 | fT and beta of a unit there | 66 GHz, 800 |
-| M | 210 (the sweep gives 210.6, and 210 units are 50.1 ohm and an exact 5:1 mirror with 42 replica units) |
-| Array current | 13.4 mA, reference current 2.7 mA |
-
-The design density follows an IIP3 budget estimated before design (about 60 uA a unit). No run yet shows how
-much current the IIP3 limit needs, and IIP3 is well above it at 64 uA.
-
-LE was set from the simulated input impedance with the cascode, pad, DC block and downbond in place. The real
-part saturates near 40 ohm, because of the array's Cbc, the pad, and the cascode's emitter, which the 10 ohm
-base resistor makes inductive. LE is therefore 0.6 nH in all (0.45 nH on chip), and 1 pF of base-emitter MIM
-capacitance lowers the share of HBT capacitance in the input. The design failures document ("Input resistance
-short of 50 ohm") and the design review ("R3") give the runs.
+| M | 210 (the sweep gives 210.6; 210 units are 50.1 ohm and an exact 10:1 mirror with 21 replica units) |
+| Array current | 13.4 mA, reference current 1.34 mA |
 
 ![unit sweep](doc/unit_sweep.png)
 
+### Mirror ratio
+
+The replica sets the core current from IREF through r_b and r_ref (ten r_b segments in series, so the base
+drops scale by 10 as the currents do). The ratio trades three figures:
+
+| Ratio | Reference current | Replica units | Current sigma, one area draw a unit | Supply current | Compliance at slow_cold |
+|---|---|---|---|---|---|
+| 5 | 2.7 mA | 42 | about 1.5 % | 16.1 mA | 0.27 V with r_b 3.4 k and 47 ohm isolation |
+| 10 (built) | 1.34 mA | 21 | about 2.2 % | 14.5 mA | 0.25 V with r_b 4.3 k and 100 ohm isolation |
+| 25 | 0.54 mA | 8 to 9 | about 3.4 % | about 13.7 mA | |
+
+The first two lines are runs (the ratio 5 from the first cut's sign-off, the ratio 10 from the runs above). The
+ratio 25 is the plan review's estimate and was not run. At 10 the supply current falls by 1.6 mA, the freed
+compliance goes to a longer r_b (less noise) and to a larger pin isolation, and the spread under mismatch is 14.31
+to 14.68 mA over ten samples.
+
+### Input match and noise match
+
+LE is 0.45 nH in all (0.3 nH on chip and the 0.15 nH downbond), with 0.5 pF of base-emitter MIM, set from the
+simulated input impedance. The noise match is within 0.1 dB of NFmin at typical (0.086 dB extracted). The
+optimum source and the power match both move with the HBTs' capacitance, and the shunt capacitance on the drawn
+base holds Re(Zin) near 32 ohm. The 5 pF DC block, LB at 4.6 nH and the 2.5 ohm cascode base resistor were set on
+the extracted core for the best S11 at the corners. doc/design_review.rst (F1, F3, F6, L2) and doc/failures.rst
+give the runs.
+
+### Noise budget
+
+`make budget` (runs/noise_budget.csv) splits the added output noise of the schematic at typical and slow_hot by
+contributor, from ngspice's .noise device summary. NF there is 0.86 and 1.31 dB. Every contributor above 5 % is
+kept, for the reasons below.
+
+| Contributor | Typical | slow_hot | Reason it stays |
+|---|---|---|---|
+| Input array | 35.4 % | 49.0 % | the array's own noise at the noise match; the density is 0.015 dB above the NFmin floor |
+| LB | 21.6 % | 16.1 % | off-chip, Q 30 by the specification |
+| r_b | 14.1 % | 9.8 % | 4.3 kohm is the longest that the IREF compliance allows at slow_cold (0.25 V left) |
+| Drawn straps | 7.8 % | 5.9 % | base and emitter strap resistance (0.71 and 0.28 ohm); wider straps add capacitance on b, which S11 cannot spare |
+| Input bond wire | 5.4 % | 4.0 % | package, Q 20 by the specification |
+| Cascode base resistor | 2.9 % | 3.0 % | 2.5 ohm, down from 10 ohm; with none mu falls to 0.8 |
+
 ## Blocks
 
-Each block is one subcircuit under spice/, and each is a leaf cell of the sign-off configuration.
+Each block is one subcircuit under spice/. fagel_core and fagel_load are the leaf cells of the sign-off
+configuration; fagel_core is drawn and extracted, fagel_load stays schematic.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| fagel_input | in b c e vss | 10 pF DC block, 1 pF base-emitter MIM, 210 npn13G2 (Nx = 1) |
-| fagel_cascode | e c vb vss | 10 ohm rppd in series with the bases, 210 npn13G2 |
-| fagel_bias | iref b e vss | 47 ohm pin isolation, 20 pF replica bypass to e, r_b 3.4 kohm, r_ref as five r_b segments, 42 npn13G2 |
+| fagel_core | rfin e c2 vcc iref gndc vss | fagel_input, fagel_cascode, fagel_bias, fagel_cbias and fagel_decap |
+| fagel_input | in b c e vss | 5 pF DC block, 0.5 pF base-emitter MIM, 210 npn13G2 (Nx = 1) |
+| fagel_cascode | e c vb vss | 2.5 ohm rppd in series with the bases, 210 npn13G2 |
+| fagel_bias | iref ref b e vss | fagel_bias_feed and fagel_replica |
+| fagel_bias_feed | iref ref b e vss | 100 ohm pin isolation, 20 ohm + 5 pF pin bypass, 20 pF replica bypass to e, r_b 4.3 kohm |
+| fagel_replica | c top e vss | r_ref as ten r_b segments, 21 npn13G2 |
 | fagel_cbias | vcc vb gndc vss | 280 ohm feed from vcc, 10 pF bypass to gndc |
-| fagel_load | vcc c out gndv vss | 300 ohm de-Q resistor, 1.7 pF output capacitor, 450 ohm bleed to gndv |
 | fagel_decap | vcc vss | 20 pF supply bypass with a 10 ohm damping resistor |
-| fagel (top) | rfin rfout vcc iref gnde gndc gndv vss | the blocks, the lumped emitter and load coils, estimated wire loads |
+| fagel_load | vcc c out gndv vss | 300 ohm de-Q resistor, 1.7 pF output capacitor, 450 ohm bleed to gndv |
+| fagel (top) | rfin rfout vcc iref gnde gndc gndv vss | fagel_core, the strap model (spice/straps.sp), fagel_load and the lumped emitter and load coils |
 
-Every npn13G2 is its own instance line with selft=0, since the kit's self-heating stalls at zero current and at
--40 C while the rise here is under 1 K. With it on, the vcc current at typical moves by 0.07 %
-(runs/findings.csv). The coils and bond wires are lumped models with their loss split between series and
-parallel resistance, so that Q holds at 1.8 GHz, and with a winding capacitance for their self-resonance.
+Every npn13G2 in the schematic is its own instance line with selft=0, since the kit's self-heating stalls at
+zero current and at -40 C while the rise here is under 1 K. The extracted netlist writes every HBT without
+selft=0, so every extracted figure above has self-heating on, the cold power-ups included (slow_cold and
+fast_cold). On the schematic, self-heating moves the supply current at typical by 0.05 % (runs/findings.csv,
+R5). The coils and bond wires are lumped models with their loss split between series and parallel resistance,
+so that Q holds at 1.8 GHz, and with a winding capacitance for their self-resonance.
 
 | Port | Function |
 |---|---|
 | rfin | RF input, from port 1 through LB and the input bond wire |
 | rfout | RF output into 50 ohm |
 | vcc | supply, 1.35 to 1.65 V |
-| iref | reference current input, 2.7 mA |
+| iref | reference current input, 1.34 mA, from a source on the supply |
 | gnde | emitter return, to the board by an exposed-paddle downbond |
 | gndc | cascode-bias ground, by its own downbond |
 | gndv | output bleed and pad ground, by its own downbond |
@@ -109,98 +158,111 @@ parallel resistance, so that Q holds at 1.8 GHz, and with a winding capacitance 
 ## Benches
 
 Every bench is a plain ngspice deck around the top cell and the board fixture (benches/board.sp). The fixture
-holds LB (Q 30), the 1 nH bond wires (Q 20), the 0.15 nH downbonds (Q 20), 100 fF of pad and ESD capacitance on
-each pin, and 5 pF of board capacitance on the iref pin (0 to 10 pF in the rows mu_iref_pin and s11_iref_pin
-of signoff/fagel.toml). All simulations run with gmin at 1e-10, because the operating point of 462 parallel HBTs
-stalled in gmin stepping at slow_hot from the default start.
+holds LB (4.6 nH, Q 30), the 1 nH bond wires (Q 20), the 0.15 nH downbonds (Q 20), 100 fF of pad and ESD
+capacitance on each pin, and 5 pF of board capacitance on the iref pin (1 fF to 10 pF in the rows that name
+cext_iref). The reference is a current source hung from the supply, whose current falls off as its headroom goes
+(tanh of the headroom over 50 mV), so at power-up it cannot hold the pin above the supply. All simulations run
+with gmin at 1e-12, which the extracted core with self-heating needs at slow_hot.
 
 | Bench | Analysis | Prints |
 |---|---|---|
 | noise | .op and .noise at 1.8 GHz, noiseless 50 ohm ports, F = 1 + S_added / (4 k 290 K 50 ohm) | nf_db, idd_op_ma, vcc_op_ma |
-| sparam | .sp over the band in 5 MHz steps and from 10 MHz to 20 GHz at 100 points a decade | s21_db, s11_db, zin_re_ohm, zin_im_ohm, mu_min, mu_10meg |
-| twotone | transient at 2.5 ps steps, tones at -40 and -35 dBm, 25 ns coherent window after 150 ns | iip3_dbm, IM3 slopes, gain_db, drift_db |
-| powerup | transient, supply and IREF ramped in 20 ns from 10 mV and 10 uA, tone at -35 dBm from 250 ns, window from 400 ns | idd_ma, vce_max_v, iref_compliance_v, gain_db, drift_db |
+| sparam | .sp over the band in 5 MHz steps with noise parameters, and from 10 MHz to 20 GHz at 100 points a decade | s21_db, s11_db, nfmin_db, nf_minus_nfmin_db, zopt, zin, mu_min, mu_10meg |
+| twotone | transient at 2.5 ps steps, tones at -40 and -35 dBm, 25 ns coherent window after 75 ns | iip3_dbm, IM3 slopes, gain_db, drift_db |
+| powerup | transient, supply and IREF ramped in 20 ns from 10 mV and 10 uA, supply current read from 300 to 345 ns, tone at -35 dBm from 350 ns, window from 500 ns | idd_ma, vce_max_v, iref_compliance_v, gain_db, drift_db |
+| replica_loop | .ac with the replica mirror opened between the replica collectors and ref (voltage and current injection), beside the closed circuit, at 1 fF, 5 pF and 10 pF on the pin | loop_gain_db, phase_margin_deg, both operating points |
 
-The spectrum code (model/spectrum.py) fits the tones by least squares over a whole number of cycles, and it
-refuses a record whose fundamental moves by more than 0.01 dB between the two halves of the window.
+The replica loop's open copy is built from the schematic sub-blocks, since the extraction flattens the core, and
+the closed circuit beside it is the extracted one; the two operating points agree within 13 uA of supply current.
+The two transients use ngspice's KLU solver and take 7 and 12 minutes a corner on the extracted core. The
+spectrum code (model/spectrum.py) fits the tones by least squares over a whole number of cycles and refuses a
+record whose fundamental moves by more than 0.01 dB between the two halves of the window.
+
+## Crossings
+
+`make crossings` (runs/crossings.csv) runs the noise, sparam and replica_loop benches, and powerup where the
+collector-emitter voltage peaks, on the extracted core outside the four corners: slow and cold at 1.65 V, fast
+and hot at 1.35 and 1.65 V, and the HBTs at one extreme with the resistors and capacitors at the other, at -40,
+27 and 85 C. The results are in the design review (S11 at the crossings) and in signoff/pending where a row is
+missed.
 
 ## Planted faults
 
-| Fault | Patch | Must fail |
-|---|---|---|
-| Replica base resistor left at one r_b instead of five | tests/faults/replica_ratio.patch | spec:s11, and spec:s21 in a second entry |
-| gndc bonded by a 1 nH wire instead of its downbond | tests/faults/cascode_ground_wire.patch | spec:mu |
-
-Shorting the 10 ohm cascode base resistor alone leaves mu at 1.09 or more at every corner (runs/findings.csv),
-because the gndc downbond keeps the base grounded, so that slip is not used as the mu fault.
-
-## Tools
-
-The project needs these tools on the machine:
-
-- `signoff`, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-  SIGNOFF OPEN means that everything that failed is on the pending list.
-- ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT.
-- Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest (.ci/run installs them in a venv).
-- KLayout and a Python with its module ($PYTHON_EXE, or KLAYOUT_PYTHON for make) for the layout.
-
-| Command | What it does |
-|---|---|
-| `make` | runs each bench at typical through `signoff sim` and prints the table |
-| `make test` | pytest, then `signoff run` on every configuration in signoff/ |
-| `make sweep` | the unit sweep, writes runs/unit_sweep.csv |
-| `make findings` | the recorded runs of the design review, writes runs/findings.csv |
-| `make runs` | every bench run of the last `signoff run` with its CPU time and figures, writes runs/signoff_runs.csv |
-| `make plots` | the PNG plots in doc/ |
-| `make gds` | the core layout, writes build/gds/fagel_core.gds |
-| `make straps` | the strap estimate from the layout, writes runs/straps.csv and benches/straps.sp |
-| `make png` | the layout picture, writes doc/layout.png |
-
-The test command is `make test`, which .ci/run calls after setting up the venv.
+| Fault | Patch | Configuration | Must fail | Caught in the runs above by |
+|---|---|---|---|---|
+| Replica base resistor left at one r_b instead of ten, drawn and written | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s11 | S11 -5.1 dB at slow_hot |
+| the same, second entry | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s21 | S21 11.1 dB at slow_hot |
+| gndc bonded by a 1 nH wire instead of its downbond | tests/faults/cascode_ground_wire.patch | fagel | spec:mu | mu 0.33 at slow_cold |
+| One replica unit's emitter left unconnected in the layout | tests/faults/replica_emitter_open.patch | core, rebuilt with `make gds` | lvs | LVS mismatch |
 
 ## Layout
 
 The core (fagel_core) is drawn by layout/core.py, which `make gds` runs into build/gds/fagel_core.gds. It places
 the kit's fixed npn13G2 cell (6.7 x 7.11 um) from sg13g2_pr.gds and the kit's cmim, rppd, rhigh and ptap1 PCells,
 and draws the wiring as rectangles. The passive sizes are constants at the top of the script, one line a device.
+The core is 123,574 um2 with 2,630 fF of extracted wiring capacitance (signoff run signoff/core.toml).
+
+![layout](doc/layout.png)
 
 | Part | Placement |
 |---|---|
 | Input array | 11 rows x 21 columns at the cell pitch, 210 input units and 21 replica units, one replica in each column, point-symmetric about the centre unit |
 | Cascode array | 10 rows x 21 columns directly above, on the same columns, so that each c1 column runs straight up on Metal5 |
-| Dummy units | a ring round both arrays with one row shared between them, every terminal on vss (LVS drops them as shorted devices) |
+| Dummy units | a ring round both arrays with one row shared between them, every terminal on vss (LVS drops them as shorted devices; the extraction keeps all 111) |
 | Substrate ties | ptap1 strips beside the two dummy columns, the only substrate contacts, on vss |
 | Emitter | Metal2 and Metal3 rows, four TopMetal1 spines down to a strap below the array, e pin at its centre |
-| Base | Metal2 rows 0.3 um wide below the emitter rows, three TopMetal2 spines down to a strap that the dc block and the base-emitter MIM feed at its centre |
-| Cascode base | Metal3 rows, three TopMetal2 spines up to the 5 ohm resistor and the 10 pF bypass centred above the array, gndc pin on the bypass's bottom plate |
+| Base | Metal2 rows below the emitter rows, three TopMetal2 spines down to a strap that the DC block and the base-emitter MIM feed at its centre, away from c1 |
+| DC block | below the array, top plate on b, bottom plate on rfin |
+| Cascode base | Metal3 rows, three TopMetal2 spines up to the 2.5 ohm resistor and the 10 pF bypass centred above the array, gndc pin on the bypass's bottom plate |
 | Bias | r_b in the middle of the ten r_ref segments, all the same way up, below the array; replica bypass and pin bypass on the left |
 | Replica wiring | ref and rbase on Metal3 rows at the top and bottom of each input row, fed from the left and ending at the row's last replica unit |
 | Supply bypass | lower left corner with its damping resistor, vcc taken round the right side to the cascode feed |
 
 The deck refuses a MIM over 5625 um2, so each capacitor above 5000 um2 is drawn as parallel strips of equal area,
-which LVS merges. The core is 125,400 um2 (doc/layout.png).
+which LVS merges.
 
-`make straps` reads the strap lengths and widths that the script writes beside the GDS and gives the series
-resistance and an inductance estimate of the emitter path, the input base path and the cascode base loop in
-runs/straps.csv and as .param lines in benches/straps.sp. Magic extracts no inductance, so these values are the
-only record of the straps' inductance.
+The extraction is capacitance only. `make gds` also writes the strap lengths and widths, and scripts/straps.py
+turns them into the series resistance and an inductance estimate of the emitter path (0.28 ohm, 15 pH), the input
+base path (0.71 ohm, 28 pH) and the cascode-base loop (0.65 ohm, 35 pH). `make straps` copies them to
+runs/straps.csv and spice/straps.sp, which the top cell uses; the sign-off's rebuilt check compares the committed
+copies with the ones made from the GDS, so no bench runs on stale straps.
 
-The extracted netlist (`signoff extract signoff/core.toml fagel_core`) writes every npn13G2 without selft=0, and it
-keeps the 111 dummy units, whose terminals are all on vss.
-
-Every femtofarad from b to a net other than e lowers the input resistance, and the b-e part adds to the base-emitter
-MIM. The extraction gives the following coupling capacitances on b.
+Every femtofarad from b to a net other than e lowers the input resistance, and the b-e part adds to the
+base-emitter MIM. The extraction in the run above gives the following capacitances on b, 354 fF in all.
 
 | Net | Capacitance to b |
 |---|---|
 | e | 175 fF |
-| vss | 131 fF |
+| vss | 126 fF |
 | c1 | 26 fF |
-| rbase | 16 fF |
-| rfin | 15 fF |
+| rbase (replica bases) | 15 fF |
+| rfin | 7 fF |
 | ref | 3 fF |
 | others | 2 fF |
 
-About half of the vss part comes from the base stacks, the dc block's top plate and the tab, and the rest from
-the rows and the units' own base contacts. The rfin part is the dc block's top plate fringing onto its own bottom
-plate.
+## Tools
+
+The project needs these tools on the machine:
+
+- `signoff`, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+  SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending).
+- ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT.
+- KLayout and a Python with its module ($PYTHON_EXE, or KLAYOUT_PYTHON for make) for the layout.
+- Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest (.ci/run installs them in a venv).
+
+| Command | What it does |
+|---|---|
+| `make` | runs each bench at typical through `signoff sim` and prints the table |
+| `make test` | the layout (`make gds`), pytest, then `signoff run` on every configuration in signoff/ |
+| `make gds` | the core layout and the strap estimate, into build/gds/ |
+| `make straps` | copies the strap estimate to runs/straps.csv and spice/straps.sp |
+| `make png` | the layout picture, doc/layout.png |
+| `make sweep` | the unit sweep, runs/unit_sweep.csv |
+| `make findings` | the recorded runs of the design review on the schematic, runs/findings.csv |
+| `make budget` | the noise budget at typical and slow_hot, runs/noise_budget.csv |
+| `make crossings` | the crossings on the extracted core, runs/crossings.csv |
+| `make runs` | every bench run of the last `signoff run` with its CPU time and figures, runs/signoff_runs.csv |
+| `make plots` | the S-parameter and unit-sweep plots in doc/ |
+
+The test command is `make test`, which .ci/run calls after setting up the venv. It takes about 25 minutes on 8
+cores, most of it the two transients on the extracted core.
