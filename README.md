@@ -180,11 +180,23 @@ record whose fundamental moves by more than 0.01 dB between the two halves of th
 
 ## Crossings
 
-`make crossings` (runs/crossings.csv) runs the noise, sparam and replica_loop benches, and powerup where the
-collector-emitter voltage peaks, on the extracted core outside the four corners: slow and cold at 1.65 V, fast
-and hot at 1.35 and 1.65 V, and the HBTs at one extreme with the resistors and capacitors at the other, at -40,
-27 and 85 C. The results are in the design review (S11 at the crossings) and in signoff/pending where a row is
-missed.
+`make crossings` (runs/crossings.csv, run on 2026-12-23 on the core of the runs above) runs the noise, sparam and
+replica_loop benches, and powerup where the collector-emitter voltage peaks, on the extracted core outside the
+four corners: slow and cold at 1.65 V, fast and hot at 1.35 and 1.65 V, and the HBTs at one extreme with the
+resistors and capacitors at the other, at -40, 27 and 85 C. Every row holds at every crossing.
+
+| Figure | Worst crossing | Value |
+|---|---|---|
+| NF | slow HBTs, fast passives, 85 C | 1.44 dB |
+| S21 | slow HBTs, fast passives, 85 C | 17.1 dB |
+| S11 | slow HBTs, fast passives, 85 C | -11.5 dB |
+| mu | fast HBTs, slow passives, -40 C | 1.11 |
+| Replica loop phase margin | fast and hot, 1.35 V, 1 fF on the pin | 70.6 deg |
+| Largest collector-emitter voltage | fast and hot, 1.65 V | 1.20 V |
+| Tone gain after power-up | fast and hot, 1.65 V | 18.6 dB |
+
+The first run of the crossings, on the schematic core before the input was retuned, missed S11 with fast HBTs,
+slow passives and -40 C (-9.7 dB); the retuned extracted core gives -11.8 dB there.
 
 ## Planted faults
 
