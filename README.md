@@ -276,5 +276,5 @@ The project needs these tools on the machine:
 | `make runs` | every bench run of the last `signoff run` with its CPU time and figures, runs/signoff_runs.csv |
 | `make plots` | the S-parameter and unit-sweep plots in doc/ |
 
-The test command is `make test`, which .ci/run calls after setting up the venv. It takes about 25 minutes on 8
-cores, most of it the two transients on the extracted core.
+The test command is `make test`, which .ci/run calls after setting up the venv. .ci/run took 20 minutes on 8
+cores in a clean clone on 2026-12-23, most of it the two transients on the extracted core.
