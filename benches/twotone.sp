@@ -20,6 +20,7 @@ rload out 0 50
 * (opened at 150 ns instead, IIP3 differed by under 0.01 dB at typical on the schematic)
 * 2.5 ps steps because the low-level IM3 lies about 80 dB below the tones, and with 5 ps the error of
 * interpolating onto the window's grid moved IIP3 by 0.45 dB and the IM3 slope off 3
+
 * the KLU solver, since the extracted core's matrix has about 5,000 equations (.noise refuses it, so only the transients set it)
 .options klu
 
