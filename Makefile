@@ -3,7 +3,7 @@ BENCHES := noise sparam twotone powerup
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test sweep findings budget crossings runs plots clean gds straps png
+.PHONY: all test sweep findings budget crossings runs plots clean gds straps png model-records touchstone model-check datasheet datasheet-twotone settling compression
 
 # a missed row makes signoff sim exit 1, which here is a result to print, so only a run with no figures fails
 all:
@@ -35,6 +35,32 @@ budget:
 
 crossings: gds
 	$(PYTHON) scripts/crossings.py
+
+# the model at every corner, its sweeps and the reference-current runs; the s2p files come with it
+model-records: gds
+	$(PYTHON) scripts/model_runs.py records
+
+touchstone: gds
+	$(PYTHON) scripts/model_runs.py touchstone
+
+# the model at slow_hot against runs/model.csv, which the model fault runs on its patched copy
+model-check:
+	$(PYTHON) scripts/model_runs.py check
+
+# transient records on the extracted core; each runs at most three ngspice jobs, so run them one after the other
+settling: gds
+	$(PYTHON) scripts/records_tran.py settling
+
+compression: gds
+	$(PYTHON) scripts/records_tran.py compression
+
+# the datasheet from runs/; the two-tone spectrum comes from runs/twotone_spectrum.csv
+datasheet:
+	$(PYTHON) scripts/datasheet.py
+
+# one twotone run at typical on the extracted core, about 7 minutes, then the datasheet
+datasheet-twotone: gds
+	$(PYTHON) scripts/datasheet.py --twotone
 
 runs:
 	$(PYTHON) scripts/signoff_runs.py build/signoff/fagel/report.json > build/signoff_runs.csv

@@ -173,3 +173,35 @@ about 17 ms. In a 60 ns power-up at typical, self-heating off would save 30 % an
 in the two transient benches (.noise refuses it). The two-tone window opens after 75 ns instead of 150 ns, since
 the DC block is now 5 pF, and IIP3 moved by under 0.01 dB at typical on the schematic. The two-tone bench has
 30 minutes and the power-up bench 25.
+
+Model S11 off with the pads outside the die
+-------------------------------------------
+
+The first model held the whole board fixture as analytic networks, pads and downbonds included, and fitted the
+die between the bond-wire ends. Its worst S11 in the band read -13.99 dB at typical against -13.19 dB from the
+transistors. The pads, the downbonds and the supply and reference pins return through the die's ground nets,
+which the output current shares, so they are not two-ports in cascade with the die. Only LB, the input bond wire
+and the output bond wire are analytic now, and the die block keeps the rest. The model's S11 then equals the
+sparam bench's to 0.01 dB.
+
+Model noise read from the wrong plot
+------------------------------------
+
+The wide model run (71 noise frequencies) failed with no vector inoise_spectrum. With more than one frequency,
+.noise adds an integrated-noise plot after the spectrum and makes it the current one, and the block deck wrote
+from the current plot. Each noise run now starts with no plots, and the deck selects the spectrum (noise1) before
+writing.
+
+Model IIP3 with the second-order products
+-----------------------------------------
+
+The model's IIP3 from the input stage's cubic term is -5.1 dBm at typical, against -1.7 dBm from the two-tone
+bench on the transistors. The second-order products at the tone difference and at twice the tone frequency feed
+back to the base-emitter voltage and partly cancel the cubic term. They were added from a test current in
+parallel with the array's collector current (between c2 and the array's emitter, since c1 is inside the drawn
+core), with the die as a three-port and the board's terminations. That gave +1.9 dBm on the lower side and
+-2.7 dBm on the upper side (the transistors give -1.5 and -1.7 dBm). The a3 term (69 A/V^3) and the fed-back
+term (about 80 A/V^3) nearly cancel, so the result follows the small imaginary part of the feedback at 40 MHz,
+and the base current of the second-order product, which flows through the base network (about 700 ohm at
+40 MHz), is missing because the array's base cannot be driven from outside the drawn core. The model keeps the
+cubic term alone, which reads 3.4 dB below the transistors at typical, so its IIP3 is a lower bound.

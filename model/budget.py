@@ -51,12 +51,17 @@ def device_totals(vectors):
     return {name: value for name, value in devices.items() if not is_source(name)}
 
 
+def label_of(device):
+    label = next((label for label, pattern in CONTRIBUTORS if re.search(pattern, device + ".")), None)
+    if label is None:
+        raise ValueError(f"noise source {device} belongs to no contributor")
+    return label
+
+
 def shares(totals):
     powers = {}
     for device, density in totals.items():
-        label = next((label for label, pattern in CONTRIBUTORS if re.search(pattern, device + ".")), None)
-        if label is None:
-            raise ValueError(f"noise source {device} belongs to no contributor")
+        label = label_of(device)
         powers[label] = powers.get(label, 0.0) + density ** 2
     total = sum(powers.values())
     return {label: power / total for label, power in sorted(powers.items(), key=lambda item: -item[1])}

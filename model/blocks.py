@@ -1,0 +1,255 @@
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from model import noise, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+BOARD = ROOT / "benches" / "board.sp"
+
+# cells that the sign-off netlist brings; their schematic files stay out of the block deck
+SUPPLIED = ("fagel_core.sp",)
+
+# die-plane source impedances for the noise fit, around the conjugate of LB and the input bond
+SOURCES = [(50.0, 5.6e-9), (25.0, 5.6e-9), (100.0, 5.6e-9), (50.0, 2.8e-9), (50.0, 8.4e-9), (35.0, 4.2e-9)]
+
+# reference scale for the polynomial's dc sweep
+SCALE_STEPS = np.round(np.arange(0.70, 1.3001, 0.05), 4)
+
+# the die's s-parameters and probes share one list of linear sweeps on a 5 MHz grid: the band with the tones
+# and both IM3 products; wide, 0.5 to 4 GHz in 50 MHz steps and 1.6 to 2 GHz for tones spaced up to 100 MHz
+BAND = {"linear": ["lin 27 1.75g 1.88g"], "noise": "lin 1 1.8g 1.8g"}
+WIDE = {"linear": ["lin 71 0.5g 4g", "lin 81 1.6g 2g"], "noise": "lin 71 0.5g 4g", "mu": "dec 100 10meg 20g"}
+
+SHORT_OHM = 1e-6
+OPEN_OHM = 1e12
+
+
+@dataclass
+class Blocks:
+    """What the block simulations of one corner or sample give the model."""
+    temperature_c: float
+    transistor_nf_db: float
+    idd_ma: float
+    sp_frequency: np.ndarray
+    die_s: np.ndarray
+    noise_frequency: np.ndarray
+    source_impedances: np.ndarray  # runs x frequencies
+    noise_factors: np.ndarray  # runs x frequencies
+    vbe: np.ndarray
+    ic: np.ndarray
+    probe_k: np.ndarray  # frequencies x 2: vbe = k1 v1 + k2 v2 at the die ports, on sp_frequency
+    device_noise: list = field(default_factory=list)  # per run, onoise of each device at the noise frequency
+    mu_frequency: np.ndarray = None
+    mu_die_s: np.ndarray = None
+
+
+def deck(header, netlist, plan, budget=False):
+    board = spice.expand(BOARD, skip=SUPPLIED)
+    fixture = "xboard.xfixture"
+    vbe = "v(xboard.xdut.xcore.b) - v(xboard.xdut.ec)"
+    lines = [
+        "* fagel model blocks: the whole circuit's NF, then the die with the board's signal path taken out",
+        f".include {header}",
+        f".include {netlist}",
+        board,
+        "",
+        f".param iref={os.environ.get('SIGNOFF_IREF', '1.34m')}",
+        "",
+        "xboard p1 p2 vcore irefb fagel_board",
+        "vsup vsup 0 dc {vdd}",
+        "vsense vsup vcore dc 0",
+        "* the reference is a mirror from the supply, and vscale sweeps it for the polynomial",
+        "vscale scale 0 dc 1",
+        "biref vsup irefb i = {iref} * v(scale) * tanh(max(v(vsup, irefb), 0) / 50m)",
+        "",
+        "* noiseless source with a series coil, and a noiseless 50 ohm load that can also drive port 2",
+        "vsrc src 0 dc 0 ac 1",
+        "rsrc src s1 50 noisy=0",
+        "lsrc s1 s2 1e-15",
+        "rsw1 s2 p1 1e-3 noisy=0",
+        "vdrive2 drive2 0 dc 0 ac 0",
+        "rload drive2 p2 50 noisy=0",
+        "",
+        "* s-parameter ports, open until the sp run",
+        "vp1 pp1 0 dc 0 ac 1 portnum 1 z0 50",
+        f"rswp1 pp1 p1 {OPEN_OHM:g} noisy=0",
+        "vp2 pp2 0 dc 0 ac 0 portnum 2 z0 50",
+        f"rswp2 pp2 p2 {OPEN_OHM:g} noisy=0",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "",
+        "* whole circuit, as the noise bench",
+        "op",
+        "let idd_op_ma = -1000 * i(vsup)",
+        "print idd_op_ma",
+        "noise v(p2) vsrc lin 1 1.8g 1.8g 1",
+        "setplot noise1",
+        "let transistor_nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))",
+        "print transistor_nf_db",
+        "",
+        "* array current against its base-emitter voltage",
+        "* the third-order term needs tighter tolerances than the default, which come back after the sweep",
+        "option reltol=1e-7 vntol=1e-10 abstol=1e-15",
+        f"dc vscale {SCALE_STEPS[0]} {SCALE_STEPS[-1]} 0.05",
+        f"let vbe = {vbe}",
+        "let ic = i(vsense)",
+        "wrdata polynomial.dat vbe ic",
+        "option reltol=1e-3 vntol=1e-6 abstol=1e-12",
+        "",
+        "* die: the board's series coils shorted",
+        f"alter r.{fixture}.xlb.rparallel = {SHORT_OHM:g}",
+        f"alter r.{fixture}.xbondin.rparallel = {SHORT_OHM:g}",
+        f"alter r.{fixture}.xbondout.rparallel = {SHORT_OHM:g}",
+        "",
+        "* die probe, driven from each port in turn",
+    ]
+    drives = [("forward", []), ("reverse", ["alter vsrc ac = 0", "alter vdrive2 ac = 1"])]
+    for drive, alters in drives:
+        lines += alters
+        for index, sweep in enumerate(plan["linear"]):
+            lines += [f"ac {sweep}", f"let vbe = {vbe}",
+                      f"wrdata probe_{drive}{index}.dat v(xboard.rfin) v(xboard.rfout) vbe"]
+    lines += [
+        "alter vsrc ac = 1",
+        "alter vdrive2 ac = 0",
+        "",
+        "* die noise, one run for each source impedance",
+    ]
+    # a sweep of several points adds an integrated-noise plot after the spectrum and makes it current, so every
+    # run starts with no plots and its spectrum is noise1
+    lines += ["destroy all"]
+    for index, (resistance, inductance) in enumerate(SOURCES):
+        lines += [
+            f"alter rsrc = {resistance:g}",
+            f"alter lsrc = {inductance:g}",
+            f"noise v(p2) vsrc {plan['noise']} 1",
+            "setplot noise1",
+            f"wrdata noise{index}.dat inoise_spectrum",
+        ]
+        if budget:
+            lines += ["set filetype=ascii", f"write noise{index}.raw"]
+        lines += ["destroy all"]
+    lines += [
+        "",
+        "* die s-parameters",
+        f"alter rsw1 = {OPEN_OHM:g}",
+        f"alter rload = {OPEN_OHM:g}",
+        "alter rswp1 = 1e-3",
+        "alter rswp2 = 1e-3",
+    ]
+    for index, sweep in enumerate(plan["linear"]):
+        lines += [f"sp {sweep} 0", f"wrdata sparam{index}.dat s_1_1 s_2_1 s_1_2 s_2_2"]
+    if "mu" in plan:
+        lines += [f"sp {plan['mu']} 0", "wrdata sparam_wide.dat s_1_1 s_2_1 s_1_2 s_2_2"]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _matrix(table):
+    return np.array([[table["s_1_1"], table["s_1_2"]], [table["s_2_1"], table["s_2_2"]]]).transpose(2, 0, 1)
+
+
+def _segments(folder, stem, plan, columns):
+    """The tables of one quantity over the plan's linear sweeps, joined in frequency order, repeats dropped."""
+    tables = [spice.read_table(Path(folder) / f"{stem}{index}.dat", ["frequency", *columns])
+              for index in range(len(plan["linear"]))]
+    for sweep, table in zip(plan["linear"], tables):
+        if not np.allclose(table["frequency"], _sweep_frequencies(sweep), rtol=1e-9):
+            raise ValueError(f"{stem}: a table is not on its planned sweep {sweep}")
+    # an ac plot's frequency is complex with a zero imaginary part
+    for table in tables:
+        table["frequency"] = np.real(np.asarray(table["frequency"]))
+    frequency = np.concatenate([table["frequency"] for table in tables])
+    _, first = np.unique(np.round(frequency), return_index=True)
+    return {name: np.concatenate([np.asarray(table[name]) for table in tables])[first]
+            for name in ["frequency", *columns]}
+
+
+def _sweep_frequencies(text):
+    kind, points, start, stop = text.split()
+    if kind != "lin":
+        raise ValueError(f"noise and probe sweeps must be linear, got {text}")
+    return np.linspace(spice.number(start), spice.number(stop), int(points))
+
+
+def simulate(folder, header=None, netlist=None, plan=BAND, budget=False):
+    """Run the block deck in folder and read its results. Any failed simulation or unread file raises."""
+    folder = Path(folder)
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    output = spice.run(deck(header, netlist, plan, budget), folder, "model_blocks")
+    return read(folder, output, plan, budget)
+
+
+def temperature(folder):
+    # a run folder keeps its own header, which outlives the environment that pointed at it
+    header = folder / "header.spice"
+    if not header.is_file():
+        header = Path(os.environ.get("SIGNOFF_HEADER", header))
+    for line in header.read_text().splitlines():
+        if line.lower().startswith(".temp"):
+            return float(line.split()[1])
+    raise ValueError(f"{header} sets no .temp")
+
+
+def read(folder, output, plan=BAND, budget=False):
+    folder = Path(folder)
+    values = noise.read_values(output, ["transistor_nf_db", "idd_op_ma"])
+
+    sparam = _segments(folder, "sparam", plan, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"])
+    polynomial = spice.read_table(folder / "polynomial.dat", ["v-sweep", "vbe", "ic"])
+    if len(polynomial["ic"]) != len(SCALE_STEPS):
+        raise ValueError(f"the polynomial sweep gave {len(polynomial['ic'])} points, not {len(SCALE_STEPS)}")
+
+    # vbe = k1 v1 + k2 v2, from the forward and reverse drives
+    ports = ["v(xboard.rfin)", "v(xboard.rfout)", "vbe"]
+    forward, reverse = (_segments(folder, f"probe_{drive}", plan, ports) for drive in ("forward", "reverse"))
+    for table in (forward, reverse):
+        if not np.allclose(table["frequency"], sparam["frequency"], rtol=1e-9):
+            raise ValueError("the die probes and s-parameters are not on the same frequencies")
+    probe_k = []
+    for index in range(len(forward["vbe"])):
+        voltages = np.array([[forward[ports[0]][index], forward[ports[1]][index]],
+                             [reverse[ports[0]][index], reverse[ports[1]][index]]])
+        probe_k.append(np.linalg.solve(voltages, [forward["vbe"][index], reverse["vbe"][index]]))
+
+    noise_frequency = _sweep_frequencies(plan["noise"])
+    omega = 2 * np.pi * noise_frequency
+    impedances, factors, devices = [], [], []
+    for index, (resistance, inductance) in enumerate(SOURCES):
+        table = spice.read_table(folder / f"noise{index}.dat", ["frequency", "inoise_spectrum"])
+        if not np.allclose(table["frequency"], noise_frequency, rtol=1e-9):
+            raise ValueError(f"noise{index}.dat is not on the planned frequencies")
+        density = np.array(table["inoise_spectrum"]) ** 2
+        impedances.append(resistance + 1j * omega * inductance)
+        factors.append([noise.noise_factor(value, resistance) for value in density])
+        if budget:
+            from model.budget import device_totals, read_raw
+            devices.append(device_totals(read_raw(folder / f"noise{index}.raw")))
+
+    blocks = Blocks(
+        temperature_c=temperature(folder),
+        transistor_nf_db=values["transistor_nf_db"],
+        idd_ma=values["idd_op_ma"],
+        sp_frequency=sparam["frequency"],
+        die_s=_matrix(sparam),
+        noise_frequency=noise_frequency,
+        source_impedances=np.array(impedances),
+        noise_factors=np.array(factors),
+        vbe=np.array(polynomial["vbe"]),
+        ic=np.array(polynomial["ic"]),
+        probe_k=np.array(probe_k),
+        device_noise=devices,
+    )
+    if "mu" in plan:
+        wide = spice.read_table(folder / "sparam_wide.dat", ["frequency", "s_1_1", "s_2_1", "s_1_2", "s_2_2"])
+        blocks.mu_frequency = np.array(wide["frequency"])
+        blocks.mu_die_s = _matrix(wide)
+    return blocks

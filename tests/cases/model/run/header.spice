@@ -1,0 +1,2 @@
+* typical
+.temp 27

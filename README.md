@@ -26,6 +26,8 @@ whole circuit and board fixture.
 
 ## Results
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`), gives every figure at each corner from the schematic, the extracted core and the model, with the pins, the operating conditions, the main curves and the long records. The table below is the short form.
+
 Two runs give the figures. The extracted column is `signoff run signoff/fagel.toml` of 2026-12-23, 12:34 UTC,
 on the core drawn by `make gds` (runs/signoff_runs.csv, written by `make runs`, holds every bench run of it). The
 schematic column is `make findings` (runs/findings.csv, case "schematic, as built"), the same benches with the
@@ -106,18 +108,95 @@ give the runs.
 
 ### Noise budget
 
-`make budget` (runs/noise_budget.csv) splits the added output noise of the schematic at typical and slow_hot by
-contributor, from ngspice's .noise device summary. NF there is 0.86 and 1.31 dB. Every contributor above 5 % is
-kept, for the reasons below.
+`make budget` (runs/noise_budget.csv) splits the added noise at 1.8 GHz at typical and slow_hot by contributor,
+twice: from ngspice's .noise device summary of the whole circuit, and from the model (see Model), whose die
+contributors come from the same device summary in its six die runs, each fitted against the source admittance
+and taken at the admittance that LB and the input bond wire present. Both run on the schematic core, since the
+extraction renames the devices. NF there is 0.86 and 1.31 dB, and the model's shares add up to the same NF.
+Every contributor above 5 % is kept, for the reasons below.
 
-| Contributor | Typical | slow_hot | Reason it stays |
-|---|---|---|---|
-| Input array | 35.4 % | 49.0 % | the array's own noise at the noise match; the density is 0.015 dB above the NFmin floor |
-| LB | 21.6 % | 16.1 % | off-chip, Q 30 by the specification |
-| r_b | 14.1 % | 9.8 % | 4.3 kohm is the longest that the IREF compliance allows at slow_cold (0.25 V left) |
-| Drawn straps | 7.8 % | 5.9 % | base and emitter strap resistance (0.71 and 0.28 ohm); wider straps add capacitance on b, which S11 cannot spare |
-| Input bond wire | 5.4 % | 4.0 % | package, Q 20 by the specification |
-| Cascode base resistor | 2.9 % | 3.0 % | 2.5 ohm, down from 10 ohm; with none mu falls to 0.8 |
+| Contributor | Typical, transistors | Typical, model | slow_hot, transistors | slow_hot, model | Reason it stays |
+|---|---|---|---|---|---|
+| Input array | 35.4 % | 35.4 % | 49.0 % | 49.0 % | the array's own noise at the noise match; the density is 0.015 dB above the NFmin floor |
+| LB | 21.6 % | 21.6 % | 16.1 % | 16.1 % | off-chip, Q 30 by the specification |
+| r_b | 14.1 % | 14.1 % | 9.8 % | 9.8 % | 4.3 kohm is the longest that the IREF compliance allows at slow_cold (0.25 V left) |
+| Drawn straps | 7.8 % | 7.8 % | 5.9 % | 5.9 % | base and emitter strap resistance (0.71 and 0.28 ohm); wider straps add capacitance on b, which S11 cannot spare |
+| Input bond wire | 5.4 % | 5.4 % | 4.0 % | 4.0 % | package, Q 20 by the specification |
+| Cascode base resistor | 2.9 % | 2.9 % | 3.0 % | 3.0 % | 2.5 ohm, down from 10 ohm; with none mu falls to 0.8 |
+
+The two columns agree to the 0.1 % of rounding. The one difference is in the naming: the model holds the output
+bond wire as its own two-port (0.1 %), while the transistors' summary counts it with the other bonds and
+downbonds. LB and the input bond wire are analytic in the model, and their shares there are Re Z / 50 ohm at the
+corner's temperature, scaled to 290 K.
+
+## Model
+
+The Python model (model/lna.py, with model/blocks.py for the block simulations) describes Fagel as three noisy
+two-ports in cascade in scikit-rf: LB with the input bond wire, the die, and the output bond wire. The two board
+networks are analytic, with the fagel_coil equations of spice/lumped.sp and the values read from
+benches/board.sp, and their thermal noise at the corner's temperature. The die holds everything else, the drawn
+core, fagel_load, the lumped coils, the pads, the downbonds and the supply and reference pins, because those
+return through the die's ground nets. It comes from one ngspice run at the same corner:
+
+| Block simulation | Gives |
+|---|---|
+| .sp between 50 ohm ports, with the board's series coils shorted | the die's S-parameters |
+| .noise at six source impedances (25 to 100 ohm, 2.8 to 8.4 nH) | the die's noise parameters, fitted by model/noise.py |
+| DC sweep of the reference from 0.7 to 1.3 times its value | the array's collector current against its base-emitter voltage, a fifth-order fit giving a1, a2 and a3 |
+| .ac from each die port in turn | the base-emitter voltage per port voltage, for the IM3 products' transfer |
+| .op and .noise of the whole circuit, as the noise bench | the transistors' NF, which the model is held to |
+
+The model bench (`model`, a command bench on fagel_core, `python3 -m model.bench`) runs this deck through the
+sign-off's header and netlist, so it fits the extracted core at each corner and mismatch sample, and prints the
+model's NF, NFmin, gain, S11 and IIP3 beside the transistors' NF. It exits non-zero when a simulation, a file or
+a fit fails. The figures below are `make model-records` (runs/model.csv), on the extracted core from `make gds`.
+
+| Corner | NF, model | NF, transistors | Gain, model | S11 worst in band, model | IIP3, model (cubic term) | IIP3, twotone bench |
+|---|---|---|---|---|---|---|
+| typical | 0.937 dB | 0.937 dB | 18.92 dB | -13.19 dB | -5.1 dBm | -1.7 dBm |
+| slow_hot | 1.433 dB | 1.433 dB | 17.52 dB | -10.81 dB | -3.6 dBm | -2.0 dBm |
+| slow_cold | 0.769 dB | 0.769 dB | 19.47 dB | -12.98 dB | -4.3 dBm | -1.6 dBm |
+| fast_cold | 0.595 dB | 0.595 dB | 20.21 dB | -10.71 dB | -6.7 dBm | -2.2 dBm |
+
+The NF error is under 1e-6 dB at every corner (limit 0.5 dB, design target 0.2 dB): a linear circuit is exactly
+a noisy two-port, and the fit of four noise parameters from six runs leaves only round-off. The row therefore holds the fit and the cascade code to the transistors rather than an approximation of the circuit. Under mismatch (ten
+samples and more) the model's gain spreads with a sigma near 0.03 dB (three samples at typical gave 0.026 dB).
+The twotone column is the bench's worst side in the sign-off run of runs/signoff_runs.csv.
+
+The model's IIP3 comes from the cubic term alone, carried to the output as the fundamental current is. The
+second-order products fed back at the tone difference and at twice the tone frequency partly cancel it in the
+transistors, and the model leaves them out (doc/failures.rst), so its IIP3 reads 1.6 to 4.5 dB below the
+two-tone bench at the four corners and is a lower bound. The same holds for the model's compression, where the
+cubic term of a bipolar array expands the gain rather than compressing it; the transistor-level compression
+sweep gives the real figure.
+
+| Command | Record |
+|---|---|
+| `make model-records` | runs/model.csv, runs/model_sweep.csv (NF, NFmin, S-parameters and mu from 0.5 to 4 GHz), runs/model_mu.csv (mu from 10 MHz to 20 GHz), runs/model_iip3.csv (IIP3 against tone spacing and tone frequency), runs/model_compression.csv, runs/model_current.csv (the reference current swept), and the S2P files |
+| `make touchstone` | build/touchstone/fagel_CORNER.s2p, S-parameters and noise parameters of the whole LNA between 50 ohm ports |
+| `make model-check` | the model at slow_hot against runs/model.csv; fails on a gain moved by over 0.5 dB or an NF moved by over 0.2 dB |
+
+The reference-current sweep answers the design review's R4. By the model's cubic IIP3, a lower bound, the -12 dBm
+limit needs 2.2 mA of array current at typical, and at slow_hot IIP3 stays above it down to 1.45 mA. The array
+runs at 13.2 mA because the noise match needs it (Rs-opt = 50 ohm at the design density), not because of IIP3.
+
+### Transient records
+
+Two records run transients of the extracted core outside CI, through `signoff sim` with a configuration of their
+own in build/.
+
+| Command | Record | Result |
+|---|---|---|
+| `make compression` | runs/compression.csv, doc/compression.png: one tone at 1.8 GHz from -40 to -3 dBm at typical and slow_hot, 10 ps steps | input P1dB -14.2 dBm at typical and -13.5 dBm at slow_hot (output 3.7 and 3.0 dBm); the gain at -40 dBm is 0.011 dB under the sparam bench's S21 |
+| `make settling` | runs/iip3_settling.csv, doc/iip3_settling.png: the two-tone bench at -40 dBm from 0 to 175 ns, cut into 25 ns windows opening 2 to 150 ns after the tones start, at slow_hot and fast_cold | IIP3 settles within 0.03 dB by 50 ns; the bench's 75 ns start is within 0.006 dB of the 150 ns figure |
+
+Compression sets in at the output. At the input P1dB the cascode's collector-emitter voltage swings from near
+0.05 V to about 1.5 V, and above -13 dBm at typical (-11 dBm at slow_hot) its peak passes the 1.5 V of the vce_max
+row, which the specification judges at the power-up bench's -35 dBm tone. The settling record also shows that
+the spectrum code's 0.01 dB drift limit does not guard IIP3 on its own: a window opened 5 ns after the tones start
+drifts by 0.0026 dB at slow_hot, yet its upper IIP3 is 3.5 dB off the settled figure. The 1 % drift that the
+design review's R7 expected does not appear at -40 dBm, and the bench's window start, not the drift limit, is
+what keeps IIP3 right.
 
 ## Blocks
 
@@ -204,6 +283,7 @@ slow passives and -40 C (-9.7 dB); the retuned extracted core gives -11.8 dB the
 |---|---|---|---|---|
 | Replica base resistor left at one r_b instead of ten, drawn and written | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s11 | S11 -5.1 dB at slow_hot |
 | the same, second entry | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s21 | S21 11.1 dB at slow_hot |
+| the same, seen by the model | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds`, command `make model-check` | model gain moved | model gain 11.1 dB against 17.5 dB at slow_hot (a run of make model-check on a patched copy) |
 | gndc bonded by a 1 nH wire instead of its downbond | tests/faults/cascode_ground_wire.patch | fagel | spec:mu | mu 0.33 at slow_cold |
 | One replica unit's emitter left unconnected in the layout | tests/faults/replica_emitter_open.patch | core, rebuilt with `make gds` | lvs | LVS mismatch |
 
@@ -275,6 +355,12 @@ The project needs these tools on the machine:
 | `make crossings` | the crossings on the extracted core, runs/crossings.csv |
 | `make runs` | every bench run of the last `signoff run` with its CPU time and figures, runs/signoff_runs.csv |
 | `make plots` | the S-parameter and unit-sweep plots in doc/ |
+| `make model-records` | the model at every corner and its sweeps, runs/model*.csv and the S2P files |
+| `make touchstone` | the model's S2P files with noise parameters, build/touchstone/ |
+| `make model-check` | the model at slow_hot against runs/model.csv (the model fault's own check) |
+| `make compression` | the single-tone compression sweep on the extracted core, runs/compression.csv |
+| `make settling` | IIP3 against settling time on the extracted core, runs/iip3_settling.csv |
+| `make datasheet` | doc/datasheet.rst and its plots from runs/ (`make datasheet-twotone` first renews the two-tone spectrum) |
 
 The test command is `make test`, which .ci/run calls after setting up the venv. .ci/run took 20 minutes on 8
 cores in a clean clone on 2026-12-23, most of it the two transients on the extracted core.
