@@ -53,8 +53,9 @@ which simulates the extracted core inside the whole circuit and board fixture at
      - J_opt is 26 uA a unit. The design density is 64 uA, 0.015 dB above the floor, and M = 210 for 50 ohm.
      - runs/unit_sweep.csv (``make sweep``), and row iip3 at every corner: -2.2 dBm at worst (fast_cold), 10 dB above
        the limit. The findings run the added base-emitter capacitance at 0, 0.5 and 1 pF at typical: NF 0.81, 0.86
-       and 0.97 dB, S11 -9.1, -14.2 and -21.4 dB, IIP3 -2.6, -1.8 and -1.0 dBm. The IIP3 sweep against current waits
-       on the model step.
+       and 0.97 dB, S11 -9.1, -14.2 and -21.4 dB, IIP3 -2.6, -1.8 and -1.0 dBm. The model's reference-current
+       sweep (runs/model_current.csv, ``make model-records``) reaches -12 dBm at 2.2 mA of array current at typical,
+       and at slow_hot stays above it down to 1.45 mA, by its cubic IIP3, which reads below the transistors.
    * - R5
      - The kit's HBT self-heating stalls at zero current and at -40 C.
      - blocking
@@ -70,7 +71,8 @@ which simulates the extracted core inside the whole circuit and board fixture at
      - S21 is set near 19 dB at typical by the 300 ohm de-Q resistor and the output network. Tones are -40 and -35
        dBm.
      - twotone prints the IM3 slope over the two levels, 2.93 to 3.08 at the four corners in the signoff run. The
-       compression sweep waits on the model step (signoff/pending).
+       compression sweep (runs/compression.csv, ``make compression``) gives an input P1dB of -14.2 dBm at typical
+       and -13.5 dBm at slow_hot, 21 dB above the -35 dBm tone, and the gain at -40 dBm is 0.011 dB under S21.
    * - R7
      - A window opened just after the tones start sees the base bias still settling.
      - serious
@@ -78,8 +80,10 @@ which simulates the extracted core inside the whole circuit and board fixture at
        r_pi. model/spectrum.py refuses a record whose fundamental moves by more than 0.01 dB between the window's
        halves.
      - pytest refuses a 1 % drift and passes 0.05 %. The signoff run prints drift_db of 0.002 dB at most. On the
-       schematic at typical, opening the window at 150 ns instead moved IIP3 by under 0.01 dB. The sweep of IIP3
-       against settling time waits on the model step (signoff/pending).
+       schematic at typical, opening the window at 150 ns instead moved IIP3 by under 0.01 dB. On the extracted
+       core (runs/iip3_settling.csv, ``make settling``) the 75 ns window is within 0.007 dB of the 150 ns one at
+       slow_hot and fast_cold, and IIP3 needs about 35 to 50 ns. A 5 ns window drifts by only 0.0026 dB at slow_hot
+       yet reads 3.5 dB off, so the window start, not the drift limit, keeps IIP3 right.
    * - R8
      - Transients of 300 to 800 HBT instances may take minutes a corner.
      - serious
@@ -99,8 +103,9 @@ which simulates the extracted core inside the whole circuit and board fixture at
      - The fault has two entries, one on spec:s11 and one on spec:s21, and it is drawn as well as written (L1).
      - Both entries are caught in the signoff run on the extracted core: S11 -5.1 dB and S21 11.1 dB at slow_hot. On
        the schematic the fault gives S21 of 16.3, 12.5, 15.9 and 19.6 dB at typical, slow_hot, slow_cold and
-       fast_cold, so S21 fails only once the drawn loads are in. The model run of this fault waits on the model
-       (signoff/pending).
+       fast_cold, so S21 fails only once the drawn loads are in. The third entry runs the model at slow_hot on the
+       patched copy (``make model-check``), where the model's gain falls from 17.5 to 11.1 dB and its NF rises by
+       0.52 dB.
    * - R11
      - The bias feed resistor's noise allocation needs more resistance than the IREF compliance allows.
      - minor

@@ -52,10 +52,11 @@ the rows nf_match, s11_match and idd_mismatch are the project's own.
 | Replica loop phase margin, 0 to 10 pF on the iref pin | | | 76 deg | 67 deg (fast_cold, 1 fF) | at least 45 deg |
 | IREF compliance below vcc | 0.51 V | 0.25 V (slow_cold) | 0.51 V | 0.25 V (slow_cold) | design target 0.25 V |
 
-Every row of the specification that has a bench is met on the extracted core at the four corners, and the run
-ends SIGNOFF OPEN with the model row (model_nf) as the one open gating item. `signoff run signoff/core.toml` on
-the same day ends SIGNOFF PASS: DRC clean, LVS matched, the core's own NF row 1.43 dB at worst, and the layout
-fault caught.
+Every row of the specification that has a bench is met on the extracted core at the four corners. With the model
+bench in place, .ci/run on a clean clone of 2026-12-23 (16:35 to 16:47 UTC) ends `signoff run signoff/fagel.toml`
+with SIGNOFF PASS: the spec rows met, model_nf included, and the four faults caught. `signoff run
+signoff/core.toml` ends SIGNOFF PASS as well: DRC clean, LVS matched, the core's own NF row 1.43 dB at worst, and
+the layout fault caught.
 
 The S11 margin is thin. The input was retuned with the extracted base load in place (354 fF on b, see Layout),
 so the schematic without that load is detuned at fast_cold and misses -10 dB there (-8.8 dB); the schematic is not
@@ -158,10 +159,12 @@ a fit fails. The figures below are `make model-records` (runs/model.csv), on the
 | slow_cold | 0.769 dB | 0.769 dB | 19.47 dB | -12.98 dB | -4.3 dBm | -1.6 dBm |
 | fast_cold | 0.595 dB | 0.595 dB | 20.21 dB | -10.71 dB | -6.7 dBm | -2.2 dBm |
 
-The NF error is under 1e-6 dB at every corner (limit 0.5 dB, design target 0.2 dB): a linear circuit is exactly
-a noisy two-port, and the fit of four noise parameters from six runs leaves only round-off. The row therefore holds the fit and the cascade code to the transistors rather than an approximation of the circuit. Under mismatch (ten
-samples and more) the model's gain spreads with a sigma near 0.03 dB (three samples at typical gave 0.026 dB).
-The twotone column is the bench's worst side in the sign-off run of runs/signoff_runs.csv.
+The NF error is under 1e-6 dB at every corner (limit 0.5 dB, design target 0.2 dB): a linear circuit is exactly a
+noisy two-port, and the fit of four noise parameters from six runs leaves only round-off. The row therefore holds
+the fit and the cascade code to the transistors rather than an approximation of the circuit. Over the 20 mismatch
+samples at typical of the clean-clone CI run above, the model's gain has a sigma of 0.040 dB (stretch row
+model_gain_spread, at most 0.1667 dB). The twotone column is the bench's worst side in the sign-off run of
+runs/signoff_runs.csv.
 
 The model's IIP3 comes from the cubic term alone, carried to the output as the fundamental current is. The
 second-order products fed back at the tone difference and at twice the tone frequency partly cancel it in the
@@ -283,7 +286,7 @@ slow passives and -40 C (-9.7 dB); the retuned extracted core gives -11.8 dB the
 |---|---|---|---|---|
 | Replica base resistor left at one r_b instead of ten, drawn and written | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s11 | S11 -5.1 dB at slow_hot |
 | the same, second entry | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s21 | S21 11.1 dB at slow_hot |
-| the same, seen by the model | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds`, command `make model-check` | model gain moved | model gain 11.1 dB against 17.5 dB at slow_hot (a run of make model-check on a patched copy) |
+| the same, seen by the model | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds`, command `make model-check` | model gain moved | model gain 11.1 dB against 17.5 dB at slow_hot (make model-check on a patched copy; caught again in the clean-clone CI run) |
 | gndc bonded by a 1 nH wire instead of its downbond | tests/faults/cascode_ground_wire.patch | fagel | spec:mu | mu 0.33 at slow_cold |
 | One replica unit's emitter left unconnected in the layout | tests/faults/replica_emitter_open.patch | core, rebuilt with `make gds` | lvs | LVS mismatch |
 
@@ -362,5 +365,5 @@ The project needs these tools on the machine:
 | `make settling` | IIP3 against settling time on the extracted core, runs/iip3_settling.csv |
 | `make datasheet` | doc/datasheet.rst and its plots from runs/ (`make datasheet-twotone` first renews the two-tone spectrum) |
 
-The test command is `make test`, which .ci/run calls after setting up the venv. .ci/run took 20 minutes on 8
-cores in a clean clone on 2026-12-23, most of it the two transients on the extracted core.
+The test command is `make test`, which .ci/run calls after setting up the venv. .ci/run took 12 minutes on 8
+cores in a clean clone on 2026-12-23 (62 minutes of CPU), most of it the two transients on the extracted core.
