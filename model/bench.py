@@ -13,7 +13,7 @@ PRINTED = ("nf_db", "nfmin_db", "transistor_nf_db", "nf_error_db", "gain_db", "s
            "iip3_lower_dbm", "iip3_upper_dbm", "array_current_ma", "idd_op_ma")
 
 
-def record(model, plan):
+def record(model, plan, figures):
     """Curves and figures of one run, for the long records and the datasheet."""
     frequency = model.blocks.noise_frequency
     cascade = model.cascade(frequency)
@@ -21,7 +21,7 @@ def record(model, plan):
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "seed": os.environ.get("SIGNOFF_SEED", ""),
         "temperature_c": model.blocks.temperature_c,
-        "figures": model.figures(),
+        "figures": figures,
         "noise": {
             "frequency": frequency.tolist(),
             "nf_db": [float(lna.db10(lna.noise_factor(item, lna.Z0))) for item in cascade.noise],
@@ -61,7 +61,7 @@ def main(argv=None):
         model = lna.Lna(found)
         figures = model.figures()
         figures["idd_op_ma"] = found.idd_ma
-        saved = record(model, plan)
+        saved = record(model, plan, figures)
     except (RuntimeError, ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from model import noise, spice
+from model.budget import device_totals, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 BOARD = ROOT / "benches" / "board.sp"
@@ -231,7 +232,6 @@ def read(folder, output, plan=BAND, budget=False):
         impedances.append(resistance + 1j * omega * inductance)
         factors.append([noise.noise_factor(value, resistance) for value in density])
         if budget:
-            from model.budget import device_totals, read_raw
             devices.append(device_totals(read_raw(folder / f"noise{index}.raw")))
 
     blocks = Blocks(

@@ -7,6 +7,7 @@ import scipy.optimize
 import skrf as rf
 
 from model import noise, spice
+from model.budget import label_of
 
 ROOT = Path(__file__).resolve().parents[1]
 BOARD = ROOT / "benches" / "board.sp"
@@ -335,8 +336,6 @@ class Lna:
         the input bond wire present. The series coils' noise voltages sit in the source loop, and the output
         bond wire's part is the cascade's NF with and without its noise.
         """
-        from model.budget import CONTRIBUTORS, label_of
-
         if self.blocks.noise_frequency.size != 1 or abs(self.blocks.noise_frequency[0] - centre) > 1:
             raise ValueError("the budget needs the noise runs at the centre frequency alone")
         admittances = 1 / self.blocks.source_impedances[:, 0]
