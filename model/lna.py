@@ -7,10 +7,8 @@ import scipy.optimize
 import skrf as rf
 
 from model import noise, spice
+from model.blocks import BOARD
 from model.budget import label_of
-
-ROOT = Path(__file__).resolve().parents[1]
-BOARD = ROOT / "benches" / "board.sp"
 
 BOLTZMANN = noise.BOLTZMANN
 T0 = noise.T0
@@ -76,28 +74,26 @@ def _network(frequency, abcd, correlation, name):
     return network
 
 
-def series(frequency, impedance, kelvin, name):
-    """Series impedance Z with its thermal noise voltage, 4 k T Re(Z)."""
-    impedance = np.asarray(impedance, dtype=complex)
-    count = impedance.size
+def _lumped(frequency, value, kelvin, name, place):
+    """A series impedance or shunt admittance with its thermal noise, 4 k T Re of the element."""
+    value = np.asarray(value, dtype=complex)
+    count = value.size
     abcd = np.zeros((count, 2, 2), dtype=complex)
     abcd[:, 0, 0] = abcd[:, 1, 1] = 1
-    abcd[:, 0, 1] = impedance
+    abcd[:, place[0], place[1]] = value
     correlation = np.zeros((count, 2, 2), dtype=complex)
-    correlation[:, 0, 0] = 4 * BOLTZMANN * kelvin * impedance.real
+    correlation[:, place[0], place[0]] = 4 * BOLTZMANN * kelvin * value.real
     return _network(frequency, abcd, correlation, name)
+
+
+def series(frequency, impedance, kelvin, name):
+    """Series impedance Z: ABCD B = Z, noise voltage 4 k T Re(Z)."""
+    return _lumped(frequency, impedance, kelvin, name, (0, 1))
 
 
 def shunt(frequency, admittance, kelvin, name):
-    """Shunt admittance Y with its thermal noise current, 4 k T Re(Y)."""
-    admittance = np.asarray(admittance, dtype=complex)
-    count = admittance.size
-    abcd = np.zeros((count, 2, 2), dtype=complex)
-    abcd[:, 0, 0] = abcd[:, 1, 1] = 1
-    abcd[:, 1, 0] = admittance
-    correlation = np.zeros((count, 2, 2), dtype=complex)
-    correlation[:, 1, 1] = 4 * BOLTZMANN * kelvin * admittance.real
-    return _network(frequency, abcd, correlation, name)
+    """Shunt admittance Y: ABCD C = Y, noise current 4 k T Re(Y)."""
+    return _lumped(frequency, admittance, kelvin, name, (1, 0))
 
 
 def noisy_two_port(frequency, s, parameters, name):
@@ -253,9 +249,7 @@ class Lna:
 
     # s-parameters without noise, on any frequency of the die's sweeps
     def s(self, frequency, wide=False):
-        grid, s = ((self.blocks.mu_frequency, self.blocks.mu_die_s) if wide
-                   else (self.blocks.sp_frequency, self.blocks.die_s))
-        die = rf.Network(frequency=frequency_axis(frequency), s=self._pick(np.asarray(frequency), grid, s), z0=Z0)
+        die = self._die_linear(frequency, wide)
         return (self.input_network(frequency) ** die ** self.output_network(frequency)).s
 
     # figures
@@ -289,9 +283,10 @@ class Lna:
             results.append((after_input[0] / emf, after_die[0] / emf, 1.0 / emf))
         return np.array(results)
 
-    def _die_linear(self, frequency):
-        s = self._pick(np.asarray(frequency), self.blocks.sp_frequency, self.blocks.die_s)
-        return rf.Network(frequency=frequency_axis(frequency), s=s, z0=Z0)
+    def _die_linear(self, frequency, wide=False):
+        grid, s = ((self.blocks.mu_frequency, self.blocks.mu_die_s) if wide
+                   else (self.blocks.sp_frequency, self.blocks.die_s))
+        return rf.Network(frequency=frequency_axis(frequency), s=self._pick(np.asarray(frequency), grid, s), z0=Z0)
 
     def vbe_transfer(self, frequency):
         """Array base-emitter voltage H and output voltage G for a source EMF of 1 V."""
