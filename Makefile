@@ -17,7 +17,7 @@ all:
 	@head -2 build/signoff/fagel.sim.noise/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/fagel.sim.$$bench/spec/table.md; done
 
-test: gds
+test: gds cosim
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -85,3 +85,21 @@ straps: gds
 
 png: gds
 	klayout -zz -r layout/png.py -rd gds=build/gds/fagel_core.gds -rd png=doc/layout.png
+
+.PHONY: logic reset flow
+
+# the mode logic in Icarus, its reset test, and the stock OpenROAD flow on it
+logic:
+	mkdir -p build/logic && iverilog -g2012 -Wall -Wno-timescale -o build/logic/fagel_mode_tb.vvp tests/logic/fagel_mode_tb.sv rtl/fagel_mode.sv && vvp -n build/logic/fagel_mode_tb.vvp
+
+reset:
+	mkdir -p build/logic && iverilog -g2012 -Wall -Wno-timescale -o build/logic/fagel_mode_reset.vvp tests/logic/fagel_mode_reset.sv rtl/fagel_mode.sv && vvp -n build/logic/fagel_mode_reset.vvp
+
+flow:
+	$(PYTHON) scripts/flow.py
+
+.PHONY: cosim
+
+# the mode logic compiled for d_cosim, which the modechange and powerup decks run inside ngspice
+cosim:
+	mkdir -p build/logic && iverilog -g2012 -Wall -Wno-timescale -s fagel_mode_cosim -o build/logic/fagel_mode_cosim.vvp tests/logic/fagel_mode_cosim.sv rtl/fagel_mode.sv
