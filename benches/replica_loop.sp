@@ -13,14 +13,17 @@ rloadc p2c 0 50
 
 * open loop, the same cells wired as fagel_board, fagel, fagel_core and fagel_bias, on the schematic
 * these lines must follow those four cells, and the closed loop's operating point printed beside this one's shows it
-xfixture p1 p2 vsup irefb rfin rfout vcc iref gnde gndc gndv fagel_fixture
+xfixture p1 p2 vsup irefb rfin rfout vcc vccd iref gnde gndc gnds gndv fagel_fixture
+xmode vccd en_b en_s gndv fagel_mode_settled
+xswitch vcc vccd en_b en_s feedb feeds vbb vbs gndc gndv fagel_steer
 xstraps rfin rfinc ec e gndcc gndc fagel_straps
 xperiphery rfout vcc gnde gndv gndv e c2 fagel_periphery
 xinput rfinc b c1 ec gndv fagel_input
-xcascode c1 c2 vb gndv fagel_cascode
+xcascode c1 c2 cs vb vbb vbs gndv fagel_cascode
 xfeed iref ref b ec gndv fagel_bias_feed
 xreplica collector ref ec gndv fagel_replica
-xcbias vcc vb gndcc gndv fagel_cbias
+xcbias vcc feedb feeds vb vbb vbs gndcc gndv fagel_cbias
+xsteer vcc cs gnds gndv fagel_steer_node
 xdecap vcc gndv fagel_decap
 vsup vsup 0 dc {vdd}
 biref vsup irefb i = {iref} * tanh(max(v(vsup, irefb), 0) / 50m)

@@ -10,7 +10,8 @@ import numpy as np
 from model import blocks, lna
 
 PRINTED = ("nf_db", "nfmin_db", "transistor_nf_db", "nf_error_db", "gain_db", "s11_db", "iip3_dbm",
-           "iip3_lower_dbm", "iip3_upper_dbm", "array_current_ma", "idd_op_ma")
+           "iip3_lower_dbm", "iip3_upper_dbm", "array_current_ma", "idd_op_ma",
+           "gain_low_db", "step_db", "nf_low_db", "transistor_nf_low_db", "nf_low_error_db", "s11_low_db")
 
 
 def record(model, plan, figures):
@@ -61,6 +62,14 @@ def main(argv=None):
         model = lna.Lna(found)
         figures = model.figures()
         figures["idd_op_ma"] = found.idd_ma
+
+        # the low-gain mode, fitted the same way in a folder of its own
+        low_folder = folder / "low_gain"
+        low_folder.mkdir(exist_ok=True)
+        low = lna.Lna(blocks.simulate(low_folder, plan=blocks.BAND, low_gain=True)).mode_figures()
+        figures.update({"gain_low_db": low["gain_db"], "step_db": figures["gain_db"] - low["gain_db"],
+                        "nf_low_db": low["nf_db"], "transistor_nf_low_db": low["transistor_nf_db"],
+                        "nf_low_error_db": low["nf_error_db"], "s11_low_db": low["s11_db"]})
         saved = record(model, plan, figures)
     except (RuntimeError, ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -47,7 +47,9 @@ class Blocks:
     mu_die_s: np.ndarray = None
 
 
-def deck(header, netlist, plan, budget=False):
+def deck(header, netlist, plan, budget=False, low_gain=False):
+    """The block deck of one mode. The low-gain mode gives the whole circuit's NF, the die's noise and
+    s-parameters, and leaves out the polynomial and the probes, which serve the high-gain intercept alone."""
     board = spice.expand(BOARD, skip=SUPPLIED)
     fixture = "xboard.xfixture"
     vbe = "v(xboard.xdut.xcore.b) - v(xboard.xdut.ec)"
@@ -84,6 +86,10 @@ def deck(header, netlist, plan, budget=False):
         "set wr_singlescale",
         "set wr_vecnames",
         "",
+    ]
+    if low_gain:
+        lines += ["* low-gain mode, the logic's buffers at their other levels", "alterparam gain_low = 1", "reset", ""]
+    lines += [
         "* whole circuit, as the noise bench",
         "op",
         "let idd_op_ma = -1000 * i(vsup)",
@@ -93,34 +99,36 @@ def deck(header, netlist, plan, budget=False):
         "let transistor_nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))",
         "print transistor_nf_db",
         "",
-        "* array current against its base-emitter voltage",
-        "* the third-order term needs tighter tolerances than the default, which come back after the sweep",
-        "option reltol=1e-7 vntol=1e-10 abstol=1e-15",
-        f"dc vscale {SCALE_STEPS[0]} {SCALE_STEPS[-1]} 0.05",
-        f"let vbe = {vbe}",
-        "let ic = i(vsense)",
-        "wrdata polynomial.dat vbe ic",
-        "option reltol=1e-3 vntol=1e-6 abstol=1e-12",
-        "",
+    ]
+    if not low_gain:
+        lines += [
+            "* array current against its base-emitter voltage",
+            "* the third-order term needs tighter tolerances than the default, which come back after the sweep",
+            "option reltol=1e-7 vntol=1e-10 abstol=1e-15",
+            f"dc vscale {SCALE_STEPS[0]} {SCALE_STEPS[-1]} 0.05",
+            f"let vbe = {vbe}",
+            "let ic = i(vsense)",
+            "wrdata polynomial.dat vbe ic",
+            "option reltol=1e-3 vntol=1e-6 abstol=1e-12",
+            "",
+        ]
+    lines += [
         "* die: the board's series coils shorted",
         f"alter r.{fixture}.xlb.rparallel = {SHORT_OHM:g}",
         f"alter r.{fixture}.xbondin.rparallel = {SHORT_OHM:g}",
         f"alter r.{fixture}.xbondout.rparallel = {SHORT_OHM:g}",
         "",
-        "* die probe, driven from each port in turn",
     ]
-    drives = [("forward", []), ("reverse", ["alter vsrc ac = 0", "alter vdrive2 ac = 1"])]
-    for drive, alters in drives:
-        lines += alters
-        for index, sweep in enumerate(plan["linear"]):
-            lines += [f"ac {sweep}", f"let vbe = {vbe}",
-                      f"wrdata probe_{drive}{index}.dat v(xboard.rfin) v(xboard.rfout) vbe"]
-    lines += [
-        "alter vsrc ac = 1",
-        "alter vdrive2 ac = 0",
-        "",
-        "* die noise, one run for each source impedance",
-    ]
+    if not low_gain:
+        lines += ["* die probe, driven from each port in turn"]
+        drives = [("forward", []), ("reverse", ["alter vsrc ac = 0", "alter vdrive2 ac = 1"])]
+        for drive, alters in drives:
+            lines += alters
+            for index, sweep in enumerate(plan["linear"]):
+                lines += [f"ac {sweep}", f"let vbe = {vbe}",
+                          f"wrdata probe_{drive}{index}.dat v(xboard.rfin) v(xboard.rfout) vbe"]
+        lines += ["alter vsrc ac = 1", "alter vdrive2 ac = 0", ""]
+    lines += ["* die noise, one run for each source impedance"]
     # a sweep of several points adds an integrated-noise plot after the spectrum and makes it current, so every
     # run starts with no plots and its spectrum is noise1
     lines += ["destroy all"]
@@ -178,20 +186,23 @@ def _sweep_frequencies(text):
     return np.linspace(spice.number(start), spice.number(stop), int(points))
 
 
-def simulate(folder, header=None, netlist=None, plan=BAND, budget=False):
+def simulate(folder, header=None, netlist=None, plan=BAND, budget=False, low_gain=False):
     """Run the block deck in folder and read its results. Any failed simulation or unread file raises."""
     folder = Path(folder)
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
-    output = spice.run(deck(header, netlist, plan, budget), folder, "model_blocks")
-    return read(folder, output, plan, budget)
+    output = spice.run(deck(header, netlist, plan, budget, low_gain), folder, "model_blocks")
+    return read(folder, output, plan, budget, low_gain)
 
 
 def temperature(folder):
-    # a run folder keeps its own header, which outlives the environment that pointed at it
+    # a run folder keeps its own header, which outlives the environment that pointed at it;
+    # the low-gain blocks run in a folder below it
     header = folder / "header.spice"
+    if not header.is_file() and (folder.parent / "header.spice").is_file():
+        header = folder.parent / "header.spice"
     if not header.is_file():
         header = Path(os.environ.get("SIGNOFF_HEADER", header))
     for line in header.read_text().splitlines():
@@ -200,26 +211,29 @@ def temperature(folder):
     raise ValueError(f"{header} sets no .temp")
 
 
-def read(folder, output, plan=BAND, budget=False):
+def read(folder, output, plan=BAND, budget=False, low_gain=False):
     folder = Path(folder)
     values = noise.read_values(output, ["transistor_nf_db", "idd_op_ma"])
 
     sparam = _segments(folder, "sparam", plan, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"])
-    polynomial = spice.read_table(folder / "polynomial.dat", ["v-sweep", "vbe", "ic"])
-    if len(polynomial["ic"]) != len(SCALE_STEPS):
-        raise ValueError(f"the polynomial sweep gave {len(polynomial['ic'])} points, not {len(SCALE_STEPS)}")
+    polynomial = {"vbe": None, "ic": None}
+    probe_k = None
+    if not low_gain:
+        polynomial = spice.read_table(folder / "polynomial.dat", ["v-sweep", "vbe", "ic"])
+        if len(polynomial["ic"]) != len(SCALE_STEPS):
+            raise ValueError(f"the polynomial sweep gave {len(polynomial['ic'])} points, not {len(SCALE_STEPS)}")
 
-    # vbe = k1 v1 + k2 v2, from the forward and reverse drives
-    ports = ["v(xboard.rfin)", "v(xboard.rfout)", "vbe"]
-    forward, reverse = (_segments(folder, f"probe_{drive}", plan, ports) for drive in ("forward", "reverse"))
-    for table in (forward, reverse):
-        if not np.allclose(table["frequency"], sparam["frequency"], rtol=1e-9):
-            raise ValueError("the die probes and s-parameters are not on the same frequencies")
-    probe_k = []
-    for index in range(len(forward["vbe"])):
-        voltages = np.array([[forward[ports[0]][index], forward[ports[1]][index]],
-                             [reverse[ports[0]][index], reverse[ports[1]][index]]])
-        probe_k.append(np.linalg.solve(voltages, [forward["vbe"][index], reverse["vbe"][index]]))
+        # vbe = k1 v1 + k2 v2, from the forward and reverse drives
+        ports = ["v(xboard.rfin)", "v(xboard.rfout)", "vbe"]
+        forward, reverse = (_segments(folder, f"probe_{drive}", plan, ports) for drive in ("forward", "reverse"))
+        for table in (forward, reverse):
+            if not np.allclose(table["frequency"], sparam["frequency"], rtol=1e-9):
+                raise ValueError("the die probes and s-parameters are not on the same frequencies")
+        probe_k = []
+        for index in range(len(forward["vbe"])):
+            voltages = np.array([[forward[ports[0]][index], forward[ports[1]][index]],
+                                 [reverse[ports[0]][index], reverse[ports[1]][index]]])
+            probe_k.append(np.linalg.solve(voltages, [forward["vbe"][index], reverse["vbe"][index]]))
 
     noise_frequency = _sweep_frequencies(plan["noise"])
     omega = 2 * np.pi * noise_frequency
@@ -243,9 +257,9 @@ def read(folder, output, plan=BAND, budget=False):
         noise_frequency=noise_frequency,
         source_impedances=np.array(impedances),
         noise_factors=np.array(factors),
-        vbe=np.array(polynomial["vbe"]),
-        ic=np.array(polynomial["ic"]),
-        probe_k=np.array(probe_k),
+        vbe=None if low_gain else np.array(polynomial["vbe"]),
+        ic=None if low_gain else np.array(polynomial["ic"]),
+        probe_k=None if low_gain else np.array(probe_k),
         device_noise=devices,
     )
     if "mu" in plan:

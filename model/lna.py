@@ -211,7 +211,8 @@ class Lna:
         self.blocks = blocks
         self.board = board or Board.read()
         self.kelvin = blocks.temperature_c + KELVIN
-        self.polynomial = Polynomial.fit(blocks.vbe, blocks.ic)
+        # the low-gain mode's blocks carry no polynomial, since the intercept is the high-gain mode's
+        self.polynomial = None if blocks.vbe is None else Polynomial.fit(blocks.vbe, blocks.ic)
 
         # die noise parameters at each noise frequency, fitted from the .noise runs
         self.die_noise = [noise.fit_noise_parameters(1 / blocks.source_impedances[:, index],
@@ -363,6 +364,13 @@ class Lna:
         return {"nf_db": float(db10(full)), "sum_nf_db": float(db10(1 + total)),
                 "shares": {label: float(value / total) for label, value in
                            sorted(shares.items(), key=lambda item: -item[1])}}
+
+    def mode_figures(self, centre=CENTRE):
+        """The figures that the low-gain mode is held to: NF, gain and input match."""
+        nf = float(self.nf_db([centre])[0])
+        return {"nf_db": nf, "transistor_nf_db": self.blocks.transistor_nf_db,
+                "nf_error_db": abs(nf - self.blocks.transistor_nf_db), "gain_db": self.gain_db(centre),
+                "s11_db": self.s11_db()}
 
     def figures(self, centre=CENTRE):
         nf = float(self.nf_db([centre])[0])

@@ -2,12 +2,14 @@
 .include straps.sp
 .include fagel_core.sp
 .include fagel_load.sp
+.include fagel_steer.sp
 
-.subckt fagel rfin rfout vcc iref gnde gndc gndv vss
+.subckt fagel rfin rfout vcc vccd iref en_b en_s gnde gndc gnds gndv vss
 
-xcore rfinc ec c2 vcc iref gndcc vss fagel_core
+xcore rfinc ec c2 vcc iref gndcc vss feedb feeds vbb vbs gnds fagel_core
 xstraps rfin rfinc ec e gndcc gndc fagel_straps
 xperiphery rfout vcc gnde gndv vss e c2 fagel_periphery
+xswitch vcc vccd en_b en_s feedb feeds vbb vbs gndc vss fagel_steer
 
 .ends fagel
 

@@ -2,14 +2,16 @@
 .include fagel_cascode.sp
 .include fagel_bias.sp
 .include fagel_cbias.sp
+.include fagel_steer_node.sp
 .include fagel_decap.sp
 
-.subckt fagel_core rfin e c2 vcc iref gndc vss
+.subckt fagel_core rfin e c2 vcc iref gndc vss feedb feeds vbb vbs gnds
 
 xinput rfin b c1 e vss fagel_input
-xcascode c1 c2 vb vss fagel_cascode
+xcascode c1 c2 cs vb vbb vbs vss fagel_cascode
 xbias iref ref b e vss fagel_bias
-xcbias vcc vb gndc vss fagel_cbias
+xcbias vcc feedb feeds vb vbb vbs gndc vss fagel_cbias
+xsteer vcc cs gnds vss fagel_steer_node
 xdecap vcc vss fagel_decap
 
 .ends fagel_core

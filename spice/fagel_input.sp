@@ -5,9 +5,10 @@
 * 5 pF rather than 10 halves that plate, and LB takes up the extra reactance
 xcdc b in cap_cmim w=57.7u l=57.7u
 
-* added base-emitter capacitance, 0.5 pF
+* added base-emitter capacitance, 0.8 pF
 * it lowers the array's fT so LE grows well past the downbond, and a MIM moves less over the corners than the hbts
-xcbe b e cap_cmim w=18.3u l=18.3u
+* 0.8 pF balances s11 between the high-gain mode at slow_hot and the low-gain mode at fast_cold
+xcbe b e cap_cmim w=23.2u l=23.2u
 
 * input array, 210 units of Nx=1 at 64 uA (1.02 mA/um2)
 * j_opt is 26 uA (0.42 mA/um2, nfmin 0.217 dB), and 64 uA sits 0.015 dB up the flat floor

@@ -42,12 +42,24 @@ def test_array_sized_for_fifty_ohm(sweep):
     assert row["rs_opt_ohm"] / count == pytest.approx(50.0, rel=0.01)
 
 
+def group(name):
+    return [line for line in units("fagel_cascode") if line.startswith(f"xq{name}")]
+
+
 def test_cascode_and_replica_follow_the_array():
     count = len(units("fagel_input"))
 
-    assert len(units("fagel_cascode")) == count
+    assert len(group("a")) + len(group("b")) == count
+    assert len(group("s")) == len(group("b"))
+    assert len(units("fagel_cascode")) == count + len(group("s"))
     assert len(units("fagel_bias")) == REPLICA_UNITS
     assert count % REPLICA_UNITS == 0
+
+
+def test_cascode_groups_on_their_own_nets():
+    for name, base, collector in (("a", "basea", "c"), ("b", "baseb", "c"), ("s", "bases", "cs")):
+        for line in group(name):
+            assert line.split()[1:4] == [collector, base, "e"], line
 
 
 def test_replica_base_resistor_scaled_by_the_mirror_ratio():
