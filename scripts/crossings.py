@@ -15,10 +15,10 @@ FOLDER = ROOT / "build" / "crossings"
 OUTPUT = ROOT / "runs" / "crossings.csv"
 WORKERS = 3
 
-SHORT_BENCHES = ["noise", "sparam", "replica_loop"]
+SHORT_BENCHES = ["noise", "sparam", "replica_loop", "gainstep"]
 
 # name, process, res, cap, hbt, vdd, temp, benches
-# the mos corner follows the hbts, since the design has no mos device
+# the mos corner follows the hbts; the only mos devices are the switch cell and the logic's output buffers
 CROSSINGS = [
     ("slow_cold_1v65", "ss", "wcs", "wcs", "wcs", 1.65, -40, SHORT_BENCHES + ["powerup"]),
     ("fast_hot_1v35", "ff", "bcs", "bcs", "bcs", 1.35, 85, SHORT_BENCHES),
