@@ -16,14 +16,14 @@ rloadc p2c 0 50
 xfixture p1 p2 vsup irefb rfin rfout vcc vccd iref gnde gndc gnds gndv fagel_fixture
 xmode vccd en_b en_s gndv fagel_mode_settled
 xswitch vcc vccd en_b en_s feedb feeds vbb vbs gndc gndv fagel_steer
-xstraps rfin rfinc ec e gndcc gndc fagel_straps
+xstraps rfin rfinc ec e gndcc gndc gndsc gnds fagel_straps
 xperiphery rfout vcc gnde gndv gndv e c2 fagel_periphery
 xinput rfinc b c1 ec gndv fagel_input
 xcascode c1 c2 cs vb vbb vbs gndv fagel_cascode
 xfeed iref ref b ec gndv fagel_bias_feed
 xreplica collector ref ec gndv fagel_replica
 xcbias vcc feedb feeds vb vbb vbs gndcc gndv fagel_cbias
-xsteer vcc cs gnds gndv fagel_steer_node
+xsteer vcc cs gndsc gndv fagel_steer_node
 xdecap vcc gndv fagel_decap
 vsup vsup 0 dc {vdd}
 biref vsup irefb i = {iref} * tanh(max(v(vsup, irefb), 0) / 50m)

@@ -2,60 +2,151 @@ import math
 import os
 import sys
 
-kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
-sys.path[0:0] = [kit + "/libs.tech/klayout/python", kit + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
-
-import pya
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-
 # passives, (w, l) in um as in the schematic
-CDC = (57.7, 57.7)  # xinput.xcdc
-CBE = (18.3, 18.3)  # xinput.xcbe
+CDC = (68.5, 68.5)  # xinput.xcdc
+CBE = (23.2, 23.2)  # xinput.xcbe
 CPIN = (57.0, 57.0)  # xbias.xfeed.xcpin
 CBYP_REF = (115.0, 115.0)  # xbias.xfeed.xcbyp
-CBYP_VB = (82.0, 82.0)  # xcbias.xcbyp
+CBYP_A = (43.8, 43.8)  # xcbias.xcbypa
+CBYP_B = (69.2, 69.2)  # xcbias.xcbypb
+CBYP_S = (69.2, 69.2)  # xcbias.xcbyps
+CBYP_CS = (115.0, 115.0)  # xsteer.xcbyp
 CBYP_VCC = (115.0, 115.0)  # xdecap.xcbyp
-RBASE = (80.0, 0.5)  # xcascode.xrbase
+RBASE_A = (22.9, 0.5)  # xcascode.xrbasea
+RBASE_B = (57.1, 0.5)  # xcascode.xrbaseb
+RBASE_S = (57.1, 0.5)  # xcascode.xrbases
 RISO = (3.3, 1.0)  # xbias.xfeed.xriso
 RPIN = (10.0, 0.5)  # xbias.xfeed.xrpin
 RB = (3.0, 9.0)  # xbias.xfeed.xrb
 RREF = (3.0, 9.0)  # xbias.xreplica.xrref1 to xrref10
-RFEED = (4.0, 4.0)  # xcbias.xrfeed
+RFEED_A = (4.0, 14.95)  # xcbias.xrfeeda
+RFEED_B = (4.0, 5.55)  # xcbias.xrfeedb
+RFEED_S = (4.0, 5.55)  # xcbias.xrfeeds
+RFEED_CS = (30.0, 2.1)  # xsteer.xrfeed
 RDAMP = (20.0, 0.5)  # xdecap.xrdamp
+
+BYPASS = {"A": CBYP_A, "B": CBYP_B, "S": CBYP_S}
+BASE_RESISTOR = {"A": RBASE_A, "B": RBASE_B, "S": RBASE_S}
+FEED = {"A": RFEED_A, "B": RFEED_B, "S": RFEED_S}
+BASE_NET = {"A": "vb", "B": "vbb", "S": "vbs"}
 
 # the deck allows 5625 um2 a MIM, so larger capacitors are drawn as parallel strips
 MIM_MAX = 5000.0
 
+GRID = 0.005
+
 # unit array
 PX, PY = 6.7, 7.11
 COLS = 21
+CENTRE = 10
 INPUT_ROWS = 11
-CASCODE_ROWS = 10
+CASCODE_ROWS = 18
+ROW_CASCODE = INPUT_ROWS + 1
+TOP_ROW = ROW_CASCODE + CASCODE_ROWS
 # replica units, one in each column, point-symmetric about the centre unit
 REPLICAS = [(0, 0), (0, 11), (1, 2), (1, 13), (2, 4), (2, 15), (3, 6), (3, 17), (4, 8), (4, 19), (5, 10)]
 REPLICAS += [(10 - r, 20 - c) for r, c in REPLICAS[:-1]]
 B_COLS = [4, 10, 16]
 E_COLS = [2, 6, 14, 18]
-C2_COLS = [2, 6, 14, 18]
-CENTRE = 10
-VB_COLS = [7, 10, 13]
-ROW_CASCODE = INPUT_ROWS + 1
 # input base row, from the unit centre
 B_ROW = (-1.725, -1.425)
+
+# cascode rows from the middle outwards, the lower half being the upper half turned about the centre
+# X and Y rows each hold two groups; the outer six units at each end are B in X and S in Y, so that
+# every column carries ten on units in either mode, and the dummies fill the middle of Y
+SIDE = 6
+CASCODE_HALF = "SBSBAYXBS"
+ROW_UNITS = {
+    "A": "A" * COLS,
+    "B": "B" * COLS,
+    "S": "S" * COLS,
+    "X": "B" * SIDE + "A" * (COLS - 2 * SIDE) + "B" * SIDE,
+    "Y": "S" * SIDE + "D" * (COLS - 2 * SIDE) + "S" * SIDE,
+}
+PATTERN = [ROW_UNITS[kind][::-1] for kind in reversed(CASCODE_HALF)] + [ROW_UNITS[kind] for kind in CASCODE_HALF]
+COLLECTOR = {"A": "c2", "B": "c2", "S": "cs"}
+
+# spine columns: each group's base spines lie under its own part of the feed above the array, S outermost;
+# the cs spines run down to the steer strap and the c2 spines up to the c2 strap
+BASE_COLS = {"A": [6, 8, 10, 12, 14], "B": [3, 5, 15, 17], "S": [0, 2, 18, 20]}
+CS_COLS = [1, 4, 16, 19]
+C2_COLS = [7, 9, 11, 13]
+# cascode rows whose Metal5 emitter row joins the c1 columns; the columns carry equal currents, so two
+# rows are enough, and every other emitter has only its own stub
+C1_JOIN = [8, 9]
+# bypasses and base resistors above the array, left to right, each of B and S in halves
+FEED_ORDER = "SBABS"
+FEED_GAP = 3.2
 
 # straps, um
 E_STRAP = (-12.0, -5.0)
 B_STRAP = (-46.0, -38.0)
-C2_STRAP = (161.0, 167.0)
-
-ly = pya.Layout()
-ly.dbu = 0.001
-top = ly.create_cell("fagel_core")
+C2_STRAP = (TOP_ROW * PY - 2.3, TOP_ROW * PY + 2.2)
+CS_STRAP = (INPUT_ROWS * PY - 5.2, INPUT_ROWS * PY + 1.8)
+# top of the base-emitter capacitor, which grows downwards from there
+CBE_TOP = -16.7
+# widths of the steer bypass's top-plate bar, left of its strips, and its gnds bar, right of them
+CS_BAR = 10.0
+GNDS_BAR = 12.0
 
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 LAYER = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0)}
 CUT = {"M1": ((19, 0), 0.19, 0.29, 0.06), "M2": ((29, 0), 0.19, 0.29, 0.06), "M3": ((49, 0), 0.19, 0.29, 0.06),
        "M4": ((66, 0), 0.19, 0.29, 0.06), "M5": ((125, 0), 0.42, 0.42, 0.42), "TM1": ((133, 0), 0.9, 1.06, 0.5)}
+
+
+# runs of neighbouring units on one net, as (net, first column, last column)
+def net_runs(row, net):
+    runs = []
+    for col, letter in enumerate(row):
+        key = net(letter)
+        if runs and runs[-1][0] == key and runs[-1][2] == col - 1:
+            runs[-1][2] = col
+        else:
+            runs.append([key, col, col])
+    return [tuple(run) for run in runs if run[0]]
+
+
+def base_segments(row):
+    return net_runs(row, lambda letter: letter if letter in BASE_NET else None)
+
+
+def collector_segments(row):
+    return net_runs(row, COLLECTOR.get)
+
+
+def group_places(group):
+    return [(col * PX, (ROW_CASCODE + k) * PY) for k, row in enumerate(PATTERN)
+            for col, letter in enumerate(row) if letter == group]
+
+
+def array_centre():
+    return CENTRE * PX, (ROW_CASCODE + (CASCODE_ROWS - 1) / 2) * PY
+
+
+def centroid_offset(group):
+    places = group_places(group)
+    x0, y0 = array_centre()
+    return sum(x for x, _ in places) / len(places) - x0, sum(y for _, y in places) / len(places) - y0
+
+
+def half(width, parts):
+    return round(width / parts / 0.005) * 0.005
+
+
+def capacitor_strips(size):
+    w, l = size
+    strips = max(1, math.ceil(w * l / MIM_MAX))
+    return strips, round(w / strips, 2)
+
+
+def capacitor_width(size):
+    strips, strip_w = capacitor_strips(size)
+    return strips * (strip_w + 3.2) - 3.2
+
+
+def um(value):
+    return f"{value:g}u"
 
 
 def layer(name):
@@ -76,12 +167,22 @@ def via_grid(lower, x1, y1, x2, y2, enclosure=None):
     return int((width - size) / pitch + 1e-6) + 1, int((height - size) / pitch + 1e-6) + 1
 
 
+# the deck wants every cut on the 5 nm grid, so a centred array is moved to the nearest grid point that keeps its enclosure
+def on_grid(value, lowest, highest):
+    for step in sorted(range(-2, 3), key=abs):
+        snapped = round(round(value / GRID) * GRID + step * GRID, 3)
+        if lowest - 1e-6 <= snapped <= highest + 1e-6:
+            return snapped
+    raise ValueError(f"no grid point for a via array between {lowest:.3f} and {highest:.3f}")
+
+
 def vias(lower, x1, y1, x2, y2, enclosure=None):
     (cut, size, space, default) = CUT[lower]
     pitch = size + space
+    enclosure = default if enclosure is None else enclosure
     nx, ny = via_grid(lower, x1, y1, x2, y2, enclosure)
-    x0 = (x1 + x2) / 2 - ((nx - 1) * pitch + size) / 2
-    y0 = (y1 + y2) / 2 - ((ny - 1) * pitch + size) / 2
+    x0 = on_grid((x1 + x2) / 2 - ((nx - 1) * pitch + size) / 2, x1 + enclosure, x2 - enclosure - (nx - 1) * pitch - size)
+    y0 = on_grid((y1 + y2) / 2 - ((ny - 1) * pitch + size) / 2, y1 + enclosure, y2 - enclosure - (ny - 1) * pitch - size)
     shapes = top.shapes(ly.layer(*cut))
     for i in range(nx):
         for j in range(ny):
@@ -101,12 +202,8 @@ def label(name, text, x, y):
     top.shapes(ly.layer(LAYER[name][0], 25)).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
 
 
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
-
-
-def um(value):
-    return f"{value:g}u"
+def place(cell, x, y, rotation=0):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, pya.DVector(x, y))))
 
 
 def pcell(name, **params):
@@ -114,13 +211,6 @@ def pcell(name, **params):
     if cell is None:
         raise RuntimeError(f"PCell {name} {params} failed")
     return cell
-
-
-# kit cells
-kit_cells = pya.Layout()
-kit_cells.read(kit + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
-npn = ly.create_cell("npn13G2")
-npn.copy_tree(kit_cells.cell("npn13G2"))
 
 
 def unit_xy(row, col):
@@ -142,18 +232,22 @@ def unit(row, col, kind):
         stack("M1", "M3", x - 0.45, y + 2.7, x + 0.45, y + 3.1)
         stack("M1", "M3", x - 0.45, y - 3.55, x + 0.45, y - 3.15)
     elif kind == "input":
-        # base straight down to its Metal2 row, collector up to its Metal5 column
+        # base straight down to its Metal2 row, collector up and across to its Metal5 column on a small stack,
+        # which keeps c1 off the substrate
         rect("M1", x - 0.975, y - 1.9, x + 0.975, y - 1.02)
         vias("M1", x - 0.975, y - 1.9, x + 0.975, y - 1.25)
-        rect("M1", x + 0.5, y + 1.01, x + 2.95, y + 2.4)
-        stack("M1", "M5", x + 1.5, y + 1.3, x + 2.9, y + 2.35)
+        rect("M1", x + 0.7, y + 1.01, x + 1.7, y + 1.95)
+        stack("M1", "M5", x + 0.7, y + 1.3, x + 1.7, y + 1.95)
+        rect("M5", x + 0.7, y + 1.3, x + 2.9, y + 1.95)
         vias("M2", x - 0.8, y - 0.7, x + 0.8, y + 0.7)
     else:
         rect("M1", x - 2.95, y - 2.4, x - 0.5, y - 1.02)
-        stack("M1", "M3", x - 2.9, y - 2.35, x - 1.5, y - 1.3)
+        stack("M1", "M2", x - 2.9, y - 2.35, x - 1.5, y - 1.3)
         rect("M1", x - 2.95, y + 1.01, x - 0.5, y + 2.4)
-        stack("M1", "M3", x - 2.9, y + 1.3, x - 1.5, y + 2.35)
-        stack("M2", "M5", x + 1.5, y - 0.7, x + 2.9, y + 0.7)
+        stack("M1", "M2", x - 2.9, y + 1.3, x - 1.5, y + 2.35)
+        # emitter straight up from the cell's pad and across to the c1 column on Metal5
+        stack("M2", "M5", x - 0.7, y - 0.7, x + 0.7, y + 0.7)
+        rect("M5", x - 0.7, y - 0.7, x + 2.9, y + 0.7)
 
 
 def row_bus(name, row, y1, y2):
@@ -161,197 +255,76 @@ def row_bus(name, row, y1, y2):
     rect(name, -PX / 2, y + y1, (COLS - 1) * PX + PX / 2, y + y2)
 
 
-# base stack up to TopMetal2, a micron right of the base strip to keep it off the c1 column on its left
-def base_stack(x, y, low):
+def segment_bus(name, row, first, last, y1, y2):
+    y = row * PY
+    rect(name, first * PX - 3.05, y + y1, last * PX + 0.3, y + y2)
+
+
+# stack up to TopMetal2, a micron right of the unit's own stack to keep it off the c1 column on its left;
+# side -1 lands on the base row below the unit centre, side 1 on the collector row above it, and wide
+# widens the Metal5 and TopMetal1 pads for two TopVia1 cuts
+def spine_stack(x, y, low, side=-1, wide=False):
     x += 1.0
-    stack(low, "M4", x - 3.2, y - 2.6, x - 1.2, y - 1.3)
-    rect("M5", x - 2.9, y - 2.35, x - 1.5, y - 1.3)
-    vias("M4", x - 2.9, y - 2.35, x - 1.5, y - 1.3)
-    rect("TM1", x - 3.15, y - 2.8, x - 1.25, y - 0.85)
-    vias("M5", x - 2.9, y - 2.35, x - 1.5, y - 1.3, 0.1)
-    rect("TM2", x - 3.2, y - 2.8, x - 1.2, y - 0.85)
-    vias("TM1", x - 3.15, y - 2.8, x - 1.25, y - 0.85)
+    grow = 0.1 if wide else 0.0
+
+    def box(name, x1, a, x2, b):
+        rect(name, x1, y + side * a, x2, y + side * b)
+
+    def cuts(lower, x1, a, x2, b, enclosure=None):
+        y1, y2 = sorted((y + side * a, y + side * b))
+        vias(lower, x1, y1, x2, y2, enclosure)
+
+    for name in METALS[METALS.index(low):METALS.index("M4") + 1]:
+        box(name, x - 3.2, 2.6, x - 1.2, 1.3)
+    for name in METALS[METALS.index(low):METALS.index("M4")]:
+        cuts(name, x - 3.2, 2.6, x - 1.2, 1.3)
+    box("M5", x - 2.9 - grow, 2.35, x - 1.5, 1.3)
+    cuts("M4", x - 2.9, 2.35, x - 1.5, 1.3)
+    box("TM1", x - 3.15 - 2 * grow, 2.8, x - 1.25 + grow, 0.85)
+    cuts("M5", x - 2.9 - grow, 2.35, x - 1.5, 1.3, 0.1)
+    box("TM2", x - 3.2, 2.8, x - 1.2, 0.85)
+    cuts("TM1", x - 3.15 - 2 * grow, 2.8, x - 1.25 + grow, 0.85)
 
 
-# input array with its replica units
-replicas = set(REPLICAS)
-for row in range(INPUT_ROWS):
-    for col in range(COLS):
-        unit(row, col, "replica" if (row, col) in replicas else "input")
-    row_bus("M2", row, -0.785, 0.77)
-    row_bus("M3", row, -0.785, 0.77)
-    rect("M2", -1.0, row * PY + B_ROW[0], (COLS - 1) * PX + 1.0, row * PY + B_ROW[1])
-    reach = max(col for r, col in REPLICAS if r == row) * PX + 0.45
-    rect("M3", -16.0, row * PY - 3.55, reach, row * PY - 3.15)
-    rect("M3", -13.5, row * PY + 2.7, reach, row * PY + 3.1)
-    stack("M3", "M4", -13.5, row * PY + 2.6, -12.5, row * PY + 3.2)
-    # TopVia1 needs 0.42 um of TopMetal1 round it but only 0.1 um of Metal5, and the spine gives the former
-    for col in E_COLS:
-        x, y = unit_xy(row, col)
-        stack("M3", "M5", x - 0.8, y - 0.77, x + 0.8, y + 0.77)
-        vias("M5", x - 0.8, y - 0.77, x + 0.8, y + 0.77, 0.1)
-    for col in B_COLS:
-        base_stack(*unit_xy(row, col), "M2")
-
-# cascode array
-for row in range(ROW_CASCODE, ROW_CASCODE + CASCODE_ROWS):
-    for col in range(COLS):
-        unit(row, col, "cascode")
-    row_bus("M2", row, -0.785, 0.77)
-    row_bus("M3", row, -2.35, -1.3)
-    row_bus("M3", row, 1.3, 2.35)
-    for col in VB_COLS:
-        base_stack(*unit_xy(row, col), "M3")
-    for col in C2_COLS:
-        x, y = unit_xy(row, col)
-        stack("M3", "M5", x - 2.9, y + 1.3, x - 1.5, y + 2.35)
-        vias("M5", x - 2.9, y + 1.3, x - 1.5, y + 2.35, 0.1)
-
-# dummy ring, shared row between the arrays
-top_row = ROW_CASCODE + CASCODE_ROWS
-for row in range(-1, top_row + 1):
-    for col in range(-1, COLS + 1):
-        if row in (-1, INPUT_ROWS, top_row) or col in (-1, COLS):
-            unit(row, col, "dummy_column" if col in (-1, COLS) else "dummy")
-
-# substrate ties beside the dummy columns, tied to the dummies and up to Metal5
-y_low, y_high = -PY - 3.33, top_row * PY + 3.78
-for x in (-PX - 4.9, COLS * PX + 3.9):
-    tap = pcell("ptap1", w="1u", l=um(round(y_high - y_low - 1.0, 2)))
-    place(tap, x, y_low + 0.5)
-    rect("M1", x, y_low + 0.5, x + 1.0, y_high - 0.5)
-    rect("M5", x - 0.3, y_low + 0.5, x + 1.3, y_high - 0.5)
-    for row in range(-1, top_row + 1):
-        stack("M1", "M5", x - 0.05, row * PY - 0.6, x + 1.05, row * PY + 0.6)
-for row in range(-1, top_row + 1):
-    rect("M1", -PX - 4.9, row * PY - 3.0, -PX, row * PY - 2.6)
-    rect("M1", COLS * PX, row * PY - 3.0, COLS * PX + 4.9, row * PY - 2.6)
-
-# c1 from each input collector straight up to the cascode emitters
-for col in range(COLS):
-    x = col * PX
-    rect("M5", x + 1.5, 1.3, x + 2.9, (top_row - 1) * PY + 0.7)
-
-# emitter spines down to the emitter strap
-for col in E_COLS:
-    x = col * PX
-    rect("TM1", x - 1.2, E_STRAP[0], x + 1.2, (INPUT_ROWS - 1) * PY + 1.2)
-rect("TM1", E_COLS[0] * PX - 1.2, E_STRAP[0], E_COLS[-1] * PX + 1.2, E_STRAP[1])
-
-# base spines down to the base strap, away from c1
-for col in B_COLS:
-    x = col * PX
-    rect("TM2", x - 2.2, B_STRAP[0], x - 0.2, (INPUT_ROWS - 1) * PY - 0.85)
-rect("TM2", B_COLS[0] * PX - 2.2, B_STRAP[0], B_COLS[-1] * PX - 0.2, B_STRAP[1])
-
-# c2 spines up to the c2 strap
-for col in C2_COLS:
-    x = col * PX
-    rect("TM1", x - 3.2, ROW_CASCODE * PY + 1.0, x - 1.2, C2_STRAP[1])
-rect("TM1", C2_COLS[0] * PX - 3.2, C2_STRAP[0], COLS * PX + 12.0, C2_STRAP[1])
-label("TM1", "c2", COLS * PX + 9.0, sum(C2_STRAP) / 2)
+def base_stack(x, y, low):
+    spine_stack(x, y, low, -1)
 
 
-def capacitor_strips(size):
-    w, l = size
-    strips = max(1, math.ceil(w * l / MIM_MAX))
-    return strips, round(w / strips, 2)
-
-
-def capacitor_width(size):
-    strips, strip_w = capacitor_strips(size)
-    return strips * (strip_w + 3.2) - 3.2
-
-
-# capacitor of w x l um as parallel strips; the top plate is joined on TopMetal1 at one side
-# and the bottom plate on Metal5 at the other, so both can be strapped from outside
+# capacitor of w x l um as parallel strips; the top plate is joined on TopMetal1 at top_side and the bottom
+# plate on Metal5 at the opposite side, so both can be strapped from outside; strips joined at the left
+# or right lie along x
 def capacitor(x, y, size, top_side="top"):
     l = size[1]
     strips, strip_w = capacitor_strips(size)
     cell = pcell("cmim", w=um(strip_w), l=um(l))
     pitch = strip_w + 3.2
-    right = x + capacitor_width(size)
-    for i in range(strips):
-        place(cell, x + i * pitch, y)
-        plate = (x + i * pitch + 0.05, x + i * pitch + strip_w - 0.05)
-        if top_side == "top":
-            rect("TM1", plate[0], y + l - 1.0, plate[1], y + l + 3.0)
+    span = capacitor_width(size)
+    sideways = top_side in ("left", "right")
+
+    def box(name, u1, v1, u2, v2):
+        if sideways:
+            rect(name, x + v1, y + u1, x + v2, y + u2)
         else:
-            rect("TM1", plate[0], y - 3.0, plate[1], y + 1.0)
-    if top_side == "top":
-        rect("TM1", x + 0.05, y + l + 1.0, right - 0.05, y + l + 3.0)
-        rect("M5", x - 0.6, y - 6.0, right + 0.6, y - 0.6)
+            rect(name, x + u1, y + v1, x + u2, y + v2)
+
+    near = top_side in ("bottom", "left")
+    for i in range(strips):
+        u = i * pitch
+        if sideways:
+            place(cell, x + l, y + u, 1)
+        else:
+            place(cell, x + u, y)
+        if near:
+            box("TM1", u + 0.05, -3.0, u + strip_w - 0.05, 1.0)
+        else:
+            box("TM1", u + 0.05, l - 1.0, u + strip_w - 0.05, l + 3.0)
+    if near:
+        box("TM1", 0.05, -3.0, span - 0.05, -1.0)
+        box("M5", -0.6, l + 0.6, span + 0.6, l + 6.0)
     else:
-        rect("TM1", x + 0.05, y - 3.0, right - 0.05, y - 1.0)
-        rect("M5", x - 0.6, y + l + 0.6, right + 0.6, y + l + 6.0)
-    return right
-
-
-# base-emitter capacitor between the emitter strap and the base strap
-cbe_x = CENTRE * PX - CBE[0] / 2
-capacitor(cbe_x, -35.0, CBE, "bottom")
-rect("M5", cbe_x - 0.6, -35.0 + CBE[1], cbe_x + CBE[0] + 0.6, E_STRAP[1])
-vias("M5", cbe_x, E_STRAP[0] + 0.5, cbe_x + CBE[0], E_STRAP[1])
-
-# replica bypass, ref on its top plate, e under it
-cbyp_x = -21.0 - capacitor_width(CBYP_REF)
-capacitor(cbyp_x, 0.0, CBYP_REF, "top")
-rect("M5", cbyp_x - 0.6, -11.0, -21.0 + 0.6, -0.6)
-rect("TM1", cbyp_x, E_STRAP[0], E_COLS[0] * PX, E_STRAP[1])
-vias("M5", cbyp_x, -11.0, -21.0, E_STRAP[1])
-label("TM1", "e", CENTRE * PX, sum(E_STRAP) / 2)
-ref_top = CBYP_REF[1] + 1.0
-rect("TM1", -22.0, ref_top, -12.0, ref_top + 2.0)
-stack("M4", "M5", -13.5, ref_top, -12.5, ref_top + 2.0)
-vias("M5", -13.5, ref_top + 0.4, -12.5, ref_top + 1.6, 0.1)
-
-# dc block below the middle of the array, b on its top plate and rfin on the bottom plate,
-# tied with the base-emitter capacitor to the base strap
-cdc_x = CENTRE * PX - capacitor_width(CDC) / 2
-cdc_y = -58.0 - CDC[1] - 3.0
-capacitor(cdc_x, cdc_y, CDC, "top")
-tab = (CENTRE * PX - 10.0, CENTRE * PX + 10.0)
-rect("TM1", tab[0], -58.0, tab[1], -36.0)
-vias("TM1", tab[0], B_STRAP[0], tab[1], B_STRAP[1])
-label("M5", "rfin", CENTRE * PX, cdc_y - 3.0)
-
-# r_b in the middle of the ten r_ref segments, all the same way up
-bank_x, bank_y, bank_pitch = 2.0, -58.0, 5.0
-rhigh = pcell("rhigh", w=um(RREF[0]), l=um(RREF[1]), b="0")
-rb_cell = pcell("rhigh", w=um(RB[0]), l=um(RB[1]), b="0")
-bar_low, bar_high = bank_y - 0.41, bank_y + RREF[1] + 0.41
-for index in range(11):
-    x = bank_x + index * bank_pitch
-    place(rb_cell if index == 5 else rhigh, x, bank_y)
-    rect("M1", x + 0.02, bar_low - 1.0, x + RREF[0] - 0.02, bar_low + 0.26)
-    rect("M1", x + 0.02, bar_high - 0.26, x + RREF[0] - 0.02, bar_high + 1.0)
-chain_top = [(0, 1), (2, 3), (7, 8), (9, 10)]
-chain_bottom = [(1, 2), (3, 4), (6, 7), (8, 9)]
-for a, b in chain_top:
-    rect("M1", bank_x + a * bank_pitch + 2.9, bar_high + 0.2, bank_x + b * bank_pitch + 0.1, bar_high + 1.0)
-for a, b in chain_bottom:
-    rect("M1", bank_x + a * bank_pitch + 2.9, bar_low - 1.0, bank_x + b * bank_pitch + 0.1, bar_low - 0.2)
-# n5 hops over r_b on Metal2
-rect("M2", bank_x + 4 * bank_pitch + 0.02, bar_high + 0.2, bank_x + 6 * bank_pitch + 2.98, bar_high + 1.0)
-for index in (4, 6):
-    vias("M1", bank_x + index * bank_pitch + 0.02, bar_high + 0.2, bank_x + index * bank_pitch + 2.98, bar_high + 1.0)
-# b from the top of r_b
-rb_x = bank_x + 5 * bank_pitch
-rect("M1", rb_x + 0.02, bar_high, rb_x + 2.98, bar_high + 4.0)
-stack("M1", "TM2", rb_x + 0.02, bar_high + 2.0, rb_x + 2.98, bar_high + 4.0)
-rect("TM2", rb_x + 0.02, bar_high + 2.0, rb_x + 2.98, B_STRAP[0] + 1.0)
-# ref to the bottoms of r_ref1 and r_b
-rect("M2", -13.5, bar_low - 1.0, bank_x + 5 * bank_pitch + 2.98, bar_low - 0.2)
-for index in (0, 5):
-    vias("M1", bank_x + index * bank_pitch + 0.02, bar_low - 1.0, bank_x + index * bank_pitch + 2.98, bar_low - 0.2)
-stack("M2", "M4", -13.5, bar_low - 1.0, -12.5, bar_low - 0.2)
-rect("M4", -13.5, bar_low - 1.0, -12.5, ref_top + 2.0)
-# rbase from the bottom of r_ref10
-rbase_x = bank_x + 10 * bank_pitch
-rect("M1", rbase_x + 0.02, bar_low - 3.0, rbase_x + 2.98, bar_low)
-stack("M1", "M3", rbase_x + 0.02, bar_low - 3.0, rbase_x + 2.98, bar_low - 1.6)
-rect("M3", -16.0, bar_low - 3.0, rbase_x + 2.98, bar_low - 1.6)
-rect("M3", -16.0, bar_low - 3.0, -15.0, (INPUT_ROWS - 1) * PY - 2.95)
+        box("TM1", 0.05, l + 1.0, span - 0.05, l + 3.0)
+        box("M5", -0.6, -6.0, span + 0.6, -0.6)
+    return x + span
 
 
 # wide resistor with stacked bars; the low bar reaches TopMetal1 below, the high bar above
@@ -368,133 +341,441 @@ def wide_resistor(x, y, size):
     return low, high
 
 
-# cascode base resistor and bypass, fed from the middle of the cascode array
-rbase_y = C2_STRAP[1] + 1.64 + 3.9
-rbase_left = CENTRE * PX - RBASE[0] / 2
-low, high = wide_resistor(rbase_left, rbase_y, RBASE)
-base_bar, vb_bar = low, high
-rect("TM2", rbase_left + 0.02, low[0], rbase_left + RBASE[0] - 0.02, low[0] + 2.0)
-vias("TM1", rbase_left + 0.02, low[0], rbase_left + RBASE[0] - 0.02, low[0] + 1.9)
-for col in VB_COLS:
-    x = col * PX
-    rect("TM2", x - 2.2, ROW_CASCODE * PY - 2.8, x - 0.2, low[0] + 2.0)
-rect("TM2", VB_COLS[0] * PX - 2.2, low[0], rbase_left + RBASE[0] - 0.02, low[0] + 2.0)
-vb_width = capacitor_width(CBYP_VB)
-vb_x, vb_y = CENTRE * PX - vb_width / 2, high[1] + 2.0
-capacitor(vb_x, vb_y, CBYP_VB, "bottom")
-rect("TM1", rbase_left + 0.02, high[1] - 1.9, rbase_left + RBASE[0] - 0.02, vb_y - 1.0)
-label("M5", "gndc", CENTRE * PX, vb_y + CBYP_VB[1] + 3.0)
+def main(out):
+    global pya, ly, top, npn
+    kit = os.environ["PDK_ROOT"] + "/ihp-sg13g2"
+    sys.path[0:0] = [kit + "/libs.tech/klayout/python",
+                     kit + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
+    import pya
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
-# vb feed from vcc, right of the bypass
-feed_x = vb_x + vb_width + 3.0
-rect("M1", rbase_left + RBASE[0] - 0.02, high[0], feed_x + RFEED[0] - 0.02, high[0] + 0.3)
-place(pcell("rppd", w=um(RFEED[0]), l=um(RFEED[1]), b="0"), feed_x, high[0] + 0.43)
-feed_high = high[0] + 0.43 + RFEED[1] + 0.13
-rect("M1", feed_x + 0.02, feed_high, feed_x + RFEED[0] - 0.02, feed_high + 4.0)
-stack("M1", "TM2", feed_x + 0.02, feed_high + 2.0, feed_x + RFEED[0] - 0.02, feed_high + 4.0)
+    for group in "ABS":
+        dx, dy = centroid_offset(group)
+        offset = math.hypot(dx, dy)
+        print(f"cascode group {group}: {len(group_places(group))} units, centroid {offset:.4f} um "
+              f"from the array centre (x {dx:+.4f}, y {dy:+.4f})")
+        if offset >= min(PX, PY) / 10:
+            raise ValueError(f"group {group} is off the common centroid by {offset:.3f} um")
 
-# supply bypass with its damping resistor in the lower left corner, vss from the left tie
-vcc_width = capacitor_width(CBYP_VCC)
-vcc_x, vcc_top = -21.0 - vcc_width, -18.0
-capacitor(vcc_x, vcc_top - CBYP_VCC[1], CBYP_VCC, "bottom")
-rect("M5", vcc_x - 0.6, vcc_top + 0.6, -PX - 3.6, vcc_top + 6.0)
-rect("M5", -PX - 5.2, vcc_top + 0.6, -PX - 3.6, y_low + 1.0)
-damp_x, damp_y = vcc_x + vcc_width / 2 - RDAMP[0] / 2, vcc_top - CBYP_VCC[1] - 9.0
-low, high = wide_resistor(damp_x, damp_y, RDAMP)
-rect("TM1", damp_x + 0.02, high[1] - 1.9, damp_x + RDAMP[0] - 0.02, vcc_top - CBYP_VCC[1] - 1.0)
-rect("TM2", damp_x + 0.02, low[0], damp_x + RDAMP[0] - 0.02, low[0] + 2.0)
-vias("TM1", damp_x + 0.02, low[0], damp_x + RDAMP[0] - 0.02, low[0] + 1.9)
-label("TM2", "vcc", damp_x + RDAMP[0] / 2, low[0] + 1.0)
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("fagel_core")
 
-# vcc round the right of the core to the cascode feed
-vcc_y, vcc_right = feed_high + 2.0, COLS * PX + 14.0
-vcc_bottom = cdc_y - 9.0
-rect("TM2", damp_x + RDAMP[0] - 2.5, vcc_bottom, damp_x + RDAMP[0] - 0.02, low[0] + 1.0)
-rect("TM2", damp_x + RDAMP[0] - 2.5, vcc_bottom, vcc_right + 2.0, vcc_bottom + 2.0)
-rect("TM2", vcc_right, vcc_bottom, vcc_right + 2.0, vcc_y + 2.0)
-rect("TM2", feed_x + 0.02, vcc_y, vcc_right + 2.0, vcc_y + 2.0)
+    # kit cells
+    kit_cells = pya.Layout()
+    kit_cells.read(kit + "/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+    npn = ly.create_cell("npn13G2")
+    npn.copy_tree(kit_cells.cell("npn13G2"))
 
-# isolation resistor from ref up to iref, then the damping resistor and the pin bypass above it
-iso_x, iso_y = -22.0 - RISO[0], ref_top + 7.0
-place(pcell("rppd", w=um(RISO[0]), l=um(RISO[1]), b="0"), iso_x, iso_y)
-rect("M1", iso_x + 0.02, iso_y - 3.0, iso_x + RISO[0] - 0.02, iso_y - 0.13)
-stack("M1", "M4", iso_x + 0.02, iso_y - 3.0, iso_x + RISO[0] - 0.02, iso_y - 1.5)
-rect("M4", iso_x, iso_y - 3.0, -12.5, iso_y - 1.5)
-rect("M4", -13.5, ref_top, -12.5, iso_y - 1.5)
-iso_high = iso_y + RISO[1] + 0.13
-rect("M1", iso_x + 0.02, iso_high, iso_x + RISO[0] - 0.02, iso_high + 4.0)
-stack("M1", "TM1", iso_x + 0.02, iso_high + 2.0, iso_x + RISO[0] - 0.02, iso_high + 4.0)
-pin_x, pin_y = iso_x + RISO[0] - RPIN[0], iso_high + 8.8
-low, high = wide_resistor(pin_x, pin_y, RPIN)
-rect("TM1", iso_x + 0.02, iso_high + 2.0, iso_x + RISO[0] - 0.02, low[0] + 1.9)
-label("TM1", "iref", iso_x + RISO[0] / 2, iso_high + 3.0)
-cpin_x = -21.0 - capacitor_width(CPIN)
-cpin_y = high[1] + 6.0
-capacitor(cpin_x, cpin_y, CPIN, "bottom")
-rect("TM1", pin_x + 0.02, high[1] - 1.9, pin_x + RPIN[0] - 0.02, cpin_y - 1.0)
+    # input array with its replica units
+    replicas = set(REPLICAS)
+    for row in range(INPUT_ROWS):
+        for col in range(COLS):
+            unit(row, col, "replica" if (row, col) in replicas else "input")
+        row_bus("M2", row, -0.785, 0.77)
+        row_bus("M3", row, -0.785, 0.77)
+        rect("M2", -1.0, row * PY + B_ROW[0], (COLS - 1) * PX + 1.0, row * PY + B_ROW[1])
+        reach = max(col for r, col in REPLICAS if r == row) * PX + 0.45
+        rect("M3", -16.0, row * PY - 3.55, reach, row * PY - 3.15)
+        rect("M3", -13.5, row * PY + 2.7, reach, row * PY + 3.1)
+        stack("M3", "M4", -13.5, row * PY + 2.6, -12.5, row * PY + 3.2)
+        # TopVia1 needs 0.42 um of TopMetal1 round it but only 0.1 um of Metal5, and the spine gives the former
+        for col in E_COLS:
+            x, y = unit_xy(row, col)
+            stack("M3", "M5", x - 0.8, y - 0.77, x + 0.8, y + 0.77)
+            vias("M5", x - 0.8, y - 0.77, x + 0.8, y + 0.77, 0.1)
+        for col in B_COLS:
+            base_stack(*unit_xy(row, col), "M2")
 
-# vss up to the bottom plates of the pin and supply bypasses
-vss_top = cpin_y + CPIN[1] + 6.0
-rect("M5", -PX - 5.2, y_high - 1.0, -PX - 3.6, vss_top)
-rect("M5", cpin_x - 0.6, vss_top - 5.4, -PX - 3.6, vss_top)
-label("M5", "vss", -PX - 4.4, y_high + 2.0)
+    # cascode array, base and collector rows on Metal2, cut where the group or the collector net changes
+    base_taps = {col: [] for cols in BASE_COLS.values() for col in cols}
+    cs_taps = {col: [] for col in CS_COLS}
+    c2_taps = {col: [] for col in C2_COLS}
+    for k, units in enumerate(PATTERN):
+        row = ROW_CASCODE + k
+        for col, letter in enumerate(units):
+            unit(row, col, "dummy" if letter == "D" else "cascode")
+        for group, first, last in base_segments(units):
+            segment_bus("M2", row, first, last, -2.35, -1.3)
+        for net, first, last in collector_segments(units):
+            segment_bus("M2", row, first, last, 1.3, 2.35)
+        if k in C1_JOIN:
+            row_bus("M5", row, -0.7, 0.7)
+        if "D" in units:
+            rect("M1", -3.35, row * PY - 3.0, (COLS - 1) * PX + 3.35, row * PY - 2.6)
+        for group, cols in BASE_COLS.items():
+            for col in cols:
+                if units[col] == group:
+                    spine_stack(*unit_xy(row, col), "M2", -1, True)
+                    base_taps[col].append(row)
+        for col in CS_COLS:
+            if units[col] == "S":
+                spine_stack(*unit_xy(row, col), "M2", 1, True)
+                cs_taps[col].append(row)
+        for col in C2_COLS:
+            if COLLECTOR.get(units[col]) == "c2":
+                x, y = unit_xy(row, col)
+                stack("M2", "M5", x - 2.9, y + 1.3, x - 1.5, y + 2.35)
+                vias("M5", x - 2.9, y + 1.3, x - 1.5, y + 2.35, 0.1)
+                c2_taps[col].append(row)
 
-out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/fagel_core.gds"
-os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-ly.write(out)
+    # dummy ring, shared row between the arrays
+    for row in range(-1, TOP_ROW + 1):
+        for col in range(-1, COLS + 1):
+            if row in (-1, INPUT_ROWS, TOP_ROW) or col in (-1, COLS):
+                unit(row, col, "dummy_column" if col in (-1, COLS) else "dummy")
+
+    # substrate ties beside the dummy columns, tied to the dummies and up to Metal5
+    y_low, y_high = -PY - 3.33, TOP_ROW * PY + 3.78
+    for x in (-PX - 4.9, COLS * PX + 3.9):
+        tap = pcell("ptap1", w="1u", l=um(round(y_high - y_low - 1.0, 2)))
+        place(tap, x, y_low + 0.5)
+        rect("M1", x, y_low + 0.5, x + 1.0, y_high - 0.5)
+        rect("M5", x - 0.3, y_low + 0.5, x + 1.3, y_high - 0.5)
+        for row in range(-1, TOP_ROW + 1):
+            stack("M1", "M5", x - 0.05, row * PY - 0.6, x + 1.05, row * PY + 0.6)
+    for row in range(-1, TOP_ROW + 1):
+        rect("M1", -PX - 4.9, row * PY - 3.0, -PX, row * PY - 2.6)
+        rect("M1", COLS * PX, row * PY - 3.0, COLS * PX + 4.9, row * PY - 2.6)
+
+    # c1 from each input collector straight up to the cascode emitters
+    for col in range(COLS):
+        x = col * PX
+        rect("M5", x + 1.5, 1.3, x + 2.9, (TOP_ROW - 1) * PY + 0.7)
+
+    # emitter spines down to the emitter strap
+    for col in E_COLS:
+        x = col * PX
+        rect("TM1", x - 1.2, E_STRAP[0], x + 1.2, (INPUT_ROWS - 1) * PY + 1.2)
+    rect("TM1", E_COLS[0] * PX - 1.2, E_STRAP[0], E_COLS[-1] * PX + 1.2, E_STRAP[1])
+
+    # base spines down to the base strap, away from c1
+    for col in B_COLS:
+        x = col * PX
+        rect("TM2", x - 2.2, B_STRAP[0], x - 0.2, (INPUT_ROWS - 1) * PY - 0.85)
+    rect("TM2", B_COLS[0] * PX - 2.2, B_STRAP[0], B_COLS[-1] * PX - 0.2, B_STRAP[1])
+
+    # c2 spines up to the c2 strap, which leaves on the right
+    for col, rows in c2_taps.items():
+        x = col * PX
+        rect("TM1", x - 3.2, min(rows) * PY + 1.0, x - 1.2, C2_STRAP[1])
+    c2_right = COLS * PX + 12.0
+    rect("TM1", min(C2_COLS) * PX - 3.2, C2_STRAP[0], c2_right, C2_STRAP[1])
+    label("TM1", "c2", c2_right - 3.0, sum(C2_STRAP) / 2)
+
+    # base-emitter capacitor between the emitter strap and the base strap
+    cbe_x, cbe_y = CENTRE * PX - CBE[0] / 2, CBE_TOP - CBE[1]
+    capacitor(cbe_x, cbe_y, CBE, "bottom")
+    rect("M5", cbe_x - 0.6, CBE_TOP, cbe_x + CBE[0] + 0.6, E_STRAP[1])
+    vias("M5", cbe_x, E_STRAP[0] + 0.5, cbe_x + CBE[0], E_STRAP[1])
+
+    # replica bypass, ref on its top plate, e under it
+    cbyp_x = -21.0 - capacitor_width(CBYP_REF)
+    capacitor(cbyp_x, 0.0, CBYP_REF, "top")
+    rect("M5", cbyp_x - 0.6, -11.0, -21.0 + 0.6, -0.6)
+    rect("TM1", cbyp_x, E_STRAP[0], E_COLS[0] * PX, E_STRAP[1])
+    vias("M5", cbyp_x, -11.0, -21.0, E_STRAP[1])
+    label("TM1", "e", CENTRE * PX, sum(E_STRAP) / 2)
+    ref_top = CBYP_REF[1] + 1.0
+    rect("TM1", -22.0, ref_top, -12.0, ref_top + 2.0)
+    stack("M4", "M5", -13.5, ref_top, -12.5, ref_top + 2.0)
+    vias("M5", -13.5, ref_top + 0.4, -12.5, ref_top + 1.6, 0.1)
+
+    # dc block below the middle of the array, b on its top plate and rfin on the bottom plate,
+    # tied with the base-emitter capacitor to the base strap
+    cdc_x = CENTRE * PX - capacitor_width(CDC) / 2
+    cdc_y = -58.0 - CDC[1] - 3.0
+    capacitor(cdc_x, cdc_y, CDC, "top")
+    tab = (CENTRE * PX - 10.0, CENTRE * PX + 10.0)
+    rect("TM1", tab[0], -58.0, tab[1], -36.0)
+    vias("TM1", tab[0], B_STRAP[0], tab[1], B_STRAP[1])
+    label("M5", "rfin", CENTRE * PX, cdc_y - 3.0)
+
+    # r_b in the middle of the ten r_ref segments, all the same way up
+    bank_x, bank_y, bank_pitch = 2.0, -58.0, 5.0
+    rhigh = pcell("rhigh", w=um(RREF[0]), l=um(RREF[1]), b="0")
+    rb_cell = pcell("rhigh", w=um(RB[0]), l=um(RB[1]), b="0")
+    bar_low, bar_high = bank_y - 0.41, bank_y + RREF[1] + 0.41
+    for index in range(11):
+        x = bank_x + index * bank_pitch
+        place(rb_cell if index == 5 else rhigh, x, bank_y)
+        rect("M1", x + 0.02, bar_low - 1.0, x + RREF[0] - 0.02, bar_low + 0.26)
+        rect("M1", x + 0.02, bar_high - 0.26, x + RREF[0] - 0.02, bar_high + 1.0)
+    chain_top = [(0, 1), (2, 3), (7, 8), (9, 10)]
+    chain_bottom = [(1, 2), (3, 4), (6, 7), (8, 9)]
+    for a, b in chain_top:
+        rect("M1", bank_x + a * bank_pitch + 2.9, bar_high + 0.2, bank_x + b * bank_pitch + 0.1, bar_high + 1.0)
+    for a, b in chain_bottom:
+        rect("M1", bank_x + a * bank_pitch + 2.9, bar_low - 1.0, bank_x + b * bank_pitch + 0.1, bar_low - 0.2)
+    # n5 hops over r_b on Metal2
+    rect("M2", bank_x + 4 * bank_pitch + 0.02, bar_high + 0.2, bank_x + 6 * bank_pitch + 2.98, bar_high + 1.0)
+    for index in (4, 6):
+        vias("M1", bank_x + index * bank_pitch + 0.02, bar_high + 0.2, bank_x + index * bank_pitch + 2.98, bar_high + 1.0)
+    # b from the top of r_b
+    rb_x = bank_x + 5 * bank_pitch
+    rect("M1", rb_x + 0.02, bar_high, rb_x + 2.98, bar_high + 4.0)
+    stack("M1", "TM2", rb_x + 0.02, bar_high + 2.0, rb_x + 2.98, bar_high + 4.0)
+    rect("TM2", rb_x + 0.02, bar_high + 2.0, rb_x + 2.98, B_STRAP[0] + 1.0)
+    # ref to the bottoms of r_ref1 and r_b
+    rect("M2", -13.5, bar_low - 1.0, bank_x + 5 * bank_pitch + 2.98, bar_low - 0.2)
+    for index in (0, 5):
+        vias("M1", bank_x + index * bank_pitch + 0.02, bar_low - 1.0, bank_x + index * bank_pitch + 2.98, bar_low - 0.2)
+    stack("M2", "M4", -13.5, bar_low - 1.0, -12.5, bar_low - 0.2)
+    rect("M4", -13.5, bar_low - 1.0, -12.5, ref_top + 2.0)
+    # rbase from the bottom of r_ref10
+    rbase_x = bank_x + 10 * bank_pitch
+    rect("M1", rbase_x + 0.02, bar_low - 3.0, rbase_x + 2.98, bar_low)
+    stack("M1", "M3", rbase_x + 0.02, bar_low - 3.0, rbase_x + 2.98, bar_low - 1.6)
+    rect("M3", -16.0, bar_low - 3.0, rbase_x + 2.98, bar_low - 1.6)
+    rect("M3", -16.0, bar_low - 3.0, -15.0, (INPUT_ROWS - 1) * PY - 2.95)
+
+    # cascode bases: each part of a group's feed takes the spines below it on a TopMetal2 strap,
+    # with its resistor on the strap and its bypass straight above
+    parts = []
+    left = CENTRE * PX - (sum(capacitor_width((half(BYPASS[g][0], FEED_ORDER.count(g)), BYPASS[g][1]))
+                                  for g in FEED_ORDER) + FEED_GAP * (len(FEED_ORDER) - 1)) / 2
+    for index, group in enumerate(FEED_ORDER):
+        count = FEED_ORDER.count(group)
+        right_half = FEED_ORDER[:index].count(group) == 1
+        cap = (half(BYPASS[group][0], count), BYPASS[group][1])
+        resistor = (half(BASE_RESISTOR[group][0], count), BASE_RESISTOR[group][1])
+        cols = [col for col in BASE_COLS[group] if count == 1 or (col > CENTRE) == right_half]
+        width = capacitor_width(cap)
+        middle = left + width / 2
+        parts.append({"group": group, "cap": cap, "resistor": resistor, "cols": cols, "x": left, "width": width,
+                      "piece": middle - resistor[0] / 2,
+                      "spines": (min(cols) * PX - 2.2, max(cols) * PX - 0.2)})
+        left += width + FEED_GAP
+    feed_left, feed_right = parts[0]["x"], parts[-1]["x"] + parts[-1]["width"]
+    for part in parts:
+        part["strap"] = [min(part["spines"][0], part["piece"]), max(part["spines"][1], part["piece"] + part["resistor"][0])]
+    for one, other in zip(parts, parts[1:]):
+        one["strap"][1] = min(one["strap"][1], other["spines"][0] - 2.0)
+        other["strap"][0] = max(other["strap"][0], one["spines"][1] + 2.0)
+        if one["strap"][1] + 2.0 > other["strap"][0]:
+            middle = (one["spines"][1] + other["spines"][0]) / 2
+            one["strap"][1], other["strap"][0] = middle - 1.0, middle + 1.0
+
+    res_y = C2_STRAP[1] + 1.9 + 3.8
+    for col, rows in base_taps.items():
+        x = col * PX
+        rect("TM2", x - 2.2, min(rows) * PY - 2.8, x - 0.2, C2_STRAP[0] + 1.0)
+    cap_y = res_y + max(part["resistor"][1] for part in parts) + 3.5 + 2.0
+    for part in parts:
+        piece, w = part["piece"], part["resistor"][0]
+        low, high = wide_resistor(piece, res_y, part["resistor"])
+        strap = part["strap"]
+        reach = (max(strap[0], piece + 0.02), min(strap[1], piece + w - 0.02))
+        if reach[1] - reach[0] < 4.0:
+            raise ValueError(f"base strap of {part['group']} meets too little of its resistor")
+        rect("TM2", strap[0], C2_STRAP[0], strap[1], low[0] + 2.0)
+        vias("TM1", reach[0], low[0], reach[1], low[0] + 1.9)
+        rect("TM1", piece + 0.02, high[1] - 1.9, piece + w - 0.02, cap_y - 1.0)
+        capacitor(part["x"], cap_y, part["cap"], "bottom")
+        part["low"], part["high"] = low, high
+
+    # gndc: the bottom plates joined across the gaps and along the top, pin at the middle
+    # Metal5 off the MIM may not be 30 um wide, so a shorter bypass reaches the top bar on two arms
+    cap_top = cap_y + max(part["cap"][1] for part in parts)
+    plane_top = cap_top + 6.0
+    rect("M5", feed_left - 0.6, plane_top - 5.4, feed_right + 0.6, plane_top)
+    for one, other in zip(parts, parts[1:]):
+        rect("M5", one["x"] + one["width"] + 0.6, cap_y - 0.6, other["x"] - 0.6, plane_top)
+    for part in parts:
+        left, right, bottom = part["x"] - 0.6, part["x"] + part["width"] + 0.6, cap_y + part["cap"][1] + 0.6
+        part["arms"] = None
+        if bottom < plane_top - 5.4:
+            arm = min(20.0, right - left)
+            rect("M5", left, bottom, left + arm, plane_top)
+            rect("M5", right - arm, bottom, right, plane_top)
+            part["arms"] = (arm, plane_top - 5.4 - bottom)
+    label("M5", "gndc", CENTRE * PX, plane_top - 2.7)
+
+    # top plates: TopMetal1 fingers up to a TopMetal2 bar for each split group, vb straight up to its feed
+    bars = [group for group in dict.fromkeys(FEED_ORDER) if FEED_ORDER.count(group) > 1]
+    bar_y = {group: plane_top + 3.0 + 5.0 * index for index, group in enumerate(bars)}
+    feed_top = plane_top + 3.0 + 5.0 * len(bars)
+    feed_x = feed_right + 4.6
+    feed_at = {}
+    for group in reversed(bars):
+        feed_at[group] = feed_x
+        feed_x += FEED[group][0] + 6.0
+    for part in parts:
+        group = part["group"]
+        middle = part["x"] + part["width"] / 2
+        finger_top = bar_y[group] + 3.0 if group in bar_y else feed_top + 2.0
+        rect("TM1", middle - 2.0, cap_y + part["cap"][1] - 1.0, middle + 2.0, finger_top)
+        if group in bar_y:
+            vias("TM1", middle - 2.0, bar_y[group], middle + 2.0, bar_y[group] + 3.0)
+    for group in bars:
+        x = feed_at[group]
+        fingers = [part["x"] + part["width"] / 2 for part in parts if part["group"] == group]
+        rect("TM2", min(fingers) - 2.0, bar_y[group], x + FEED[group][0], bar_y[group] + 3.0)
+        label("TM2", BASE_NET[group], x - 3.0, bar_y[group] + 1.5)
+        low, high = wide_resistor(x, bar_y[group] + 3.8, FEED[group])
+        vias("TM1", x + 0.02, low[0], x + FEED[group][0] - 0.02, low[0] + 1.9)
+        label("TM1", "feed" + BASE_NET[group][-1], x + FEED[group][0] / 2, high[1] - 0.95)
+    a_x = CENTRE * PX - FEED["A"][0] / 2
+    low, high = wide_resistor(a_x, feed_top + 3.8 + 0.1, FEED["A"])
+    vcc_top = high[1] - 1.9
+    rect("TM2", a_x + 0.02, vcc_top, a_x + FEED["A"][0] - 0.02, vcc_top + 2.0)
+    vias("TM1", a_x + 0.02, vcc_top, a_x + FEED["A"][0] - 0.02, high[1])
+
+    # steer node: cs spines down to a strap along the shared dummy row, the bypass right of the array
+    # with its top plate on the strap, the 10 mA feed below it
+    for col, rows in cs_taps.items():
+        x = col * PX
+        rect("TM2", x - 2.2, CS_STRAP[0] + 1.0, x - 0.2, max(rows) * PY + 2.8)
+    cs_x = COLS * PX + 14.0
+    cs_span = capacitor_width(CBYP_CS)
+    cs_y = sum(CS_STRAP) / 2 - cs_span / 2
+    capacitor(cs_x, cs_y, CBYP_CS, "left")
+    rect("TM2", min(CS_COLS) * PX - 2.2, CS_STRAP[0], cs_x - 1.0, CS_STRAP[1])
+    vias("TM1", cs_x - CS_BAR, CS_STRAP[0], cs_x - 1.0, CS_STRAP[1])
+    steer_low, steer_high = wide_resistor(cs_x - 5.0, cs_y - 2.0 - RFEED_CS[1] - 3.5, RFEED_CS)
+    rect("TM1", cs_x - CS_BAR, steer_high[1] - 1.9, cs_x + 1.0, cs_y + cs_span - 0.05)
+    rect("TM2", cs_x - 4.98, steer_low[0], cs_x + RFEED_CS[0] - 5.02, steer_low[0] + 2.0)
+    vias("TM1", cs_x - 4.98, steer_low[0], cs_x + RFEED_CS[0] - 5.02, steer_low[0] + 1.9)
+    gnds_x = cs_x + CBYP_CS[1] + 0.6 + GNDS_BAR / 2
+    rect("M5", cs_x + CBYP_CS[1] + 0.6, cs_y - 0.6, cs_x + CBYP_CS[1] + 0.6 + GNDS_BAR, cs_y + cs_span + 0.6)
+    label("M5", "gnds", gnds_x, cs_y + cs_span / 2)
+
+    # supply bypass with its damping resistor in the lower left corner, vss from the left tie
+    vcc_width = capacitor_width(CBYP_VCC)
+    vcc_x, vcc_bypass_top = -21.0 - vcc_width, -18.0
+    capacitor(vcc_x, vcc_bypass_top - CBYP_VCC[1], CBYP_VCC, "bottom")
+    rect("M5", vcc_x - 0.6, vcc_bypass_top + 0.6, -PX - 3.6, vcc_bypass_top + 6.0)
+    rect("M5", -PX - 5.2, vcc_bypass_top + 0.6, -PX - 3.6, y_low + 1.0)
+    damp_x, damp_y = vcc_x + vcc_width / 2 - RDAMP[0] / 2, vcc_bypass_top - CBYP_VCC[1] - 9.0
+    low, high = wide_resistor(damp_x, damp_y, RDAMP)
+    rect("TM1", damp_x + 0.02, high[1] - 1.9, damp_x + RDAMP[0] - 0.02, vcc_bypass_top - CBYP_VCC[1] - 1.0)
+    rect("TM2", damp_x + 0.02, low[0], damp_x + RDAMP[0] - 0.02, low[0] + 2.0)
+    vias("TM1", damp_x + 0.02, low[0], damp_x + RDAMP[0] - 0.02, low[0] + 1.9)
+    label("TM2", "vcc", damp_x + RDAMP[0] / 2, low[0] + 1.0)
+
+    # vcc along the bottom to the steer feed, then up the right of the core to the vb feed
+    vcc_bottom = cdc_y - 9.0
+    vcc_right = max(gnds_x + GNDS_BAR / 2 + 4.0, feed_x)
+    rect("TM2", damp_x + RDAMP[0] - 2.5, vcc_bottom, damp_x + RDAMP[0] - 0.02, low[0] + 1.0)
+    rect("TM2", damp_x + RDAMP[0] - 2.5, vcc_bottom, vcc_right + 4.0, vcc_bottom + 4.0)
+    rect("TM2", cs_x + 8.0, vcc_bottom, cs_x + 12.0, steer_low[0] + 2.0)
+    rect("TM2", vcc_right, vcc_bottom, vcc_right + 4.0, vcc_top + 2.0)
+    rect("TM2", a_x + 0.02, vcc_top, vcc_right + 4.0, vcc_top + 2.0)
+
+    # isolation resistor from ref up to iref, then the damping resistor and the pin bypass above it
+    iso_x, iso_y = -22.0 - RISO[0], ref_top + 7.0
+    place(pcell("rppd", w=um(RISO[0]), l=um(RISO[1]), b="0"), iso_x, iso_y)
+    rect("M1", iso_x + 0.02, iso_y - 3.0, iso_x + RISO[0] - 0.02, iso_y - 0.13)
+    stack("M1", "M4", iso_x + 0.02, iso_y - 3.0, iso_x + RISO[0] - 0.02, iso_y - 1.5)
+    rect("M4", iso_x, iso_y - 3.0, -12.5, iso_y - 1.5)
+    rect("M4", -13.5, ref_top, -12.5, iso_y - 1.5)
+    iso_high = iso_y + RISO[1] + 0.13
+    rect("M1", iso_x + 0.02, iso_high, iso_x + RISO[0] - 0.02, iso_high + 4.0)
+    stack("M1", "TM1", iso_x + 0.02, iso_high + 2.0, iso_x + RISO[0] - 0.02, iso_high + 4.0)
+    pin_x, pin_y = iso_x + RISO[0] - RPIN[0], iso_high + 8.8
+    low, high = wide_resistor(pin_x, pin_y, RPIN)
+    rect("TM1", iso_x + 0.02, iso_high + 2.0, iso_x + RISO[0] - 0.02, low[0] + 1.9)
+    label("TM1", "iref", iso_x + RISO[0] / 2, iso_high + 3.0)
+    cpin_x = -21.0 - capacitor_width(CPIN)
+    cpin_y = high[1] + 6.0
+    capacitor(cpin_x, cpin_y, CPIN, "bottom")
+    rect("TM1", pin_x + 0.02, high[1] - 1.9, pin_x + RPIN[0] - 0.02, cpin_y - 1.0)
+
+    # vss up to the bottom plates of the pin and supply bypasses
+    vss_top = cpin_y + CPIN[1] + 6.0
+    rect("M5", -PX - 5.2, y_high - 1.0, -PX - 3.6, vss_top)
+    rect("M5", cpin_x - 0.6, vss_top - 5.4, -PX - 3.6, vss_top)
+    label("M5", "vss", -PX - 4.4, min(vss_top, y_high) - 2.0)
+
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    ly.write(out)
+
+    # strap segments of the loops, read by scripts/straps.py
+    # a row or spine that collects current along its length is entered at the mean distance that current travels
+    segments = []
+
+    def segment(path, name, metal, width, length, parallel=1):
+        segments.append((path, name, metal, width, length, parallel))
+
+    def via_segments(path, name, counts, parallel):
+        for lower, count in counts:
+            segment(path, name, "via_" + lower, 0, 0, count * parallel)
+
+    def stack_vias(low, high, box, top_enclosure=None):
+        names = METALS[METALS.index(low):METALS.index(high)]
+        return [(name, math.prod(via_grid(name, *box, top_enclosure if name == "M5" else None))) for name in names]
+
+    def mean_distance(columns, spines):
+        return PX * sum(min(abs(col - spine) for spine in spines) for col in columns) / len(columns)
+
+    input_mid = (INPUT_ROWS - 1) / 2 * PY
+    segment("e", "row", "M2", 1.555, mean_distance(range(COLS), E_COLS), INPUT_ROWS)
+    segment("e", "row", "M3", 1.555, mean_distance(range(COLS), E_COLS), INPUT_ROWS)
+    via_segments("e", "spine stack", stack_vias("M3", "TM1", (-0.8, -0.77, 0.8, 0.77), 0.1), INPUT_ROWS * len(E_COLS))
+    segment("e", "spine", "TM1", 2.4, input_mid - E_STRAP[1], len(E_COLS))
+    segment("e", "strap", "TM1", E_STRAP[1] - E_STRAP[0], mean_distance(E_COLS, [CENTRE]), 2)
+
+    segment("b", "dc block tab", "TM1", tab[1] - tab[0], B_STRAP[0] - (-58.0))
+    via_segments("b", "dc block tab", [("TM1", math.prod(via_grid("TM1", tab[0], B_STRAP[0], tab[1], B_STRAP[1])))], 1)
+    segment("b", "strap", "TM2", B_STRAP[1] - B_STRAP[0], mean_distance(B_COLS, [CENTRE]), 2)
+    segment("b", "spine", "TM2", 2.0, input_mid - 1.825 - B_STRAP[1], len(B_COLS))
+    via_segments("b", "spine stack", stack_vias("M2", "M4", (-3.2, -2.6, -1.2, -1.3))
+                 + stack_vias("M4", "TM1", (-2.9, -2.35, -1.5, -1.3), 0.1) + [("TM1", 1)], INPUT_ROWS * len(B_COLS))
+    segment("b", "row", "M2", B_ROW[1] - B_ROW[0], mean_distance(range(COLS), B_COLS), INPUT_ROWS)
+    via_segments("b", "unit", [("M1", via_grid("M1", -0.975, -1.9, 0.975, -1.25)[0])], INPUT_ROWS * COLS - len(REPLICAS))
+
+    # cascode-base loop of each group, from its bases through its resistor halves and bypass halves to the gndc pin
+    spine_vias = (stack_vias("M2", "M4", (-3.2, -2.6, -1.2, -1.3)) + stack_vias("M4", "M5", (-2.9, -2.35, -1.5, -1.3))
+                  + stack_vias("M5", "TM1", (-3.0, -2.35, -1.5, -1.3), 0.1))
+    for group, path in BASE_NET.items():
+        own = [part for part in parts if part["group"] == group]
+        runs = [(k, first, last) for k, units in enumerate(PATTERN) for g, first, last in base_segments(units) if g == group]
+        distance = sum(PX * min(abs(col - spine) for spine in BASE_COLS[group] if first <= spine <= last)
+                       for k, first, last in runs for col in range(first, last + 1)) / len(group_places(group))
+        taps = sum(len(base_taps[col]) for col in BASE_COLS[group])
+        tap_y = sum(row * PY for col in BASE_COLS[group] for row in base_taps[col]) / taps - 1.825
+        strap_y = (C2_STRAP[0] + own[0]["low"][0] + 2.0) / 2
+        segment(path, "row", "M2", 1.05, distance, len(runs))
+        via_segments(path, "spine stack", spine_vias + [("TM1", 1)], taps)
+        segment(path, "spine", "TM2", 2.0, strap_y - tap_y, len(BASE_COLS[group]))
+        lateral = sum(abs(col * PX - 1.2 - (part["piece"] + part["resistor"][0] / 2)) for part in own for col in part["cols"])
+        segment(path, "strap", "TM2", own[0]["low"][0] + 2.0 - C2_STRAP[0], lateral / len(BASE_COLS[group]), len(own))
+        piece_w = own[0]["resistor"][0]
+        segment(path, "resistor to bypass", "TM1", piece_w, cap_y - own[0]["high"][1] + 0.9, len(own))
+        strip_w, l = own[0]["cap"]
+        segment(path, "bypass top plate", "TM1", strip_w, l / 2, len(own))
+        segment(path, "bypass bottom plate", "M5", strip_w, l / 2, len(own))
+        if own[0]["arms"]:
+            segment(path, "bottom plate arms", "M5", own[0]["arms"][0], own[0]["arms"][1], 2 * len(own))
+        # the bottom plates and the fills between them are one Metal5 sheet as tall as the tallest bypass
+        along = sum(abs(part["x"] + part["width"] / 2 - CENTRE * PX) for part in own) / len(own)
+        if along > 0:
+            segment(path, "gndc sheet", "M5", cap_top - cap_y, along, len(own))
+
+    # steer-node loop, from the S collectors down the cs spines and along the cs strap to the bypass and gnds pin
+    runs = [(k, first, last) for k, units in enumerate(PATTERN) for net, first, last in collector_segments(units) if net == "cs"]
+    distance = sum(PX * min(abs(col - spine) for spine in CS_COLS if first <= spine <= last)
+                   for k, first, last in runs for col in range(first, last + 1)) / len(group_places("S"))
+    taps = sum(len(rows) for rows in cs_taps.values())
+    tap_y = sum(row * PY for rows in cs_taps.values() for row in rows) / taps + 1.825
+    segment("s", "row", "M2", 1.05, distance, len(runs))
+    via_segments("s", "spine stack", [(lower, count) for lower, count in spine_vias] + [("TM1", 1)], taps)
+    segment("s", "spine", "TM2", 2.0, tap_y - sum(CS_STRAP) / 2, len(CS_COLS))
+    segment("s", "strap", "TM2", CS_STRAP[1] - CS_STRAP[0],
+            sum(cs_x - 3.0 - (col * PX - 1.2) for col in CS_COLS) / len(CS_COLS))
+    via_segments("s", "strap to bypass", [("TM1", math.prod(via_grid("TM1", cs_x - CS_BAR, CS_STRAP[0], cs_x - 1.0,
+                                                                     CS_STRAP[1])))], 1)
+    strips, strip_w = capacitor_strips(CBYP_CS)
+    segment("s", "bypass bar", "TM1", CS_BAR + 1.0, cs_span / 4, 2)
+    segment("s", "bypass top plate", "TM1", strip_w, CBYP_CS[1] / 2, strips)
+    segment("s", "bypass bottom plate", "M5", strip_w, CBYP_CS[1] / 2, strips)
+    segment("s", "gnds bar", "M5", GNDS_BAR, cs_span / 4, 2)
+
+    with open(os.path.splitext(out)[0] + ".straps.csv", "w") as table:
+        table.write("path,segment,layer,width_um,length_um,parallel\n")
+        for path, name, metal, width, length, parallel in segments:
+            table.write(f"{path},{name},{metal},{width:.3f},{length:.3f},{parallel}\n")
 
 
-# strap segments of the three paths, read by scripts/straps.py
-# a row or spine that collects current along its length is entered at the mean distance that current travels
-def mean_distance(columns, spines):
-    return PX * sum(min(abs(col - spine) for spine in spines) for col in columns) / len(columns)
-
-
-def stack_vias(low, high, box, top_enclosure=None):
-    names = METALS[METALS.index(low):METALS.index(high)]
-    return [(name, math.prod(via_grid(name, *box, top_enclosure if name == "M5" else None))) for name in names]
-
-
-segments = []
-
-
-def segment(path, name, metal, width, length, parallel=1):
-    segments.append((path, name, metal, width, length, parallel))
-
-
-def via_segments(path, name, counts, parallel):
-    for lower, count in counts:
-        segment(path, name, "via_" + lower, 0, 0, count * parallel)
-
-
-input_mid = (INPUT_ROWS - 1) / 2 * PY
-segment("e", "row", "M2", 1.555, mean_distance(range(COLS), E_COLS), INPUT_ROWS)
-segment("e", "row", "M3", 1.555, mean_distance(range(COLS), E_COLS), INPUT_ROWS)
-via_segments("e", "spine stack", stack_vias("M3", "TM1", (-0.8, -0.77, 0.8, 0.77), 0.1), INPUT_ROWS * len(E_COLS))
-segment("e", "spine", "TM1", 2.4, input_mid - E_STRAP[1], len(E_COLS))
-segment("e", "strap", "TM1", E_STRAP[1] - E_STRAP[0], mean_distance(E_COLS, [CENTRE]), 2)
-
-segment("b", "dc block tab", "TM1", tab[1] - tab[0], B_STRAP[0] - (-58.0))
-via_segments("b", "dc block tab", [("TM1", math.prod(via_grid("TM1", tab[0], B_STRAP[0], tab[1], B_STRAP[1])))], 1)
-segment("b", "strap", "TM2", B_STRAP[1] - B_STRAP[0], mean_distance(B_COLS, [CENTRE]), 2)
-segment("b", "spine", "TM2", 2.0, input_mid - 1.825 - B_STRAP[1], len(B_COLS))
-via_segments("b", "spine stack", stack_vias("M2", "M4", (-3.2, -2.6, -1.2, -1.3))
-             + stack_vias("M4", "TM1", (-2.9, -2.35, -1.5, -1.3), 0.1) + [("TM1", 1)], INPUT_ROWS * len(B_COLS))
-segment("b", "row", "M2", B_ROW[1] - B_ROW[0], mean_distance(range(COLS), B_COLS), INPUT_ROWS)
-via_segments("b", "unit", [("M1", via_grid("M1", -0.975, -1.9, 0.975, -1.25)[0])], INPUT_ROWS * COLS - len(REPLICAS))
-
-cascode_mid = (ROW_CASCODE + (CASCODE_ROWS - 1) / 2) * PY
-segment("vb", "row", "M3", 1.05, mean_distance(range(COLS), VB_COLS), CASCODE_ROWS)
-via_segments("vb", "spine stack", stack_vias("M3", "M4", (-3.2, -2.6, -1.2, -1.3))
-             + stack_vias("M4", "TM1", (-2.9, -2.35, -1.5, -1.3), 0.1) + [("TM1", 1)], CASCODE_ROWS * len(VB_COLS))
-segment("vb", "spine", "TM2", 2.0, base_bar[0] + 1.0 - (cascode_mid - 1.825), len(VB_COLS))
-segment("vb", "base bar", "TM2", 2.0, RBASE[0] / 4, 2)
-segment("vb", "vb bar", "TM1", 1.9, RBASE[0] / 4, 2)
-segment("vb", "vb to bypass", "TM1", RBASE[0], vb_y - vb_bar[1] + 1.0)
-segment("vb", "bypass top plate", "TM1", CBYP_VB[0], CBYP_VB[1] / 2)
-segment("vb", "bypass bottom plate", "M5", CBYP_VB[0], CBYP_VB[1] / 2)
-
-with open(os.path.splitext(out)[0] + ".straps.csv", "w") as table:
-    table.write("path,segment,layer,width_um,length_um,parallel\n")
-    for path, name, metal, width, length, parallel in segments:
-        table.write(f"{path},{name},{metal},{width:.3f},{length:.3f},{parallel}\n")
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/fagel_core.gds")

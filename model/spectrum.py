@@ -2,7 +2,7 @@ import argparse
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 # the fits are small, and a BLAS thread per core only slows them on a shared machine
@@ -47,6 +47,18 @@ IM3_UPPER = (-1, 2)
 
 SINGLE_TONE_HARMONICS = (1, 2, 3)
 
+# mode change: the record holds the gain_low pad beside the tone
+MODE_CHANGE_RECORD = "modechange.dat"
+REQUEST_COLUMN = "v(xboard.gain_low)"
+MIN_REQUEST_SWING_V = 0.5
+# 36 cycles are 20 ns, two periods of the logic's 100 MHz clock, whose 18th harmonic lies on the tone:
+# every window and every half of one then holds the same clock edges
+MODE_WINDOW_CYCLES = 36
+# sliding windows of 9 cycles (5 ns), each taken as the gain at its centre, 100 ps apart
+SLIDING_CYCLES = 9
+SLIDE_S = 100e-12
+SETTLE_TOLERANCE_DB = 0.2
+
 
 class RecordError(Exception):
     pass
@@ -64,6 +76,7 @@ class Record:
     time: np.ndarray
     source: np.ndarray
     output: np.ndarray
+    extra: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -72,7 +85,7 @@ class Window:
     period: float
 
 
-def read_record(path):
+def read_record(path, extra_columns=()):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -87,7 +100,7 @@ def read_record(path):
 
     header_number, header = numbered[0]
     names = [name.lower() for name in header.split()]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in (*COLUMNS, *extra_columns) if name not in names]
     if missing:
         raise RecordError(f"{path}:{header_number}: header {header.strip()!r} lacks {', '.join(missing)}")
     if len(set(names)) != len(names):
@@ -114,13 +127,13 @@ def read_record(path):
         time=data[:, names.index("time")],
         source=data[:, names.index("v(src)")],
         output=data[:, names.index("v(out)")],
+        extra={name: data[:, names.index(name)] for name in extra_columns},
     )
 
 
-def coherent_window(record, frequencies):
+def uniform_step(record, highest):
     time = record.time
-    count = len(time)
-    step = np.polyfit(np.arange(count), time, 1)[0]
+    step = np.polyfit(np.arange(len(time)), time, 1)[0]
     if not step > 0:
         raise RecordError(f"{record.path}: time does not increase")
 
@@ -131,9 +144,15 @@ def coherent_window(record, frequencies):
             "the record must be linearized"
         )
 
-    highest = max(frequencies)
     if highest >= 0.5 / step:
         raise RecordError(f"{record.path}: step of {step:.4g} s aliases {highest / 1e9:.3f} GHz")
+    return step
+
+
+def coherent_window(record, frequencies):
+    count = len(record.time)
+    highest = max(frequencies)
+    step = uniform_step(record, highest)
 
     # ngspice's linearize writes both ends of the window, so its last sample repeats the
     # phase of the first and is dropped; a record without the closing sample is used whole
@@ -143,7 +162,7 @@ def coherent_window(record, frequencies):
         if max(errors) <= COHERENCE_TOLERANCE * step:
             break
     else:
-        span = time[-1] - time[0]
+        span = record.time[-1] - record.time[0]
         raise RecordError(
             f"{record.path}: window of {span * 1e9:.4f} ns holds no whole number of cycles "
             f"of every tone from {min(frequencies) / 1e9:.3f} to {highest / 1e9:.3f} GHz"
@@ -359,7 +378,133 @@ def measure_tone(directory, start=None):
     return {"gain_db": 20 * math.log10(2 * ratio), "drift_db": drift}
 
 
-MEASUREMENTS = {"twotone": measure_twotone, "tone": measure_tone}
+def cycle_samples(record, cycles, step):
+    exact = cycles / SINGLE_TONE_HZ / step
+    count = round(exact)
+    if abs(exact - count) > COHERENCE_TOLERANCE:
+        raise RecordError(
+            f"{record.path}: {cycles} cycles of {SINGLE_TONE_HZ / 1e9:.3f} GHz are no whole number of "
+            f"{step:.4g} s steps"
+        )
+    return count
+
+
+def request_edge(record, values):
+    low, high = float(np.min(values)), float(np.max(values))
+    if high - low < MIN_REQUEST_SWING_V:
+        raise RecordError(f"{record.path}: {REQUEST_COLUMN} swings by {high - low:.3f} V, no request edge")
+    lower = low + 0.25 * (high - low)
+    upper = low + 0.75 * (high - low)
+    middle = 0.5 * (low + high)
+
+    # levels with hysteresis, so that ringing at the pad makes no second edge
+    state = np.full(len(values), -1)
+    state[values < lower] = 0
+    state[values > upper] = 1
+    settled = np.flatnonzero(state >= 0)
+    changes = settled[1:][np.diff(state[settled]) != 0]
+    if len(changes) != 1:
+        raise RecordError(f"{record.path}: {REQUEST_COLUMN} holds {len(changes)} edges where one request is expected")
+
+    index = changes[0]
+    rising = state[index] == 1
+    while index > 0 and (values[index - 1] > middle) == rising:
+        index -= 1
+    if index == 0:
+        raise RecordError(f"{record.path}: the request edge opens the record")
+    before, after = values[index - 1], values[index]
+    fraction = (middle - before) / (after - before)
+    return float(record.time[index - 1] + fraction * (record.time[index] - record.time[index - 1]))
+
+
+def window_gain(record, first, count, frequencies, check=False):
+    time = record.time[first:first + count]
+    source = record.source[first:first + count]
+    output = record.output[first:first + count]
+    source_phasors, source_residual = fit_phasors(time, source, frequencies)
+    if check:
+        check_source(record, source, source_residual, [abs(source_phasors[0])])
+    output_phasors, _ = fit_phasors(time, output, frequencies)
+    if abs(output_phasors[0]) == 0:
+        raise RecordError(f"{record.path}: no output tone from {time[0] * 1e9:.3f} ns")
+    gain = 20 * math.log10(2 * abs(output_phasors[0]) / abs(source_phasors[0]))
+    if not check:
+        return gain, None
+    try:
+        drift = abs(halves_drift_db(time, output, frequencies, [0])[0])
+    except RecordError as error:
+        raise RecordError(f"{record.path}: {error}") from None
+    return gain, drift
+
+
+def settle_time(centres, gains, final, request, end_start):
+    deviation = np.abs(np.asarray(gains) - final) - SETTLE_TOLERANCE_DB
+    outside = np.flatnonzero(deviation > 0)
+    if len(outside) == 0:
+        return request
+    last = outside[-1]
+    if last == len(centres) - 1 or centres[last + 1] >= end_start:
+        return None
+    # the tolerance is crossed between the last window outside it and the next
+    share = deviation[last] / (deviation[last] - deviation[last + 1])
+    return centres[last] + share * (centres[last + 1] - centres[last])
+
+
+def measure_mode_change(directory):
+    record = read_record(Path(directory) / MODE_CHANGE_RECORD, extra_columns=(REQUEST_COLUMN,))
+    frequencies = [harmonic * SINGLE_TONE_HZ for harmonic in SINGLE_TONE_HARMONICS]
+    step = uniform_step(record, max(frequencies))
+    window = cycle_samples(record, MODE_WINDOW_CYCLES, step)
+    sliding = cycle_samples(record, SLIDING_CYCLES, step)
+    slide = max(1, round(SLIDE_S / step))
+
+    request = request_edge(record, record.extra[REQUEST_COLUMN])
+    request_index = int(np.searchsorted(record.time, request))
+
+    # the window before the request closes at it, and the end window closes the record
+    before_first = request_index - window
+    if before_first < 0:
+        raise RecordError(
+            f"{record.path}: short record, {(request - record.time[0]) * 1e9:.3f} ns before the request "
+            f"where {window * step * 1e9:.1f} ns are needed"
+        )
+    end_first = len(record.time) - window
+    if end_first < request_index + sliding:
+        raise RecordError(
+            f"{record.path}: short record, {(record.time[-1] - request) * 1e9:.3f} ns after the request "
+            f"where more than {(window + sliding) * step * 1e9:.1f} ns are needed"
+        )
+
+    before, before_drift = window_gain(record, before_first, window, frequencies, check=True)
+    end, end_drift = window_gain(record, end_first, window, frequencies, check=True)
+    drift = max(before_drift, end_drift)
+    if drift > DRIFT_LIMIT_DB:
+        raise DriftError(
+            drift,
+            f"{record.path}: tone drifts by {drift:.4f} dB across the window before the request or the end "
+            f"window (limit {DRIFT_LIMIT_DB} dB), the circuit has not settled",
+        )
+
+    firsts = range(max(0, request_index - sliding // 2), len(record.time) - sliding + 1, slide)
+    centres = [record.time[first] + (sliding - 1) * step / 2 for first in firsts]
+    gains = [window_gain(record, first, sliding, frequencies)[0] for first in firsts]
+    settled = settle_time(centres, gains, end, request, record.time[end_first])
+    if settled is None:
+        raise RecordError(
+            f"{record.path}: the tone gain is still more than {SETTLE_TOLERANCE_DB} dB from its final value "
+            "where the end window opens"
+        )
+
+    return {
+        "gain_before_db": before,
+        "gain_end_db": end,
+        "step_db": before - end,
+        "settle_ns": (settled - request) * 1e9,
+        "drift_db": drift,
+    }
+
+
+MEASUREMENTS = {"twotone": measure_twotone, "tone": measure_tone, "modechange": measure_mode_change}
 DECIMALS = {"drift_db": 6}
 
 

@@ -6,8 +6,8 @@
 
 .subckt fagel rfin rfout vcc vccd iref en_b en_s gnde gndc gnds gndv vss
 
-xcore rfinc ec c2 vcc iref gndcc vss feedb feeds vbb vbs gnds fagel_core
-xstraps rfin rfinc ec e gndcc gndc fagel_straps
+xcore rfinc ec c2 vcc iref gndcc vss feedb feeds vbb vbs gndsc fagel_core
+xstraps rfin rfinc ec e gndcc gndc gndsc gnds fagel_straps
 xperiphery rfout vcc gnde gndv vss e c2 fagel_periphery
 xswitch vcc vccd en_b en_s feedb feeds vbb vbs gndc vss fagel_steer
 
@@ -15,13 +15,15 @@ xswitch vcc vccd en_b en_s feedb feeds vbb vbs gndc vss fagel_steer
 
 * strap resistance and inductance that the capacitance-only extraction leaves out, from the drawn lengths
 * the base strap lies between the dc block and the array, and is taken in series at rfin
-.subckt fagel_straps rfin rfinc ec e gndcc gndc
+.subckt fagel_straps rfin rfinc ec e gndcc gndc gndsc gnds
 lbase rfin base {l_strap_b}
 rbase base rfinc {r_strap_b}
 lemitter ec emitter {l_strap_e}
 remitter emitter e {r_strap_e}
 lloop gndcc loop {l_strap_vb}
 rloop loop gndc {r_strap_vb}
+lsteer gndsc steer {l_strap_s}
+rsteer steer gnds {r_strap_s}
 .ends fagel_straps
 
 .subckt fagel_periphery rfout vcc gnde gndv vss e c2

@@ -1,9 +1,9 @@
 .subckt fagel_input in b c e vss
 
-* dc block, 5 pF
+* dc block, 7 pF
 * top plate on b, so the bottom plate's substrate capacitance hangs on the pad side
-* 5 pF rather than 10 halves that plate, and LB takes up the extra reactance
-xcdc b in cap_cmim w=57.7u l=57.7u
+* 7 pF with LB at 3.9 nH gave the best s11 over the corners and modes on the extracted core, 5 pF 0.25 dB less
+xcdc b in cap_cmim w=68.5u l=68.5u
 
 * added base-emitter capacitance, 0.8 pF
 * it lowers the array's fT so LE grows well past the downbond, and a MIM moves less over the corners than the hbts

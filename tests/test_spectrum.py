@@ -11,7 +11,7 @@ import numpy as np  # noqa: E402
 import pytest  # noqa: E402
 
 from model import spectrum  # noqa: E402
-from model.spectrum import DriftError, RecordError, measure_tone, measure_twotone  # noqa: E402
+from model.spectrum import DriftError, RecordError, measure_mode_change, measure_tone, measure_twotone  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -497,6 +497,147 @@ def test_levels_not_apart_refused(tmp_path, levels):
         measure_twotone(tmp_path)
 
 
+# mode change: a tone whose gain steps after one request edge at the gain_low pin
+
+MODE_STEP = 10e-12
+MODE_STOP = 250e-9
+REQUEST = 52.3e-9
+REQUEST_RAMP = 2e-9
+LATENCY = 60e-9
+PIN_VOLTS = 1.5
+
+
+def mode_change_record(directory, step_db=12.0, tau=4e-9, rising=True, start=0.0, stop=MODE_STOP,
+                       request=REQUEST, edges=None, header="time v(src) v(out) v(xboard.gain_low)"):
+    time = start + MODE_STEP * np.arange(int(round((stop - start) / MODE_STEP)) + 1)
+    amplitude = amplitude_for(-35.0)
+    source = tones(time, [(F1, amplitude, 0.5)])
+
+    # gain from 6 before the change to its final value, reached exponentially from LATENCY after the request
+    before = 6.0
+    final = before * 10 ** (-step_db / 20)
+    elapsed = np.maximum(time - request - LATENCY, 0.0)
+    gain = np.where(time < request + LATENCY, before, final + (before - final) * np.exp(-elapsed / tau))
+    output = gain * amplitude * np.cos(2 * np.pi * F1 * time - 1.3)
+    output += tones(time, [(2 * F1, 0.01 * before * amplitude, 0.2), (3 * F1, 0.003 * before * amplitude, 1.0)])
+
+    # the pad: linear edges, up and down in turn, with some ringing after each
+    pin = np.zeros_like(time)
+    for number, edge in enumerate((request,) if edges is None else edges):
+        share = np.clip((time - edge) / REQUEST_RAMP + 0.5, 0.0, 1.0)
+        after = np.maximum(time - edge - REQUEST_RAMP / 2, 0.0)
+        ringing = 0.1 * np.sin(2 * np.pi * 16e9 * after) * np.exp(-after / 0.5e-9)
+        pin += (-1) ** number * (share + ringing)
+    if not rising:
+        pin = 1.0 - pin
+    pin *= PIN_VOLTS
+
+    rows = np.column_stack([time, source, output, pin])
+    path = directory / "modechange.dat"
+    np.savetxt(path, rows, fmt="% .10e", header=header, comments="")
+    return path
+
+
+def expected_settle_ns(step_db, tau):
+    # each 9-cycle window reads the mean gain over its samples, taken at its centre
+    count = 9 / F1 / MODE_STEP
+    spread = math.sinh(count * MODE_STEP / (2 * tau)) / (count * math.sinh(MODE_STEP / (2 * tau)))
+    ratio = 10 ** (step_db / 20)
+    bound = 10 ** (0.2 / 20) - 1 if step_db > 0 else 1 - 10 ** (-0.2 / 20)
+    excess = (ratio - 1) * spread / bound if step_db > 0 else (1 - ratio) * spread / bound
+    return (LATENCY + tau * math.log(excess)) * 1e9
+
+
+@pytest.mark.parametrize("tau", [3e-9, 6e-9])
+def test_mode_change_step_down(tmp_path, tau):
+    mode_change_record(tmp_path, step_db=12.0, tau=tau)
+
+    figures = measure_mode_change(tmp_path)
+
+    assert figures["gain_before_db"] == pytest.approx(20 * math.log10(12.0), abs=1e-3)
+    assert figures["step_db"] == pytest.approx(12.0, abs=1e-3)
+    assert figures["settle_ns"] == pytest.approx(expected_settle_ns(12.0, tau), abs=0.2)
+    assert figures["drift_db"] < 1e-4
+
+
+@pytest.mark.parametrize("tau", [3e-9, 6e-9])
+def test_mode_change_step_up(tmp_path, tau):
+    mode_change_record(tmp_path, step_db=-12.0, tau=tau, rising=False)
+
+    figures = measure_mode_change(tmp_path)
+
+    assert figures["step_db"] == pytest.approx(-12.0, abs=1e-3)
+    assert figures["gain_end_db"] == pytest.approx(20 * math.log10(12.0) + 12.0, abs=1e-3)
+    assert figures["settle_ns"] == pytest.approx(expected_settle_ns(-12.0, tau), abs=0.2)
+
+
+def test_mode_change_settles_from_the_request(tmp_path):
+    # the same change after a later request is the same settling time
+    mode_change_record(tmp_path, request=REQUEST + 20e-9, stop=MODE_STOP + 20e-9)
+
+    figures = measure_mode_change(tmp_path)
+
+    assert figures["settle_ns"] == pytest.approx(expected_settle_ns(12.0, 4e-9), abs=0.2)
+
+
+def test_mode_change_without_a_step(tmp_path):
+    mode_change_record(tmp_path, step_db=0.0)
+
+    figures = measure_mode_change(tmp_path)
+
+    assert figures["step_db"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["settle_ns"] == 0.0
+
+
+def test_mode_change_unsettled_refused(tmp_path):
+    mode_change_record(tmp_path, tau=60e-9)
+
+    with pytest.raises(RecordError):
+        measure_mode_change(tmp_path)
+
+
+def test_mode_change_missing_record(tmp_path):
+    with pytest.raises(RecordError, match="no such record"):
+        measure_mode_change(tmp_path)
+
+
+def test_mode_change_garbled_record(tmp_path):
+    path = mode_change_record(tmp_path)
+    lines = path.read_text().splitlines()
+    fields = lines[9000].split()
+    fields[2] = "0.1e-3q"
+    lines[9000] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(RecordError, match=":9001: not a number"):
+        measure_mode_change(tmp_path)
+
+
+def test_mode_change_without_request_column(tmp_path):
+    path = mode_change_record(tmp_path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(["time v(src) v(out)"] + [line.rsplit(maxsplit=1)[0] for line in lines[1:]]) + "\n")
+
+    with pytest.raises(RecordError, match="lacks v\\(xboard.gain_low\\)"):
+        measure_mode_change(tmp_path)
+
+
+@pytest.mark.parametrize("start, stop", [(40e-9, MODE_STOP), (0.0, REQUEST + 15e-9)])
+def test_mode_change_short_record_refused(tmp_path, start, stop):
+    mode_change_record(tmp_path, start=start, stop=stop)
+
+    with pytest.raises(RecordError, match="short record"):
+        measure_mode_change(tmp_path)
+
+
+@pytest.mark.parametrize("edges", [(), (REQUEST, REQUEST + 30e-9)])
+def test_mode_change_needs_one_edge(tmp_path, edges):
+    mode_change_record(tmp_path, edges=edges)
+
+    with pytest.raises(RecordError, match="edge"):
+        measure_mode_change(tmp_path)
+
+
 # command line
 
 def run_command(*arguments, environment=None):
@@ -573,3 +714,22 @@ def test_command_line_without_folder(monkeypatch):
     assert run_command("tone", environment=dict(os.environ)).returncode != 0
     with pytest.raises(SystemExit):
         spectrum.main(["nokind", "."])
+
+
+def test_command_line_mode_change(tmp_path):
+    mode_change_record(tmp_path)
+
+    result = run_command("modechange", str(tmp_path))
+
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+    assert set(figures) == {"gain_before_db", "gain_end_db", "step_db", "settle_ns", "drift_db"}
+    assert figures["step_db"] == pytest.approx(12.0, abs=1e-3)
+
+
+def test_command_line_mode_change_missing_record(tmp_path):
+    result = run_command("modechange", str(tmp_path))
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no such record" in result.stderr

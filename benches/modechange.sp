@@ -1,0 +1,90 @@
+* fagel modechange: one request to the low-gain mode through the mode logic, with a tone through the whole circuit
+.include board_logic.sp
+
+.param iref=1.34m
+.param tone_dbm=-35
+.param amp={sqrt(8 * 50 * 1e-3 * 10^(tone_dbm / 10))}
+
+* way_back=1 holds the low-gain request from reset and drops it at t_request, which is the way back to high gain
+.param way_back=0
+.param t_request={52.3n + 100n * way_back}
+.csparam t_stop={250n + 50n * way_back}
+
+xboard p1 out vsup irefb clkb rst_nb gain_lowb mode_ackb fagel_board_logic
+
+* the reference is a mirror from the supply, so its current collapses as its headroom goes
+vsup vsup 0 dc {vdd}
+biref vsup irefb i = {iref} * tanh(max(v(vsup, irefb), 0) / 50m)
+
+* the board's logic drivers, 50 ohm and 300 ps edges
+* clk at 100 MHz from 5 ns, rst_n released at 20 ns, and the request 2.7 ns before a clock edge
+vclk clk 0 pulse(0 {vdd} 5n 300p 300p 4.7n 10n)
+rclk clk clkb 50
+vrst rst_n 0 pwl(0 0 20n 0 20.3n {vdd})
+rrst rst_n rst_nb 50
+vgain gain_low 0 pwl(0 {vdd * way_back} {t_request} {vdd * way_back} {t_request + 300p} {vdd * (1 - way_back)})
+rgain gain_low gain_lowb 50
+
+* mode_ack's board trace and receiver
+cack mode_ackb 0 2p
+
+* tone from the operating point on
+vtone src 0 dc 0 sin(0 {amp} 1.8g 0)
+rsrc src p1 50
+rload out 0 50
+
+.save v(src) v(out) v(xboard.gain_low) v(xboard.xmode.half)
+.save v(xboard.en_b) v(xboard.en_s) v(xboard.mode_ack)
+.save v(xboard.xdut.ec) v(xboard.xdut.xcore.c1) v(xboard.xdut.xcore.vb)
+
+.options klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* d_cosim only warns when its file is missing, and the logic then never runs
+set logic_found = `test -r $ROOT/build/logic/fagel_mode_cosim.vvp && echo 1 || echo 0`
+if $logic_found = 0
+  echo "Error: $ROOT/build/logic/fagel_mode_cosim.vvp is missing, make cosim builds it"
+  quit 1
+end
+
+* the operating point is taken with rst_n low, and d_cosim runs no rtl there: it holds its outputs at zero,
+* which the complemented en_b bridge turns into the reset levels (en_b high, en_s and mode_ack low)
+* the rtl starts at the first time step and, with rst_n already low, takes the reset at the first clock edge
+tran 10p $&t_stop 0 10p
+
+* the request at the gain_low pad, and the logic's last edges after it, all at half of vccd
+meas tran t_request when v(xboard.gain_low)=v(xboard.xmode.half) cross=1
+meas tran t_en_s when v(xboard.en_s)=v(xboard.xmode.half) cross=last
+meas tran t_en_b when v(xboard.en_b)=v(xboard.xmode.half) cross=last
+meas tran t_mode_ack when v(xboard.mode_ack)=v(xboard.xmode.half) cross=last
+let en_s_ns = 1e9 * (t_en_s - t_request)
+let en_b_ns = 1e9 * (t_en_b - t_request)
+let mode_ack_ns = 1e9 * (t_mode_ack - t_request)
+print en_s_ns en_b_ns mode_ack_ns
+
+* the switch drives before the request, held from the operating point
+meas tran en_b_min_before_v min v(xboard.en_b) to=$&t_request
+meas tran en_s_max_before_v max v(xboard.en_s) to=$&t_request
+
+let vce_input = v(xboard.xdut.xcore.c1) - v(xboard.xdut.ec)
+meas tran vce_input_min_v min vce_input
+
+* vb against its mean over the 25 ns before the request
+let t_before = t_request - 25n
+meas tran vb_before avg v(xboard.xdut.xcore.vb) from=$&t_before to=$&t_request
+meas tran vb_high max v(xboard.xdut.xcore.vb) from=$&t_request
+meas tran vb_low min v(xboard.xdut.xcore.vb) from=$&t_request
+let vb_droop_v = max(vb_high - vb_before, vb_before - vb_low)
+print vb_droop_v
+
+linearize v(src) v(out) v(xboard.gain_low)
+wrdata modechange.dat v(src) v(out) v(xboard.gain_low)
+
+* cpu time for the bench budget
+rusage time
+.endc
+.end
