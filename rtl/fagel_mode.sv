@@ -32,10 +32,12 @@ module fagel_mode #(
 
     assign both_on        = en_b & en_s;
     assign settled        = (settle_count == COUNT_WIDTH'(SETTLE_CYCLES - 1));
-    assign make           = ~both_on & (request_low ^ en_s);
+    assign make           = ~both_on & ((request_low ^ en_s) | ~(en_b | en_s));
     assign break_outgoing = both_on & settled;
 
     // make-before-break sequencer
+    // Both switched groups off, which only a power-up without reset can leave, counts as a request, so both
+    // are made and the unneeded one is broken after the settle delay.
     // A request that reverts while both groups are on does not restart the count. When the count
     // is through, the group that the request of that cycle does not need is switched off, which is
     // legal either way because both groups have then been on for the whole settle delay.

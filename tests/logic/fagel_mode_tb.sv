@@ -11,10 +11,11 @@ module fagel_mode_monitor #(
     input logic mode_ack
 );
 
-    // cascode units
-    localparam real A_UNITS = 53.0;
-    localparam real B_UNITS = 157.0;
-    localparam real S_UNITS = 157.0;
+    // cascode units; the gains are the area ratios, without the cascode bases' feedback that adds 0.7 to 1.4 dB
+    // to the transistors' step, which both sides of the gain check leave out alike
+    localparam real A_UNITS = 60.0;
+    localparam real B_UNITS = 150.0;
+    localparam real S_UNITS = 150.0;
 
     localparam real GAIN_TOLERANCE_DB = 0.5;
 
