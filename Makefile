@@ -3,7 +3,7 @@ BENCHES := noise sparam twotone powerup
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test sweep findings findings-gain-step budget crossings runs plots clean gds straps png model-records touchstone model-check datasheet datasheet-twotone settling compression
+.PHONY: all test sweep findings findings-gain-step findings-gain-step-extracted budget crossings runs plots clean gds straps png model-records touchstone model-check datasheet datasheet-twotone settling compression
 
 # a missed row makes signoff sim exit 1, which here is a result to print, so only a run with no figures fails
 all:
@@ -34,6 +34,9 @@ findings:
 findings-gain-step:
 	$(PYTHON) scripts/findings_gain_step.py
 
+findings-gain-step-extracted: gds
+	$(PYTHON) scripts/findings_gain_step.py --extracted
+
 budget:
 	$(PYTHON) scripts/budget.py
 
@@ -47,7 +50,7 @@ model-records: gds
 touchstone: gds
 	$(PYTHON) scripts/model_runs.py touchstone
 
-# the model at slow_hot against runs/model.csv, which the model fault runs on its patched copy
+# the model at typical against runs/model.csv, which the model fault runs on its patched copy
 model-check:
 	$(PYTHON) scripts/model_runs.py check
 

@@ -7,7 +7,7 @@
 
 * way_back=1 holds the low-gain request from reset and drops it at t_request, which is the way back to high gain
 .param way_back=0
-.param t_request={52.3n + 100n * way_back}
+.param t_request={55.5n + 100n * way_back}
 .csparam t_stop={250n + 50n * way_back}
 
 xboard p1 out vsup irefb clkb rst_nb gain_lowb mode_ackb fagel_board_logic
@@ -17,7 +17,8 @@ vsup vsup 0 dc {vdd}
 biref vsup irefb i = {iref} * tanh(max(v(vsup, irefb), 0) / 50m)
 
 * the board's logic drivers, 50 ohm and 300 ps edges
-* clk at 100 MHz from 5 ns, rst_n released at 20 ns, and the request 2.7 ns before a clock edge
+* clk at 100 MHz from 5 ns, rst_n released at 20 ns, and the request 0.3 ns after a clock edge reaches the pads,
+* so the synchroniser waits its longest
 vclk clk 0 pulse(0 {vdd} 5n 300p 300p 4.7n 10n)
 rclk clk clkb 50
 vrst rst_n 0 pwl(0 0 20n 0 20.3n {vdd})
@@ -78,8 +79,10 @@ let t_before = t_request - 25n
 meas tran vb_before avg v(xboard.xdut.xcore.vb) from=$&t_before to=$&t_request
 meas tran vb_high max v(xboard.xdut.xcore.vb) from=$&t_request
 meas tran vb_low min v(xboard.xdut.xcore.vb) from=$&t_request
-let vb_droop_v = max(vb_high - vb_before, vb_before - vb_low)
-print vb_droop_v
+let vb_rise_v = vb_high - vb_before
+let vb_fall_v = vb_before - vb_low
+let vb_droop_v = max(vb_rise_v, vb_fall_v)
+print vb_rise_v vb_fall_v vb_droop_v
 
 linearize v(src) v(out) v(xboard.gain_low)
 wrdata modechange.dat v(src) v(out) v(xboard.gain_low)

@@ -104,12 +104,16 @@ def deck(header, netlist, plan, budget=False, low_gain=False):
         lines += [
             "* array current against its base-emitter voltage",
             "* the third-order term needs tighter tolerances than the default, which come back after the sweep",
+            "* at those tolerances gmin stepping alone stalls at slow_hot, so the sweep's first point starts with the",
+            "* plain iteration that the configuration's noopiter leaves out elsewhere",
             "option reltol=1e-7 vntol=1e-10 abstol=1e-15",
+            "optran 1 1 1 100n 10u 0",
             f"dc vscale {SCALE_STEPS[0]} {SCALE_STEPS[-1]} 0.05",
             f"let vbe = {vbe}",
             "let ic = i(vsense)",
             "wrdata polynomial.dat vbe ic",
             "option reltol=1e-3 vntol=1e-6 abstol=1e-12",
+            "optran 0 1 1 100n 10u 0",
             "",
         ]
     lines += [

@@ -20,9 +20,9 @@ SHORT_BENCHES = ["noise", "sparam", "replica_loop", "gainstep"]
 # name, process, res, cap, hbt, vdd, temp, benches
 # the mos corner follows the hbts; the only mos devices are the switch cell and the logic's output buffers
 CROSSINGS = [
-    ("slow_cold_1v65", "ss", "wcs", "wcs", "wcs", 1.65, -40, SHORT_BENCHES + ["powerup"]),
+    ("slow_cold_1v65", "ss", "wcs", "wcs", "wcs", 1.65, -40, SHORT_BENCHES + ["powerup", "modechange"]),
     ("fast_hot_1v35", "ff", "bcs", "bcs", "bcs", 1.35, 85, SHORT_BENCHES),
-    ("fast_hot_1v65", "ff", "bcs", "bcs", "bcs", 1.65, 85, SHORT_BENCHES + ["powerup"]),
+    ("fast_hot_1v65", "ff", "bcs", "bcs", "bcs", 1.65, 85, SHORT_BENCHES + ["powerup", "modechange"]),
     ("slow_hbt_fast_passives_27c", "ss", "bcs", "bcs", "wcs", 1.5, 27, SHORT_BENCHES),
     ("slow_hbt_fast_passives_85c", "ss", "bcs", "bcs", "wcs", 1.5, 85, SHORT_BENCHES),
     ("slow_hbt_fast_passives_m40c", "ss", "bcs", "bcs", "wcs", 1.5, -40, SHORT_BENCHES),

@@ -36,7 +36,7 @@ def emitter_coil(henry):
 
 
 def lb(henry):
-    return [("benches/board.sp", ".param lb=4.5n", f".param lb={henry}")]
+    return [("benches/board.sp", ".param lb=3.9n", f".param lb={henry}")]
 
 
 def cascode_bypasses(scale):
@@ -72,6 +72,8 @@ def group_a(count):
             ("spice/fagel_cbias.sp", "xcbyps vbs gndc cap_cmim w=69.2u l=69.2u", f"xcbyps vbs gndc cap_cmim w={bypass(b):.1f}u l={bypass(b):.1f}u")]
 
 
+DC_BLOCK_5P = [("spice/fagel_input.sp", "xcdc b in cap_cmim w=68.5u l=68.5u", "xcdc b in cap_cmim w=57.7u l=57.7u"),
+               ("layout/core.py", "CDC = (68.5, 68.5)", "CDC = (57.7, 57.7)")]
 ONE_GNDC_DOWNBOND = [("benches/board.sp", "xdowngndc gndc 0 fagel_coil l=0.1n q=20 srf=60g",
                       "xdowngndc gndc 0 fagel_coil l=0.15n q=20 srf=60g")]
 IDEAL_CASCODE_BASES = [("spice/fagel_cbias.sp", "xcbyps vbs gndc cap_cmim w=69.2u l=69.2u\n",
@@ -99,5 +101,21 @@ CASES = [
      LOADS + emitter_coil("0.35n") + lb("4.9n")),
 ]
 
+# input retunes on the extracted core, with what lies outside it: LB on the board and the emitter coil
+EXTRACTED_OUTPUT = ROOT / "runs" / "findings_gain_step_drawn.csv"
+EXTRACTED_CASES = [
+    ("G1", "extracted (as built, LB 3.9 nH, emitter coil 0.3 nH)", "gainstep", CORNERS, []),
+    ("G1", "extracted, LB 3.8 nH", "gainstep", CORNERS, lb("3.8n")),
+    ("G1", "extracted, LB 4.0 nH", "gainstep", CORNERS, lb("4n")),
+    ("G1", "extracted, emitter coil 0.35 nH, LB 4.2 nH", "gainstep", CORNERS, emitter_coil("0.35n") + lb("4.2n")),
+    ("G1", "extracted, emitter coil 0.25 nH, LB 3.6 nH", "gainstep", CORNERS, emitter_coil("0.25n") + lb("3.6n")),
+    ("G1", "extracted, dc block 5 pF drawn, LB 4.3 nH", "gainstep", CORNERS, DC_BLOCK_5P + lb("4.3n")),
+    ("R1", "extracted, gndc on one downbond", "sparam", CORNERS, ONE_GNDC_DOWNBOND),
+    ("R1", "extracted, gndc on one downbond", "gainstep", CORNERS, ONE_GNDC_DOWNBOND),
+]
+
 if __name__ == "__main__":
+    if sys.argv[1:] == ["--extracted"]:
+        sys.exit(main(EXTRACTED_CASES, EXTRACTED_OUTPUT,
+                      "make findings-gain-step-extracted (python3 scripts/findings_gain_step.py --extracted)", False))
     sys.exit(main(CASES, OUTPUT, "make findings-gain-step (python3 scripts/findings_gain_step.py)"))

@@ -34,7 +34,9 @@ LOWER_TONES_GHZ = tuple(round(1.70 + 0.01 * step, 2) for step in range(17))
 COMPRESSION_DBM = tuple(range(-40, -9, 2))
 
 # the fault's check: the figures of a clean copy repeat to within round-off
-CHECK_CORNER = "slow_hot"
+# typical, the quickest corner: the clean and the patched run follow one another in the fault run, and the
+# replica fault moves the model's gain by about 4 dB there
+CHECK_CORNER = "typical"
 MOVED = {"gain_db": 0.5, "nf_db": 0.2}
 
 SUMMARY = re.compile(r"^model ([^:]+): (.*)$", re.M)
@@ -172,7 +174,8 @@ def records():
 
 
 FIGURES = ("nf_db", "nfmin_db", "transistor_nf_db", "nf_error_db", "gain_db", "s11_db", "iip3_dbm",
-           "iip3_lower_dbm", "iip3_upper_dbm", "array_current_ma", "idd_op_ma")
+           "iip3_lower_dbm", "iip3_upper_dbm", "array_current_ma", "idd_op_ma",
+           "gain_low_db", "step_db", "nf_low_db", "transistor_nf_low_db", "s11_low_db")
 
 
 def needed_current(rows):
@@ -229,7 +232,7 @@ def touchstone():
 
 
 def check():
-    """The model at slow_hot against the recorded figures; fails on a moved gain or NF."""
+    """The model at the check corner against the recorded figures; fails on a moved gain or NF."""
     recorded = {}
     with (RUNS / "model.csv").open() as handle:
         for row in csv.DictReader(line for line in handle if not line.startswith("#")):
