@@ -4,8 +4,10 @@ Design review
 Fagel's plan went through a design review before any design work, and a second review of the plan added three
 cases (S1 to S3). The first cut was then reviewed on its own runs (F1 to F6), and the plan for the drawn core had
 a review of its own (L1 to L6). Each finding is kept below with the fix in the design and the run that covers
-it. "signoff run" means ``signoff run signoff/fagel.toml`` of 2026-12-23, 12:34 UTC (runs/signoff_runs.csv),
-which simulates the extracted core inside the whole circuit and board fixture at the four corners. "findings" means ``make findings``
+it. In those rows "signoff run" means ``signoff run signoff/fagel.toml`` of 2026-12-23, 12:34 UTC on the core
+before the gain step (runs/signoff_runs.csv as committed in 74500c5), which simulates the extracted core inside the
+whole circuit and board fixture at the four corners, and the figures are that core's. The gain step's review
+(G1 to G4) and the review of the gain step as built (H1 to H6) follow the first table with their own runs. "findings" means ``make findings``
 (runs/findings.csv), whose cases each edit one thing in a copy of the project and run the schematic
 (``signoff sim --schematic``), without wire loads unless the case adds the drawn loads of L2.
 
@@ -105,7 +107,8 @@ which simulates the extracted core inside the whole circuit and board fixture at
        the schematic the fault gives S21 of 16.3, 12.5, 15.9 and 19.6 dB at typical, slow_hot, slow_cold and
        fast_cold, so S21 fails only once the drawn loads are in. The third entry runs the model at slow_hot on the
        patched copy (``make model-check``), where the model's gain falls from 17.5 to 11.1 dB and its NF rises by
-       0.52 dB.
+       0.52 dB. With the gain step in place the check runs at typical, the quickest corner, and the sign-off run
+       named in the README gives a gain of 14.2 against 18.2 dB there.
    * - R11
      - The bias feed resistor's noise allocation needs more resistance than the IREF compliance allows.
      - minor
@@ -235,3 +238,130 @@ which simulates the extracted core inside the whole circuit and board fixture at
      - Said in the README. The operating point at slow_hot needed gmin at 1e-12 (doc/failures.rst).
      - powerup at slow_cold and fast_cold on the extracted core in the signoff run: largest collector-emitter voltage
        1.16 and 1.04 V, gain 19.5 and 20.2 dB.
+
+Gain step
+---------
+
+The plan's gain step was reviewed before it was built (G1 to G4). Its rows cite three records: "findings"
+(``make findings-gain-step``, runs/findings_gain_step.csv), whose cases edit one thing in a copy of the project and
+run the schematic with the wire loads expected of the split cascode (the 210-unit drawing's extraction with the
+cascode's share scaled by its 18 rows against 10); "extracted findings" (``make findings-gain-step-extracted``,
+runs/findings_gain_step_drawn.csv), the same on the drawn core; and the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - G1
+     - S11 on the drawn core had 0.7 dB of margin, and the input resistance is capped near 35 ohm.
+     - serious
+     - Retuned on the redrawn core with the gain step in place: 0.8 pF base-emitter MIM, 7 pF DC block, LB 3.9 nH,
+       emitter coil 0.3 nH. Three attempts at the -13 dB target are recorded: the base-emitter MIM from 0.5 to 2 pF
+       with the emitter coil and LB retuned (findings), the cascode bypasses doubled (findings, R1 rows), and LB,
+       the emitter coil and the DC block on the drawn core (extracted findings).
+     - Not met. As built the extracted findings give S11 -13.8, -11.0, -13.7 and -11.6 dB in the high-gain mode at
+       typical, slow_hot, slow_cold and fast_cold, and -15.1, -13.1, -14.9 and -10.8 dB in the low-gain mode. No
+       recorded variant lifts the worst of the eight: LB 3.8 and 4.0 nH give -10.4 and -10.8 dB, a 0.35 nH coil
+       with LB 4.2 nH -10.8 dB, a 0.25 nH coil with LB 3.6 nH -10.4 dB, and a 5 pF DC block with LB 4.3 nH -10.8 dB.
+       The 2 pF MIM with a 0.6 nH coil reaches -11.6 dB on the schematic but takes NF - NFmin to 0.23 dB and the
+       low-gain NF to 10.0 dB. Re(Zin) is 30 to 36 ohm, and its reactance spreads by about 25 ohm over the corners
+       with the HBTs' diffusion capacitance (temperature 11 ohm, HBT process 9.5 ohm, passives 4 ohm at typical
+       on the schematic). signoff/pending, s11_margin.
+   * - G2
+     - Connecting a discharged switched base onto vb pulls it down and saturates the input array.
+     - blocking
+     - Each group has its own feed from vcc (980 ohm for A, 376 ohm plus the 16 ohm switch for B and S) and its own
+       bypass to gndc (2.86 and 7.14 pF), 2.8 ns each. The switch cell opens an off group's feed at the vcc end and
+       pulls its base to gndc; no base is connected to another.
+     - modechange at every corner in the sign-off run, rows mode_change_vce_input (at least 0.3 V) and
+       mode_change_vb_droop (stretch, at most 30 mV). The feed drops of the on groups differ by under 0.04 mV
+       (gainstep's feed_mismatch_mv in the extracted findings).
+   * - G3
+     - The low-gain mode adds partition noise, so its NF is far above the high-gain mode's.
+     - serious
+     - The specification's NF row is judged in the high-gain mode; the low-gain NF has its own row, at most 8 dB.
+     - Row nf_low_gain: 5.94, 6.87, 5.98 and 5.22 dB at the four corners in the extracted findings.
+   * - G4
+     - The on groups load c1 differently in the two modes, so Zin moves with the mode.
+     - serious
+     - The input is tuned for the worse of the two modes, and the low-gain S11 has its own row. The step is set by
+       area with group A at 60 units, not 53, because the cascode bases' feedback from the output adds 0.7 to 1.4
+       dB to the area ratio (doc/failures.rst).
+     - Rows s11_low_gain, gain_step and gain_step_mismatch. The extracted findings give steps of 11.85, 11.57,
+       11.93 and 12.31 dB. In the findings, A at 53 units gives 12.62 to 13.36 dB, and 1 nF from each cascode base
+       to ground 11.12 to 11.15 dB.
+   * - R1
+     - With the split cascode's c1 loads, mu fell under 1 near 8 GHz on one gndc downbond.
+     - serious
+     - gndc has two exposed-paddle downbonds, 0.1 nH together.
+     - Findings, gndc on one downbond: mu 0.91 to 0.99; doubling the cascode bypasses makes it worse (0.85 to
+       0.96). On the drawn core the sparam bench gives mu of at least 1.15 in the high-gain mode with two
+       downbonds (the sign-off run) and 1.07 to 1.10 over the corners with one (extracted findings, least at
+       fast_cold); the low-gain mode stays at 1.22 or more either way.
+
+Gain step as built
+------------------
+
+The gain step as built had a review of its own (H1 to H6), from its sources and the review's own runs, which the
+project does not keep; the rows below give the project's runs that cover each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - H1
+     - The crossings did not run the gain step, so the step and the mode change were judged at the four corners
+       alone.
+     - serious
+     - scripts/crossings.py runs the gainstep bench at every crossing, and modechange at slow and cold and at fast
+       and hot, both at 1.65 V, where the collector-emitter voltages are least and greatest.
+     - ``make crossings`` (runs/crossings.csv): every row holds at every crossing. The step is 11.63 to 12.20 dB,
+       the low-gain S11 at most -12.6 dB and NF at most 6.57 dB, and the mode change at 1.65 V steps by 11.87 to
+       11.97 dB and settles in at most 72.9 ns, with the input array's collector-emitter voltage at 0.77 V or
+       more and vb within 14.3 mV.
+   * - H2
+     - A reset in the low-gain mode switches S off and B on in the same edge, so for a few nanoseconds only A
+       carries the array current, against the make-before-break of the sequencer.
+     - minor
+     - Kept: the reset is asynchronous by the plan and must not wait for a clock. A is always on, so c1 keeps its
+       path; the interval lasts until B's base has ramped (about 2.8 ns), and the review's run gave vb 27 mV low at
+       the fast and hot crossing, within the 30 mV of the vb target. Said in the README (Mode logic).
+     - The review's run only; no project bench resets the amplifier in the low-gain mode.
+   * - H3
+     - With both switched groups off, which a power-up without reset can leave, the sequencer waited for a request
+       that never came and stayed with A alone.
+     - serious
+     - The make condition counts both off as a request (rtl/fagel_mode.sv), so the state is left through both on.
+     - Row logic_bench: 0 failures in 438,533 checks; the reset test drives every input unknown or random before
+       reset, 0 unknown outputs after it.
+   * - H4
+     - The logic bench's gain model still used the plan's 53 units for A.
+     - minor
+     - The bench's model uses 60, 150 and 150 units, the groups as built.
+     - Row logic_bench, as above.
+   * - H5
+     - The mode-change bench's request fell just before a clock edge, so the synchroniser's longest wait was never
+       run, and vb_droop_v mixed vb's overshoot with its droop.
+     - minor
+     - The request reaches the pad 0.3 ns after a clock edge (55.5 ns), and the bench prints vb_rise_v and vb_fall_v
+       beside vb_droop_v, the larger of the two.
+     - modechange at every corner in the sign-off run: rows mode_change_settle, mode_change_vce_input and
+       mode_change_vb_droop (stretch), 72.7 to 73.4 ns, at least 0.47 V and at most 17.3 mV. en_s rises 29.8 ns
+       after the request reaches the pad and en_b falls 69.7 ns after it, four 10 ns cycles apart.
+   * - H6
+     - The model's records held the high-gain mode alone, though the model bench fits both modes.
+     - minor
+     - ``make model-records`` writes the low-gain gain, the step, the low-gain NF (model and transistors) and the
+       low-gain S11 into runs/model.csv.
+     - runs/model.csv: the model's step 11.57 to 12.31 dB over the corners, its low-gain NF within 0.0001 dB of
+       the transistors'.

@@ -205,3 +205,67 @@ term (about 80 A/V^3) nearly cancel, so the result follows the small imaginary p
 and the base current of the second-order product, which flows through the base network (about 700 ohm at
 40 MHz), is missing because the array's base cannot be driven from outside the drawn core. The model keeps the
 cubic term alone, which reads 3.4 dB below the transistors at typical, so its IIP3 is a lower bound.
+
+Gain step a decibel over the area ratio
+---------------------------------------
+
+With group A at 53 units (20 log10(210 / 53) = 11.96 dB) the schematic gave a step of 12.7 to 13.4 dB over the
+corners, at the edge of the 13 dB limit, and 7.8 dB at 200 MHz. In the high-gain mode the cascode bases carried
+0.19 V of RF against 6.7 V at c2, because the cascodes' Cbc feeds the output swing into base nodes whose bypass
+and downbond are about 7 ohm at 1.8 GHz, and vcc carried about 1 V. That feedback lifts the high-gain mode more
+than the low-gain mode, whose collector swing is a quarter as large. With 1 nF from each cascode base to ground
+the step fell to 12.3 dB, and with vcc held as well to 12.1 dB (runs/findings_gain_step.csv holds the first). An
+ideal steer node moved it by under 0.1 dB at 1.8 GHz. Group A is 60 units and B and S 150 each, which centres
+the step: 11.57 to 12.30 dB on the extracted core, where 53 units give 12.8 to 13.6 dB on the schematic with the
+estimated loads.
+
+mu under 1 near 8 GHz with the split cascode
+--------------------------------------------
+
+With the wire loads expected of the taller cascode array, mu fell to 0.92 at fast_cold and 0.97 at typical,
+near 8 GHz. c1's capacitance to vss, about 0.5 pF in the estimate, meets the cascode's emitter impedance, which
+the base return's inductance makes negative in its real part at high frequency. Doubling the cascode bypasses
+made it worse (0.88), as the design review's R1 expected, and the base resistors only helped at a cost in NF
+(6 ohm in all gave 1.00). gndc now has two exposed-paddle downbonds, 0.1 nH together, which gives mu of at least
+1.15 on the extracted core in both modes at no cost in NF. The drawn c1 has 300 fF to vss, not 0.5 pF.
+
+Noise spectrum missing after a reset
+------------------------------------
+
+The first gainstep deck ran the high-gain mode, then `alterparam` and `reset`, then .noise, and `setplot noise1`
+failed because the plot names had moved on. The deck runs the low-gain mode first, so that its noise spectrum is
+the first noise plot.
+
+Mode logic stuck at zero in ngspice
+-----------------------------------
+
+Compiled without a timescale, the RTL ran in Icarus at 1 s a unit, so d_cosim never advanced it and every output
+stayed at zero. The co-simulation wrapper (tests/logic/fagel_mode_cosim.sv) sets 1 ps. d_cosim also runs no RTL at
+the operating point and holds every output at zero there, while the high-gain operating point needs en_b high.
+The wrapper passes en_b inverted and its bridge inverts it back, so the held zero reads as the reset level. The
+modechange bench prints en_b and en_s before the request (1.498 V and 2.7 mV at typical on the schematic).
+
+Mode-change record refused at 20 ps
+-----------------------------------
+
+With 20 ps time steps the mode-change figures moved by under 0.011 dB against 10 ps, for a third less CPU, but the
+spectrum code refused the record: the source's fit residual was 1.9e-3 against its 1e-3 limit, from the linear
+interpolation between points, and the halves of the window drifted by 0.013 dB. The bench keeps 10 ps steps, and
+the record checks are unchanged.
+
+Operating point stalled at slow_hot with the gain step in place
+---------------------------------------------------------------
+
+With the split cascode on the extracted core, a clean-clone CI run timed out at slow_hot. The model deck's first
+operating point fell through gmin and source stepping to ngspice's transient operating point and ran past its
+time-out, and the sparam bench did the same on the copies with the replica fault (the array at 4 mA) and with
+the cascode ground fault, so neither fault was caught. In every such log the plain Newton iteration fails first,
+and gmin stepping then starts from the state where it stopped. gmin = 1e-11 or 1e-10 rescued some decks and
+stalled others; at fast_cold with 1e-11 one clean sparam operating point took 64 s. With
+ngspice's noopiter option the operating point starts with gmin stepping at once: the stalled decks (the model at
+slow_hot at 1.34 and 0.25 mA of reference, and the sparam bench under either fault) converge in 6 to 8 s with
+gmin = 1e-12, and the clean sparam operating point at fast_cold in 3 s. Both configurations set noopiter with
+gmin = 1e-12. The next sign-off run then stalled in the model deck at slow_hot, at the first point of the DC
+sweep that fits the array's polynomial: at its tolerances (reltol 1e-7, vntol 1e-10) dynamic gmin stepping failed
+and true gmin stepping crept past the bench's 10 minutes. The deck turns the plain iteration back on for that
+sweep alone (ngspice's optran command), and the sweep converges in 38 s.

@@ -388,9 +388,11 @@ def board():
     cext = spice.params(text)["cext_iref"]
     return {
         "LB (off-chip, in series with port 1)": coil("xlb"),
-        "Bond wires (rfin, rfout, vcc, iref)": same(["xbondin", "xbondout", "xbondvcc", "xbondiref"], coil),
-        "Downbonds (gnde, gndc, gndv)": same(["xdowngnde", "xdowngndc", "xdowngndv"], coil),
-        "Pad and ESD capacitance, each pin": same(["cpadin", "cpadout", "cpadvcc", "cpadiref"], capacitor),
+        "Bond wires (rfin, rfout, vcc, vccd, iref)": same(["xbondin", "xbondout", "xbondvcc", "xbondvccd", "xbondiref"],
+                                                         coil),
+        "Downbonds (gnde, gnds, gndv)": same(["xdowngnde", "xdowngnds", "xdowngndv"], coil),
+        "Downbonds of gndc, two together": coil("xdowngndc"),
+        "Pad and ESD capacitance, each pin": same(["cpadin", "cpadout", "cpadvcc", "cpadvccd", "cpadiref"], capacitor),
         "Board capacitance on the iref pin": f"{cext * 1e12:g} pF (1 fF to 10 pF in the pin rows)",
     }
 
@@ -506,6 +508,13 @@ IMPLIED_ROWS = {"function_typical": "function"}
 UNRECORDED_ROWS = {"model_gain_spread": "the model's gain under mismatch has no run in runs/ (the model records are "
                                         "made without mismatch)"}
 
+# rows of the low-gain mode, the mode change and the mode logic, which the README's results give until the
+# datasheet covers both modes
+LOW_GAIN_AND_LOGIC_ROWS = ("gain_step", "gain_step_mismatch", "mu_low_gain", "nf_low_gain", "s11_low_gain",
+                           "mode_change_typical", "mode_change", "mode_change_settle", "mode_change_vce_input",
+                           "mode_change_vb_droop", "logic_bench", "logic_reset", "flow_setup_slow", "flow_setup_fast",
+                           "flow_hold_slow", "flow_hold_fast", "flow_drc")
+
 
 def results_table(runs, rows, corners):
     figures = results_figures(runs, rows)
@@ -514,7 +523,7 @@ def results_table(runs, rows, corners):
                 {key: value for key, value in rows[parent].items() if key not in ("name", "about")}:
             raise InputError(f"row {name} is no longer the {parent} row at fewer corners")
     shown = {name for figure in figures for name in figure.limit_rows} | {row[0] for row in MISMATCH_ROWS}
-    unshown = sorted(set(rows) - shown - set(UNRECORDED_ROWS) - set(IMPLIED_ROWS))
+    unshown = sorted(set(rows) - shown - set(UNRECORDED_ROWS) - set(IMPLIED_ROWS) - set(LOW_GAIN_AND_LOGIC_ROWS))
     if unshown:
         raise InputError(f"rows without a place in the datasheet: {', '.join(unshown)}")
 
@@ -869,14 +878,20 @@ def write(runs, rows, corners, plots):
 
     pins = [
         ["rfin", "RF input, from port 1 through LB and the input bond wire", "input",
-         "0 V DC (AC-coupled by 5 pF on the die)"],
+         "0 V DC (AC-coupled by 7 pF on the die)"],
         ["rfout", "RF output into 50 ohm", "output", "0 V DC (1.7 pF series capacitor, 450 ohm bleed to gndv)"],
         ["vcc", "supply", "supply", f"{min(vdd):g} to {max(vdd):g} V"],
         ["iref", "reference current input, from a source on the supply", "input",
          f"{min(reference_volts.values()):.2f} to {max(reference_volts.values()):.2f} V at the source in the power-up "
          f"runs, {headroom[tightest]:.2f} V below vcc at {tightest}"],
+        ["vccd", "supply of the mode logic and the switch cell, its own bond wire from the board supply", "supply",
+         f"{min(vdd):g} to {max(vdd):g} V"],
+        ["clk, rst_n, gain_low", "the mode logic's clock (up to 100 MHz), reset to the high-gain mode, and gain request",
+         "input", "0 V to vccd"],
+        ["mode_ack", "the mode applied, from the mode logic", "output", "0 V to vccd"],
         ["gnde", "emitter return, by an exposed-paddle downbond", "ground", "0 V"],
-        ["gndc", "cascode-bias ground, by its own downbond", "ground", "0 V"],
+        ["gndc", "cascode-bias ground, by two downbonds", "ground", "0 V"],
+        ["gnds", "steer-node ground, by its own downbond", "ground", "0 V"],
         ["gndv", "output bleed and pad ground, by its own downbond", "ground", "0 V"],
         ["vss", "substrate and supply bypass, sharing the gndv downbond", "ground", "0 V"],
     ]
@@ -895,8 +910,14 @@ whose band runs from 1.75 to 1.85 GHz. It is a single-ended cascode of npn13G2 a
 degeneration. The input array of 210 units is biased by Fukui's method near the current density of least NFmin and
 sized so that its optimum source resistance is 50 ohm, so one input network (an off-chip LB with the input bond wire) gives both the
 noise match and the power match. A replica mirror of 21 units sets the array current at ten times the reference
-current. The core (input array, cascode, bias and bypass capacitors) is drawn, and every extracted figure below
-comes from its extraction inside the whole circuit and board fixture.
+current. A second gain step of 12 dB steers part of the signal current away from the load at the cascode,
+switched by a mode logic on vccd. The core (input array, split cascode, bias, steer node and bypass capacitors)
+is drawn, and every extracted figure below comes from its extraction inside the whole circuit and board fixture.
+
+This datasheet covers the high-gain mode, in which every row of the specification is judged. The rows of the
+low-gain mode, the mode change and the mode logic ({words(LOW_GAIN_AND_LOGIC_ROWS)}) are given in the README's
+results from ``signoff run signoff/fagel.toml``, and the model's tables, the Touchstone files and the tables here do
+not yet cover them.
 
 Each figure below says whether it comes from the schematic, the extracted core or the Python model, and names the
 run that made it. The figures are printed beside the limits, and the verdicts are those of
@@ -909,17 +930,22 @@ Block diagram
 
     board and package (benches/board.sp)   |  die (spice/fagel.sp; fagel_core drawn, the rest lumped or schematic)
                                            |
-    port 1 -- LB 4.6 nH -- bond 1 nH --+-- rfin -- 5 pF --+-- b -- input array, 210 npn13G2 -- e -- LE coil 0.3 nH -- gnde -- downbond 0.15 nH
-                                       |                  |     0.5 pF b-e MIM             |
+    port 1 -- LB 3.9 nH -- bond 1 nH --+-- rfin -- 7 pF --+-- b -- input array, 210 npn13G2 -- e -- LE coil 0.3 nH -- gnde -- downbond 0.15 nH
+                                       |                  |     0.8 pF b-e MIM             |
                                  pad 100 fF      r_b 4.3 k from ref                        c1
                                                                                            |
-                                           vb -- 2.5 ohm -- cascode, 210 npn13G2           vb bypass 10 pF -- gndc -- own downbond 0.15 nH
+               cascode A, 60 units, always on -------- vb  -- 980 ohm from vcc, 2.86 pF to gndc --+-- collectors to c2
+               cascode B, 150 units, high gain ------- vbb -- 376 ohm + switch from vcc, 7.14 pF --+-- collectors to c2
+               cascode S, 150 units, low gain -------- vbs -- 376 ohm + switch from vcc, 7.14 pF --+-- collectors to cs
+                    gndc: two downbonds, 0.1 nH      cs: 20 ohm from vcc, 20 pF to gnds, own downbond 0.15 nH
                                                                                            |
     port 2 -- bond 1 nH --+-- rfout -- 1.7 pF --+------------------------------------ c2 -- load coil 3.5 nH || 300 ohm -- vcc -- bond 1 nH -- supply
                           |       |                                                                  |
-                     pad 100 fF  450 ohm bleed to gndv                         20 pF + 10 ohm bypass to vss, 280 ohm feed to vb
+                     pad 100 fF  450 ohm bleed to gndv                                    20 pF + 10 ohm bypass to vss
     iref pin (bond 1 nH, pad, 0 to 10 pF) -+- 100 ohm -- ref -- replica, 21 npn13G2 through ten r_b segments, emitters on e; 20 pF ref to e
                                            +- 20 ohm + 5 pF to vss
+    vccd (bond 1 nH from the supply) -- fagel_steer: B and S feed switches (16 ohm PMOS at vcc) and base pull-downs to gndc, on en_b, en_s
+    clk, rst_n, gain_low (bonds, pads) -- mode logic fagel_mode on vccd -- en_b, en_s, mode_ack through sg13g2_buf_2
 
 Pins
 ----
@@ -953,7 +979,10 @@ higher at 85 C and lower at -40 C.
 
 {results_table(runs, rows, names)}
 
-The schematic column is ``{runs.findings_source}``, case "{', '.join(SCHEMATIC)}". Its IIP3 is the as-built
+The schematic column is ``{runs.findings_source}``, case "{', '.join(SCHEMATIC)}", which was last run on the
+schematic before the gain step (one 210-unit cascode, LB 4.6 nH, a 5 pF DC block and 0.5 pF of base-emitter
+MIM), so it is not the circuit as built; the gain step's schematic runs are ``make findings-gain-step``
+(runs/findings_gain_step.csv). Its IIP3 is the as-built
 case of R4, and its iref-pin rows are the worse of the as-built cases of F3 with 0 and 10 pF on the pin, since the
 findings hold no other such runs of the schematic. The extracted column is ``{runs.signoff_source}``, and the model
 column is ``{runs.model_source}``.

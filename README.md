@@ -4,65 +4,79 @@ Fagel is a 1.8 GHz low-noise amplifier IP on IHP SG13G2 for the antenna port of 
 (1.75 to 1.85 GHz). It is a single-ended cascode of npn13G2 arrays with inductive emitter degeneration. The
 input array is biased at Fukui's optimum current density and sized so that its optimum source resistance is
 50 ohm, so one input network, an off-chip LB with the input bond wire, gives both the noise match and the power
-match. Every block is hand-written SPICE on the kit's devices. The core (input array, cascode, bias and
+match. A second gain step of 12 dB steers part of the array's signal current away from the load at the cascode,
+switched make-before-break by a small mode logic on its own supply. Every block is hand-written SPICE on the
+kit's devices, and the mode logic is SystemVerilog. The core (input array, split cascode, bias, steer node and
 bypass capacitors) is drawn by a KLayout script, and every row of the sign-off runs on its extraction inside the
 whole circuit and board fixture.
 
 ```
  board and package (benches/board.sp)   |  die (spice/fagel.sp; fagel_core drawn, the rest lumped or schematic)
                                         |
- port 1 -- LB 4.6 nH -- bond 1 nH --+-- rfin -- 5 pF --+-- b -- input array, 210 npn13G2 -- e -- LE coil 0.3 nH -- gnde -- downbond 0.15 nH
-                                    |                  |     0.5 pF b-e MIM             |
+ port 1 -- LB 3.9 nH -- bond 1 nH --+-- rfin -- 7 pF --+-- b -- input array, 210 npn13G2 -- e -- LE coil 0.3 nH -- gnde -- downbond 0.15 nH
+                                    |                  |     0.8 pF b-e MIM             |
                               pad 100 fF      r_b 4.3 k from ref                        c1
                                                                                         |
-                                        vb -- 2.5 ohm -- cascode, 210 npn13G2           vb bypass 10 pF -- gndc -- own downbond 0.15 nH
+            cascode A, 60 units, always on -------- vb  -- 980 ohm from vcc, 2.86 pF to gndc --+-- collectors to c2
+            cascode B, 150 units, high gain ------- vbb -- 376 ohm + switch from vcc, 7.14 pF --+-- collectors to c2
+            cascode S, 150 units, low gain -------- vbs -- 376 ohm + switch from vcc, 7.14 pF --+-- collectors to cs
+                 gndc: two downbonds, 0.1 nH      cs: 20 ohm from vcc, 20 pF to gnds, own downbond 0.15 nH
                                                                                         |
  port 2 -- bond 1 nH --+-- rfout -- 1.7 pF --+------------------------------------ c2 -- load coil 3.5 nH || 300 ohm -- vcc -- bond 1 nH -- supply
                        |       |                                                                  |
-                  pad 100 fF  450 ohm bleed to gndv                         20 pF + 10 ohm bypass to vss, 280 ohm feed to vb
+                  pad 100 fF  450 ohm bleed to gndv                                    20 pF + 10 ohm bypass to vss
  iref pin (bond 1 nH, pad, 0 to 10 pF) -+- 100 ohm -- ref -- replica, 21 npn13G2 through ten r_b segments, emitters on e; 20 pF ref to e
                                         +- 20 ohm + 5 pF to vss
+ vccd (bond 1 nH from the supply) -- fagel_steer: B and S feed switches (16 ohm PMOS at vcc) and base pull-downs to gndc, on en_b, en_s
+ clk, rst_n, gain_low (bonds, pads) -- mode logic fagel_mode on vccd -- en_b, en_s, mode_ack through sg13g2_buf_2
 ```
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`), gives every figure at each corner from the schematic, the extracted core and the model, with the pins, the operating conditions, the main curves and the long records. The table below is the short form.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`), gives every figure of the high-gain mode
+at each corner from the schematic, the extracted core and the model, with the pins, the operating conditions, the
+main curves and the long records. The table below is the short form, in both modes.
 
-Two runs give the figures. The extracted column is `signoff run signoff/fagel.toml` of 2026-12-23, 12:34 UTC,
-on the core drawn by `make gds` (runs/signoff_runs.csv, written by `make runs`, holds every bench run of it). The
-schematic column is `make findings` (runs/findings.csv, case "schematic, as built"), the same benches with the
-schematic core and no wire capacitance, where a figure exists there. The limits are those of the specification;
-the rows nf_match, s11_match and idd_mismatch are the project's own.
+Every figure in the table is {RUN}, on the core drawn by `make gds`: the whole circuit and board fixture with the
+extracted core at the four corners (runs/signoff_runs.csv, written by `make runs`, holds every bench run of it with
+its CPU time). The limits are those of the specification; the rows nf_match, s11_match, idd_mismatch, nf_low_gain,
+s11_low_gain, gain_step_mismatch and the mode_change_settle, _vce_input and _vb_droop rows are the project's own.
 
-| Figure | Schematic, typical | Schematic, worst | Extracted, typical | Extracted, worst | Limit |
+| Figure | High gain, typical | High gain, worst | Low gain, typical | Low gain, worst | Limit |
 |---|---|---|---|---|---|
-| NF at 1.8 GHz | 0.86 dB | 1.31 dB (slow_hot) | 0.94 dB | 1.43 dB (slow_hot) | at most 2.8 dB |
-| NF - NFmin at 1.8 GHz | 0.093 dB | 0.144 dB (slow_hot) | 0.086 dB | 0.164 dB (slow_hot) | at most 0.1 dB, typical |
-| S21 at 1.8 GHz | 19.8 dB | 18.5 dB (slow_hot) | 18.9 dB | 17.5 dB (slow_hot) | at least 12 dB |
-| S11, 1.75 to 1.85 GHz | -14.2 dB | -8.8 dB (fast_cold) | -13.2 dB | -10.7 dB (fast_cold) | at most -10 dB |
-| S11 with 0 to 10 pF on the iref pin | -14.1 dB (0 pF) | -8.7 dB (fast_cold, 0 pF) | -13.2 dB | -10.7 dB (fast_cold, 1 fF) | at most -10 dB |
-| S11 at typical, beside the noise match | -14.2 dB | | -13.2 dB | | at most -15 dB (stretch) |
-| IIP3, tones at 1.80 and 1.84 GHz | -1.8 dBm | | -1.7 dBm | -2.2 dBm (fast_cold) | at least -12 dBm |
-| mu, 10 MHz to 20 GHz | 1.21 | 1.18 (slow_cold) | 1.14 | 1.13 (slow_cold) | above 1 |
+| NF at 1.8 GHz | 0.96 dB | 1.48 dB (slow_hot) | 5.94 dB | 6.87 dB (slow_hot) | high gain at most 2.8 dB; low gain at most 8 dB |
+| NF - NFmin at 1.8 GHz | 0.072 dB | | | | at most 0.1 dB, typical |
+| S21 at 1.8 GHz | 18.2 dB | 16.8 dB (slow_hot) | 6.34 dB | 5.19 dB (slow_hot) | at least 12 dB (high gain) |
+| Gain step at 1.8 GHz | 11.85 dB | 11.57 dB (slow_hot), 12.31 dB (fast_cold) | | | 11 to 13 dB |
+| Gain step under mismatch (10 samples at typical) | 11.73 to 11.95 dB | | | | 11 to 13 dB |
+| S11, 1.75 to 1.85 GHz | -13.8 dB | -11.0 dB (slow_hot) | -15.1 dB | -10.8 dB (fast_cold) | at most -10 dB |
+| S11 with 0 to 10 pF on the iref pin | -13.8 dB | -11.0 dB (slow_hot, 10 pF) | | | at most -10 dB |
+| S11 at typical, beside the noise match | -13.8 dB | | | | at most -15 dB (stretch) |
+| IIP3, tones at 1.80 and 1.84 GHz | -0.4 dBm | -1.0 dBm (fast_cold) | | | at least -12 dBm |
+| mu, 10 MHz to 20 GHz | 1.17 | 1.15 (slow_cold) | 1.25 | 1.23 (slow_hot) | above 1 |
 | Supply current, with the 1.34 mA reference | 14.5 mA | | 14.5 mA | | at most 28 mA, typical |
-| Largest collector-emitter voltage, power-up and tone | 1.03 V | 1.02 V (slow_cold, the one other corner run) | 1.00 V | 1.16 V (slow_cold) | below 1.5 V |
-| Tone gain after power-up | 19.8 dB | | 18.9 dB | 17.5 dB (slow_hot) | at least 12 dB |
-| NF, S21, S11 under mismatch (10 samples at typical, worst) | | | 0.94 dB, 18.8 dB, -13.2 dB | | as above |
-| Supply current under mismatch (10 samples at typical) | | | 14.31 to 14.68 mA | | at most 28 mA |
-| Replica loop phase margin, 0 to 10 pF on the iref pin | | | 76 deg | 67 deg (fast_cold, 1 fF) | at least 45 deg |
-| IREF compliance below vcc | 0.51 V | 0.25 V (slow_cold) | 0.51 V | 0.25 V (slow_cold) | design target 0.25 V |
+| Largest collector-emitter voltage, power-up and tone | 1.00 V | 1.16 V (slow_cold) | | | below 1.5 V |
+| Tone gain after power-up | 18.2 dB | 16.8 dB (slow_hot) | | | at least 12 dB |
+| Mode change, tone step through the logic | 11.85 dB | 11.57 dB (slow_hot), 12.30 dB (fast_cold) | | | 11 to 13 dB |
+| Mode change, settling within 0.2 dB after the request | 72.9 ns | 73.4 ns (slow_cold) | | | at most 100 ns |
+| Mode change, least collector-emitter voltage of the input array | 0.69 V | 0.47 V (slow_cold) | | | at least 0.3 V |
+| Mode change, vb excursion | 9.3 mV | 17.3 mV (fast_cold) | | | at most 30 mV (stretch) |
+| NF, S21, S11 under mismatch (10 samples at typical, worst) | 0.97 dB, 18.1 dB, -13.6 dB | | | | as above |
+| Supply current under mismatch (10 samples at typical) | 14.35 to 14.77 mA | | | | at most 28 mA |
+| Replica loop phase margin, 0 to 10 pF on the iref pin | 76 deg | 67 deg (fast_cold, 1 fF) | | | at least 45 deg |
+| IREF compliance below vcc | 0.51 V | 0.25 V (slow_cold) | | | design target 0.25 V |
+| Logic bench, failed checks | 0 of 438,533 | | | | at most 0 |
+| Unknown logic outputs after reset | 0 | | | | at most 0 |
+| Routed logic, worst setup and hold slack at 100 MHz | 4.655 and 0.270 ns (slow) | 4.840 and 0.101 ns (fast) | | | at least 0 ns |
+| Routed logic, routing DRC violations | 0 | | | | at most 0 |
 
-Every row of the specification that has a bench is met on the extracted core at the four corners. With the model
-bench in place, .ci/run on a clean clone of 2026-12-23 (16:35 to 16:47 UTC) ends `signoff run signoff/fagel.toml`
-with SIGNOFF PASS: the spec rows met, model_nf included, and the four faults caught. `signoff run
-signoff/core.toml` ends SIGNOFF PASS as well: DRC clean, LVS matched, the core's own NF row 1.43 dB at worst, and
-the layout fault caught.
+{RESULT_VERDICT}
 
-The S11 margin is thin. The input was retuned with the extracted base load in place (354 fF on b, see Layout),
-so the schematic without that load is detuned at fast_cold and misses -10 dB there (-8.8 dB); the schematic is not
-what the specification judges. The extracted core has 0.7 dB of margin at fast_cold and 0.8 dB at slow_hot,
-against the 3 dB that the plan asked for on the schematic. S11 at typical is -13.2 dB, not the -15 dB that the
-noise match aimed at. Both are open in signoff/pending with the attempts in doc/design_review.rst (F1, F6).
+The S11 margin is the weakest row. The design review asked for S11 of at most -13 dB at every corner in both
+modes (G1, G4); the extracted core reaches -11.0 dB in the high-gain mode at slow_hot and -10.8 dB in the low-gain
+mode at fast_cold, against the -10 dB limit, and three recorded attempts did not lift the worst of the eight
+(doc/design_review.rst, G1). S11 at typical is -13.8 dB, not the -15 dB that the noise match aimed at. Both stay
+open in signoff/pending (s11_margin, s11_match).
 
 ![S-parameters](doc/sparam.png)
 
@@ -93,42 +107,73 @@ drops scale by 10 as the currents do). The ratio trades three figures:
 | 10 (built) | 1.34 mA | 21 | about 2.2 % | 14.5 mA | 0.25 V with r_b 4.3 k and 100 ohm isolation |
 | 25 | 0.54 mA | 8 to 9 | about 3.4 % | about 13.7 mA | |
 
-The first two lines are runs (the ratio 5 from the first cut's sign-off, the ratio 10 from the runs above). The
-ratio 25 is the plan review's estimate and was not run. At 10 the supply current falls by 1.6 mA, the freed
-compliance goes to a longer r_b (less noise) and to a larger pin isolation, and the spread under mismatch is 14.31
-to 14.68 mA over ten samples.
+The first two lines are runs (the ratio 5 from the first cut's sign-off, the ratio 10 from the sign-off run of the
+core before the gain step). The ratio 25 is the plan review's estimate and was not run. At 10 the supply current
+falls by 1.6 mA, and the freed compliance goes to a longer r_b (less noise) and to a larger pin isolation. With
+the gain step in place the supply current is 14.5 mA at typical and spreads from 14.35 to 14.77 mA over ten
+mismatch samples (Results).
 
 ### Input match and noise match
 
-LE is 0.45 nH in all (0.3 nH on chip and the 0.15 nH downbond), with 0.5 pF of base-emitter MIM, set from the
-simulated input impedance. The noise match is within 0.1 dB of NFmin at typical (0.086 dB extracted). The
-optimum source and the power match both move with the HBTs' capacitance, and the shunt capacitance on the drawn
-base holds Re(Zin) near 32 ohm. The 5 pF DC block, LB at 4.6 nH and the 2.5 ohm cascode base resistor were set on
-the extracted core for the best S11 at the corners. doc/design_review.rst (F1, F3, F6, L2) and doc/failures.rst
-give the runs.
+LE is 0.45 nH in all (0.3 nH on chip and the 0.15 nH downbond), with 0.8 pF of base-emitter MIM, a 7 pF DC block
+and LB at 3.9 nH, set on the extracted core with the gain step in place for the best worst-case S11 over the
+corners in both modes. The noise match is within 0.1 dB of NFmin at typical (0.072 dB extracted). The optimum
+source and the power match both move with the HBTs' capacitance, and the shunt capacitance on the drawn base holds
+Re(Zin) at 30 to 36 ohm over the corners, so S11 stays short of the -13 dB that the design review asked for at
+every corner in both modes (G1, signoff/pending s11_margin). doc/design_review.rst (F1, F3, F6, L2, G1) and
+doc/failures.rst give the runs.
+
+### Gain step
+
+The cascode is split into three groups on the one c1 node. A (60 units) is always on and collects into the load,
+B (150 units) collects into the load in the high-gain mode, and S (150 units) collects into the steer node cs in
+the low-gain mode. B and S are the same size, so the input array keeps its operating point in both modes, and in
+the low-gain mode 60 / 210 of the signal current reaches the load. The area ratio alone gives 10.9 dB; the
+cascode bases' feedback from the output lifts the high-gain mode more than the low-gain mode and adds 0.7 to
+1.4 dB, which is why A is 60 units and not 53 (doc/failures.rst).
+
+| Part | Size | Reason |
+|---|---|---|
+| Group feeds from vcc | A 980 ohm, B and S 376 ohm plus the 16 ohm switch | 280 ohm for the whole array scaled by each group's units, so every on base sits at the same voltage and the current splits by area |
+| Group bypasses to gndc | A 2.86 pF, B and S 7.14 pF | 10 pF scaled by share; each feed and bypass give about 2.8 ns, so an incoming base ramps on its own (design review G2) |
+| Group base resistors | rppd 0.5 um long, A 22.9 um wide, B and S 57.1 um | the 2.5 ohm of the 210 on units scaled by each group's share, for mu |
+| Steer node cs | 20 ohm from vcc, 20 pF to gnds, own downbond | the steered 9.5 mA returns through neither the load's supply nor gndc; S keeps 0.53 V or more of collector-emitter voltage at the corners and 0.50 V at the crossings |
+| Switch cell fagel_steer | 100 um PMOS (16 ohm) at the vcc end of each switched feed, 10 um NMOS base pull-down to gndc, inverter on vccd | an off group draws no feed current and its base is emptied in a few nanoseconds; no base is ever connected to another |
+| gndc | two exposed-paddle downbonds, 0.1 nH together | with one, mu falls to 1.07 in the high-gain mode on the extracted core (R1) |
+
+The off group's base-emitter junction is reverse biased by c1, by 0.49 V at slow_cold to 0.81 V at fast_cold
+(gainstep's vbe_off_v in the sign-off run), and by 0.93 V at the fast and hot crossing at 1.65 V (Crossings). The
+kit's npn13G2 model card sets vbe_max = 1.6 V, the limit of ngspice's safe-operating-area check, and the model's
+stated valid range covers forward bias only (0.65 to 0.96 V); a search of the kit's files on this machine for an
+emitter-base breakdown figure (BVebo) found none, so 1.6 V is the rating taken here, 0.67 V above the worst case.
+
+The low-gain mode pays in partition noise: the low-gain NF is 5.2 to 6.9 dB over the corners (own row
+nf_low_gain, at most 8 dB), while the specification's NF row is judged in the high-gain mode (G3).
 
 ### Noise budget
 
-`make budget` (runs/noise_budget.csv) splits the added noise at 1.8 GHz at typical and slow_hot by contributor,
-twice: from ngspice's .noise device summary of the whole circuit, and from the model (see Model), whose die
-contributors come from the same device summary in its six die runs, each fitted against the source admittance
-and taken at the admittance that LB and the input bond wire present. Both run on the schematic core, since the
-extraction renames the devices. NF there is 0.86 and 1.31 dB, and the model's shares add up to the same NF.
-Every contributor above 5 % is kept, for the reasons below.
+`make budget` (runs/noise_budget.csv) splits the added noise at 1.8 GHz in the high-gain mode at typical and
+slow_hot by contributor, twice: from ngspice's .noise device summary of the whole circuit, and from the model (see
+Model), whose die contributors come from the same device summary in its six die runs, each fitted against the
+source admittance and taken at the admittance that LB and the input bond wire present. Both run on the schematic
+core with the gain step, since the extraction renames the devices. NF there is 0.87 and 1.33 dB, and the model's
+shares add up to the same NF. Every contributor above 5 % is kept, for the reasons below.
 
 | Contributor | Typical, transistors | Typical, model | slow_hot, transistors | slow_hot, model | Reason it stays |
 |---|---|---|---|---|---|
-| Input array | 35.4 % | 35.4 % | 49.0 % | 49.0 % | the array's own noise at the noise match; the density is 0.015 dB above the NFmin floor |
-| LB | 21.6 % | 21.6 % | 16.1 % | 16.1 % | off-chip, Q 30 by the specification |
-| r_b | 14.1 % | 14.1 % | 9.8 % | 9.8 % | 4.3 kohm is the longest that the IREF compliance allows at slow_cold (0.25 V left) |
-| Drawn straps | 7.8 % | 7.8 % | 5.9 % | 5.9 % | base and emitter strap resistance (0.71 and 0.28 ohm); wider straps add capacitance on b, which S11 cannot spare |
-| Input bond wire | 5.4 % | 5.4 % | 4.0 % | 4.0 % | package, Q 20 by the specification |
-| Cascode base resistor | 2.9 % | 2.9 % | 3.0 % | 3.0 % | 2.5 ohm, down from 10 ohm; with none mu falls to 0.8 |
+| Input array | 39.0 % | 39.0 % | 51.9 % | 51.9 % | the array's own noise at the noise match; the density is 0.015 dB above the NFmin floor |
+| LB | 18.2 % | 18.2 % | 13.4 % | 13.4 % | off-chip, Q 30 by the specification |
+| r_b | 12.8 % | 12.8 % | 8.7 % | 8.7 % | 4.3 kohm is the longest that the IREF compliance allows at slow_cold (0.25 V left) |
+| Drawn straps | 7.7 % | 7.7 % | 5.7 % | 5.7 % | base and emitter strap resistance (0.71 and 0.28 ohm); wider straps add capacitance on b, which S11 cannot spare |
+| Input bond wire | 5.3 % | 5.3 % | 3.9 % | 3.9 % | package, Q 20 by the specification |
+| Cascode HBTs | 3.2 % | 3.2 % | 4.2 % | 4.2 % | A and B, the groups on in the high-gain mode, below the input array |
+| Cascode base resistors | 2.8 % | 2.8 % | 2.9 % | 2.9 % | 2.5 ohm for the on groups; with none mu falls to 0.8 |
 
-The two columns agree to the 0.1 % of rounding. The one difference is in the naming: the model holds the output
-bond wire as its own two-port (0.1 %), while the transistors' summary counts it with the other bonds and
-downbonds. LB and the input bond wire are analytic in the model, and their shares there are Re Z / 50 ohm at the
-corner's temperature, scaled to 290 K.
+The two columns agree to the 0.1 % of rounding. The steer node's feed adds 0.5 %, and the switch cell and the
+logic's buffers nothing. The one difference is in the naming: the model holds the output bond wire as its own
+two-port (0.1 %), while the transistors' summary counts it with the other bonds and downbonds. LB and the input
+bond wire are analytic in the model, and their shares there are Re Z / 50 ohm at the corner's temperature,
+scaled to 290 K.
 
 ## Model
 
@@ -149,26 +194,29 @@ return through the die's ground nets. It comes from one ngspice run at the same 
 
 The model bench (`model`, a command bench on fagel_core, `python3 -m model.bench`) runs this deck through the
 sign-off's header and netlist, so it fits the extracted core at each corner and mismatch sample, and prints the
-model's NF, NFmin, gain, S11 and IIP3 beside the transistors' NF. It exits non-zero when a simulation, a file or
-a fit fails. The figures below are `make model-records` (runs/model.csv), on the extracted core from `make gds`.
+model's NF, NFmin, gain, S11 and IIP3 beside the transistors' NF. A second deck fits the die again in the
+low-gain mode (the logic's buffers at their other levels, without the polynomial and probe runs), and the bench
+prints the low-gain gain, the step, the low-gain NF beside the transistors' and the low-gain S11. It exits
+non-zero when a simulation, a file or a fit fails. The figures below are `make model-records` (runs/model.csv),
+on the extracted core from `make gds`. The model's equations, its Touchstone files and the datasheet still
+describe the high-gain mode alone; the low-gain figures are the fitted die's.
 
-| Corner | NF, model | NF, transistors | Gain, model | S11 worst in band, model | IIP3, model (cubic term) | IIP3, twotone bench |
-|---|---|---|---|---|---|---|
-| typical | 0.937 dB | 0.937 dB | 18.92 dB | -13.19 dB | -5.1 dBm | -1.7 dBm |
-| slow_hot | 1.433 dB | 1.433 dB | 17.52 dB | -10.81 dB | -3.6 dBm | -2.0 dBm |
-| slow_cold | 0.769 dB | 0.769 dB | 19.47 dB | -12.98 dB | -4.3 dBm | -1.6 dBm |
-| fast_cold | 0.595 dB | 0.595 dB | 20.21 dB | -10.71 dB | -6.7 dBm | -2.2 dBm |
+| Corner | NF, model | NF, transistors | Gain, model | S11 worst in band, model | Low-gain gain, model | Step, model | Low-gain NF, model | Low-gain NF, transistors | IIP3, model (cubic term) | IIP3, twotone bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 0.963 dB | 0.963 dB | 18.19 dB | -13.79 dB | 6.34 dB | 11.85 dB | 5.940 dB | 5.940 dB | -4.5 dBm | -0.4 dBm |
+| slow_hot | 1.482 dB | 1.482 dB | 16.77 dB | -11.02 dB | 5.19 dB | 11.57 dB | 6.866 dB | 6.866 dB | -3.0 dBm | -0.8 dBm |
+| slow_cold | 0.793 dB | 0.793 dB | 18.75 dB | -13.71 dB | 6.82 dB | 11.93 dB | 5.981 dB | 5.981 dB | -3.7 dBm | -0.7 dBm |
+| fast_cold | 0.600 dB | 0.600 dB | 19.52 dB | -11.60 dB | 7.21 dB | 12.31 dB | 5.220 dB | 5.220 dB | -6.2 dBm | -1.0 dBm |
 
-The NF error is under 1e-6 dB at every corner (limit 0.5 dB, design target 0.2 dB): a linear circuit is exactly a
-noisy two-port, and the fit of four noise parameters from six runs leaves only round-off. The row therefore holds
-the fit and the cascade code to the transistors rather than an approximation of the circuit. Over the 20 mismatch
-samples at typical of the clean-clone CI run above, the model's gain has a sigma of 0.040 dB (stretch row
-model_gain_spread, at most 0.1667 dB). The twotone column is the bench's worst side in the sign-off run of
-runs/signoff_runs.csv.
+The NF error is under 1e-6 dB at every corner in both modes (limit 0.5 dB, design target 0.2 dB): a linear
+circuit is exactly a noisy two-port, and the fit of four noise parameters from six runs leaves only round-off. The
+row therefore holds the fit and the cascade code to the transistors rather than an approximation of the circuit.
+Over the 20 mismatch samples at typical of {RUN}, the model's gain has a sigma of {SPREAD} dB (stretch row
+model_gain_spread, at most 0.1667 dB). The twotone column is the bench's worst side in the same run.
 
 The model's IIP3 comes from the cubic term alone, carried to the output as the fundamental current is. The
 second-order products fed back at the tone difference and at twice the tone frequency partly cancel it in the
-transistors, and the model leaves them out (doc/failures.rst), so its IIP3 reads 1.6 to 4.5 dB below the
+transistors, and the model leaves them out (doc/failures.rst), so its IIP3 reads 2.2 to 5.1 dB below the
 two-tone bench at the four corners and is a lower bound. The same holds for the model's compression, where the
 cubic term of a bipolar array expands the gain rather than compressing it; the transistor-level compression
 sweep gives the real figure.
@@ -177,16 +225,18 @@ sweep gives the real figure.
 |---|---|
 | `make model-records` | runs/model.csv, runs/model_sweep.csv (NF, NFmin, S-parameters and mu from 0.5 to 4 GHz), runs/model_mu.csv (mu from 10 MHz to 20 GHz), runs/model_iip3.csv (IIP3 against tone spacing and tone frequency), runs/model_compression.csv, runs/model_current.csv (the reference current swept), and the S2P files |
 | `make touchstone` | build/touchstone/fagel_CORNER.s2p, S-parameters and noise parameters of the whole LNA between 50 ohm ports |
-| `make model-check` | the model at slow_hot against runs/model.csv; fails on a gain moved by over 0.5 dB or an NF moved by over 0.2 dB |
+| `make model-check` | the model at typical against runs/model.csv; fails on a gain moved by over 0.5 dB or an NF moved by over 0.2 dB |
 
-The reference-current sweep answers the design review's R4. By the model's cubic IIP3, a lower bound, the -12 dBm
-limit needs 2.2 mA of array current at typical, and at slow_hot IIP3 stays above it down to 1.45 mA. The array
-runs at 13.2 mA because the noise match needs it (Rs-opt = 50 ohm at the design density), not because of IIP3.
+The reference-current sweep answers the design review's R4. By the model's cubic IIP3, a lower bound, IIP3 stays
+above the -12 dBm limit down to the sweep's least array current, 1.48 mA at typical and 1.45 mA at slow_hot. The
+array runs at 13.2 mA because the noise match needs it (Rs-opt = 50 ohm at the design density), not because of
+IIP3.
 
 ### Transient records
 
 Two records run transients of the extracted core outside CI, through `signoff sim` with a configuration of their
-own in build/.
+own in build/. Both were last run on the core before the gain step (one 210-unit cascode, LB 4.6 nH, a 5 pF DC
+block), and were not rerun on the core as built.
 
 | Command | Record | Result |
 |---|---|---|
@@ -203,91 +253,155 @@ what keeps IIP3 right.
 
 ## Blocks
 
-Each block is one subcircuit under spice/. fagel_core and fagel_load are the leaf cells of the sign-off
-configuration; fagel_core is drawn and extracted, fagel_load stays schematic.
+Each block is one subcircuit under spice/, and the mode logic is rtl/fagel_mode.sv. fagel_core, fagel_load and
+fagel_steer are the leaf cells of the sign-off configuration; fagel_core is drawn and extracted, fagel_load and
+fagel_steer stay schematic.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| fagel_core | rfin e c2 vcc iref gndc vss | fagel_input, fagel_cascode, fagel_bias, fagel_cbias and fagel_decap |
-| fagel_input | in b c e vss | 5 pF DC block, 0.5 pF base-emitter MIM, 210 npn13G2 (Nx = 1) |
-| fagel_cascode | e c vb vss | 2.5 ohm rppd in series with the bases, 210 npn13G2 |
+| fagel_core | rfin e c2 vcc iref gndc vss feedb feeds vbb vbs gnds | fagel_input, fagel_cascode, fagel_bias, fagel_cbias, fagel_steer_node and fagel_decap |
+| fagel_input | in b c e vss | 7 pF DC block, 0.8 pF base-emitter MIM, 210 npn13G2 (Nx = 1) |
+| fagel_cascode | e c cs vb vbb vbs vss | groups A (60 units, to c), B (150, to c) and S (150, to cs), each with its base resistor |
 | fagel_bias | iref ref b e vss | fagel_bias_feed and fagel_replica |
 | fagel_bias_feed | iref ref b e vss | 100 ohm pin isolation, 20 ohm + 5 pF pin bypass, 20 pF replica bypass to e, r_b 4.3 kohm |
 | fagel_replica | c top e vss | r_ref as ten r_b segments, 21 npn13G2 |
-| fagel_cbias | vcc vb gndc vss | 280 ohm feed from vcc, 10 pF bypass to gndc |
+| fagel_cbias | vcc feedb feeds vb vbb vbs gndc vss | A's feed from vcc, B's and S's feeds from the switch cell, one bypass to gndc a group |
+| fagel_steer_node | vcc cs gnds vss | 20 ohm feed from vcc, 20 pF bypass to gnds |
 | fagel_decap | vcc vss | 20 pF supply bypass with a 10 ohm damping resistor |
+| fagel_steer | vcc vccd en_b en_s feedb feeds vbb vbs gndc vss | two fagel_switch cells on the kit's LV MOS: gate inverter on vccd, 16 ohm PMOS feed switch, NMOS base pull-down |
 | fagel_load | vcc c out gndv vss | 300 ohm de-Q resistor, 1.7 pF output capacitor, 450 ohm bleed to gndv |
-| fagel (top) | rfin rfout vcc iref gnde gndc gndv vss | fagel_core, the strap model (spice/straps.sp), fagel_load and the lumped emitter and load coils |
+| fagel (top) | rfin rfout vcc vccd iref en_b en_s gnde gndc gnds gndv vss | fagel_core, the strap model (spice/straps.sp), fagel_load, fagel_steer and the lumped emitter and load coils |
+| fagel_mode (RTL) | clk rst_n gain_low en_b en_s mode_ack | two-flop synchroniser, make-before-break sequencer, mode_ack |
 
 Every npn13G2 in the schematic is its own instance line with selft=0, since the kit's self-heating stalls at
 zero current and at -40 C while the rise here is under 1 K. The extracted netlist writes every HBT without
-selft=0, so every extracted figure above has self-heating on, the cold power-ups included (slow_cold and
-fast_cold). On the schematic, self-heating moves the supply current at typical by 0.05 % (runs/findings.csv,
-R5). The coils and bond wires are lumped models with their loss split between series and parallel resistance,
-so that Q holds at 1.8 GHz, and with a winding capacitance for their self-resonance.
+selft=0, so every extracted figure has self-heating on, the cold power-ups included (slow_cold and fast_cold).
+The coils and bond wires are lumped models with their loss split between series and parallel resistance, so that
+Q holds at 1.8 GHz, and with a winding capacitance for their self-resonance.
 
 | Port | Function |
 |---|---|
 | rfin | RF input, from port 1 through LB and the input bond wire |
 | rfout | RF output into 50 ohm |
 | vcc | supply, 1.35 to 1.65 V |
+| vccd | the mode logic's and switch cell's supply, its own bond wire from the same board supply |
 | iref | reference current input, 1.34 mA, from a source on the supply |
+| en_b, en_s | switch enables from the mode logic's output buffers, on vccd; en_b high and en_s low in the high-gain mode |
 | gnde | emitter return, to the board by an exposed-paddle downbond |
-| gndc | cascode-bias ground, by its own downbond |
+| gndc | cascode-bias ground, by two downbonds |
+| gnds | steer-node ground, by its own downbond |
 | gndv | output bleed and pad ground, by its own downbond |
 | vss | substrate and supply bypass, sharing the gndv downbond |
+
+### Mode logic
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | the receiver's control clock, up to 100 MHz |
+| rst_n | input | asynchronous active-low reset, to the high-gain mode (en_b high, en_s low) |
+| gain_low | input | asynchronous request for the low-gain mode, through a two-flop synchroniser |
+| en_b, en_s | output | switch enables of groups B and S, through sg13g2_buf_2 on vccd |
+| mode_ack | output | the mode applied, one cycle after the outgoing group is switched off |
+
+A change enables the incoming group first and disables the outgoing one SETTLE_CYCLES = 4 cycles later (40 ns at
+100 MHz), once the incoming base has settled. A request that reverts while both groups are on does not restart
+the count, and the state with both switched groups off, which only a power-up without reset can leave, counts as
+a request, so it is left through both on. The reset is asynchronous and does not wait for a clock: a reset in the low-gain mode switches S off and B on in the same edge, and A alone carries the array current until B's base has ramped, about 2.8 ns (design review, H2). The logic runs on vccd from the same supply as vcc, 1.35 to 1.65 V,
+the range over which the kit's standard cells are characterised.
+
+The stock OpenROAD flow (scripts/flow.py, with the kit's platform in $FLOW_HOME) synthesises, places and routes
+it with CORNERS = slow fast on the 1.35 V and 1.65 V Liberty, a 5 % derate and a 100 MHz clock; the figures are the flow bench of {RUN}.
+
+| Figure | Slow, 1.35 V | Fast, 1.65 V |
+|---|---|---|
+| Setup slack | 4.655 ns | 4.840 ns |
+| Hold slack | 0.270 ns | 0.101 ns |
+| Routing DRC violations | 0 | |
+| Cells, area | 36 cells, 646 um2 | |
+
+The flow's `make lvs` fails as installed, so the routed logic is not compared with its netlist (signoff/pending,
+logic_lvs); its routing DRC and its timing on the routed database are the checks that run.
 
 ## Benches
 
 Every bench is a plain ngspice deck around the top cell and the board fixture (benches/board.sp). The fixture
-holds LB (4.6 nH, Q 30), the 1 nH bond wires (Q 20), the 0.15 nH downbonds (Q 20), 100 fF of pad and ESD
-capacitance on each pin, and 5 pF of board capacitance on the iref pin (1 fF to 10 pF in the rows that name
-cext_iref). The reference is a current source hung from the supply, whose current falls off as its headroom goes
-(tanh of the headroom over 50 mV), so at power-up it cannot hold the pin above the supply. All simulations run
-with gmin at 1e-12, which the extracted core with self-heating needs at slow_hot.
+holds LB (3.9 nH, Q 30), the 1 nH bond wires (Q 20) of every pin, vccd's included, the 0.15 nH downbonds (Q 20;
+gndc's two together 0.1 nH), 100 fF of pad and ESD capacitance on each pin, and 5 pF of board capacitance on the
+iref pin (1 fF to 10 pF in the rows that name cext_iref). The reference is a current source hung from the supply,
+whose current falls off as its headroom goes (tanh of the headroom over 50 mV), so at power-up it cannot hold the
+pin above the supply. The small-signal benches set the mode with the logic's output buffers (sg13g2_buf_2, at
+transistor level) held at their settled levels, gain_low = 0 or 1. benches/board_logic.sp puts the mode logic
+itself there instead: its RTL runs in Icarus inside ngspice by d_cosim (build/logic/fagel_mode_cosim.vvp, `make
+cosim`), fed with clk, rst_n and gain_low through bond wires and pads with 300 ps edges from 50 ohm drivers.
+All simulations run with gmin at 1e-12, which the extracted core with self-heating needs at slow_hot, except the
+sparam and model decks, which set 1e-11 (doc/failures.rst).
 
 | Bench | Analysis | Prints |
 |---|---|---|
 | noise | .op and .noise at 1.8 GHz, noiseless 50 ohm ports, F = 1 + S_added / (4 k 290 K 50 ohm) | nf_db, idd_op_ma, vcc_op_ma |
 | sparam | .sp over the band in 5 MHz steps with noise parameters, and from 10 MHz to 20 GHz at 100 points a decade | s21_db, s11_db, nfmin_db, nf_minus_nfmin_db, zopt, zin, mu_min, mu_10meg |
+| gainstep | .op and .sp in both modes, .noise in the low-gain mode, mu from 10 MHz to 20 GHz in the low-gain mode | step_db, s21_low_db, s11_low_db, nf_low_db, mu_min, vce_steer_v, vbe_off_v, feed_mismatch_mv |
 | twotone | transient at 2.5 ps steps, tones at -40 and -35 dBm, 25 ns coherent window after 75 ns | iip3_dbm, IM3 slopes, gain_db, drift_db |
-| powerup | transient, supply and IREF ramped in 20 ns from 10 mV and 10 uA, supply current read from 300 to 345 ns, tone at -35 dBm from 350 ns, window from 500 ns | idd_ma, vce_max_v, iref_compliance_v, gain_db, drift_db |
+| powerup | transient on the logic board, supply and IREF ramped in 20 ns from 10 mV and 10 uA with rst_n held low until 40 ns, supply current read from 300 to 345 ns, tone at -35 dBm from 350 ns, window from 500 ns | idd_ma, vce_max_v, iref_compliance_v, gain_db, drift_db, the switch drives |
+| modechange | transient on the logic board from the high-gain operating point, -35 dBm tone, one low-gain request at 55.5 ns, just after a clock edge so the synchroniser waits its longest; 250 ns, 10 ps steps | step_db, settle_ns, vce_input_min_v, vb_rise_v, vb_fall_v, vb_droop_v, the logic's edge times |
 | replica_loop | .ac with the replica mirror opened between the replica collectors and ref (voltage and current injection), beside the closed circuit, at 1 fF, 5 pF and 10 pF on the pin | loop_gain_db, phase_margin_deg, both operating points |
+| logic | Icarus: the self-checking bench tests/logic/fagel_mode_tb.sv, at settle delays of 4 and 7 cycles | failures, checks |
+| reset | Icarus: tests/logic/fagel_mode_reset.sv, every input unknown or random before reset | unknown outputs after reset |
+| flow | the kit's stock OpenROAD flow on the logic (scripts/flow.py) | setup and hold slack at slow and fast, routing DRC violations, cells, area |
+
+The modechange bench measures the tone gain in windows of whole cycles (model/spectrum.py): the step between the
+windows before the request and at the end, and settle_ns, the time from the request at the gain_low pad until the
+gain stays within 0.2 dB of its final value. vb_droop_v is the larger of vb's rise and fall about its mean before
+the request. The logic bench's reference sequencer and its real-number model of the amplifier's gain in each
+switch state (the area ratios of A, B and S) check the order and the gain on every cycle, with random requests
+against the clock and resets in mid-sequence; it prints failures and checks, and exits non-zero if it could not
+run. The way back from low to high gain at typical on the extracted core (`make modechange-back`,
+runs/modechange_back.csv) steps the tone gain from 6.32 to 18.17 dB and settles within 0.2 dB 72.9 ns after the
+request, with the input array's collector-emitter voltage at 0.69 V or more.
 
 The replica loop's open copy is built from the schematic sub-blocks, since the extraction flattens the core, and
-the closed circuit beside it is the extracted one; the two operating points agree within 13 uA of supply current.
-The two transients use ngspice's KLU solver and take 7 and 12 minutes a corner on the extracted core. The
-spectrum code (model/spectrum.py) fits the tones by least squares over a whole number of cycles and refuses a
-record whose fundamental moves by more than 0.01 dB between the two halves of the window.
+the closed circuit beside it is the extracted one. The transients use ngspice's KLU solver. The spectrum code
+(model/spectrum.py) fits the tones by least squares over a whole number of cycles and refuses a record whose
+fundamental moves by more than 0.01 dB between the two halves of the window.
 
 ## Crossings
 
-`make crossings` (runs/crossings.csv, run on 2026-12-23 on the core of the runs above) runs the noise, sparam and
-replica_loop benches, and powerup where the collector-emitter voltage peaks, on the extracted core outside the
-four corners: slow and cold at 1.65 V, fast and hot at 1.35 and 1.65 V, and the HBTs at one extreme with the
-resistors and capacitors at the other, at -40, 27 and 85 C. Every row holds at every crossing.
+`make crossings` (runs/crossings.csv, run on 2026-12-24 on the core as built) runs the noise, sparam, gainstep and
+replica_loop benches, and powerup and modechange where the collector-emitter voltages are least and greatest, on
+the extracted core outside the four corners: slow and cold at 1.65 V, fast and hot at 1.35 and 1.65 V, and the
+HBTs at one extreme with the resistors and capacitors at the other, at -40, 27 and 85 C. Every row holds at every
+crossing.
 
 | Figure | Worst crossing | Value |
 |---|---|---|
-| NF | slow HBTs, fast passives, 85 C | 1.44 dB |
-| S21 | slow HBTs, fast passives, 85 C | 17.1 dB |
-| S11 | slow HBTs, fast passives, 85 C | -11.5 dB |
-| mu | fast HBTs, slow passives, -40 C | 1.11 |
-| Replica loop phase margin | fast and hot, 1.35 V, 1 fF on the pin | 70.6 deg |
+| NF | slow HBTs, fast passives, 85 C | 1.46 dB |
+| S21 | slow HBTs, fast passives, 85 C | 16.5 dB |
+| S11, high gain | slow HBTs, fast passives, 85 C | -11.8 dB |
+| S11, low gain | fast HBTs, slow passives, -40 C | -12.6 dB |
+| mu, high gain | fast HBTs, slow passives, -40 C | 1.14 |
+| mu, low gain | fast HBTs, slow passives, 85 C | 1.23 |
+| Gain step | fast HBTs, slow passives, 85 C; slow HBTs, fast passives, -40 C | 11.63 dB; 12.20 dB |
+| Low-gain NF | slow HBTs, fast passives, 85 C | 6.57 dB |
+| Replica loop phase margin | fast HBTs, slow passives, -40 C, 1 fF on the pin | 70.4 deg |
 | Largest collector-emitter voltage | fast and hot, 1.65 V | 1.20 V |
-| Tone gain after power-up | fast and hot, 1.65 V | 18.6 dB |
+| Tone gain after power-up | fast and hot, 1.65 V | 17.8 dB |
+| Mode change, step and settling | fast and hot, 1.65 V; slow and cold, 1.65 V | 11.87 to 11.97 dB, at most 72.9 ns |
+| Mode change, least collector-emitter voltage of the input array | slow and cold, 1.65 V | 0.77 V |
+| Mode change, vb excursion | fast and hot, 1.65 V | 14.3 mV |
+| Reverse base-emitter voltage of the off group | fast and hot, 1.65 V | 0.93 V |
 
 The first run of the crossings, on the schematic core before the input was retuned, missed S11 with fast HBTs,
-slow passives and -40 C (-9.7 dB); the retuned extracted core gives -11.8 dB there.
+slow passives and -40 C (-9.7 dB); the core as built gives -12.9 dB there in the high-gain mode.
 
 ## Planted faults
 
-| Fault | Patch | Configuration | Must fail | Caught in the runs above by |
+| Fault | Patch | Configuration | Must fail | Caught in {RUN} by |
 |---|---|---|---|---|
-| Replica base resistor left at one r_b instead of ten, drawn and written | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s11 | S11 -5.1 dB at slow_hot |
-| the same, second entry | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s21 | S21 11.1 dB at slow_hot |
-| the same, seen by the model | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds`, command `make model-check` | model gain moved | model gain 11.1 dB against 17.5 dB at slow_hot (make model-check on a patched copy; caught again in the clean-clone CI run) |
-| gndc bonded by a 1 nH wire instead of its downbond | tests/faults/cascode_ground_wire.patch | fagel | spec:mu | mu 0.33 at slow_cold |
+| Replica base resistor left at one r_b instead of ten, drawn and written | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s11 | S11 -5.0 dB at slow_hot |
+| the same, second entry | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s21 | S21 10.1 dB at slow_hot |
+| the same, seen by the model | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds`, command `make model-check` | model gain moved | model gain 14.2 dB against 18.2 dB at typical, NF up by 0.24 dB |
+| gndc bonded by a 1 nH wire instead of its downbonds | tests/faults/cascode_ground_wire.patch | fagel | spec:mu | mu -0.01 at slow_cold, under 1 at every corner |
+| Sequencer disabling the outgoing group on the cycle that it enables the incoming one | tests/faults/break_before_make.patch | fagel | spec:logic_bench | 54,355 failed checks |
 | One replica unit's emitter left unconnected in the layout | tests/faults/replica_emitter_open.patch | core, rebuilt with `make gds` | lvs | LVS mismatch |
 
 ## Layout
@@ -295,43 +409,53 @@ slow passives and -40 C (-9.7 dB); the retuned extracted core gives -11.8 dB the
 The core (fagel_core) is drawn by layout/core.py, which `make gds` runs into build/gds/fagel_core.gds. It places
 the kit's fixed npn13G2 cell (6.7 x 7.11 um) from sg13g2_pr.gds and the kit's cmim, rppd, rhigh and ptap1 PCells,
 and draws the wiring as rectangles. The passive sizes are constants at the top of the script, one line a device.
-The core is 123,574 um2 with 2,630 fF of extracted wiring capacitance (signoff run signoff/core.toml).
+The core is 209,561 um2 with 3,699 fF of extracted wiring capacitance ({CORE_RUN}).
 
 ![layout](doc/layout.png)
 
 | Part | Placement |
 |---|---|
 | Input array | 11 rows x 21 columns at the cell pitch, 210 input units and 21 replica units, one replica in each column, point-symmetric about the centre unit |
-| Cascode array | 10 rows x 21 columns directly above, on the same columns, so that each c1 column runs straight up on Metal5 |
-| Dummy units | a ring round both arrays with one row shared between them, every terminal on vss (LVS drops them as shorted devices; the extraction keeps all 111) |
+| Cascode array | 18 rows x 21 columns directly above, on the same columns, so that each c1 column runs straight up on Metal5 |
+| Cascode groups | rows from the middle outwards S, B, S, B, A and two mixed rows, the lower half the upper half turned about the centre; A, B and S each have their centroid at the array centre (`make gds` prints the offsets, 0.0000 um), and every column carries ten on units in either mode |
+| Dummy units | the middle of the two mixed rows and a ring round both arrays with one row shared between them, every terminal on vss (LVS drops them as shorted devices) |
 | Substrate ties | ptap1 strips beside the two dummy columns, the only substrate contacts, on vss |
 | Emitter | Metal2 and Metal3 rows, four TopMetal1 spines down to a strap below the array, e pin at its centre |
 | Base | Metal2 rows below the emitter rows, three TopMetal2 spines down to a strap that the DC block and the base-emitter MIM feed at its centre, away from c1 |
 | DC block | below the array, top plate on b, bottom plate on rfin |
-| Cascode base | Metal3 rows, three TopMetal2 spines up to the 2.5 ohm resistor and the 10 pF bypass centred above the array, gndc pin on the bypass's bottom plate |
+| Cascode bases | each group's base rows on Metal2, its spines up under its own part of the feed; above the array from left to right half of S, half of B, A, half of B, half of S, each part with its base resistor on a TopMetal2 strap and its bypass straight above, so each base net's bypass sits at the centre of its group's spines; gndc pin on the joined bottom plates |
+| Steer node | the S collectors' cs spines down to a strap along the shared dummy row, the 20 pF bypass right of the array with its top plate on the strap, the 20 ohm feed below it, the gnds pin on the bypass's bottom-plate bar |
 | Bias | r_b in the middle of the ten r_ref segments, all the same way up, below the array; replica bypass and pin bypass on the left |
-| Replica wiring | ref and rbase on Metal3 rows at the top and bottom of each input row, fed from the left and ending at the row's last replica unit |
-| Supply bypass | lower left corner with its damping resistor, vcc taken round the right side to the cascode feed |
+| Supply bypass | lower left corner with its damping resistor, vcc along the bottom to the steer feed and up the right side to the cascode feeds |
 
 The deck refuses a MIM over 5625 um2, so each capacitor above 5000 um2 is drawn as parallel strips of equal area,
-which LVS merges.
+which LVS merges. The switch cell fagel_steer is not drawn: it stays a schematic leaf cell beside fagel_load, and
+the core's pins feedb, feeds, vbb and vbs lead to it.
 
 The extraction is capacitance only. `make gds` also writes the strap lengths and widths, and scripts/straps.py
-turns them into the series resistance and an inductance estimate of the emitter path (0.28 ohm, 15 pH), the input
-base path (0.71 ohm, 28 pH) and the cascode-base loop (0.65 ohm, 35 pH). `make straps` copies them to
-runs/straps.csv and spice/straps.sp, which the top cell uses; the sign-off's rebuilt check compares the committed
-copies with the ones made from the GDS, so no bench runs on stale straps.
+turns them into the series resistance and an inductance estimate of each loop, which `make straps` copies to
+runs/straps.csv and spice/straps.sp for the top cell; the sign-off's rebuilt check compares the committed copies
+with the ones made from the GDS, so no bench runs on stale straps.
+
+| Loop | Resistance | Inductance |
+|---|---|---|
+| Emitter, array to the e pin | 0.28 ohm | 15 pH |
+| Input base, DC block to the array | 0.71 ohm | 28 pH |
+| Cascode base of A, bases through the resistor and bypass to gndc | 0.70 ohm | 29 pH |
+| Cascode base of B, through its two halves | 0.44 ohm | 23 pH |
+| Cascode base of S, through its two halves | 0.54 ohm | 28 pH |
+| Steer node, S collectors through cs to the bypass and the gnds pin | 0.78 ohm | 72 pH |
 
 Every femtofarad from b to a net other than e lowers the input resistance, and the b-e part adds to the
-base-emitter MIM. The extraction in the run above gives the following capacitances on b, 354 fF in all.
+base-emitter MIM. The extraction in the run above gives the following capacitances on b, 360 fF in all.
 
 | Net | Capacitance to b |
 |---|---|
-| e | 175 fF |
-| vss | 126 fF |
-| c1 | 26 fF |
+| e | 176 fF |
+| vss | 129 fF |
+| c1 | 25 fF |
 | rbase (replica bases) | 15 fF |
-| rfin | 7 fF |
+| rfin | 10 fF |
 | ref | 3 fF |
 | others | 2 fF |
 
@@ -341,29 +465,34 @@ The project needs these tools on the machine:
 
 - `signoff`, the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending).
-- ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT.
+- ngspice 45 with d_cosim, and the IHP SG13G2 kit under $PDK_ROOT (its devices, standard cells and Liberty).
+- Icarus Verilog for the mode logic, and the OpenROAD flow scripts in $FLOW_HOME with the kit's platform.
 - KLayout and a Python with its module ($PYTHON_EXE, or KLAYOUT_PYTHON for make) for the layout.
 - Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest (.ci/run installs them in a venv).
 
 | Command | What it does |
 |---|---|
-| `make` | runs each bench at typical through `signoff sim` and prints the table |
-| `make test` | the layout (`make gds`), pytest, then `signoff run` on every configuration in signoff/ |
+| `make` | runs the noise, sparam, twotone and powerup benches at typical through `signoff sim` and prints the table |
+| `make test` | the layout (`make gds`), the co-simulation build (`make cosim`), pytest, then `signoff run` on every configuration in signoff/ |
 | `make gds` | the core layout and the strap estimate, into build/gds/ |
 | `make straps` | copies the strap estimate to runs/straps.csv and spice/straps.sp |
 | `make png` | the layout picture, doc/layout.png |
+| `make cosim` | the mode logic compiled for d_cosim, build/logic/fagel_mode_cosim.vvp |
+| `make logic`, `make reset`, `make flow` | the logic bench, the reset test and the OpenROAD flow, as the sign-off runs them |
+| `make modechange-back` | the way back from low to high gain at typical on the extracted core, runs/modechange_back.csv |
 | `make sweep` | the unit sweep, runs/unit_sweep.csv |
 | `make findings` | the recorded runs of the design review on the schematic, runs/findings.csv |
+| `make findings-gain-step` | the gain step's cases on the schematic with estimated loads, runs/findings_gain_step.csv |
+| `make findings-gain-step-extracted` | the gain step's cases on the drawn core, runs/findings_gain_step_drawn.csv |
 | `make budget` | the noise budget at typical and slow_hot, runs/noise_budget.csv |
 | `make crossings` | the crossings on the extracted core, runs/crossings.csv |
 | `make runs` | every bench run of the last `signoff run` with its CPU time and figures, runs/signoff_runs.csv |
 | `make plots` | the S-parameter and unit-sweep plots in doc/ |
 | `make model-records` | the model at every corner and its sweeps, runs/model*.csv and the S2P files |
 | `make touchstone` | the model's S2P files with noise parameters, build/touchstone/ |
-| `make model-check` | the model at slow_hot against runs/model.csv (the model fault's own check) |
+| `make model-check` | the model at typical against runs/model.csv (the model fault's own check) |
 | `make compression` | the single-tone compression sweep on the extracted core, runs/compression.csv |
 | `make settling` | IIP3 against settling time on the extracted core, runs/iip3_settling.csv |
 | `make datasheet` | doc/datasheet.rst and its plots from runs/ (`make datasheet-twotone` first renews the two-tone spectrum) |
 
-The test command is `make test`, which .ci/run calls after setting up the venv. .ci/run took 12 minutes on 8
-cores in a clean clone on 2026-12-23 (62 minutes of CPU), most of it the two transients on the extracted core.
+The test command is `make test`, which .ci/run calls after setting up the venv. {CI_TIME}
