@@ -342,8 +342,8 @@ project does not keep; the rows below give the project's runs that cover each fi
        that never came and stayed with A alone.
      - serious
      - The make condition counts both off as a request (rtl/fagel_mode.sv), so the state is left through both on.
-     - Row logic_bench: 0 failures in 438,533 checks; the reset test drives every input unknown or random before
-       reset, 0 unknown outputs after it.
+     - Rows logic_bench and logic_checks: 0 failures in 438,533 checks. The reset test drives every input unknown
+       or random before reset, and gives 0 unknown outputs after it.
    * - H4
      - The logic bench's gain model still used the plan's 53 units for A.
      - minor

@@ -512,8 +512,8 @@ UNRECORDED_ROWS = {"model_gain_spread": "the model's gain under mismatch has no 
 # datasheet covers both modes
 LOW_GAIN_AND_LOGIC_ROWS = ("gain_step", "gain_step_mismatch", "mu_low_gain", "nf_low_gain", "s11_low_gain",
                            "mode_change_typical", "mode_change", "mode_change_settle", "mode_change_vce_input",
-                           "mode_change_vb_droop", "logic_bench", "logic_reset", "flow_setup_slow", "flow_setup_fast",
-                           "flow_hold_slow", "flow_hold_fast", "flow_drc")
+                           "mode_change_vb_droop", "logic_bench", "logic_checks", "logic_reset", "flow_setup_slow",
+                           "flow_setup_fast", "flow_hold_slow", "flow_hold_fast", "flow_drc")
 
 
 def results_table(runs, rows, corners):

@@ -37,10 +37,11 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`), gives 
 at each corner from the schematic, the extracted core and the model, with the pins, the operating conditions, the
 main curves and the long records. The table below is the short form, in both modes.
 
-Every figure in the table is {RUN}, on the core drawn by `make gds`: the whole circuit and board fixture with the
-extracted core at the four corners (runs/signoff_runs.csv, written by `make runs`, holds every bench run of it with
-its CPU time). The limits are those of the specification; the rows nf_match, s11_match, idd_mismatch, nf_low_gain,
-s11_low_gain, gain_step_mismatch and the mode_change_settle, _vce_input and _vb_droop rows are the project's own.
+Every figure in the table is from `signoff run signoff/fagel.toml` in the clean-clone .ci/run of 2026-12-24 ({CI_WINDOW}), on the core drawn by `make gds`: the whole circuit and board fixture with the extracted core at the
+four corners (runs/signoff_runs.csv, written by `make runs`, holds every bench run of it with its CPU time). The
+limits are those of the specification; the rows mu_iref_pin, s11_iref_pin, replica_pm, nf_match, s11_match,
+idd_mismatch, nf_low_gain, s11_low_gain, gain_step_mismatch, mode_change_settle, mode_change_vce_input,
+mode_change_vb_droop and logic_checks are the project's own.
 
 | Figure | High gain, typical | High gain, worst | Low gain, typical | Low gain, worst | Limit |
 |---|---|---|---|---|---|
@@ -65,12 +66,16 @@ s11_low_gain, gain_step_mismatch and the mode_change_settle, _vce_input and _vb_
 | Supply current under mismatch (10 samples at typical) | 14.35 to 14.77 mA | | | | at most 28 mA |
 | Replica loop phase margin, 0 to 10 pF on the iref pin | 76 deg | 67 deg (fast_cold, 1 fF) | | | at least 45 deg |
 | IREF compliance below vcc | 0.51 V | 0.25 V (slow_cold) | | | design target 0.25 V |
-| Logic bench, failed checks | 0 of 438,533 | | | | at most 0 |
+| Logic bench, failed and made checks | 0 and 438,533 | | | | at most 0; at least 400,000 |
 | Unknown logic outputs after reset | 0 | | | | at most 0 |
 | Routed logic, worst setup and hold slack at 100 MHz | 4.655 and 0.270 ns (slow) | 4.840 and 0.101 ns (fast) | | | at least 0 ns |
 | Routed logic, routing DRC violations | 0 | | | | at most 0 |
 
-{RESULT_VERDICT}
+Every row of the specification and every own row is met on the extracted core at the four corners, in both modes
+where the row applies, except the stretch row s11_match, which gates nothing. That .ci/run ended `signoff run
+signoff/fagel.toml` with SIGNOFF PASS, its five faults caught, and `signoff run signoff/core.toml` with SIGNOFF
+PASS: DRC clean, LVS matched, the core's own NF row 1.48 dB at worst and the layout fault caught. signoff/pending
+holds s11_match, s11_margin and logic_lvs, which are the project's own keys and gate nothing in the sign-off.
 
 The S11 margin is the weakest row. The design review asked for S11 of at most -13 dB at every corner in both
 modes (G1, G4); the extracted core reaches -11.0 dB in the high-gain mode at slow_hot and -10.8 dB in the low-gain
@@ -211,7 +216,7 @@ describe the high-gain mode alone; the low-gain figures are the fitted die's.
 The NF error is under 1e-6 dB at every corner in both modes (limit 0.5 dB, design target 0.2 dB): a linear
 circuit is exactly a noisy two-port, and the fit of four noise parameters from six runs leaves only round-off. The
 row therefore holds the fit and the cascade code to the transistors rather than an approximation of the circuit.
-Over the 20 mismatch samples at typical of {RUN}, the model's gain has a sigma of {SPREAD} dB (stretch row
+Over the 20 mismatch samples at typical of that sign-off run (Results), the model's gain has a sigma of 0.042 dB (stretch row
 model_gain_spread, at most 0.1667 dB). The twotone column is the bench's worst side in the same run.
 
 The model's IIP3 comes from the cubic term alone, carried to the output as the fundamental current is. The
@@ -310,7 +315,8 @@ a request, so it is left through both on. The reset is asynchronous and does not
 the range over which the kit's standard cells are characterised.
 
 The stock OpenROAD flow (scripts/flow.py, with the kit's platform in $FLOW_HOME) synthesises, places and routes
-it with CORNERS = slow fast on the 1.35 V and 1.65 V Liberty, a 5 % derate and a 100 MHz clock; the figures are the flow bench of {RUN}.
+it with CORNERS = slow fast on the 1.35 V and 1.65 V Liberty, a 5 % derate and a 100 MHz clock; the figures are the flow bench of the sign-off run
+in Results.
 
 | Figure | Slow, 1.35 V | Fast, 1.65 V |
 |---|---|---|
@@ -395,7 +401,7 @@ slow passives and -40 C (-9.7 dB); the core as built gives -12.9 dB there in the
 
 ## Planted faults
 
-| Fault | Patch | Configuration | Must fail | Caught in {RUN} by |
+| Fault | Patch | Configuration | Must fail | Caught in the sign-off runs of Results by |
 |---|---|---|---|---|
 | Replica base resistor left at one r_b instead of ten, drawn and written | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s11 | S11 -5.0 dB at slow_hot |
 | the same, second entry | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s21 | S21 10.1 dB at slow_hot |
@@ -409,7 +415,7 @@ slow passives and -40 C (-9.7 dB); the core as built gives -12.9 dB there in the
 The core (fagel_core) is drawn by layout/core.py, which `make gds` runs into build/gds/fagel_core.gds. It places
 the kit's fixed npn13G2 cell (6.7 x 7.11 um) from sg13g2_pr.gds and the kit's cmim, rppd, rhigh and ptap1 PCells,
 and draws the wiring as rectangles. The passive sizes are constants at the top of the script, one line a device.
-The core is 209,561 um2 with 3,699 fF of extracted wiring capacitance ({CORE_RUN}).
+The core is 209,561 um2 with 3,699 fF of extracted wiring capacitance (`signoff run signoff/core.toml` in the same .ci/run).
 
 ![layout](doc/layout.png)
 
@@ -495,4 +501,6 @@ The project needs these tools on the machine:
 | `make settling` | IIP3 against settling time on the extracted core, runs/iip3_settling.csv |
 | `make datasheet` | doc/datasheet.rst and its plots from runs/ (`make datasheet-twotone` first renews the two-tone spectrum) |
 
-The test command is `make test`, which .ci/run calls after setting up the venv. {CI_TIME}
+The test command is `make test`, which .ci/run calls after setting up the venv. .ci/run took 22 minutes on 8 cores
+in a clean clone on 2026-12-24 (147 minutes of CPU), most of it the three transients and the model's 24 runs on
+the extracted core.
