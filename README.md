@@ -37,7 +37,8 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`), gives 
 at each corner from the schematic, the extracted core and the model, with the pins, the operating conditions, the
 main curves and the long records. The table below is the short form, in both modes.
 
-Every figure in the table is from `signoff run signoff/fagel.toml` in the clean-clone .ci/run of 2026-12-24 ({CI_WINDOW}), on the core drawn by `make gds`: the whole circuit and board fixture with the extracted core at the
+Every figure in the table is from `signoff run signoff/fagel.toml` in the clean-clone .ci/run of 2026-12-24 (05:06
+to 05:26 UTC), on the core drawn by `make gds`: the whole circuit and board fixture with the extracted core at the
 four corners (runs/signoff_runs.csv, written by `make runs`, holds every bench run of it with its CPU time). The
 limits are those of the specification; the rows mu_iref_pin, s11_iref_pin, replica_pm, nf_match, s11_match,
 idd_mismatch, nf_low_gain, s11_low_gain, gain_step_mismatch, mode_change_settle, mode_change_vce_input,
@@ -501,6 +502,6 @@ The project needs these tools on the machine:
 | `make settling` | IIP3 against settling time on the extracted core, runs/iip3_settling.csv |
 | `make datasheet` | doc/datasheet.rst and its plots from runs/ (`make datasheet-twotone` first renews the two-tone spectrum) |
 
-The test command is `make test`, which .ci/run calls after setting up the venv. .ci/run took 22 minutes on 8 cores
-in a clean clone on 2026-12-24 (147 minutes of CPU), most of it the three transients and the model's 24 runs on
+The test command is `make test`, which .ci/run calls after setting up the venv. .ci/run took 21 minutes on 8 cores
+in a clean clone on 2026-12-24 (146 minutes of CPU), most of it the three transients and the model's 24 runs on
 the extracted core.
