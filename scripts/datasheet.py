@@ -508,12 +508,13 @@ IMPLIED_ROWS = {"function_typical": "function"}
 UNRECORDED_ROWS = {"model_gain_spread": "the model's gain under mismatch has no run in runs/ (the model records are "
                                         "made without mismatch)"}
 
-# rows of the low-gain mode, the mode change and the mode logic, which the README's results give until the
+# benches of the low-gain mode, the mode change and the mode logic, whose rows the README's results give until the
 # datasheet covers both modes
-LOW_GAIN_AND_LOGIC_ROWS = ("gain_step", "gain_step_mismatch", "mu_low_gain", "nf_low_gain", "s11_low_gain",
-                           "mode_change_typical", "mode_change", "mode_change_settle", "mode_change_vce_input",
-                           "mode_change_vb_droop", "logic_bench", "logic_checks", "logic_reset", "flow_setup_slow",
-                           "flow_setup_fast", "flow_hold_slow", "flow_hold_fast", "flow_drc")
+LOW_GAIN_AND_LOGIC_BENCHES = ("gainstep", "modechange", "logic", "reset", "flow")
+
+
+def low_gain_and_logic_rows(rows):
+    return [name for name, row in rows.items() if row["figure"].split(".")[0] in LOW_GAIN_AND_LOGIC_BENCHES]
 
 
 def results_table(runs, rows, corners):
@@ -523,7 +524,7 @@ def results_table(runs, rows, corners):
                 {key: value for key, value in rows[parent].items() if key not in ("name", "about")}:
             raise InputError(f"row {name} is no longer the {parent} row at fewer corners")
     shown = {name for figure in figures for name in figure.limit_rows} | {row[0] for row in MISMATCH_ROWS}
-    unshown = sorted(set(rows) - shown - set(UNRECORDED_ROWS) - set(IMPLIED_ROWS) - set(LOW_GAIN_AND_LOGIC_ROWS))
+    unshown = sorted(set(rows) - shown - set(UNRECORDED_ROWS) - set(IMPLIED_ROWS) - set(low_gain_and_logic_rows(rows)))
     if unshown:
         raise InputError(f"rows without a place in the datasheet: {', '.join(unshown)}")
 
@@ -915,7 +916,7 @@ switched by a mode logic on vccd. The core (input array, split cascode, bias, st
 is drawn, and every extracted figure below comes from its extraction inside the whole circuit and board fixture.
 
 This datasheet covers the high-gain mode, in which every row of the specification is judged. The rows of the
-low-gain mode, the mode change and the mode logic ({words(LOW_GAIN_AND_LOGIC_ROWS)}) are given in the README's
+low-gain mode, the mode change and the mode logic ({words(low_gain_and_logic_rows(rows))}) are given in the README's
 results from ``signoff run signoff/fagel.toml``, and the model's tables, the Touchstone files and the tables here do
 not yet cover them.
 
