@@ -17,10 +17,10 @@ set_load 0.01 [all_outputs]
 set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# gain_low enters the synchroniser and rst_n clears every flop, both asynchronous to clk.
+# gain_low and lin_high enter their synchronisers and rst_n clears every flop, all asynchronous to clk.
 # Each keeps half a period as its longest delay and has no hold check. The release of rst_n
-# needs no removal margin, because only the first synchroniser stage can change on the next edge.
-set async_inputs [get_ports {gain_low rst_n}]
+# needs no removal margin, because only the first synchroniser stages can change on the next edge.
+set async_inputs [get_ports {gain_low lin_high rst_n}]
 set_input_delay -clock clk 0.0 $async_inputs
 set_max_delay -ignore_clock_latency [expr {$clk_period / 2}] -from $async_inputs
 set_false_path -hold -from $async_inputs

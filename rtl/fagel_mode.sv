@@ -4,15 +4,20 @@ module fagel_mode #(
     input  logic clk,
     input  logic rst_n,
     input  logic gain_low,
+    input  logic lin_high,
     output logic en_b,
     output logic en_s,
-    output logic mode_ack
+    output logic mode_ack,
+    output logic lin_on,
+    output logic lin_ack
 );
 
     localparam int COUNT_WIDTH = (SETTLE_CYCLES > 1) ? $clog2(SETTLE_CYCLES) : 1;
 
     logic                   sync_first;
     logic                   request_low;
+    logic                   lin_first;
+    logic                   request_lin;
     logic [COUNT_WIDTH-1:0] settle_count;
     logic                   both_on;
     logic                   settled;
@@ -27,6 +32,17 @@ module fagel_mode #(
         end else begin
             sync_first  <= gain_low;
             request_low <= sync_first;
+        end
+    end
+
+    // lin_high synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lin_first   <= 1'b0;
+            request_lin <= 1'b0;
+        end else begin
+            lin_first   <= lin_high;
+            request_lin <= lin_first;
         end
     end
 
@@ -61,6 +77,19 @@ module fagel_mode #(
             mode_ack <= 1'b0;
         else
             mode_ack <= both_on ? mode_ack : en_s;
+    end
+
+    // linearity control
+    // The next state is taken from the state before the edge, so lin_on falls at the edge that makes en_s,
+    // where the low-gain request is already pending, and returns one edge after en_s is broken.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lin_on  <= 1'b0;
+            lin_ack <= 1'b0;
+        end else begin
+            lin_on  <= en_b & ~en_s & ~request_low & request_lin;
+            lin_ack <= lin_on;
+        end
     end
 
 endmodule

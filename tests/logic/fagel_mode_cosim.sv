@@ -8,9 +8,12 @@ module fagel_mode_cosim (
     input  logic clk,
     input  logic rst_n,
     input  logic gain_low,
+    input  logic lin_high,
     output logic en_b_n,
     output logic en_s,
-    output logic mode_ack
+    output logic mode_ack,
+    output logic lin_on,
+    output logic lin_ack
 );
 
     logic en_b;
@@ -19,9 +22,12 @@ module fagel_mode_cosim (
         .clk     (clk),
         .rst_n   (rst_n),
         .gain_low(gain_low),
+        .lin_high(lin_high),
         .en_b    (en_b),
         .en_s    (en_s),
-        .mode_ack(mode_ack)
+        .mode_ack(mode_ack),
+        .lin_on  (lin_on),
+        .lin_ack (lin_ack)
     );
 
     assign en_b_n = ~en_b;

@@ -10,9 +10,12 @@ module fagel_mode_reset;
     logic clk;
     logic rst_n;
     logic gain_low;
+    logic lin_high;
     logic en_b;
     logic en_s;
     logic mode_ack;
+    logic lin_on;
+    logic lin_ack;
     int   seed = 7411;
     int   unknown_outputs = 0;
     int   checks = 0;
@@ -21,9 +24,12 @@ module fagel_mode_reset;
         .clk     (clk),
         .rst_n   (rst_n),
         .gain_low(gain_low),
+        .lin_high(lin_high),
         .en_b    (en_b),
         .en_s    (en_s),
-        .mode_ack(mode_ack)
+        .mode_ack(mode_ack),
+        .lin_on  (lin_on),
+        .lin_ack (lin_ack)
     );
 
     function automatic int pick(input int low, input int high);
@@ -38,14 +44,14 @@ module fagel_mode_reset;
     endfunction
 
     task automatic check_outputs();
-        logic [2:0] outputs;
-        outputs = {en_b, en_s, mode_ack};
-        for (int bit_index = 0; bit_index < 3; bit_index++) begin
+        logic [4:0] outputs;
+        outputs = {en_b, en_s, mode_ack, lin_on, lin_ack};
+        for (int bit_index = 0; bit_index < 5; bit_index++) begin
             checks++;
             if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) begin
                 unknown_outputs++;
                 if (unknown_outputs <= 10)
-                    $display("%0t ps: unknown output {en_b, en_s, mode_ack} = %b", $time, outputs);
+                    $display("%0t ps: unknown output {en_b, en_s, mode_ack, lin_on, lin_ack} = %b", $time, outputs);
             end
         end
     endtask
@@ -63,6 +69,7 @@ module fagel_mode_reset;
             clk = 1'bx;
             rst_n = 1'bx;
             gain_low = 1'bx;
+            lin_high = 1'bx;
             #(pick(1000, 50000));
 
             // unknown or random inputs, reset held off
@@ -73,6 +80,7 @@ module fagel_mode_reset;
                     clk = scramble();
                     rst_n = (pick(0, 1) == 0) ? 1'bx : 1'b1;
                     gain_low = scramble();
+                    lin_high = scramble();
                     #(pick(100, 7000));
                 end
             end
@@ -81,19 +89,23 @@ module fagel_mode_reset;
             rst_n = 1'b0;
             clk = pick(0, 1);
             gain_low = pick(0, 1);
+            lin_high = pick(0, 1);
             #(PERIOD / 4) check_outputs();
             clk = 1'b0;
             repeat (RESET_CYCLES) begin
                 gain_low = pick(0, 1);
+                lin_high = pick(0, 1);
                 clock_cycle();
             end
 
-            // released, with the request moving
+            // released, with the requests moving
             #(pick(100, PERIOD / 4 - 100));
             rst_n = 1'b1;
             repeat (CHECK_CYCLES) begin
                 if (pick(0, 3) == 0)
                     gain_low = ~gain_low;
+                if (pick(0, 3) == 0)
+                    lin_high = ~lin_high;
                 clock_cycle();
             end
             #(PERIOD / 4);

@@ -304,10 +304,13 @@ Q holds at 1.8 GHz, and with a winding capacitance for their self-resonance.
 | Pin | Direction | Function |
 |---|---|---|
 | clk | input | the receiver's control clock, up to 100 MHz |
-| rst_n | input | asynchronous active-low reset, to the high-gain mode (en_b high, en_s low) |
+| rst_n | input | asynchronous active-low reset, to the high-gain mode (en_b high, en_s low) without linearity |
 | gain_low | input | asynchronous request for the low-gain mode, through a two-flop synchroniser |
+| lin_high | input | asynchronous request for the linearity mode, through its own two-flop synchroniser |
 | en_b, en_s | output | switch enables of groups B and S, through sg13g2_buf_2 on vccd |
 | mode_ack | output | the mode applied, one cycle after the outgoing group is switched off |
+| lin_on | output | gate of R2's bias switch and of the switched base-emitter MIM, high for the linearity mode (R2 off, MIM in) |
+| lin_ack | output | the linearity applied, lin_on one cycle later |
 
 A change enables the incoming group first and disables the outgoing one SETTLE_CYCLES = 4 cycles later (40 ns at
 100 MHz), once the incoming base has settled. A request that reverts while both groups are on does not restart
@@ -315,16 +318,25 @@ the count, and the state with both switched groups off, which only a power-up wi
 a request, so it is left through both on. The reset is asynchronous and does not wait for a clock: a reset in the low-gain mode switches S off and B on in the same edge, and A alone carries the array current until B's base has ramped, about 2.8 ns (design review, H2). The logic runs on vccd from the same supply as vcc, 1.35 to 1.65 V,
 the range over which the kit's standard cells are characterised.
 
+The linearity mode is applied only while the high-gain mode is applied alone. lin_on is set at the clock edge
+after the synchronised lin_high is seen high with en_b high, en_s low and no low-gain request pending, which is
+the third edge after the request. A change to the low-gain mode clears lin_on at the first edge of its sequence, the
+edge that switches S on, so the linearity mode never meets the low-gain mode (design review, M3 and M4). A linearity request
+that is still pending is applied again at the edge after S is switched off. lin_high has no effect while the
+low-gain mode or a sequence is in force, apart from being held in its synchroniser. Reset clears lin_on and
+lin_ack.
+
 The stock OpenROAD flow (scripts/flow.py, with the kit's platform in $FLOW_HOME) synthesises, places and routes
-it with CORNERS = slow fast on the 1.35 V and 1.65 V Liberty, a 5 % derate and a 100 MHz clock; the figures are the flow bench of the sign-off run
-in Results.
+the logic with CORNERS = slow fast on the 1.35 V and 1.65 V Liberty, a 5 % derate and a 100 MHz clock. lin_high
+is constrained as gain_low and rst_n are, and lin_on and lin_ack as the other outputs. The figures below are from
+`make flow` on the logic with the linearity control, on its routed database.
 
 | Figure | Slow, 1.35 V | Fast, 1.65 V |
 |---|---|---|
-| Setup slack | 4.655 ns | 4.840 ns |
-| Hold slack | 0.270 ns | 0.101 ns |
+| Setup slack | 4.488 ns | 4.762 ns |
+| Hold slack | 0.263 ns | 0.098 ns |
 | Routing DRC violations | 0 | |
-| Cells, area | 36 cells, 646 um2 | |
+| Cells, area | 45 cells, 869 um2 | |
 
 The flow's `make lvs` fails as installed, so the routed logic is not compared with its netlist (signoff/pending,
 logic_lvs); its routing DRC and its timing on the routed database are the checks that run.
