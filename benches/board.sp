@@ -1,24 +1,26 @@
 .include ../spice/fagel.sp
 
-.param lb=3.9n cext_iref=5p gain_low=0
+.param lb=3.9n cext_iref=5p gain_low=0 lin=0
 
 .subckt fagel_board p1 p2 vsup irefb
 
 xfixture p1 p2 vsup irefb rfin rfout vcc vccd iref gnde gndc gnds gndv fagel_fixture
 
 * vss shares the gndv downbond
-xdut rfin rfout vcc vccd iref en_b en_s gnde gndc gnds gndv gndv fagel
-xmode vccd en_b en_s gndv fagel_mode_settled
+xdut rfin rfout vcc vccd iref en_b en_s lin gnde gndc gnds gndv gndv fagel
+xmode vccd en_b en_s lin gndv fagel_mode_settled
 
 .ends fagel_board
 
 * the mode logic's output buffers, held where the logic settles: after reset en_b high and en_s low,
-* and in the low-gain mode the other way round
-.subckt fagel_mode_settled vccd en_b en_s vss
+* and in the low-gain mode the other way round; lin only in the high-gain mode, as the logic applies it
+.subckt fagel_mode_settled vccd en_b en_s lin vss
 xbufb en_b stateb vccd vss sg13g2_buf_2
 xbufs en_s states vccd vss sg13g2_buf_2
+xbuflin lin statelin vccd vss sg13g2_buf_2
 vstateb stateb vss dc {vdd * (1 - gain_low)}
 vstates states vss dc {vdd * gain_low}
+vstatelin statelin vss dc {vdd * lin * (1 - gain_low)}
 .ends fagel_mode_settled
 
 .subckt fagel_fixture p1 p2 vsup irefb rfin rfout vcc vccd iref gnde gndc gnds gndv

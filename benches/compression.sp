@@ -16,7 +16,7 @@ rsrc src p1 50
 rload out 0 50
 
 .save v(src) v(out)
-.save v(xboard.xdut.ec) v(xboard.xdut.xcore.c1) v(xboard.xdut.c2) v(xboard.xdut.xcore.ref)
+.save v(xboard.xdut.ec) v(xboard.xdut.xcore.c1) v(xboard.xdut.c2) v(xboard.xdut.ref)
 
 * 10 ps steps, since the gain is read from the fundamental alone and the harmonics need no deep floor
 * (with 2.5 ps the gain at -40 dBm moved by 0.008 dB at typical, for four times the cpu time)
@@ -33,7 +33,7 @@ tran 10p 100n 0 10p
 * every HBT: input array, cascode and replica
 let vce_input = v(xboard.xdut.xcore.c1) - v(xboard.xdut.ec)
 let vce_cascode = v(xboard.xdut.c2) - v(xboard.xdut.xcore.c1)
-let vce_replica = v(xboard.xdut.xcore.ref) - v(xboard.xdut.ec)
+let vce_replica = v(xboard.xdut.ref) - v(xboard.xdut.ec)
 meas tran vce_input_max max vce_input
 meas tran vce_cascode_max max vce_cascode
 meas tran vce_replica_max max vce_replica

@@ -6,11 +6,18 @@
 .param amp={sqrt(8 * 50 * 1e-3 * 10^(tone_dbm / 10))}
 
 * way_back=1 holds the low-gain request from reset and drops it at t_request, which is the way back to high gain
-.param way_back=0
-.param t_request={55.5n + 100n * way_back}
-.csparam t_stop={250n + 50n * way_back}
+* lin_request=1 raises lin_high at t_request instead, and the record runs 300 ns past it for the bias to settle
+* reset_low=1 holds the low-gain request from reset and asserts rst_n again at t_request, a reset from low gain
+.param way_back=0 lin_request=0 reset_low=0
+.param held_low={max(way_back, reset_low)}
+.param t_request={55.5n + 100n * held_low}
+.csparam t_stop={250n + 50n * held_low + 110n * lin_request}
+.csparam gain_change={1 - lin_request - reset_low}
+.csparam pick_gain={1 - lin_request - reset_low}
+.csparam pick_lin={lin_request}
+.csparam pick_reset={reset_low}
 
-xboard p1 out vsup irefb clkb rst_nb gain_lowb mode_ackb fagel_board_logic
+xboard p1 out vsup irefb clkb rst_nb gain_lowb lin_highb mode_ackb lin_ackb fagel_board_logic
 
 * the reference is a mirror from the supply, so its current collapses as its headroom goes
 vsup vsup 0 dc {vdd}
@@ -21,21 +28,24 @@ biref vsup irefb i = {iref} * tanh(max(v(vsup, irefb), 0) / 50m)
 * so the synchroniser waits its longest
 vclk clk 0 pulse(0 {vdd} 5n 300p 300p 4.7n 10n)
 rclk clk clkb 50
-vrst rst_n 0 pwl(0 0 20n 0 20.3n {vdd})
+vrst rst_n 0 pwl(0 0 20n 0 20.3n {vdd} {t_request} {vdd} {t_request + 300p} {vdd * (1 - reset_low)})
 rrst rst_n rst_nb 50
-vgain gain_low 0 pwl(0 {vdd * way_back} {t_request} {vdd * way_back} {t_request + 300p} {vdd * (1 - way_back)})
+vgain gain_low 0 pwl(0 {vdd * held_low} {t_request} {vdd * held_low} {t_request + 300p} {vdd * (reset_low + (1 - way_back - reset_low) * (1 - lin_request))})
 rgain gain_low gain_lowb 50
+vlin lin_high 0 pwl(0 0 {t_request} 0 {t_request + 300p} {vdd * lin_request})
+rlin lin_high lin_highb 50
 
-* mode_ack's board trace and receiver
+* mode_ack's and lin_ack's board traces and receivers
 cack mode_ackb 0 2p
+clinack lin_ackb 0 2p
 
 * tone from the operating point on
 vtone src 0 dc 0 sin(0 {amp} 1.8g 0)
 rsrc src p1 50
 rload out 0 50
 
-.save v(src) v(out) v(xboard.gain_low) v(xboard.xmode.half)
-.save v(xboard.en_b) v(xboard.en_s) v(xboard.mode_ack)
+.save v(src) v(out) v(xboard.gain_low) v(xboard.lin_high) v(xboard.rst_n) v(xboard.xmode.half)
+.save v(xboard.en_b) v(xboard.en_s) v(xboard.mode_ack) v(xboard.lin) v(xboard.lin_ack)
 .save v(xboard.xdut.ec) v(xboard.xdut.xcore.c1) v(xboard.xdut.xcore.vb)
 
 .options klu
@@ -57,15 +67,26 @@ end
 * the rtl starts at the first time step and, with rst_n already low, takes the reset at the first clock edge
 tran 10p $&t_stop 0 10p
 
-* the request at the gain_low pad, and the logic's last edges after it, all at half of vccd
-meas tran t_request when v(xboard.gain_low)=v(xboard.xmode.half) cross=1
-meas tran t_en_s when v(xboard.en_s)=v(xboard.xmode.half) cross=last
-meas tran t_en_b when v(xboard.en_b)=v(xboard.xmode.half) cross=last
-meas tran t_mode_ack when v(xboard.mode_ack)=v(xboard.xmode.half) cross=last
-let en_s_ns = 1e9 * (t_en_s - t_request)
-let en_b_ns = 1e9 * (t_en_b - t_request)
-let mode_ack_ns = 1e9 * (t_mode_ack - t_request)
-print en_s_ns en_b_ns mode_ack_ns
+* the request at its pad, and the logic's last edges after it, all at half of vccd
+* rst_n counts from 40 ns on, after its release from the first reset
+let request = pick_gain * v(xboard.gain_low) + pick_lin * v(xboard.lin_high) + pick_reset * (2 * v(xboard.xmode.half) - v(xboard.rst_n)) * (time gt 40n)
+meas tran t_request when request=v(xboard.xmode.half) cross=last
+if gain_change > 0.5
+  meas tran t_en_s when v(xboard.en_s)=v(xboard.xmode.half) cross=last
+  meas tran t_en_b when v(xboard.en_b)=v(xboard.xmode.half) cross=last
+  meas tran t_mode_ack when v(xboard.mode_ack)=v(xboard.xmode.half) cross=last
+  let en_s_ns = 1e9 * (t_en_s - t_request)
+  let en_b_ns = 1e9 * (t_en_b - t_request)
+  let mode_ack_ns = 1e9 * (t_mode_ack - t_request)
+  print en_s_ns en_b_ns mode_ack_ns
+end
+if pick_lin > 0.5
+  meas tran t_lin when v(xboard.lin)=v(xboard.xmode.half) cross=last
+  meas tran t_lin_ack when v(xboard.lin_ack)=v(xboard.xmode.half) cross=last
+  let lin_ns = 1e9 * (t_lin - t_request)
+  let lin_ack_ns = 1e9 * (t_lin_ack - t_request)
+  print lin_ns lin_ack_ns
+end
 
 * the switch drives before the request, held from the operating point
 meas tran en_b_min_before_v min v(xboard.en_b) to=$&t_request
@@ -84,8 +105,8 @@ let vb_fall_v = vb_before - vb_low
 let vb_droop_v = max(vb_rise_v, vb_fall_v)
 print vb_rise_v vb_fall_v vb_droop_v
 
-linearize v(src) v(out) v(xboard.gain_low)
-wrdata modechange.dat v(src) v(out) v(xboard.gain_low)
+linearize v(src) v(out) request
+wrdata modechange.dat v(src) v(out) request
 
 * cpu time for the bench budget
 rusage time

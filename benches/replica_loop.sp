@@ -14,14 +14,15 @@ rloadc p2c 0 50
 * open loop, the same cells wired as fagel_board, fagel, fagel_core and fagel_bias, on the schematic
 * these lines must follow those four cells, and the closed loop's operating point printed beside this one's shows it
 xfixture p1 p2 vsup irefb rfin rfout vcc vccd iref gnde gndc gnds gndv fagel_fixture
-xmode vccd en_b en_s gndv fagel_mode_settled
+xmode vccd en_b en_s lin gndv fagel_mode_settled
 xswitch vcc vccd en_b en_s feedb feeds vbb vbs gndc gndv fagel_steer
+xbiasswitch lin ref chain2 ec gndv fagel_bias_switch
 xstraps rfin rfinc ec e gndcc gndc gndsc gnds fagel_straps
 xperiphery rfout vcc gnde gndv gndv e c2 fagel_periphery
-xinput rfinc b c1 ec gndv fagel_input
+xinput rfinc b c1 ec lin gndv fagel_input
 xcascode c1 c2 cs vb vbb vbs gndv fagel_cascode
 xfeed iref ref b ec gndv fagel_bias_feed
-xreplica collector ref ec gndv fagel_replica
+xreplica collector ref chain2 ec gndv fagel_replica
 xcbias vcc feedb feeds vb vbb vbs gndcc gndv fagel_cbias
 xsteer vcc cs gndsc gndv fagel_steer_node
 xdecap vcc gndv fagel_decap
@@ -42,7 +43,7 @@ let replica_open_ma = 1000 * i(vinject)
 let supply_open_ma = -1000 * i(vsup)
 let supply_closed_ma = -1000 * i(vsupc)
 let ref_open_v = v(ref)
-let ref_closed_v = v(xclosed.xdut.xcore.ref)
+let ref_closed_v = v(xclosed.xdut.ref)
 print replica_open_ma supply_open_ma supply_closed_ma ref_open_v ref_closed_v
 
 * voltage injection

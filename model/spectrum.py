@@ -47,9 +47,9 @@ IM3_UPPER = (-1, 2)
 
 SINGLE_TONE_HARMONICS = (1, 2, 3)
 
-# mode change: the record holds the gain_low pad beside the tone
+# mode change: the record holds the requesting pad (gain_low, lin_high, or rst_n inverted) beside the tone
 MODE_CHANGE_RECORD = "modechange.dat"
-REQUEST_COLUMN = "v(xboard.gain_low)"
+REQUEST_COLUMN = "request"
 MIN_REQUEST_SWING_V = 0.5
 # 36 cycles are 20 ns, two periods of the logic's 100 MHz clock, whose 18th harmonic lies on the tone:
 # every window and every half of one then holds the same clock edges

@@ -3,13 +3,15 @@
 .include fagel_core.sp
 .include fagel_load.sp
 .include fagel_steer.sp
+.include fagel_bias_switch.sp
 
-.subckt fagel rfin rfout vcc vccd iref en_b en_s gnde gndc gnds gndv vss
+.subckt fagel rfin rfout vcc vccd iref en_b en_s lin gnde gndc gnds gndv vss
 
-xcore rfinc ec c2 vcc iref gndcc vss feedb feeds vbb vbs gndsc fagel_core
+xcore rfinc ec c2 vcc iref gndcc vss feedb feeds vbb vbs gndsc ref chain2 lin fagel_core
 xstraps rfin rfinc ec e gndcc gndc gndsc gnds fagel_straps
 xperiphery rfout vcc gnde gndv vss e c2 fagel_periphery
 xswitch vcc vccd en_b en_s feedb feeds vbb vbs gndc vss fagel_steer
+xbiasswitch lin ref chain2 ec vss fagel_bias_switch
 
 .ends fagel
 

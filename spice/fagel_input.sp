@@ -1,4 +1,4 @@
-.subckt fagel_input in b c e vss
+.subckt fagel_input in b c e lin vss
 
 * dc block, 7 pF
 * top plate on b, so the bottom plate's substrate capacitance hangs on the pad side
@@ -9,6 +9,13 @@ xcdc b in cap_cmim w=68.5u l=68.5u
 * it lowers the array's fT so LE grows well past the downbond, and a MIM moves less over the corners than the hbts
 * 0.8 pF balances s11 between the high-gain mode at slow_hot and the low-gain mode at fast_cold
 xcbe b e cap_cmim w=23.2u l=23.2u
+
+* switched base-emitter capacitance, 0.75 pF, in only in the linearity mode
+* the raised current lowers the array's input capacitance share of fT, and this puts the effective fT back
+* the switch's gate is fed through 20 kohm so that it follows the rf on its source and drain
+xcbesw b besw cap_cmim w=22.4u l=22.4u
+xnbesw besw gate e vss sg13_lv_nmos w=240u l=0.13u ng=48
+xrgate lin gate vss rhigh w=1u l=14u b=0
 
 * input array, 210 units of Nx=1 at 64 uA (1.02 mA/um2)
 * j_opt is 26 uA (0.42 mA/um2, nfmin 0.217 dB), and 64 uA sits 0.015 dB up the flat floor

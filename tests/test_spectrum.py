@@ -508,7 +508,7 @@ PIN_VOLTS = 1.5
 
 
 def mode_change_record(directory, step_db=12.0, tau=4e-9, rising=True, start=0.0, stop=MODE_STOP,
-                       request=REQUEST, edges=None, header="time v(src) v(out) v(xboard.gain_low)"):
+                       request=REQUEST, edges=None, header="time v(src) v(out) request"):
     time = start + MODE_STEP * np.arange(int(round((stop - start) / MODE_STEP)) + 1)
     amplitude = amplitude_for(-35.0)
     source = tones(time, [(F1, amplitude, 0.5)])
@@ -618,7 +618,7 @@ def test_mode_change_without_request_column(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(["time v(src) v(out)"] + [line.rsplit(maxsplit=1)[0] for line in lines[1:]]) + "\n")
 
-    with pytest.raises(RecordError, match="lacks v\\(xboard.gain_low\\)"):
+    with pytest.raises(RecordError, match="lacks request"):
         measure_mode_change(tmp_path)
 
 
