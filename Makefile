@@ -81,10 +81,14 @@ clean:
 
 # the strap estimate is remade with the gds, and the sign-off compares it with the committed copies
 # the kit's via PCell writes a fixed file name in TMPDIR, so each build keeps its own
+KLAYOUT_RUN = TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON)
+LEAF_CELLS := steer load bias_switch
+
 gds:
 	@mkdir -p build/tmp
-	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT_PYTHON) layout/core.py build/gds/fagel_core.gds
+	$(KLAYOUT_RUN) layout/core.py build/gds/fagel_core.gds
 	$(PYTHON) scripts/straps.py build/gds/fagel_core.straps.csv build/gds/straps.csv build/gds/straps.sp
+	for cell in $(LEAF_CELLS); do $(KLAYOUT_RUN) layout/$$cell.py build/gds/fagel_$$cell.gds || exit 1; done
 
 straps: gds
 	cp build/gds/straps.csv runs/straps.csv
@@ -92,6 +96,7 @@ straps: gds
 
 png: gds
 	klayout -zz -r layout/png.py -rd gds=build/gds/fagel_core.gds -rd png=doc/layout.png
+	for cell in $(LEAF_CELLS); do klayout -zz -r layout/png.py -rd gds=build/gds/fagel_$$cell.gds -rd png=doc/layout_$$cell.png || exit 1; done
 
 .PHONY: logic reset flow
 

@@ -466,6 +466,73 @@ base-emitter MIM. The extraction in the run above gives the following capacitanc
 | ref | 3 fF |
 | others | 2 fF |
 
+### Drawn switch cells and output network
+
+The gain-step switch cell (fagel_steer), the output network (fagel_load) and the linearity mode's switch cell
+(fagel_bias_switch) are drawn by layout/steer.py, layout/load.py and layout/bias_switch.py, which `make gds` runs
+beside the core into build/gds/CELL.gds. Each script reads its device sizes from the cell's schematic in spice/,
+so no size is written twice, and places the kit's nmos, pmos, rppd, cmim, ntap1 and ptap1 PCells with the wiring
+drawn as rectangles. layout/draw.py holds the parts that the three share: the schematic reader, the cut arrays and
+the device rows. Each cell has its own configuration (signoff/steer.toml, signoff/load.toml,
+signoff/bias_switch.toml) that simulates its extraction inside the whole circuit, with the core and the other
+blocks from their schematics. signoff/fagel.toml simulates fagel_steer and fagel_load from their extractions
+beside the extracted core. fagel_bias_switch is not yet used by the top cell.
+
+Every MOS finger has its source and drain strips doubled on Metal2 with Via1 along the whole finger. Sources rise
+to a bus on one side of the device and drains fall to a bus on the other. The gate fingers meet on a poly bar
+under a Metal1 gate bar.
+
+| Cell | Placement |
+|---|---|
+| fagel_steer | the switch of group B in a row below the middle and the switch of S mirrored above it, each row from left to right the gate inverter's NMOS and PMOS, the 10 um base pull-down and the 100 um feed PMOS; the two rows share their source buses in the middle, vss over the inverters' NMOS with the substrate tie, vccd over their PMOS with its well tie, gndc over the pull-downs, and vcc over the feed PMOS pair with its well tie, stacked to TopMetal2; feedb and feeds leave on Metal2-to-TopMetal2 buses along the outer edges, vbb and vbs on Metal2-to-TopMetal1 buses beside them |
+| fagel_load | the 34 x 34 um output capacitor with c on a 5 um TopMetal1 bar along its left edge and out on a 5 um Metal5 bar along its right edge; the de-Q resistor leaves the c bar straight to the vcc pad, and the bleed leaves the out bar straight to the gndv pad; a ptap1 strip on vss under the cell gives the resistors' body terminal |
+| fagel_bias_switch | the pull-down NMOS (source e) and the chain PMOS (source ref, its well tied to ref beside the source bus) side by side, their drains on one top bus below them and both gates on lin, with the substrate tie on vss at the left |
+
+Substrate ties are on vss alone, so gndc, gndv and e never touch the substrate, and each NWell is tied to the net
+of its PMOS bulk (vcc, vccd or ref).
+
+The pictures are made by `make png`.
+
+![fagel_steer](doc/layout_steer.png)
+![fagel_load](doc/layout_load.png)
+![fagel_bias_switch](doc/layout_bias_switch.png)
+
+The figures below are from `signoff run signoff/steer.toml -j 2`, `signoff run signoff/load.toml -j 2` and
+`signoff run signoff/bias_switch.toml -j 2 --only drc,lvs,pex` on the GDS that `make gds` builds. Their rows
+simulate the extracted cell with the core from its schematic.
+
+| Cell | Size | Area | Extracted wiring capacitance | DRC | LVS |
+|---|---|---|---|---|---|
+| fagel_steer | 22.26 x 19.80 um | 440.7 um2 | 109.7 fF | no violation | 8 devices and 10 ports match |
+| fagel_load | 59.46 x 37.63 um | 2,237.5 um2 | 38.6 fF | no violation | 3 devices and 5 ports match |
+| fagel_bias_switch | 6.87 x 9.90 um | 68.0 um2 | 8.0 fF | no violation | 2 devices and 5 ports match |
+
+| Row | Figure | typical | slow_hot | slow_cold | fast_cold | Limit |
+|---|---|---|---|---|---|---|
+| gain_step_steer | gain step at 1.8 GHz | 11.82 dB | 11.55 dB | 11.88 dB | 12.22 dB | 11 to 13 dB |
+| s21_load | S21 at 1.8 GHz | 18.91 dB | 17.62 dB | 19.49 dB | 20.03 dB | at least 12 dB |
+
+The steer run took 56 s of CPU (28 s on two workers) and the load run 35 s (19 s), measured with `time`
+around the commands above. DRC and LVS of fagel_bias_switch (`--only drc,lvs`) took 17 s of CPU.
+
+signoff/bias_switch.toml holds DRC and LVS only, since its row comes with the linearity mode's operating-point
+bench. Until that row is written, a whole run of it fails on its spec check.
+
+Inside the whole circuit with the extracted core, the drawn cells leave the figures at typical almost as they
+were (`signoff sim signoff/fagel.toml gainstep --corner typical -j 2` and the same for sparam, before and after
+fagel_steer and fagel_load got their layout in signoff/fagel.toml).
+
+| Figure at typical | Schematic switch cell and load | Drawn switch cell and load |
+|---|---|---|
+| Gain step | 11.852 dB | 11.857 dB |
+| Gain step under mismatch (10 samples) | 11.735 to 11.947 dB | 11.741 to 11.952 dB |
+| S21, low-gain mode | 6.336 dB | 6.330 dB |
+| Feed drop mismatch, vb against vbs | -0.034 mV | -0.034 mV |
+| S21 | 18.188 dB | 18.187 dB |
+| S11 | -13.789 dB | -13.796 dB |
+| mu, 10 MHz to 20 GHz | 1.167 | 1.176 |
+| NF - NFmin | 0.0717 dB | 0.0717 dB |
+
 ## Tools
 
 The project needs these tools on the machine:
