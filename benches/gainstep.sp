@@ -1,4 +1,4 @@
-* fagel gainstep: S21 in both modes, and NF, S11 and mu in the low-gain mode
+* fagel gainstep: S21 in both modes and in the linearity mode, and NF, S11 and mu in the low-gain mode
 .include board.sp
 
 .param iref=1.34m
@@ -71,6 +71,19 @@ let s21_high_db = db(s_2_1[10])
 let s11_high_db = vecmax(db(s_1_1))
 let step_db = s21_high_db - sp1.s21_low_db
 print s21_high_db s11_high_db step_db
+
+* linearity mode, high gain at the raised current; its step to the low-gain mode is recorded, not held to the row
+alterparam lin = 1
+reset
+op
+alter rsrc = 1e12
+alter rload = 1e12
+alter rswp1 = 1e-3
+alter rswp2 = 1e-3
+sp lin 21 1.75g 1.85g
+let s21_lin_db = db(s_2_1[10])
+let step_lin_db = s21_lin_db - sp1.s21_low_db
+print s21_lin_db step_lin_db
 
 * cpu time for the bench budget
 rusage time

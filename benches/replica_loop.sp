@@ -19,7 +19,7 @@ xswitch vcc vccd en_b en_s feedb feeds vbb vbs gndc gndv fagel_steer
 xbiasswitch lin ref chain2 ec gndv fagel_bias_switch
 xstraps rfin rfinc ec e gndcc gndc gndsc gnds fagel_straps
 xperiphery rfout vcc gnde gndv gndv e c2 fagel_periphery
-xinput rfinc b c1 ec lin gndv fagel_input
+xinput rfinc b c1 ec lin vcc gndv fagel_input
 xcascode c1 c2 cs vb vbb vbs gndv fagel_cascode
 xfeed iref ref b ec gndv fagel_bias_feed
 xreplica collector ref chain2 ec gndv fagel_replica

@@ -15,7 +15,7 @@ FOLDER = ROOT / "build" / "crossings"
 OUTPUT = ROOT / "runs" / "crossings.csv"
 WORKERS = 3
 
-SHORT_BENCHES = ["noise", "sparam", "replica_loop", "gainstep"]
+SHORT_BENCHES = ["noise", "sparam", "replica_loop", "gainstep", "linop"]
 
 # name, process, res, cap, hbt, vdd, temp, benches
 # the mos corner follows the hbts; the only mos devices are the switch cell and the logic's output buffers

@@ -11,16 +11,17 @@ xreplica ref ref chain2 e vss fagel_replica
 
 * pin isolation, 100 ohm, and a damped pin bypass, 20 ohm and 5 pF
 * the bypass holds the pin's board capacitance away from LE, which the replica bypass would otherwise load
-* the isolation and r_b share the iref compliance, 0.25 V at slow_cold
-xriso iref ref vss rppd w=6.6u l=1u b=0
+* the isolation and r_b share the iref compliance, which the linearity mode's base current binds at slow_hot
+xriso iref ref vss rppd w=3.3u l=1u b=0
 xrpin iref pinb vss rppd w=10u l=0.5u b=0
 xcpin pinb vss cap_cmim w=57u l=57u
 
 * replica bypass, 20 pF to e so the replica carries no rf
 xcbyp ref e cap_cmim w=115u l=115u
 
-* r_b, 4.3 kohm
-xrb ref b vss rhigh w=3u l=9u b=0
+* r_b, 3.2 kohm
+* the linearity mode's base current drops across it, and at slow_hot 4.3 kohm left the reference 0.13 V
+xrb ref b vss rhigh w=3u l=6.75u b=0
 
 .ends fagel_bias_feed
 
@@ -31,22 +32,22 @@ xrb ref b vss rhigh w=3u l=9u b=0
 .subckt fagel_replica c top1 top2 e vss
 
 * R1's chain, 17.5 r_b
-xrone1 top1 rone1 vss rhigh w=3u l=26.47u b=0
-xrone2 rone1 rone2 vss rhigh w=3u l=26.47u b=0
-xrone3 rone2 rone3 vss rhigh w=3u l=26.47u b=0
-xrone4 rone3 rone4 vss rhigh w=3u l=26.47u b=0
-xrone5 rone4 rone5 vss rhigh w=3u l=26.47u b=0
-xrone6 rone5 rbase1 vss rhigh w=3u l=26.47u b=0
+xrone1 top1 rone1 vss rhigh w=3u l=19.91u b=0
+xrone2 rone1 rone2 vss rhigh w=3u l=19.91u b=0
+xrone3 rone2 rone3 vss rhigh w=3u l=19.91u b=0
+xrone4 rone3 rone4 vss rhigh w=3u l=19.91u b=0
+xrone5 rone4 rone5 vss rhigh w=3u l=19.91u b=0
+xrone6 rone5 rbase1 vss rhigh w=3u l=19.91u b=0
 
 * R2's chain, 23.3 r_b
-xrtwo1 top2 rtwo1 vss rhigh w=3u l=26.47u b=0
-xrtwo2 rtwo1 rtwo2 vss rhigh w=3u l=26.47u b=0
-xrtwo3 rtwo2 rtwo3 vss rhigh w=3u l=26.47u b=0
-xrtwo4 rtwo3 rtwo4 vss rhigh w=3u l=26.47u b=0
-xrtwo5 rtwo4 rtwo5 vss rhigh w=3u l=26.47u b=0
-xrtwo6 rtwo5 rtwo6 vss rhigh w=3u l=26.47u b=0
-xrtwo7 rtwo6 rtwo7 vss rhigh w=3u l=26.47u b=0
-xrtwo8 rtwo7 rbase2 vss rhigh w=3u l=26.47u b=0
+xrtwo1 top2 rtwo1 vss rhigh w=3u l=19.91u b=0
+xrtwo2 rtwo1 rtwo2 vss rhigh w=3u l=19.91u b=0
+xrtwo3 rtwo2 rtwo3 vss rhigh w=3u l=19.91u b=0
+xrtwo4 rtwo3 rtwo4 vss rhigh w=3u l=19.91u b=0
+xrtwo5 rtwo4 rtwo5 vss rhigh w=3u l=19.91u b=0
+xrtwo6 rtwo5 rtwo6 vss rhigh w=3u l=19.91u b=0
+xrtwo7 rtwo6 rtwo7 vss rhigh w=3u l=19.91u b=0
+xrtwo8 rtwo7 rbase2 vss rhigh w=3u l=19.91u b=0
 
 * R1, 12 units at the array's density
 xq1 c rbase1 e vss npn13G2 Nx=1 selft=0

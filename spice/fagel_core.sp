@@ -7,7 +7,7 @@
 
 .subckt fagel_core rfin e c2 vcc iref gndc vss feedb feeds vbb vbs gnds ref chain2 lin
 
-xinput rfin b c1 e lin vss fagel_input
+xinput rfin b c1 e lin vcc vss fagel_input
 xcascode c1 c2 cs vb vbb vbs vss fagel_cascode
 xbias iref ref b e chain2 vss fagel_bias
 xcbias vcc feedb feeds vb vbb vbs gndc vss fagel_cbias

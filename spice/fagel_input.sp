@@ -1,21 +1,25 @@
-.subckt fagel_input in b c e lin vss
+.subckt fagel_input in b c e lin vcc vss
 
-* dc block, 7 pF
+* dc block, 14 pF
 * top plate on b, so the bottom plate's substrate capacitance hangs on the pad side
-* 7 pF with LB at 3.9 nH gave the best s11 over the corners and modes on the extracted core, 5 pF 0.25 dB less
-xcdc b in cap_cmim w=68.5u l=68.5u
+* its 280 ohm at the 40 MHz tone spacing, with r_b, is the base's impedance to the second-order products, and the
+* 7 pF of the gain step gave 0.5 dB less IIP3 in the linearity mode; LB comes down to 3.4 nH with it
+xcdc b in cap_cmim w=97u l=97u
 
-* added base-emitter capacitance, 0.8 pF
+* added base-emitter capacitance, 0.75 pF
 * it lowers the array's fT so LE grows well past the downbond, and a MIM moves less over the corners than the hbts
-* 0.8 pF balances s11 between the high-gain mode at slow_hot and the low-gain mode at fast_cold
-xcbe b e cap_cmim w=23.2u l=23.2u
+* 0.75 pF with the switch below off gives the 0.8 pF of the gain step's tuning
+xcbe b e cap_cmim w=22.4u l=22.4u
 
 * switched base-emitter capacitance, 0.75 pF, in only in the linearity mode
-* the raised current lowers the array's input capacitance share of fT, and this puts the effective fT back
-* the switch's gate is fed through 20 kohm so that it follows the rf on its source and drain
+* the raised current lifts the array's fT, and this puts the effective fT back
+* the switch's drain junction hangs on b through the MIM when it is off, so the switch is no wider than the
+* linearity mode's noise needs, and its drain sits reverse biased from vcc through 52 kohm
+* the gate is fed through 20 kohm so that it follows the rf on the source and drain
 xcbesw b besw cap_cmim w=22.4u l=22.4u
-xnbesw besw gate e vss sg13_lv_nmos w=240u l=0.13u ng=48
+xnbesw besw gate e vss sg13_lv_nmos w=160u l=0.13u ng=32
 xrgate lin gate vss rhigh w=1u l=14u b=0
+xrbias vcc besw vss rhigh w=1u l=35u b=0
 
 * input array, 210 units of Nx=1 at 64 uA (1.02 mA/um2)
 * j_opt is 26 uA (0.42 mA/um2, nfmin 0.217 dB), and 64 uA sits 0.015 dB up the flat floor
