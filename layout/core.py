@@ -5,6 +5,7 @@ import sys
 # passives, (w, l) in um as in the schematic
 CDC = (68.5, 68.5)  # xinput.xcdc
 CBE = (23.2, 23.2)  # xinput.xcbe
+CBESW = (22.4, 22.4)  # xinput.xcbesw
 CPIN = (57.0, 57.0)  # xbias.xfeed.xcpin
 CBYP_REF = (115.0, 115.0)  # xbias.xfeed.xcbyp
 CBYP_A = (43.8, 43.8)  # xcbias.xcbypa
@@ -15,15 +16,19 @@ CBYP_VCC = (115.0, 115.0)  # xdecap.xcbyp
 RBASE_A = (22.9, 0.5)  # xcascode.xrbasea
 RBASE_B = (57.1, 0.5)  # xcascode.xrbaseb
 RBASE_S = (57.1, 0.5)  # xcascode.xrbases
-RISO = (3.3, 1.0)  # xbias.xfeed.xriso
+RISO = (6.6, 1.0)  # xbias.xfeed.xriso
 RPIN = (10.0, 0.5)  # xbias.xfeed.xrpin
 RB = (3.0, 9.0)  # xbias.xfeed.xrb
-RREF = (3.0, 9.0)  # xbias.xreplica.xrref1 to xrref10
+RCHAIN = (3.0, 26.47)  # xbias.xreplica.xrone1 to xrone6 and xrtwo1 to xrtwo8
+RGATE = (1.0, 14.0)  # xinput.xrgate
 RFEED_A = (4.0, 14.95)  # xcbias.xrfeeda
 RFEED_B = (4.0, 5.55)  # xcbias.xrfeedb
 RFEED_S = (4.0, 5.55)  # xcbias.xrfeeds
 RFEED_CS = (30.0, 2.1)  # xsteer.xrfeed
 RDAMP = (20.0, 0.5)  # xdecap.xrdamp
+
+# base-emitter switch, xinput.xnbesw: total width and length in um, fingers
+NBESW = (240.0, 0.13, 48)
 
 BYPASS = {"A": CBYP_A, "B": CBYP_B, "S": CBYP_S}
 BASE_RESISTOR = {"A": RBASE_A, "B": RBASE_B, "S": RBASE_S}
@@ -46,6 +51,10 @@ TOP_ROW = ROW_CASCODE + CASCODE_ROWS
 # replica units, one in each column, point-symmetric about the centre unit
 REPLICAS = [(0, 0), (0, 11), (1, 2), (1, 13), (2, 4), (2, 15), (3, 6), (3, 17), (4, 8), (4, 19), (5, 10)]
 REPLICAS += [(10 - r, 20 - c) for r, c in REPLICAS[:-1]]
+# replica groups by rows, R1 always on and R2 switched
+REPLICA_ROWS = {"R1": [0, 2, 4, 6, 8, 10], "R2": [1, 3, 5, 7, 9]}
+# left ends of the groups' base rows, at their buses down to the chains
+RBASE_X = {"R1": -18.0, "R2": -15.8}
 B_COLS = [4, 10, 16]
 E_COLS = [2, 6, 14, 18]
 # input base row, from the unit centre
@@ -85,10 +94,32 @@ C2_STRAP = (TOP_ROW * PY - 2.3, TOP_ROW * PY + 2.2)
 CS_STRAP = (INPUT_ROWS * PY - 5.2, INPUT_ROWS * PY + 1.8)
 # top of the base-emitter capacitor, which grows downwards from there
 CBE_TOP = -16.7
+# switched base-emitter capacitor and its nmos, right of the fixed capacitor
+SWITCH_GAP = 4.4
+# top of the nmos's source bar, clear of the dummy row's Metal1
+SOURCE_TOP = -11.6
+LIN_X = 150.0
+
+# replica chains in two tiers of seven, R2 in the even and R1 in the odd columns so both share a centroid;
+# segments in series from the top of each chain, as (tier, column), tier 0 the upper
+CHAIN_ONE = [(0, 1), (0, 3), (0, 5), (1, 5), (1, 3), (1, 1)]
+CHAIN_TWO = [(0, 0), (0, 2), (0, 4), (0, 6), (1, 6), (1, 4), (1, 2), (1, 0)]
+CHAIN_COLS = 7
+CHAIN_X, CHAIN_PITCH = -9.0, 5.0
+# top bar of the upper tier, channel between the tiers
+CHAIN_TOP = -60.0
+CHAIN_GAP = 7.0
+# ref track above the bank, r_b right of the upper tier
+REF_TRACK = (-56.41, -55.61)
+RB_Y = -55.0
+# chain2 and ref down the left of the bank
+CHAIN2_X = -12.0
+REF_X = -13.5
 # widths of the steer bypass's top-plate bar, left of its strips, and its gnds bar, right of them
 CS_BAR = 10.0
 GNDS_BAR = 12.0
 
+POLY, CONT = (5, 0), (6, 0)
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 LAYER = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0)}
 CUT = {"M1": ((19, 0), 0.19, 0.29, 0.06), "M2": ((29, 0), 0.19, 0.29, 0.06), "M3": ((49, 0), 0.19, 0.29, 0.06),
@@ -128,6 +159,39 @@ def centroid_offset(group):
     places = group_places(group)
     x0, y0 = array_centre()
     return sum(x for x, _ in places) / len(places) - x0, sum(y for _, y in places) / len(places) - y0
+
+
+def replica_places(group):
+    return [(col * PX, row * PY) for row, col in REPLICAS if row in REPLICA_ROWS[group]]
+
+
+def replica_offset(group):
+    places = replica_places(group)
+    x0, y0 = CENTRE * PX, (INPUT_ROWS - 1) / 2 * PY
+    return sum(x for x, _ in places) / len(places) - x0, sum(y for _, y in places) / len(places) - y0
+
+
+def chain_x(col):
+    return CHAIN_X + col * CHAIN_PITCH
+
+
+# top and bottom bars of each tier's segments
+def tier_bars(tier):
+    high = CHAIN_TOP - tier * (RCHAIN[1] + 0.82 + CHAIN_GAP)
+    return high - RCHAIN[1] - 0.82, high
+
+
+# sides at which each segment is entered and left; the lower tier is entered from the channel above it
+def chain_sides(chain):
+    sides = []
+    enter = "top"
+    for index, (tier, col) in enumerate(chain):
+        if index and tier != chain[index - 1][0]:
+            enter = "top"
+        leave = "bottom" if enter == "top" else "top"
+        sides.append((enter, leave))
+        enter = leave
+    return sides
 
 
 def half(width, parts):
@@ -356,6 +420,13 @@ def main(out):
               f"from the array centre (x {dx:+.4f}, y {dy:+.4f})")
         if offset >= min(PX, PY) / 10:
             raise ValueError(f"group {group} is off the common centroid by {offset:.3f} um")
+    for group in REPLICA_ROWS:
+        dx, dy = replica_offset(group)
+        offset = math.hypot(dx, dy)
+        print(f"replica group {group}: {len(replica_places(group))} units, centroid {offset:.4f} um "
+              f"from the array centre (x {dx:+.4f}, y {dy:+.4f})")
+        if offset >= min(PX, PY) / 10:
+            raise ValueError(f"replica group {group} is off the common centroid by {offset:.3f} um")
 
     ly = pya.Layout()
     ly.dbu = 0.001
@@ -376,7 +447,10 @@ def main(out):
         row_bus("M3", row, -0.785, 0.77)
         rect("M2", -1.0, row * PY + B_ROW[0], (COLS - 1) * PX + 1.0, row * PY + B_ROW[1])
         reach = max(col for r, col in REPLICAS if r == row) * PX + 0.45
-        rect("M3", -16.0, row * PY - 3.55, reach, row * PY - 3.15)
+        group = next(group for group, rows in REPLICA_ROWS.items() if row in rows)
+        rect("M3", RBASE_X[group], row * PY - 3.55, reach, row * PY - 3.15)
+        if group == "R2":
+            stack("M3", "M4", RBASE_X[group], row * PY - 3.65, RBASE_X[group] + 1.0, row * PY - 3.05)
         rect("M3", -13.5, row * PY + 2.7, reach, row * PY + 3.1)
         stack("M3", "M4", -13.5, row * PY + 2.6, -12.5, row * PY + 3.2)
         # TopVia1 needs 0.42 um of TopMetal1 round it but only 0.1 um of Metal5, and the spine gives the former
@@ -491,43 +565,147 @@ def main(out):
     vias("TM1", tab[0], B_STRAP[0], tab[1], B_STRAP[1])
     label("M5", "rfin", CENTRE * PX, cdc_y - 3.0)
 
-    # r_b in the middle of the ten r_ref segments, all the same way up
-    bank_x, bank_y, bank_pitch = 2.0, -58.0, 5.0
-    rhigh = pcell("rhigh", w=um(RREF[0]), l=um(RREF[1]), b="0")
-    rb_cell = pcell("rhigh", w=um(RB[0]), l=um(RB[1]), b="0")
-    bar_low, bar_high = bank_y - 0.41, bank_y + RREF[1] + 0.41
-    for index in range(11):
-        x = bank_x + index * bank_pitch
-        place(rb_cell if index == 5 else rhigh, x, bank_y)
-        rect("M1", x + 0.02, bar_low - 1.0, x + RREF[0] - 0.02, bar_low + 0.26)
-        rect("M1", x + 0.02, bar_high - 0.26, x + RREF[0] - 0.02, bar_high + 1.0)
-    chain_top = [(0, 1), (2, 3), (7, 8), (9, 10)]
-    chain_bottom = [(1, 2), (3, 4), (6, 7), (8, 9)]
-    for a, b in chain_top:
-        rect("M1", bank_x + a * bank_pitch + 2.9, bar_high + 0.2, bank_x + b * bank_pitch + 0.1, bar_high + 1.0)
-    for a, b in chain_bottom:
-        rect("M1", bank_x + a * bank_pitch + 2.9, bar_low - 1.0, bank_x + b * bank_pitch + 0.1, bar_low - 0.2)
-    # n5 hops over r_b on Metal2
-    rect("M2", bank_x + 4 * bank_pitch + 0.02, bar_high + 0.2, bank_x + 6 * bank_pitch + 2.98, bar_high + 1.0)
-    for index in (4, 6):
-        vias("M1", bank_x + index * bank_pitch + 0.02, bar_high + 0.2, bank_x + index * bank_pitch + 2.98, bar_high + 1.0)
-    # b from the top of r_b
-    rb_x = bank_x + 5 * bank_pitch
-    rect("M1", rb_x + 0.02, bar_high, rb_x + 2.98, bar_high + 4.0)
-    stack("M1", "TM2", rb_x + 0.02, bar_high + 2.0, rb_x + 2.98, bar_high + 4.0)
-    rect("TM2", rb_x + 0.02, bar_high + 2.0, rb_x + 2.98, B_STRAP[0] + 1.0)
-    # ref to the bottoms of r_ref1 and r_b
-    rect("M2", -13.5, bar_low - 1.0, bank_x + 5 * bank_pitch + 2.98, bar_low - 0.2)
-    for index in (0, 5):
-        vias("M1", bank_x + index * bank_pitch + 0.02, bar_low - 1.0, bank_x + index * bank_pitch + 2.98, bar_low - 0.2)
-    stack("M2", "M4", -13.5, bar_low - 1.0, -12.5, bar_low - 0.2)
-    rect("M4", -13.5, bar_low - 1.0, -12.5, ref_top + 2.0)
-    # rbase from the bottom of r_ref10
-    rbase_x = bank_x + 10 * bank_pitch
-    rect("M1", rbase_x + 0.02, bar_low - 3.0, rbase_x + 2.98, bar_low)
-    stack("M1", "M3", rbase_x + 0.02, bar_low - 3.0, rbase_x + 2.98, bar_low - 1.6)
-    rect("M3", -16.0, bar_low - 3.0, rbase_x + 2.98, bar_low - 1.6)
-    rect("M3", -16.0, bar_low - 3.0, -15.0, (INPUT_ROWS - 1) * PY - 2.95)
+    # replica chains below the left of the array, every segment the same way up
+    chain_cell = pcell("rhigh", w=um(RCHAIN[0]), l=um(RCHAIN[1]), b="0")
+    for tier, col in CHAIN_ONE + CHAIN_TWO:
+        low, high = tier_bars(tier)
+        x = chain_x(col)
+        place(chain_cell, x, low + 0.41)
+        rect("M1", x + 0.02, low - 1.0, x + RCHAIN[0] - 0.02, low + 0.26)
+        rect("M1", x + 0.02, high - 0.26, x + RCHAIN[0] - 0.02, high + 1.0)
+
+    def pad_band(tier, side):
+        low, high = tier_bars(tier)
+        return (high + 0.2, high + 1.0) if side == "top" else (low - 1.0, low - 0.2)
+
+    # R1 is linked on Metal3 off the bars, over R2's Metal2 links at the bars
+    def riser(tier, col, side):
+        low, high = tier_bars(tier)
+        band = (high + 2.2, high + 3.0) if side == "top" else (low - 3.0, low - 2.2)
+        pad = pad_band(tier, side)
+        x = chain_x(col)
+        rect("M1", x + 0.9, min(band[0], pad[0]), x + 2.1, max(band[1], pad[1]))
+        stack("M1", "M3", x + 0.9, band[0], x + 2.1, band[1])
+        return band
+
+    for chain in (CHAIN_ONE, CHAIN_TWO):
+        sides = chain_sides(chain)
+        for index in range(1, len(chain)):
+            (tier_a, col_a), (tier_b, col_b) = chain[index - 1], chain[index]
+            leave, enter = sides[index - 1][1], sides[index][0]
+            x = chain_x(col_a)
+            if tier_a == tier_b:
+                left, right = sorted((col_a, col_b))
+                if chain is CHAIN_ONE:
+                    band = riser(tier_a, col_a, leave)
+                    riser(tier_b, col_b, enter)
+                    rect("M3", chain_x(left) + 0.9, band[0], chain_x(right) + 2.1, band[1])
+                else:
+                    band = pad_band(tier_a, leave)
+                    rect("M2", chain_x(left) + 0.02, band[0], chain_x(right) + RCHAIN[0] - 0.02, band[1])
+                    for col in (col_a, col_b):
+                        vias("M1", chain_x(col) + 0.02, band[0], chain_x(col) + RCHAIN[0] - 0.02, band[1])
+            elif leave == "bottom" and col_a == col_b:
+                rect("M1", x + 0.9, tier_bars(tier_b)[1] - 0.26, x + 2.1, tier_bars(tier_a)[0] + 0.26)
+            elif col_a == col_b == CHAIN_COLS - 1:
+                # round the right end of the upper tier
+                upper, lower = pad_band(tier_a, "top"), pad_band(tier_b, "top")
+                rect("M1", x + 2.9, upper[0], x + 4.5, upper[1])
+                rect("M1", x + 3.5, lower[0], x + 4.5, upper[1])
+                rect("M1", x + 2.9, lower[0], x + 4.5, lower[1])
+            else:
+                raise ValueError(f"no route between chain segments {chain[index - 1]} and {chain[index]}")
+
+    # chain entries
+    (tier, col), x = CHAIN_ONE[0], chain_x(CHAIN_ONE[0][1])
+    band = pad_band(tier, "top")
+    rect("M2", x + 0.9, band[0], x + 2.1, REF_TRACK[1])
+    vias("M1", x + 0.9, band[0], x + 2.1, band[1])
+    tier, col = CHAIN_TWO[0]
+    if col != 0:
+        raise ValueError("chain2 enters R2's chain from the left, so its first segment must be in column 0")
+    band = pad_band(tier, "top")
+    rect("M1", CHAIN2_X, band[0], chain_x(col) + 0.02, band[1])
+    stack("M1", "M2", CHAIN2_X, band[0], CHAIN2_X + 1.0, band[1])
+    chain2_top = band[1]
+
+    # rbase1 and rbase2 up the left of the array to their base rows
+    (tier, col), leave = CHAIN_ONE[-1], chain_sides(CHAIN_ONE)[-1][1]
+    band = riser(tier, col, leave)
+    rect("M3", RBASE_X["R1"], band[0], chain_x(col) + 2.1, band[1])
+    rect("M3", RBASE_X["R1"], band[0], RBASE_X["R1"] + 1.0, max(REPLICA_ROWS["R1"]) * PY - 3.15)
+    (tier, col), leave = CHAIN_TWO[-1], chain_sides(CHAIN_TWO)[-1][1]
+    if col != 0:
+        raise ValueError("rbase2 leaves R2's chain to the left, so its last segment must be in column 0")
+    band = pad_band(tier, leave)
+    rect("M1", RBASE_X["R2"], band[0], chain_x(col) + 0.02, band[1])
+    stack("M1", "M4", RBASE_X["R2"], band[0], RBASE_X["R2"] + 1.0, band[1])
+    rect("M4", RBASE_X["R2"], band[0], RBASE_X["R2"] + 1.0, max(REPLICA_ROWS["R2"]) * PY - 3.05)
+
+    # r_b, ref at its bottom, b at its top
+    rb_x = chain_x(CHAIN_COLS)
+    place(pcell("rhigh", w=um(RB[0]), l=um(RB[1]), b="0"), rb_x, RB_Y)
+    rb_low, rb_high = RB_Y - 0.41, RB_Y + RB[1] + 0.41
+    rect("M1", rb_x + 0.02, rb_low - 1.0, rb_x + RB[0] - 0.02, rb_low + 0.26)
+    vias("M1", rb_x + 0.02, REF_TRACK[0], rb_x + RB[0] - 0.02, REF_TRACK[1])
+    rect("M1", rb_x + 0.02, rb_high - 0.26, rb_x + RB[0] - 0.02, rb_high + 4.0)
+    stack("M1", "TM2", rb_x + 0.02, rb_high + 2.0, rb_x + RB[0] - 0.02, rb_high + 4.0)
+    rect("TM2", rb_x + 0.02, rb_high + 2.0, rb_x + RB[0] - 0.02, max(rb_high + 4.0, B_STRAP[0] + 1.0))
+    rect("M2", REF_X, REF_TRACK[0], rb_x + RB[0] - 0.02, REF_TRACK[1])
+    stack("M2", "M4", REF_X, REF_TRACK[0], REF_X + 1.0, REF_TRACK[1])
+
+    # base-emitter switch: nmos under the emitter strap, sources up into it, drains down onto the bottom plate
+    # of the switched capacitor, whose top plate meets the base strap
+    switch_x = cbe_x + CBE[0] + SWITCH_GAP
+    if NBESW[2] % 2:
+        raise ValueError("the switch needs an even number of fingers, so that both outer strips are sources")
+    nmos = pcell("nmos", w=um(NBESW[0]), l=um(NBESW[1]), ng=str(NBESW[2]))
+    boxes = [shape.dbbox() for shape in nmos.each_shape(layer("M1"))]
+    width = max(box.top for box in boxes)
+    ny = round(SOURCE_TOP - 1.2 - width, 3)
+    place(nmos, switch_x, ny)
+    strips = sorted((box.left + switch_x, box.right + switch_x) for box in boxes)
+    fingers = sorted(shape.dbbox().left + switch_x for shape in nmos.each_shape(ly.layer(*POLY)))
+    active_right = switch_x + nmos.dbbox().right
+    for index, (left, right) in enumerate(strips):
+        if index % 2:
+            rect("M1", left, ny - 1.6, right, ny)
+        else:
+            rect("M1", left, ny + width, right, SOURCE_TOP)
+    source, drain = (strips[0][0], strips[-1][1]), (strips[1][0], strips[-2][1])
+    if source[1] > E_COLS[-1] * PX + 1.2 - 0.42:
+        raise ValueError("the switch's sources reach past the emitter strap")
+    # the stack stops under the dummy row's emitter pads
+    stack_top = -PY - 1.5
+    rect("M1", source[0], SOURCE_TOP - 0.6, source[1], SOURCE_TOP)
+    vias("M1", source[0], SOURCE_TOP - 0.6, source[1], SOURCE_TOP)
+    stack("M2", "M5", source[0], SOURCE_TOP - 0.6, source[1], stack_top)
+    vias("M5", source[0], E_STRAP[0], source[1], stack_top)
+    stack("M1", "M5", drain[0], ny - 1.6, drain[1], ny - 1.0)
+
+    # gate bar, gate resistor and lin
+    top.shapes(ly.layer(*POLY)).insert(pya.DBox(fingers[0], ny - 0.5, active_right + 0.8, ny - 0.17))
+    top.shapes(ly.layer(*CONT)).insert(pya.DBox(active_right + 0.4, ny - 0.415, active_right + 0.56, ny - 0.255))
+    gate_x, gate_y = active_right + 2.5 + RGATE[1], ny - 0.83
+    place(pcell("rhigh", w=um(RGATE[0]), l=um(RGATE[1]), b="0"), gate_x, gate_y, 1)
+    rect("M1", active_right + 0.33, ny - 0.5, gate_x - RGATE[1] - 0.15, ny - 0.16)
+    rect("M1", gate_x + 0.15, gate_y + 0.02, LIN_X + 1.0, gate_y + RGATE[0] - 0.02)
+    stack("M1", "M2", LIN_X, gate_y + 0.02, LIN_X + 1.0, gate_y + RGATE[0] - 0.02)
+    lin_top = gate_y + RGATE[0] - 0.02
+    # own substrate tie, since the array's ties are more than the latch-up rule's 20 um away
+    place(pcell("ptap1", w="1u", l=um(width)), switch_x - 2.0, ny)
+
+    # switched capacitor
+    if CBESW[0] * CBESW[1] > MIM_MAX:
+        raise ValueError("the switched capacitor is drawn as one MIM")
+    switch_top = ny - 2.2
+    switch_bottom = switch_top - CBESW[1]
+    place(pcell("cmim", w=um(CBESW[0]), l=um(CBESW[1])), switch_x, switch_bottom)
+    rect("M5", switch_x - 0.6, switch_top, max(switch_x + CBESW[0] + 0.6, drain[1]), ny - 1.0)
+    right = switch_x + CBESW[0] - 0.05
+    rect("TM1", switch_x + 0.05, switch_bottom - 3.0, right, max(switch_bottom, B_STRAP[1]) + 1.0)
+    rect("TM2", B_COLS[-1] * PX - 1.0, B_STRAP[0], max(B_COLS[-1] * PX - 0.2, right), B_STRAP[1])
+    vias("TM1", switch_x + 0.05, max(B_STRAP[0], switch_bottom - 3.0), right, B_STRAP[1])
 
     # cascode bases: each part of a group's feed takes the spines below it on a TopMetal2 strap,
     # with its resistor on the strap and its bypass straight above
@@ -648,6 +826,7 @@ def main(out):
     rect("M5", -PX - 5.2, vcc_bypass_top + 0.6, -PX - 3.6, y_low + 1.0)
     damp_x, damp_y = vcc_x + vcc_width / 2 - RDAMP[0] / 2, vcc_bypass_top - CBYP_VCC[1] - 9.0
     low, high = wide_resistor(damp_x, damp_y, RDAMP)
+    damp_bottom = low[0]
     rect("TM1", damp_x + 0.02, high[1] - 1.9, damp_x + RDAMP[0] - 0.02, vcc_bypass_top - CBYP_VCC[1] - 1.0)
     rect("TM2", damp_x + 0.02, low[0], damp_x + RDAMP[0] - 0.02, low[0] + 2.0)
     vias("TM1", damp_x + 0.02, low[0], damp_x + RDAMP[0] - 0.02, low[0] + 1.9)
@@ -668,7 +847,7 @@ def main(out):
     rect("M1", iso_x + 0.02, iso_y - 3.0, iso_x + RISO[0] - 0.02, iso_y - 0.13)
     stack("M1", "M4", iso_x + 0.02, iso_y - 3.0, iso_x + RISO[0] - 0.02, iso_y - 1.5)
     rect("M4", iso_x, iso_y - 3.0, -12.5, iso_y - 1.5)
-    rect("M4", -13.5, ref_top, -12.5, iso_y - 1.5)
+    rect("M4", REF_X, ref_top, REF_X + 1.0, iso_y - 1.5)
     iso_high = iso_y + RISO[1] + 0.13
     rect("M1", iso_x + 0.02, iso_high, iso_x + RISO[0] - 0.02, iso_high + 4.0)
     stack("M1", "TM1", iso_x + 0.02, iso_high + 2.0, iso_x + RISO[0] - 0.02, iso_high + 4.0)
@@ -686,6 +865,15 @@ def main(out):
     rect("M5", -PX - 5.2, y_high - 1.0, -PX - 3.6, vss_top)
     rect("M5", cpin_x - 0.6, vss_top - 5.4, -PX - 3.6, vss_top)
     label("M5", "vss", -PX - 4.4, min(vss_top, y_high) - 2.0)
+
+    # pins of the bias switch and the logic's buffer at the bottom edge
+    bottom = min(damp_bottom, vcc_bottom)
+    rect("M4", REF_X, bottom, REF_X + 1.0, ref_top + 2.0)
+    rect("M2", CHAIN2_X, bottom, CHAIN2_X + 1.0, chain2_top)
+    rect("M2", LIN_X, bottom, LIN_X + 1.0, lin_top)
+    label("M4", "ref", REF_X + 0.5, bottom + 1.0)
+    label("M2", "chain2", CHAIN2_X + 0.5, bottom + 1.0)
+    label("M2", "lin", LIN_X + 0.5, bottom + 1.0)
 
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     ly.write(out)

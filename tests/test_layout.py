@@ -16,12 +16,14 @@ spec.loader.exec_module(core)
 PASSIVES = {
     "CDC": ("fagel_input", ["xcdc"]),
     "CBE": ("fagel_input", ["xcbe"]),
+    "CBESW": ("fagel_input", ["xcbesw"]),
+    "RGATE": ("fagel_input", ["xrgate"]),
     "CPIN": ("fagel_bias", ["xcpin"]),
     "CBYP_REF": ("fagel_bias", ["xcbyp"]),
     "RISO": ("fagel_bias", ["xriso"]),
     "RPIN": ("fagel_bias", ["xrpin"]),
     "RB": ("fagel_bias", ["xrb"]),
-    "RREF": ("fagel_bias", [f"xrref{index}" for index in range(1, 11)]),
+    "RCHAIN": ("fagel_bias", [f"xrone{index}" for index in range(1, 7)] + [f"xrtwo{index}" for index in range(1, 9)]),
     "CBYP_A": ("fagel_cbias", ["xcbypa"]),
     "CBYP_B": ("fagel_cbias", ["xcbypb"]),
     "CBYP_S": ("fagel_cbias", ["xcbyps"]),
@@ -38,13 +40,17 @@ PASSIVES = {
 }
 
 
-def schematic_size(cell, instance):
+def schematic_line(cell, instance):
     for line in (ROOT / "spice" / f"{cell}.sp").read_text().splitlines():
         fields = line.split()
         if fields and fields[0] == instance:
-            sizes = dict(re.findall(r"\b([wl])=([\d.]+)u\b", line))
-            return float(sizes["w"]), float(sizes["l"])
+            return line
     raise KeyError(f"{instance} not in {cell}.sp")
+
+
+def schematic_size(cell, instance):
+    sizes = dict(re.findall(r"\b([wl])=([\d.]+)u\b", schematic_line(cell, instance)))
+    return float(sizes["w"]), float(sizes["l"])
 
 
 @pytest.mark.parametrize("name", PASSIVES)
@@ -52,6 +58,50 @@ def test_passive_sizes_follow_the_schematic(name):
     cell, instances = PASSIVES[name]
     for instance in instances:
         assert schematic_size(cell, instance) == pytest.approx(getattr(core, name)), instance
+
+
+def test_switch_follows_the_schematic():
+    line = schematic_line("fagel_input", "xnbesw")
+    assert "sg13_lv_nmos" in line.split()
+    fingers = int(re.search(r"\bng=(\d+)\b", line).group(1))
+    assert (*schematic_size("fagel_input", "xnbesw"), fingers) == pytest.approx(core.NBESW)
+
+
+def replica_units():
+    text = (ROOT / "spice" / "fagel_bias.sp").read_text()
+    body = text[text.index(".subckt fagel_replica"):]
+    body = body[:body.index(".ends")]
+    return {group: len(re.findall(rf"^xq\d+ c rbase{group[-1]} e vss npn13G2\b", body, re.M)) for group in ("R1", "R2")}
+
+
+def test_replica_groups_follow_the_schematic():
+    assert replica_units() == {group: len(core.replica_places(group)) for group in core.REPLICA_ROWS}
+    assert sorted(row for rows in core.REPLICA_ROWS.values() for row in rows) == list(range(core.INPUT_ROWS))
+
+
+@pytest.mark.parametrize("group", ["R1", "R2"])
+def test_replica_common_centroid(group):
+    assert math.hypot(*core.replica_offset(group)) < min(core.PX, core.PY) / 10
+
+
+def test_chains_follow_the_schematic():
+    text = (ROOT / "spice" / "fagel_bias.sp").read_text()
+    assert len(core.CHAIN_ONE) == len(re.findall(r"^xrone\d+ ", text, re.M))
+    assert len(core.CHAIN_TWO) == len(re.findall(r"^xrtwo\d+ ", text, re.M))
+    places = core.CHAIN_ONE + core.CHAIN_TWO
+    assert len(set(places)) == len(places)
+
+
+def test_chains_share_a_centroid():
+    def centroid(chain):
+        return sum(col for _, col in chain) / len(chain), sum(tier for tier, _ in chain) / len(chain)
+
+    assert centroid(core.CHAIN_ONE) == pytest.approx(centroid(core.CHAIN_TWO))
+
+
+def test_chain_sides_alternate():
+    assert core.chain_sides([(0, 1), (0, 3), (1, 3)]) == [("top", "bottom"), ("bottom", "top"), ("top", "bottom")]
+    assert core.chain_sides([(0, 0), (1, 0)]) == [("top", "bottom"), ("top", "bottom")]
 
 
 def test_group_counts_match_the_schematic():

@@ -426,35 +426,51 @@ slow passives and -40 C (-9.7 dB); the core as built gives -12.9 dB there in the
 ## Layout
 
 The core (fagel_core) is drawn by layout/core.py, which `make gds` runs into build/gds/fagel_core.gds. It places
-the kit's fixed npn13G2 cell (6.7 x 7.11 um) from sg13g2_pr.gds and the kit's cmim, rppd, rhigh and ptap1 PCells,
-and draws the wiring as rectangles. The passive sizes are constants at the top of the script, one line a device.
-The core is 209,561 um2 with 3,699 fF of extracted wiring capacitance (`signoff run signoff/core.toml` in the same .ci/run).
+the kit's fixed npn13G2 cell (6.7 x 7.11 um) from sg13g2_pr.gds and the kit's cmim, rppd, rhigh, nmos and ptap1
+PCells, and draws the wiring as rectangles. The device sizes are constants at the top of the script, one line a
+device. With the linearity mode the core is 209,561 um2 with 3,925 fF of extracted wiring capacitance
+(`signoff run signoff/core.toml -j 2` on the layout of this section, 2026-12-24, which ended SIGNOFF PASS).
 
 ![layout](doc/layout.png)
 
 | Part | Placement |
 |---|---|
 | Input array | 11 rows x 21 columns at the cell pitch, 210 input units and 21 replica units, one replica in each column, point-symmetric about the centre unit |
+| Replica groups | R1 (12 units) on rows 0, 2, 4, 6, 8 and 10, R2 (9 units) on rows 1, 3, 5, 7 and 9; both have their centroid at the centre unit (`make gds` prints the offsets, 0.0000 um); each group's Metal3 base rows leave the array on the left to its own bus, rbase1 on Metal3 and rbase2 on Metal4 |
 | Cascode array | 18 rows x 21 columns directly above, on the same columns, so that each c1 column runs straight up on Metal5 |
 | Cascode groups | rows from the middle outwards S, B, S, B, A and two mixed rows, the lower half the upper half turned about the centre; A, B and S each have their centroid at the array centre (`make gds` prints the offsets, 0.0000 um), and every column carries ten on units in either mode |
 | Dummy units | the middle of the two mixed rows and a ring round both arrays with one row shared between them, every terminal on vss (LVS drops them as shorted devices) |
-| Substrate ties | ptap1 strips beside the two dummy columns, the only substrate contacts, on vss |
+| Substrate ties | ptap1 strips beside the two dummy columns, on vss, and one beside the base-emitter switch |
 | Emitter | Metal2 and Metal3 rows, four TopMetal1 spines down to a strap below the array, e pin at its centre |
 | Base | Metal2 rows below the emitter rows, three TopMetal2 spines down to a strap that the DC block and the base-emitter MIM feed at its centre, away from c1 |
+| Base-emitter switch | the switched MIM right of the fixed one, between the base and emitter straps, with its NMOS directly under the emitter strap: the sources are stacked straight up into the strap, the drains straight down onto the MIM's bottom plate (besw), and the MIM's top plate meets the base strap below; the gate is contacted at the right end of the NMOS and runs through the gate resistor to lin, away from b |
 | DC block | below the array, top plate on b, bottom plate on rfin |
 | Cascode bases | each group's base rows on Metal2, its spines up under its own part of the feed; above the array from left to right half of S, half of B, A, half of B, half of S, each part with its base resistor on a TopMetal2 strap and its bypass straight above, so each base net's bypass sits at the centre of its group's spines; gndc pin on the joined bottom plates |
 | Steer node | the S collectors' cs spines down to a strap along the shared dummy row, the 20 pF bypass right of the array with its top plate on the strap, the 20 ohm feed below it, the gnds pin on the bypass's bottom-plate bar |
-| Bias | r_b in the middle of the ten r_ref segments, all the same way up, below the array; replica bypass and pin bypass on the left |
+| Replica chains | two tiers of seven rhigh segments below the left of the array, all the same way up, R2 in the even and R1 in the odd columns of each tier, so both chains have their centroid at the bank's centre; R1's links run on Metal3 and R2's on Metal2 |
+| Bias | r_b right of the upper tier of the bank, its top straight into the base strap, its bottom and the top of R1's chain on a ref track above the bank; replica bypass and pin bypass on the left |
 | Supply bypass | lower left corner with its damping resistor, vcc along the bottom to the steer feed and up the right side to the cascode feeds |
 
 The deck refuses a MIM over 5625 um2, so each capacitor above 5000 um2 is drawn as parallel strips of equal area,
 which LVS merges. The switch cell fagel_steer is not drawn: it stays a schematic leaf cell beside fagel_load, and
-the core's pins feedb, feeds, vbb and vbs lead to it.
+the core's pins feedb, feeds, vbb and vbs lead to it. The pins of the linearity mode end at the bottom edge of the
+core.
+
+| Pin | Metal | Route |
+|---|---|---|
+| ref | Metal4 | down the left of the replica chains, to fagel_bias_switch |
+| chain2 | Metal2 | from the top of R2's chain down the left of the bank, to fagel_bias_switch |
+| lin | Metal2 | from the gate resistor right to x = 150 um, then down right of the DC block, from the logic's buffer |
+
+The switched MIM, the NMOS (width, length and fingers) and the gate resistor are constants like the passives, and
+the layout leaves room for the switched MIM from 0.5 to 1.0 pF, the NMOS from 120 to 320 um, the fixed MIM 0.3 pF
+either way and the DC block 2 pF either way: builds at the extremes of these ranges passed DRC and LVS.
 
 The extraction is capacitance only. `make gds` also writes the strap lengths and widths, and scripts/straps.py
 turns them into the series resistance and an inductance estimate of each loop, which `make straps` copies to
 runs/straps.csv and spice/straps.sp for the top cell; the sign-off's rebuilt check compares the committed copies
-with the ones made from the GDS, so no bench runs on stale straps.
+with the ones made from the GDS, so no bench runs on stale straps. The linearity mode leaves the input base and
+emitter paths as they were, and `make straps` on the layout of this section gives the figures below unchanged.
 
 | Loop | Resistance | Inductance |
 |---|---|---|
@@ -466,17 +482,19 @@ with the ones made from the GDS, so no bench runs on stale straps.
 | Steer node, S collectors through cs to the bypass and the gnds pin | 0.78 ohm | 72 pH |
 
 Every femtofarad from b to a net other than e lowers the input resistance, and the b-e part adds to the
-base-emitter MIM. The extraction in the run above gives the following capacitances on b, 360 fF in all.
+base-emitter MIM. The extraction of the layout above (`signoff extract signoff/core.toml fagel_core`) gives the
+following capacitances on b, 363 fF in all, besides the MIMs themselves.
 
 | Net | Capacitance to b |
 |---|---|
-| e | 176 fF |
-| vss | 129 fF |
+| e | 177 fF |
+| vss | 130 fF |
 | c1 | 25 fF |
-| rbase (replica bases) | 15 fF |
+| rbase1 and rbase2 (replica bases) | 15 fF |
 | rfin | 10 fF |
 | ref | 3 fF |
-| others | 2 fF |
+| besw (switched MIM's bottom plate) | 3 fF |
+| gate, and all others | 2 fF |
 
 ## Tools
 
