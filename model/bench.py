@@ -9,19 +9,39 @@ import numpy as np
 
 from model import blocks, lna
 
-PRINTED = ("nf_db", "nfmin_db", "transistor_nf_db", "nf_error_db", "gain_db", "s11_db", "iip3_dbm",
-           "iip3_lower_dbm", "iip3_upper_dbm", "array_current_ma", "idd_op_ma",
-           "gain_low_db", "step_db", "nf_low_db", "transistor_nf_low_db", "nf_low_error_db", "s11_low_db")
+# figures printed in every mode; a mode's name follows the quantity, and the main mode's names carry none
+PRINTED = (("nf", "_db"), ("nfmin", "_db"), ("transistor_nf", "_db"), ("nf", "_error_db"), ("gain", "_db"),
+           ("s11", "_db"), ("iip3", "_dbm"), ("iip3", "_lower_dbm"), ("iip3", "_upper_dbm"),
+           ("array_current", "_ma"), ("idd_op", "_ma"))
+
+# gain steps, S21 at 1.8 GHz in the first mode less S21 in the second
+STEPS = {"step_db": ("high", "low")}
+
+
+def printed_name(quantity, unit, mode):
+    return f"{quantity}{'' if mode == blocks.MAIN_MODE else '_' + mode}{unit}"
+
+
+def names(modes=tuple(blocks.MODES)):
+    return [printed_name(quantity, unit, mode) for mode in modes for quantity, unit in PRINTED] + list(STEPS)
+
+
+def printed(by_mode):
+    """The figures of every mode under their printed names, and the steps between modes."""
+    found = {}
+    for mode, figures in by_mode.items():
+        for quantity, unit in PRINTED:
+            found[printed_name(quantity, unit, mode)] = figures[quantity + unit]
+    for name, (upper, lower) in STEPS.items():
+        found[name] = by_mode[upper]["gain_db"] - by_mode[lower]["gain_db"]
+    return found
 
 
 def record(model, plan, figures):
-    """Curves and figures of one run, for the long records and the datasheet."""
+    """Curves and figures of one mode, for the long records and the datasheet."""
     frequency = model.blocks.noise_frequency
     cascade = model.cascade(frequency)
     found = {
-        "corner": os.environ.get("SIGNOFF_CORNER", ""),
-        "seed": os.environ.get("SIGNOFF_SEED", ""),
-        "temperature_c": model.blocks.temperature_c,
         "figures": figures,
         "noise": {
             "frequency": frequency.tolist(),
@@ -57,26 +77,23 @@ def main(argv=None):
     warnings.simplefilter("ignore", category=UserWarning)
     plan = blocks.WIDE if arguments.wide else blocks.BAND
     folder = Path(arguments.folder)
+    by_mode, records = {}, {}
     try:
-        found = blocks.simulate(folder, plan=plan, budget=arguments.budget)
-        model = lna.Lna(found)
-        figures = model.figures()
-        figures["idd_op_ma"] = found.idd_ma
-
-        # the low-gain mode, fitted the same way in a folder of its own
-        low_folder = folder / "low_gain"
-        low_folder.mkdir(exist_ok=True)
-        low = lna.Lna(blocks.simulate(low_folder, plan=blocks.BAND, low_gain=True)).mode_figures()
-        figures.update({"gain_low_db": low["gain_db"], "step_db": figures["gain_db"] - low["gain_db"],
-                        "nf_low_db": low["nf_db"], "transistor_nf_low_db": low["transistor_nf_db"],
-                        "nf_low_error_db": low["nf_error_db"], "s11_low_db": low["s11_db"]})
-        saved = record(model, plan, figures)
+        # each mode is fitted in a folder of its own
+        for mode in blocks.MODES:
+            found = blocks.simulate(folder / mode, plan=plan, budget=arguments.budget, mode=mode)
+            model = lna.Lna(found)
+            by_mode[mode] = model.figures()
+            records[mode] = record(model, plan, by_mode[mode])
+        figures = printed(by_mode)
     except (RuntimeError, ValueError, OSError, np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    saved = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": os.environ.get("SIGNOFF_SEED", ""),
+             "temperature_c": found.temperature_c, "figures": figures, "modes": records}
     (folder / "model.json").write_text(json.dumps(saved, indent=1) + "\n")
-    for name in PRINTED:
+    for name in names(by_mode):
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

@@ -211,8 +211,7 @@ class Lna:
         self.blocks = blocks
         self.board = board or Board.read()
         self.kelvin = blocks.temperature_c + KELVIN
-        # the low-gain mode's blocks carry no polynomial, since the intercept is the high-gain mode's
-        self.polynomial = None if blocks.vbe is None else Polynomial.fit(blocks.vbe, blocks.ic)
+        self.polynomial = Polynomial.fit(blocks.vbe, blocks.ic)
 
         # die noise parameters at each noise frequency, fitted from the .noise runs
         self.die_noise = [noise.fit_noise_parameters(1 / blocks.source_impedances[:, index],
@@ -365,13 +364,6 @@ class Lna:
                 "shares": {label: float(value / total) for label, value in
                            sorted(shares.items(), key=lambda item: -item[1])}}
 
-    def mode_figures(self, centre=CENTRE):
-        """The figures that the low-gain mode is held to: NF, gain and input match."""
-        nf = float(self.nf_db([centre])[0])
-        return {"nf_db": nf, "transistor_nf_db": self.blocks.transistor_nf_db,
-                "nf_error_db": abs(nf - self.blocks.transistor_nf_db), "gain_db": self.gain_db(centre),
-                "s11_db": self.s11_db()}
-
     def figures(self, centre=CENTRE):
         nf = float(self.nf_db([centre])[0])
         iip3 = self.iip3_dbm()
@@ -388,4 +380,5 @@ class Lna:
             "a1_s": self.polynomial.a1,
             "a3_a_v3": self.polynomial.a3,
             "array_current_ma": 1e3 * self.polynomial.bias_current,
+            "idd_op_ma": self.blocks.idd_ma,
         }

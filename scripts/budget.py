@@ -9,57 +9,80 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.budget import device_totals, read_raw, shares
+from model.blocks import MODES  # noqa: E402
+from model.budget import device_totals, read_raw, shares  # noqa: E402
 
 OUTPUT = ROOT / "runs" / "noise_budget.csv"
 FOLDER = ROOT / "build" / "budget"
 CORNERS = ("typical", "slow_hot")
+COLUMNS = ["corner", "mode", "nf_db", "model_nf_db", "model_sum_nf_db", "contributor", "transistor_share_percent",
+           "model_share_percent"]
 
 
 # the contributors are told apart by their instance names, which only the schematic core keeps
-def simulate(bench, corner, environment=None):
-    out = FOLDER / f"{bench}.{corner}"
-    done = subprocess.run(["signoff", "sim", "signoff/fagel.toml", bench, "--corner", corner, "--samples", "0",
-                           "--schematic", "-j", "1", "--out", str(out.relative_to(ROOT))],
-                          cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, **(environment or {})))
-    if not re.search(rf"^{bench} {corner}: .*nf_db=", done.stdout, re.M):
+def simulate(bench, corner, name, at=None, environment=None):
+    out = FOLDER / f"{bench}.{corner}.{name}"
+    command = ["signoff", "sim", "signoff/fagel.toml", bench, "--corner", corner, "--samples", "0", "--schematic",
+               "-j", "1", "--out", str(out.relative_to(ROOT))]
+    if at:
+        command += ["--at", ",".join(f"{key}={value}" for key, value in at.items())]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, **(environment or {})))
+    if not re.search(rf"^{bench} {corner}\b[^:]*: .*nf_db=", done.stdout, re.M):
         raise SystemExit(f"{bench} at {corner} gave no figures\n{done.stdout}{done.stderr}")
-    return out / "spec" / bench / corner
+    folders = sorted((out / "spec" / bench).glob(f"{corner}*"))
+    if len(folders) != 1:
+        raise SystemExit(f"{bench} at {corner}: {len(folders)} run folders in {out.relative_to(ROOT)}")
+    return folders[0]
 
 
-def transistors(corner):
-    raw = simulate("noise", corner) / "noise_devices.raw"
+def transistors(corner, mode):
+    """NF and the shares by contributor of the noise bench, with the board deck in the mode."""
+    raw = simulate("noise", corner, mode, at=MODES[mode]) / "noise_devices.raw"
     if not raw.is_file():
-        raise SystemExit(f"the noise bench at {corner} wrote no {raw.name}")
+        raise SystemExit(f"the noise bench at {corner} in mode {mode} wrote no {raw.name}")
     nf_db = float(re.search(r"nf_db\s*=\s*([-\d.e+]+)", (raw.parent / "run.log").read_text())[1])
     return nf_db, shares(device_totals(read_raw(raw)))
 
 
 def model(corner):
-    saved = simulate("model", corner, {"FAGEL_MODEL_BUDGET": "1"}) / "model.json"
+    """NF, the NF of the summed shares and the shares of every mode, from one model run."""
+    saved = simulate("model", corner, "all", environment={"FAGEL_MODEL_BUDGET": "1"}) / "model.json"
     if not saved.is_file():
         raise SystemExit(f"the model at {corner} wrote no {saved.name}")
-    budget = json.loads(saved.read_text())["budget"]
-    return budget["nf_db"], budget["sum_nf_db"], budget["shares"]
+    modes = json.loads(saved.read_text())["modes"]
+    found = {}
+    for mode in MODES:
+        if "budget" not in modes.get(mode, {}):
+            raise SystemExit(f"the model at {corner} gave no budget in mode {mode}")
+        budget = modes[mode]["budget"]
+        found[mode] = (budget["nf_db"], budget["sum_nf_db"], budget["shares"])
+    return found
+
+
+def rows(corner, mode, nf_db, found, modelled):
+    """Rows of one corner and mode, largest transistor share first."""
+    model_nf_db, sum_nf_db, model_shares = modelled
+    return [(corner, mode, f"{nf_db:.3f}", f"{model_nf_db:.3f}", f"{sum_nf_db:.3f}", label,
+             f"{100 * found[label]:.1f}" if label in found else "",
+             f"{100 * model_shares[label]:.1f}" if label in model_shares else "")
+            for label in sorted(set(found) | set(model_shares), key=lambda name: -found.get(name, 0.0))]
 
 
 def main():
-    rows = []
+    table = []
     for corner in CORNERS:
-        nf_db, found = transistors(corner)
-        model_nf_db, sum_nf_db, modelled = model(corner)
-        for label in sorted(set(found) | set(modelled), key=lambda name: -found.get(name, 0.0)):
-            rows.append((corner, f"{nf_db:.3f}", f"{model_nf_db:.3f}", f"{sum_nf_db:.3f}", label,
-                         f"{100 * found[label]:.1f}" if label in found else "",
-                         f"{100 * modelled[label]:.1f}" if label in modelled else ""))
+        modelled = model(corner)
+        for mode in MODES:
+            nf_db, found = transistors(corner, mode)
+            table += rows(corner, mode, nf_db, found, modelled[mode])
     with OUTPUT.open("w", newline="") as handle:
         handle.write("# generated by: make budget (python3 scripts/budget.py), schematic core, 1.8 GHz, share of the "
-                     "added noise power; transistors from the noise bench's .noise, model from the model bench's "
-                     "fitted blocks\n")
+                     "added noise power in each mode; transistors from the noise bench's .noise with the mode's "
+                     "parameters given by --at, model from the model bench's fitted blocks\n")
         writer = csv.writer(handle)
-        writer.writerow(["corner", "nf_db", "model_nf_db", "model_sum_nf_db", "contributor", "transistor_share_percent",
-                         "model_share_percent"])
-        writer.writerows(rows)
+        writer.writerow(COLUMNS)
+        writer.writerows(table)
     print(OUTPUT.read_text(), end="")
 
 

@@ -13,11 +13,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import spectrum, spice  # noqa: E402
+from model.blocks import MAIN_MODE, MODES  # noqa: E402
 
 RUNS = ROOT / "runs"
 DOC = ROOT / "doc"
@@ -26,6 +28,7 @@ LIMITS = ROOT / "signoff" / "fagel.limits.toml"
 CONFIG = ROOT / "signoff" / "fagel.toml"
 BOARD = ROOT / "benches" / "board.sp"
 LAYOUT = DOC / "layout.png"
+RTL = ROOT / "rtl" / "fagel_mode.sv"
 
 TWOTONE_OUT = "build/datasheet/twotone"
 TWOTONE_COMMAND = ["signoff", "sim", "signoff/fagel.toml", "twotone", "--corner", "typical", "--samples", "0",
@@ -41,16 +44,21 @@ SCHEMATIC_IREF_PIN = [("F3", "iref pin 0 pF (as built)"), ("F3", "iref pin 10 pF
 SCHEMATIC_RUNS = {(SCHEMATIC, "noise"): None, (SCHEMATIC, "sparam"): None, (SCHEMATIC_TWOTONE, "twotone"): ["typical"],
                   (SCHEMATIC, "powerup"): ["typical", "slow_cold"],
                   **{(key, "sparam"): ["typical", "fast_cold"] for key in SCHEMATIC_IREF_PIN}}
+# the gain step's schematic runs as built, with the estimated wire loads
+SCHEMATIC_GAIN_STEP = ("G4", "estimated loads (as built)")
 TYPICAL = "typical"
+MODE_LABELS = {"high": "high-gain mode", "low": "low-gain mode"}
 
 IIP3_LIMIT_ROW = "iip3"
 BAND_GHZ = (1.75, 1.85)
 MU_RANGE_GHZ = (0.01, 20.0)
 PLOT_DPI = 80
 PLOT_LIMIT_BYTES = 60_000
+PLOT_COLOURS = 64
 COLOURS = {"typical": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_cold": "tab:green"}
 BUDGET_SHOWN_PERCENT = 1.0
-NOISE_AXIS_DB = 4.0
+NOISE_AXIS_DB = {"high": (0.0, 4.0), "low": (4.0, 10.0)}
+MU_AXIS = (0.9, 3.0)
 
 FIGURE_TOKEN = re.compile(r"^([a-z][a-z0-9_]*)=(-?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$", re.I)
 
@@ -134,6 +142,15 @@ class Runs:
                 if (*key, bench, corner) not in self.schematic:
                     raise InputError(f"{findings.name}: no {bench} run at {corner} for {key[0]}, {key[1]}")
 
+        gain_step = Table("findings_gain_step.csv", ["finding", "case", "bench", "corner", "figures"])
+        self.gain_step_source = gain_step.source
+        self.schematic.update({(row["finding"], row["case"], row["bench"], row["corner"]):
+                               gain_step.figures(line, row["figures"]) for line, row in gain_step.rows
+                               if (row["finding"], row["case"]) == SCHEMATIC_GAIN_STEP})
+        for corner in corners:
+            if (*SCHEMATIC_GAIN_STEP, "gainstep", corner) not in self.schematic:
+                raise InputError(f"{gain_step.name}: no gainstep run at {corner} for {', '.join(SCHEMATIC_GAIN_STEP)}")
+
         self.read_model()
         self.read_budget()
         self.read_spectrum()
@@ -142,28 +159,30 @@ class Runs:
     def read_model(self):
         model = Table("model.csv", ["corner", "iref_ma", "nf_db", "nfmin_db", "transistor_nf_db", "nf_error_db",
                                     "gain_db", "s11_db", "iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm",
-                                    "array_current_ma", "idd_op_ma"])
+                                    "array_current_ma", "idd_op_ma", "gain_low_db", "nf_low_db", "nfmin_low_db",
+                                    "nf_low_error_db", "s11_low_db", "iip3_low_dbm", "idd_op_low_ma", "step_db"])
         self.model_source = model.source
         self.model = {}
         for line, row in model.rows:
             self.model[row["corner"]] = {column: model.number(line, row, column)
                                          for column in model.columns if column != "corner"}
 
-        sweep = Table("model_sweep.csv", ["corner", "frequency_ghz", "nf_db", "nfmin_db", "s11_db", "s21_db", "s12_db",
-                                          "s22_db", "mu"])
+        sweep = Table("model_sweep.csv", ["corner", "mode", "frequency_ghz", "nf_db", "nfmin_db", "s11_db", "s21_db",
+                                          "s12_db", "s22_db", "mu"])
         self.sweep_source = sweep.source
         self.sweep = self.curves(sweep, ["nf_db", "nfmin_db", "s11_db", "s21_db", "s12_db", "s22_db", "mu"])
 
-        mu = Table("model_mu.csv", ["corner", "frequency_ghz", "mu"])
+        mu = Table("model_mu.csv", ["corner", "mode", "frequency_ghz", "mu"])
         self.mu_source = mu.source
         self.mu = self.curves(mu, ["mu"])
-        for corner, curve in self.mu.items():
+        for (corner, mode), curve in self.mu.items():
             low, high = curve["frequency_ghz"][0], curve["frequency_ghz"][-1]
             # a sweep of 100 points a decade stops one step short of its end
             if low > MU_RANGE_GHZ[0] * 1.03 or high < MU_RANGE_GHZ[1] / 1.03:
-                raise InputError(f"{mu.name}: {corner} runs from {low:g} to {high:g} GHz, short of 10 MHz to 20 GHz")
+                raise InputError(f"{mu.name}: {corner} in mode {mode} runs from {low:g} to {high:g} GHz, short of "
+                                 "10 MHz to 20 GHz")
 
-        iip3 = Table("model_iip3.csv", ["corner", "sweep", "lower_tone_ghz", "spacing_ghz", "iip3_lower_dbm",
+        iip3 = Table("model_iip3.csv", ["corner", "mode", "sweep", "lower_tone_ghz", "spacing_ghz", "iip3_lower_dbm",
                                         "iip3_upper_dbm"])
         self.iip3_source = iip3.source
         self.iip3 = []
@@ -172,55 +191,67 @@ class Runs:
                 raise InputError(f"{iip3.name}:{line}: unknown sweep {row['sweep']!r}")
             values = [iip3.number(line, row, column)
                       for column in ("lower_tone_ghz", "spacing_ghz", "iip3_lower_dbm", "iip3_upper_dbm")]
-            self.iip3.append((row["corner"], row["sweep"], *values))
+            self.iip3.append(((row["corner"], row["mode"]), row["sweep"], *values))
 
-        compression = Table("model_compression.csv", ["corner", "tone_dbm", "small_signal_gain_db", "gain_change_db"])
+        compression = Table("model_compression.csv", ["corner", "mode", "tone_dbm", "small_signal_gain_db",
+                                                      "gain_change_db"])
         self.compression_source = compression.source
         self.compression = self.curves(compression, ["small_signal_gain_db", "gain_change_db"], axis="tone_dbm")
 
-        current = Table("model_current.csv", ["corner", "iref_ma", "array_current_ma", "gain_db", "nf_db", "s11_db",
-                                              "iip3_dbm"])
+        current = Table("model_current.csv", ["corner", "mode", "iref_ma", "array_current_ma", "gain_db", "nf_db",
+                                              "s11_db", "iip3_dbm"])
         self.current_source = current.source
         self.current = {}
         for line, row in current.rows:
             values = {column: current.number(line, row, column)
                       for column in ("iref_ma", "array_current_ma", "gain_db", "nf_db", "s11_db", "iip3_dbm")}
-            self.current.setdefault(row["corner"], []).append(values)
+            self.current.setdefault((row["corner"], row["mode"]), []).append(values)
 
         for corner in self.corners:
-            for name, found in (("model.csv", self.model), ("model_sweep.csv", self.sweep), ("model_mu.csv", self.mu),
-                                ("model_compression.csv", self.compression)):
-                if corner not in found:
-                    raise InputError(f"runs/{name}: no {corner} rows")
-            if not any(item[0] == corner for item in self.iip3):
-                raise InputError(f"runs/model_iip3.csv: no {corner} rows")
+            if corner not in self.model:
+                raise InputError(f"runs/model.csv: no {corner} row")
+            for mode in MODES:
+                for name, found in (("model_sweep.csv", self.sweep), ("model_mu.csv", self.mu),
+                                    ("model_compression.csv", self.compression), ("model_current.csv", self.current)):
+                    if (corner, mode) not in found:
+                        raise InputError(f"runs/{name}: no {corner} rows in mode {mode}")
+                if not any(item[0] == (corner, mode) for item in self.iip3):
+                    raise InputError(f"runs/model_iip3.csv: no {corner} rows in mode {mode}")
 
     def curves(self, table, columns, axis="frequency_ghz"):
         found = {}
         for line, row in table.rows:
-            found.setdefault(row["corner"], []).append(
+            if row["mode"] not in MODES:
+                raise InputError(f"{table.name}:{line}: unknown mode {row['mode']!r}")
+            found.setdefault((row["corner"], row["mode"]), []).append(
                 [table.number(line, row, axis)] + [table.number(line, row, column) for column in columns])
         result = {}
-        for corner, rows in found.items():
+        for key, rows in found.items():
             data = np.array(sorted(rows))
-            result[corner] = {axis: data[:, 0], **{column: data[:, index + 1] for index, column in enumerate(columns)}}
+            result[key] = {axis: data[:, 0], **{column: data[:, index + 1] for index, column in enumerate(columns)}}
         return result
 
     def read_budget(self):
-        budget = Table("noise_budget.csv", ["corner", "nf_db", "model_nf_db", "contributor", "transistor_share_percent",
-                                            "model_share_percent"])
+        budget = Table("noise_budget.csv", ["corner", "mode", "nf_db", "model_nf_db", "contributor",
+                                            "transistor_share_percent", "model_share_percent"])
         self.budget_source = budget.source
         self.budget = {}
         for line, row in budget.rows:
-            entry = self.budget.setdefault(row["corner"], {"nf_db": budget.number(line, row, "nf_db"),
-                                                           "model_nf_db": budget.number(line, row, "model_nf_db"),
-                                                           "shares": []})
+            if row["mode"] not in MODES:
+                raise InputError(f"{budget.name}:{line}: unknown mode {row['mode']!r}")
+            entry = self.budget.setdefault((row["corner"], row["mode"]),
+                                           {"nf_db": budget.number(line, row, "nf_db"),
+                                            "model_nf_db": budget.number(line, row, "model_nf_db"), "shares": []})
             # a contributor that one side does not have is an empty field
             shares = [budget.number(line, row, column) if row[column] != "" else 0.0
                       for column in ("transistor_share_percent", "model_share_percent")]
             entry["shares"].append((row["contributor"], *shares))
         if not self.budget:
             raise InputError(f"{budget.name}: no corners")
+        for corner in {corner for corner, _ in self.budget}:
+            missing = [mode for mode in MODES if (corner, mode) not in self.budget]
+            if missing:
+                raise InputError(f"{budget.name}: {corner} has no rows in mode {', '.join(missing)}")
 
     def read_spectrum(self):
         table = Table(SPECTRUM.name, ["record", "line", "frequency_ghz", "source_dbm", "output_dbm"])
@@ -260,7 +291,7 @@ class Runs:
             self.transistor_compression.setdefault(row["corner"], []).append(entry)
 
         settling = Table("iip3_settling.csv", ["corner", "tone_dbm", "settling_ns", "verdict", "iip3_dbm",
-                                               "iip3_lower_dbm", "iip3_upper_dbm", "note"])
+                                               "iip3_lower_dbm", "iip3_upper_dbm", "gain_db", "note"])
         self.settling_source = settling.source
         self.settling = []
         for line, row in settling.rows:
@@ -271,7 +302,7 @@ class Runs:
                      "note": row["note"]}
             if row["verdict"] == "ok":
                 entry.update({column: settling.number(line, row, column)
-                              for column in ("iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm")})
+                              for column in ("iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm", "gain_db")})
             self.settling.append(entry)
 
     # lookups
@@ -280,6 +311,11 @@ class Runs:
         if figures is None:
             raise InputError(f"runs/signoff_runs.csv: no {bench} run {run}")
         return need(figures, name, f"runs/signoff_runs.csv, {bench} {run}")
+
+    def recorded_figure(self, bench, run, name):
+        """A figure of the sign-off run, or None where runs/signoff_runs.csv holds no such run."""
+        figures = self.extracted.get((bench, run))
+        return None if figures is None else need(figures, name, f"runs/signoff_runs.csv, {bench} {run}")
 
     def schematic_figure(self, key, bench, corner, name):
         figures = self.schematic.get((*key, bench, corner))
@@ -347,17 +383,26 @@ def read_limits():
     return corners, rows
 
 
-def bound(row):
+def bound(row, with_corners=True):
     unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row:
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}{unit}"
+    elif "min" in row:
         text = f"at least {row['min']:g}{unit}"
     elif "max" in row:
         text = f"at most {row['max']:g}{unit}"
     else:
         raise InputError(f"row {row['name']} has no bound")
-    if "corners" in row:
+    if "corners" in row and with_corners:
         text += " at " + " and ".join(row["corners"])
     return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def rtl_parameter(name):
+    found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", RTL.read_text())
+    if len(found) != 1:
+        raise InputError(f"{RTL.relative_to(ROOT)}: {len(found)} values of parameter {name}")
+    return int(found[0])
 
 
 def deck_param(deck, name):
@@ -479,7 +524,7 @@ def results_figures(runs, rows):
         Figure("IIP3, tones at 1.80 and 1.84 GHz", ["iip3"], 1, "dBm", ext("twotone", "iip3_dbm"),
                sch("twotone", "iip3_dbm", SCHEMATIC_TWOTONE), mod("iip3_dbm")),
         Figure("mu, least from 10 MHz to 20 GHz", ["mu"], 2, "", ext("sparam", "mu_min"), sch("sparam", "mu_min"),
-               lambda corner: float(np.min(runs.mu[corner]["mu"]))),
+               lambda corner: float(np.min(runs.mu[corner, MAIN_MODE]["mu"]))),
         Figure("mu with 1 fF to 10 pF on the iref pin", ["mu_iref_pin"], 2, "",
                ext_pin("sparam", "mu_min", rows["mu_iref_pin"], pin_loads),
                sch_pin("sparam", "mu_min", rows["mu_iref_pin"])),
@@ -496,50 +541,113 @@ def results_figures(runs, rows):
     ]
 
 
+def low_gain_figures(runs):
+    def ext(name):
+        return lambda corner: runs.extracted_figure("gainstep", corner, name)
+
+    def sch(name):
+        return lambda corner: runs.schematic_figure(SCHEMATIC_GAIN_STEP, "gainstep", corner, name)
+
+    def mod(name):
+        return lambda corner: runs.model[corner][name]
+
+    return [
+        Figure("Gain step at 1.8 GHz, S21 in the high-gain mode less S21 in the low-gain mode", ["gain_step"], 2, "dB",
+               ext("step_db"), sch("step_db"), mod("step_db")),
+        Figure("S21 at 1.8 GHz", [], 2, "dB", ext("s21_low_db"), sch("s21_low_db"), mod("gain_low_db")),
+        Figure("NF at 1.8 GHz", ["nf_low_gain"], 2, "dB", ext("nf_low_db"), sch("nf_low_db"), mod("nf_low_db")),
+        Figure("S11, worst from 1.75 to 1.85 GHz", ["s11_low_gain"], 1, "dB", ext("s11_low_db"), sch("s11_low_db"),
+               mod("s11_low_db")),
+        Figure("IIP3, tones at 1.80 and 1.84 GHz", [], 1, "dBm", None, None, mod("iip3_low_dbm")),
+        Figure("mu, least from 10 MHz to 20 GHz", ["mu_low_gain"], 2, "", ext("mu_min"), sch("mu_min"),
+               lambda corner: float(np.min(runs.mu[corner, "low"]["mu"]))),
+        Figure("Supply current at the operating point, vcc and iref", [], 2, "mA", ext("idd_low_ma"),
+               sch("idd_low_ma"), mod("idd_op_low_ma")),
+        Figure("Model NF against the transistors at 1.8 GHz, absolute difference", [], 2, "dB", None, None,
+               mod("nf_low_error_db")),
+    ]
+
+
+def mode_change_figures(runs):
+    def ext(name):
+        return lambda corner: runs.extracted_figure("modechange", corner, name)
+
+    return [
+        Figure("Tone gain step after a low-gain request", ["mode_change"], 2, "dB",
+               ext("step_db")),
+        Figure("Settling within 0.2 dB after the request", ["mode_change_settle"], 1, "ns", ext("settle_ns")),
+        Figure("Least collector-emitter voltage of the input array", ["mode_change_vce_input"], 2, "V",
+               ext("vce_input_min_v")),
+        Figure("Largest excursion of the always-on cascode base", ["mode_change_vb_droop"], 1, "mV",
+               lambda corner: 1e3 * runs.extracted_figure("modechange", corner, "vb_droop_v")),
+    ]
+
+
 MISMATCH_ROWS = [("nf_mismatch", "noise", "nf_db", "NF at 1.8 GHz", 2),
                  ("s21_mismatch", "sparam", "s21_db", "S21 at 1.8 GHz", 1),
                  ("s11_mismatch", "sparam", "s11_db", "S11, worst from 1.75 to 1.85 GHz", 1),
-                 ("idd_mismatch", "noise", "idd_op_ma", "Supply current at the operating point", 2)]
+                 ("idd_mismatch", "noise", "idd_op_ma", "Supply current at the operating point", 2),
+                 ("gain_step_mismatch", "gainstep", "step_db", "Gain step at 1.8 GHz", 2)]
 
 # a row that repeats another at fewer corners adds no limit to the table
-IMPLIED_ROWS = {"function_typical": "function"}
+IMPLIED_ROWS = {"function_typical": "function", "mode_change_typical": "mode_change"}
+
+# the mode logic's benches, whose rows stand at one run and go in a table of their own
+LOGIC_BENCHES = ("logic", "reset", "flow")
 
 # rows with no run in runs/, printed as such
 UNRECORDED_ROWS = {"model_gain_spread": "the model's gain under mismatch has no run in runs/ (the model records are "
                                         "made without mismatch)"}
 
-# benches of the low-gain mode, the mode change and the mode logic, whose rows the README's results give until the
-# datasheet covers both modes
-LOW_GAIN_AND_LOGIC_BENCHES = ("gainstep", "modechange", "logic", "reset", "flow")
+def logic_rows(rows):
+    return [name for name, row in rows.items() if row["figure"].split(".")[0] in LOGIC_BENCHES]
 
 
-def low_gain_and_logic_rows(rows):
-    return [name for name, row in rows.items() if row["figure"].split(".")[0] in LOW_GAIN_AND_LOGIC_BENCHES]
-
-
-def results_table(runs, rows, corners):
-    figures = results_figures(runs, rows)
+def check_placed(runs, rows):
+    """Every row of the limits has a place in the datasheet."""
     for name, parent in IMPLIED_ROWS.items():
         if {key: value for key, value in rows[name].items() if key not in ("name", "corners", "reason", "about")} != \
                 {key: value for key, value in rows[parent].items() if key not in ("name", "about")}:
             raise InputError(f"row {name} is no longer the {parent} row at fewer corners")
+    figures = results_figures(runs, rows) + low_gain_figures(runs) + mode_change_figures(runs)
     shown = {name for figure in figures for name in figure.limit_rows} | {row[0] for row in MISMATCH_ROWS}
-    unshown = sorted(set(rows) - shown - set(UNRECORDED_ROWS) - set(IMPLIED_ROWS) - set(low_gain_and_logic_rows(rows)))
+    unshown = sorted(set(rows) - shown - set(UNRECORDED_ROWS) - set(IMPLIED_ROWS) - set(logic_rows(rows)))
     if unshown:
         raise InputError(f"rows without a place in the datasheet: {', '.join(unshown)}")
+    unknown = sorted({name for figure in figures for name in figure.limit_rows} - set(rows))
+    if unknown:
+        raise InputError(f"the datasheet names rows that the limits do not hold: {', '.join(unknown)}")
 
+
+def results_table(figures, rows, corners, sources=("schematic", "extracted", "model")):
+    headers = {"schematic": "Schematic", "extracted": "Extracted core", "model": "Model"}
     table = []
     for figure in figures:
-        limit = "; ".join(bound(rows[name]) for name in figure.limit_rows)
+        limit = "; ".join(bound(rows[name]) for name in figure.limit_rows) or "no row"
         for index, corner in enumerate(corners):
             cells = []
-            for source in (figure.schematic, figure.extracted, figure.model):
+            for source in (getattr(figure, name) for name in sources):
                 value = source(corner) if source else None
                 cells.append("none" if source is None else "not run" if value is None else fixed(value, figure.digits))
             unit = f" ({figure.unit})" if figure.unit else ""
             table.append([figure.label + unit if index == 0 else "", corner, *cells, limit if index == 0 else ""])
-    return list_table(["Figure", "Corner", "Schematic", "Extracted core", "Model", "Limit"], table,
-                      [30, 10, 10, 10, 10, 30])
+    widths = [30, 10] + [40 // len(sources)] * len(sources) + [30]
+    return list_table(["Figure", "Corner", *(headers[name] for name in sources), "Limit"], table, widths)
+
+
+def logic_table(runs, rows):
+    table, missing = [], []
+    for name in logic_rows(rows):
+        row = rows[name]
+        bench, figure = row["figure"].split(".")
+        run = row.get("corners", [TYPICAL])[0]
+        value = runs.recorded_figure(bench, run, figure)
+        if value is None:
+            missing.append(name)
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        table.append([row["about"], name, "no run recorded" if value is None else f"{value:g}{unit}",
+                      bound(row, with_corners=False)])
+    return list_table(["Figure", "Row", "Value", "Limit"], table, [45, 18, 17, 20]), missing
 
 
 def mismatch_table(runs, rows):
@@ -564,58 +672,87 @@ def save(figure, name):
     figure.tight_layout()
     figure.savefig(path, dpi=PLOT_DPI)
     plt.close(figure)
+    # a palette of 64 colours keeps the curves and halves the file
+    with Image.open(path) as image:
+        palette = image.convert("RGB").quantize(colors=PLOT_COLOURS)
+    palette.save(path, optimize=True)
     if path.stat().st_size > PLOT_LIMIT_BYTES:
         raise InputError(f"doc/{name} is {path.stat().st_size} bytes, above {PLOT_LIMIT_BYTES}")
     return name
 
 
+# extracted figures beside the model's curves, by mode: bench and figure of NF, S21 and S11
+EXTRACTED_DOTS = {"high": {"nf": ("noise", "nf_db"), "s21": ("sparam", "s21_db"), "s11": ("sparam", "s11_db")},
+                  "low": {"nf": ("gainstep", "nf_low_db"), "s21": ("gainstep", "s21_low_db"),
+                          "s11": ("gainstep", "s11_low_db")}}
+
+
+def mode_label(mode):
+    return MODE_LABELS.get(mode, f"mode {mode}")
+
+
+def dot(runs, mode, quantity, corner):
+    bench, name = EXTRACTED_DOTS[mode][quantity]
+    return runs.extracted_figure(bench, corner, name)
+
+
 def plot_noise(runs, corners):
-    figure, axes = plt.subplots(figsize=(6, 3.4))
-    for corner in corners:
-        curve = runs.sweep[corner]
-        axes.plot(curve["frequency_ghz"], curve["nf_db"], color=COLOURS[corner], label=corner)
-        axes.plot(curve["frequency_ghz"], curve["nfmin_db"], color=COLOURS[corner], linestyle="--", linewidth=0.9)
-        axes.plot([1.8], [runs.extracted_figure("noise", corner, "nf_db")], "o", color=COLOURS[corner], markersize=4)
-    axes.axvspan(*BAND_GHZ, color="0.88")
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("dB")
-    axes.set_ylim(0, NOISE_AXIS_DB)
-    axes.legend(fontsize=7, ncol=2)
-    axes.set_title(f"NF (solid) and NFmin (dashed), model ({short(runs.sweep_source)})\n"
-                   f"dots: extracted core NF, noise bench ({short(runs.signoff_source)})", fontsize=8)
+    figure, panels = plt.subplots(1, len(MODES), figsize=(7, 3.4))
+    panels = np.atleast_1d(panels)
+    for axes, mode in zip(panels, MODES):
+        for corner in corners:
+            curve = runs.sweep[corner, mode]
+            axes.plot(curve["frequency_ghz"], curve["nf_db"], color=COLOURS[corner], label=corner)
+            axes.plot(curve["frequency_ghz"], curve["nfmin_db"], color=COLOURS[corner], linestyle="--", linewidth=0.9)
+            axes.plot([1.8], [dot(runs, mode, "nf", corner)], "o", color=COLOURS[corner], markersize=4)
+        axes.axvspan(*BAND_GHZ, color="0.88")
+        axes.set_xlabel("frequency (GHz)")
+        axes.set_ylim(*NOISE_AXIS_DB[mode])
+        axes.set_title(mode_label(mode), fontsize=8)
+    panels[0].set_ylabel("dB")
+    panels[0].legend(fontsize=7, ncol=2)
+    figure.suptitle(f"NF (solid) and NFmin (dashed), model ({short(runs.sweep_source)}); "
+                    f"dots: extracted core NF ({short(runs.signoff_source)})", fontsize=8)
     return save(figure, "datasheet_noise.png")
 
 
 def plot_sparam(runs, corners):
-    figure, (gain, match) = plt.subplots(2, 1, figsize=(6, 4.0), sharex=True)
-    for corner in corners:
-        curve = runs.sweep[corner]
-        colour = COLOURS[corner]
-        gain.plot(curve["frequency_ghz"], curve["s21_db"], color=colour, label=corner)
-        gain.plot([1.8], [runs.extracted_figure("sparam", corner, "s21_db")], "o", color=colour, markersize=4)
-        match.plot(curve["frequency_ghz"], curve["s11_db"], color=colour)
-        match.plot(curve["frequency_ghz"], curve["s22_db"], color=colour, linestyle="--", linewidth=0.9)
-        match.plot([1.8], [runs.extracted_figure("sparam", corner, "s11_db")], "o", color=colour, markersize=4)
-    for axes in (gain, match):
-        axes.axvspan(*BAND_GHZ, color="0.88")
-    gain.set_ylabel("S21 (dB)")
-    gain.legend(fontsize=7, ncol=2)
-    match.set_ylabel("S11, S22 (dB)")
-    match.set_xlabel("frequency (GHz)")
-    gain.set_title(f"S-parameters, model ({short(runs.sweep_source)})\n"
-                   f"dots: extracted core, sparam bench, S11 worst in band ({short(runs.signoff_source)})", fontsize=8)
+    figure, panels = plt.subplots(2, len(MODES), figsize=(6.4, 4.0), sharex=True, sharey="row")
+    for column, mode in enumerate(MODES):
+        gain, match = panels[0, column], panels[1, column]
+        for corner in corners:
+            curve = runs.sweep[corner, mode]
+            colour = COLOURS[corner]
+            gain.plot(curve["frequency_ghz"], curve["s21_db"], color=colour, label=corner)
+            gain.plot([1.8], [dot(runs, mode, "s21", corner)], "o", color=colour, markersize=4)
+            match.plot(curve["frequency_ghz"], curve["s11_db"], color=colour)
+            match.plot(curve["frequency_ghz"], curve["s22_db"], color=colour, linestyle="--", linewidth=0.9)
+            match.plot([1.8], [dot(runs, mode, "s11", corner)], "o", color=colour, markersize=4)
+        for axes in (gain, match):
+            axes.axvspan(*BAND_GHZ, color="0.88")
+        gain.set_title(mode_label(mode), fontsize=8)
+        match.set_xlabel("frequency (GHz)")
+    panels[0, 0].set_ylabel("S21 (dB)")
+    panels[1, 0].set_ylabel("S11, S22 (dB)")
+    panels[0, 0].legend(fontsize=7, ncol=2)
+    figure.suptitle(f"S-parameters, model ({short(runs.sweep_source)})\ndots: extracted core, S21 at 1.8 GHz "
+                    f"and S11 worst in band ({short(runs.signoff_source)})", fontsize=8)
     return save(figure, "datasheet_sparam.png")
 
 
 def plot_mu(runs, corners):
     figure, axes = plt.subplots(figsize=(6, 3.0))
-    for corner in corners:
-        curve = runs.mu[corner]
-        axes.semilogx(curve["frequency_ghz"] * 1e3, curve["mu"], color=COLOURS[corner], label=corner)
+    styles = dict(zip(MODES, ("-", "--", ":")))
+    for mode in MODES:
+        for corner in corners:
+            curve = runs.mu[corner, mode]
+            axes.semilogx(curve["frequency_ghz"] * 1e3, curve["mu"], color=COLOURS[corner], linestyle=styles[mode],
+                          label=f"{corner}, {mode_label(mode)}")
     axes.axhline(1.0, color="k", linestyle=":")
+    axes.set_ylim(*MU_AXIS)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("mu")
-    axes.legend(fontsize=7, ncol=2, loc="center left")
+    axes.legend(fontsize=6, ncol=2, loc="upper left")
     axes.set_title(f"stability factor mu, model ({short(runs.mu_source)})", fontsize=8)
     return save(figure, "datasheet_mu.png")
 
@@ -641,33 +778,36 @@ def plot_twotone(runs):
 
 
 def plot_budget(runs):
-    corners = list(runs.budget)
-    figure, panels = plt.subplots(1, len(corners), figsize=(6.4, 3.6), sharey=True)
-    panels = np.atleast_1d(panels)
+    corners = list(dict.fromkeys(corner for corner, _ in runs.budget))
+    figure, panels = plt.subplots(len(MODES), len(corners), figsize=(7, 5.6), sharey=True, squeeze=False)
     largest = {}
-    for corner in corners:
-        for name, transistor, model in runs.budget[corner]["shares"]:
+    for entry in runs.budget.values():
+        for name, transistor, model in entry["shares"]:
             largest[name] = max(largest.get(name, 0.0), transistor, model)
-    order = [name for name, _, _ in runs.budget[corners[0]]["shares"]]
-    order += [name for name in largest if name not in order]
+    order = [name for name, _, _ in runs.budget[corners[0], MAIN_MODE]["shares"]]
+    order += [name for name in sorted(largest, key=lambda name: -largest[name]) if name not in order]
     shown = [name for name in order if largest[name] >= BUDGET_SHOWN_PERCENT]
     positions = np.arange(len(shown) + 1)
-    for axes, corner in zip(panels, corners):
-        entry = runs.budget[corner]
-        shares = {name: (transistor, model) for name, transistor, model in entry["shares"]}
-        transistor = [shares.get(name, (0.0, 0.0))[0] for name in shown]
-        model = [shares.get(name, (0.0, 0.0))[1] for name in shown]
-        transistor.append(sum(value[0] for name, value in shares.items() if name not in shown))
-        model.append(sum(value[1] for name, value in shares.items() if name not in shown))
-        axes.barh(positions - 0.2, transistor, height=0.4, color="tab:blue", label="transistors")
-        axes.barh(positions + 0.2, model, height=0.4, color="tab:orange", label="model")
-        axes.set_title(f"{corner}: NF {entry['nf_db']:.2f} dB, model {entry['model_nf_db']:.2f} dB", fontsize=8)
-        axes.set_xlabel("share of added noise (%)", fontsize=8)
+    for row, mode in enumerate(MODES):
+        for column, corner in enumerate(corners):
+            axes = panels[row, column]
+            entry = runs.budget[corner, mode]
+            shares = {name: (transistor, model) for name, transistor, model in entry["shares"]}
+            transistor = [shares.get(name, (0.0, 0.0))[0] for name in shown]
+            model = [shares.get(name, (0.0, 0.0))[1] for name in shown]
+            transistor.append(sum(value[0] for name, value in shares.items() if name not in shown))
+            model.append(sum(value[1] for name, value in shares.items() if name not in shown))
+            axes.barh(positions - 0.2, transistor, height=0.4, color="tab:blue", label="transistors")
+            axes.barh(positions + 0.2, model, height=0.4, color="tab:orange", label="model")
+            axes.set_title(f"{corner}, {mode_label(mode)}: NF {entry['nf_db']:.2f} dB, model "
+                           f"{entry['model_nf_db']:.2f} dB", fontsize=7)
+            if row == len(MODES) - 1:
+                axes.set_xlabel("share of added noise (%)", fontsize=8)
+        panels[row, 0].set_yticks(positions, shown + [f"others (below {BUDGET_SHOWN_PERCENT:g} %)"], fontsize=6)
+    panels[0, 0].invert_yaxis()
+    panels[0, 0].legend(fontsize=7, loc="lower right")
     figure.suptitle(f"added noise by contributor, {core_of(runs.budget_source)}, transistors and model "
                     f"({short(runs.budget_source)})", fontsize=8)
-    panels[0].set_yticks(positions, shown + [f"others (below {BUDGET_SHOWN_PERCENT:g} %)"], fontsize=7)
-    panels[0].invert_yaxis()
-    panels[0].legend(fontsize=7, loc="lower right")
     return save(figure, "datasheet_budget.png")
 
 
@@ -677,32 +817,37 @@ def long_records(runs, rows, corners):
     limit = rows[IIP3_LIMIT_ROW]["min"]
     spacing_rows, tone_rows = [], []
     spacings = sorted({item[3] for item in runs.iip3 if item[1] == "spacing"})
-    for spacing in spacings:
-        cells = []
-        for corner in corners:
-            found = [min(item[4], item[5]) for item in runs.iip3
-                     if item[0] == corner and item[1] == "spacing" and item[3] == spacing]
-            if len(found) != 1:
-                raise InputError(f"runs/model_iip3.csv: {len(found)} rows for {corner} at {spacing} GHz spacing")
-            cells.append(fixed(found[0], 1))
-        spacing_rows.append([f"{spacing * 1e3:g} MHz spacing, lower tone 1.80 GHz", *cells])
-    for pick, label in ((min, "least"), (max, "greatest")):
-        cells = []
-        for corner in corners:
-            found = [(min(item[4], item[5]), item[2]) for item in runs.iip3 if item[0] == corner and item[1] == "tone"]
-            if not found:
-                raise InputError(f"runs/model_iip3.csv: no tone sweep at {corner}")
-            value, tone = pick(found)
-            cells.append(f"{value:.1f} ({tone:.2f} GHz)")
-        tones = sorted({item[2] for item in runs.iip3 if item[1] == "tone"})
-        tone_rows.append([f"{label} over lower tones {tones[0]:.2f} to {tones[-1]:.2f} GHz, 40 MHz spacing", *cells])
-    iip3 = list_table(["Record (IIP3, dBm)", *corners], spacing_rows + tone_rows, [40] + [15] * len(corners))
+    tones = sorted({item[2] for item in runs.iip3 if item[1] == "tone"})
+    for mode in MODES:
+        for spacing in spacings:
+            cells = []
+            for corner in corners:
+                found = [min(item[4], item[5]) for item in runs.iip3
+                         if item[0] == (corner, mode) and item[1] == "spacing" and item[3] == spacing]
+                if len(found) != 1:
+                    raise InputError(f"runs/model_iip3.csv: {len(found)} rows for {corner} in mode {mode} at "
+                                     f"{spacing} GHz spacing")
+                cells.append(fixed(found[0], 1))
+            spacing_rows.append([mode_label(mode), f"{spacing * 1e3:g} MHz spacing, lower tone 1.80 GHz", *cells])
+        for pick, label in ((min, "least"), (max, "greatest")):
+            cells = []
+            for corner in corners:
+                found = [(min(item[4], item[5]), item[2]) for item in runs.iip3
+                         if item[0] == (corner, mode) and item[1] == "tone"]
+                if not found:
+                    raise InputError(f"runs/model_iip3.csv: no tone sweep at {corner} in mode {mode}")
+                value, tone = pick(found)
+                cells.append(f"{value:.1f} ({tone:.2f} GHz)")
+            tone_rows.append([mode_label(mode),
+                              f"{label} over lower tones {tones[0]:.2f} to {tones[-1]:.2f} GHz, 40 MHz spacing", *cells])
+    iip3 = list_table(["Mode", "Record (IIP3, dBm)", *corners], spacing_rows + tone_rows,
+                      [14, 34] + [13] * len(corners))
 
     current_rows, needed = [], []
-    for corner in swept_corners(runs):
-        points = sorted(runs.current[corner], key=lambda point: point["iref_ma"])
+    for corner, mode in swept(runs):
+        points = sorted(runs.current[corner, mode], key=lambda point: point["iref_ma"])
         for point in points:
-            current_rows.append([corner, f"{point['iref_ma']:g}", fixed(point["array_current_ma"], 2),
+            current_rows.append([corner, mode_label(mode), f"{point['iref_ma']:g}", fixed(point["array_current_ma"], 2),
                                  fixed(point["gain_db"], 1), fixed(point["nf_db"], 2), fixed(point["s11_db"], 1),
                                  fixed(point["iip3_dbm"], 1)])
         references = [point["iref_ma"] for point in points]
@@ -710,38 +855,44 @@ def long_records(runs, rows, corners):
         values = [point["iip3_dbm"] for point in points]
         reference = first_crossing(references, values, limit, logarithmic=True)
         array = first_crossing(arrays, values, limit, logarithmic=True)
+        where = f"At {corner} in the {mode_label(mode)}"
         if reference is not None and array is not None:
-            needed.append(f"At {corner} the model's IIP3 reaches {limit:g} dBm at a reference current of "
+            needed.append(f"{where} the model's IIP3 reaches {limit:g} dBm at a reference current of "
                           f"{reference:.2f} mA ({array:.1f} mA in the array).")
         elif min(values) > limit:
-            needed.append(f"At {corner} the model's IIP3 stays above {limit:g} dBm down to the least reference "
+            needed.append(f"{where} the model's IIP3 stays above {limit:g} dBm down to the least reference "
                           f"current run, {references[0]:g} mA ({arrays[0]:.2f} mA in the array).")
         else:
-            needed.append(f"At {corner} the model's IIP3 stays below {limit:g} dBm up to {references[-1]:g} mA.")
-    current = list_table(["Corner", "Reference (mA)", "Array (mA)", "S21 (dB)", "NF (dB)", "S11 (dB)", "IIP3 (dBm)"],
-                         current_rows)
+            needed.append(f"{where} the model's IIP3 stays below {limit:g} dBm up to {references[-1]:g} mA.")
+    current = list_table(["Corner", "Mode", "Reference (mA)", "Array (mA)", "S21 (dB)", "NF (dB)", "S11 (dB)",
+                          "IIP3 (dBm)"], current_rows)
 
     compression_rows = []
     levels = (-30, -20, -10)
-    for corner in corners:
-        curve = runs.compression[corner]
-        cells = []
-        for level in levels:
-            index = np.flatnonzero(np.isclose(curve["tone_dbm"], level))
-            if index.size != 1:
-                raise InputError(f"runs/model_compression.csv: no {level} dBm row at {corner}")
-            cells.append(f"{curve['gain_change_db'][index[0]]:+.2f}")
-        compression_rows.append([corner, fixed(curve["small_signal_gain_db"][0], 1), *cells])
-    compression = list_table(["Corner", "Small-signal gain (dB)", *(f"Change at {level} dBm (dB)" for level in levels)],
-                             compression_rows)
+    for mode in MODES:
+        for corner in corners:
+            curve = runs.compression[corner, mode]
+            cells = []
+            for level in levels:
+                index = np.flatnonzero(np.isclose(curve["tone_dbm"], level))
+                if index.size != 1:
+                    raise InputError(f"runs/model_compression.csv: no {level} dBm row at {corner} in mode {mode}")
+                cells.append(f"{curve['gain_change_db'][index[0]]:+.2f}")
+            compression_rows.append([corner, mode_label(mode), fixed(curve["small_signal_gain_db"][0], 1), *cells])
+    compression = list_table(["Corner", "Mode", "Small-signal gain (dB)",
+                              *(f"Change at {level} dBm (dB)" for level in levels)], compression_rows)
     return iip3, current, " ".join(needed), compression
 
 
-def swept_corners(runs):
-    found = [corner for corner, points in runs.current.items() if len(points) > 1]
+def swept(runs):
+    found = [key for key, points in runs.current.items() if len(points) > 1]
     if not found:
         raise InputError("runs/model_current.csv: no corner has a sweep of the reference current")
-    return found
+    return sorted(found, key=lambda key: (key[0], list(MODES).index(key[1])))
+
+
+def swept_corners(runs):
+    return list(dict.fromkeys(corner for corner, _ in swept(runs)))
 
 
 def words(items):
@@ -802,6 +953,40 @@ def settling_table(runs):
     return list_table(header, rows)
 
 
+# records of the transistors against the sign-off run
+
+STALE_DB = 0.1
+
+
+def stale_records(runs):
+    """The transient records whose small-signal figures no longer match the sign-off run, each with the figures."""
+    found = []
+    for corner, entries in runs.transistor_compression.items():
+        levels = sorted((entry for entry in entries if entry["row"] == "level" and entry["verdict"] == "ok"),
+                        key=lambda entry: entry["pin_dbm"])
+        if levels:
+            s21 = runs.extracted_figure("sparam", corner, "s21_db")
+            if abs(levels[0]["gain_db"] - s21) > STALE_DB:
+                found.append(f"the compression record's gain at {levels[0]['pin_dbm']:g} dBm at {corner} is "
+                             f"{levels[0]['gain_db']:.2f} dB where the sign-off run's S21 is {s21:.2f} dB")
+                break
+    for entry in runs.settling:
+        if entry["verdict"] == "ok":
+            s21 = runs.extracted_figure("sparam", entry["corner"], "s21_db")
+            if abs(entry["gain_db"] - s21) > STALE_DB:
+                found.append(f"the settling record's tone gain at {entry['corner']} is {entry['gain_db']:.2f} dB "
+                             f"where the sign-off run's S21 is {s21:.2f} dB")
+                break
+    match = re.search(r"\biip3_dbm=(-?[0-9.]+)", runs.spectrum_source)
+    if not match:
+        raise InputError(f"runs/{SPECTRUM.name}: its first line does not name the bench's iip3_dbm")
+    iip3 = runs.extracted_figure("twotone", TYPICAL, "iip3_dbm")
+    if abs(float(match[1]) - iip3) > STALE_DB:
+        found.append(f"the two-tone spectrum's run gave IIP3 {float(match[1]):.2f} dBm where the sign-off run gives "
+                     f"{iip3:.2f} dBm at {TYPICAL}")
+    return found
+
+
 # the document
 
 def core_of(source):
@@ -818,7 +1003,7 @@ def reflow(text, width=115):
     previous = ""
     for block in blocks:
         lines = block.splitlines()
-        heading = len(lines) == 2 and set(lines[1]) <= set("=-") and lines[1]
+        heading = len(lines) == 2 and set(lines[1]) <= set("=-~") and lines[1]
         if lines and not heading and not block.startswith((" ", ".", ":")):
             block = textwrap.fill(" ".join(line.strip() for line in lines), width, break_long_words=False,
                                   break_on_hyphens=False)
@@ -840,33 +1025,49 @@ def write(runs, rows, corners, plots):
     schematic_iip3 = runs.schematic_figure(SCHEMATIC_TWOTONE, "twotone", typical, "iip3_dbm")
     gaps = [runs.extracted_figure("twotone", name, "iip3_dbm") - runs.model[name]["iip3_dbm"] for name in names]
     least_gap, worst_gap = min(gaps), max(gaps)
-    worst_sparam = max(abs(runs.extracted_figure("sparam", name, bench) - runs.model[name][model])
-                       for name in names for bench, model in (("s21_db", "gain_db"), ("s11_db", "s11_db")))
-    worst_nf_error = max(runs.model[name]["nf_error_db"] for name in names)
-    worst_nf_corner = max(names, key=lambda name: runs.model[name]["nf_error_db"])
-    if worst_nf_error < 5e-5:
-        nf_agreement = "equals the transistors' NF at every corner to the 0.0001 dB that the model records print"
+    worst_sparam = max(abs(runs.extracted_figure(bench, name, figure) - runs.model[name][model])
+                       for name in names for bench, figure, model in
+                       (("sparam", "s21_db", "gain_db"), ("sparam", "s11_db", "s11_db"),
+                        ("gainstep", "s21_low_db", "gain_low_db"), ("gainstep", "s11_low_db", "s11_low_db")))
+    worst_sparam = max(worst_sparam, *(abs(runs.extracted_figure("gainstep", name, "step_db")
+                                           - runs.model[name]["step_db"]) for name in names))
+    # an upper bound, so rounded up
+    worst_sparam = max(math.ceil(worst_sparam * 1e3) / 1e3, 0.001)
+    nf_errors = {(name, mode): runs.model[name]["nf_error_db" if mode == "high" else "nf_low_error_db"]
+                 for name in names for mode in ("high", "low")}
+    worst_nf_key = max(nf_errors, key=nf_errors.get)
+    if nf_errors[worst_nf_key] < 5e-5:
+        nf_agreement = ("equals the transistors' NF at every corner in both modes to the 0.0001 dB that the model "
+                        "records print")
     else:
-        nf_agreement = f"differs from the transistors' NF by at most {worst_nf_error:.4f} dB ({worst_nf_corner})"
+        nf_agreement = (f"differs from the transistors' NF by at most {nf_errors[worst_nf_key]:.4f} dB "
+                        f"({worst_nf_key[0]}, {mode_label(worst_nf_key[1])})")
+    low_iip3 = {name: runs.model[name]["iip3_low_dbm"] for name in names}
+    iip3_shift = [runs.model[name]["iip3_low_dbm"] - runs.model[name]["iip3_dbm"] for name in names]
     iip3_records, current_records, needed, compression_records = long_records(runs, rows, names)
     vce_limit = rows["vce_max"]["max"]
     powerup_dbm = deck_param("powerup.sp", "tone_dbm")
     compression_table, others = transistor_compression(runs, vce_limit)
     compression_others = (f"The record's reference run gave no figure: {'; '.join(others)}." if others else "")
-    tops = {float(runs.compression[name]["tone_dbm"][-1]) for name in names}
+    tops = {float(curve["tone_dbm"][-1]) for curve in runs.compression.values()}
     if len(tops) != 1:
-        raise InputError("runs/model_compression.csv: the corners end at different tone levels")
+        raise InputError("runs/model_compression.csv: the corners and modes end at different tone levels")
     top_level = tops.pop()
-    changes = [float(runs.compression[name]["gain_change_db"][-1]) for name in names]
+    changes = [float(runs.compression[name, mode]["gain_change_db"][-1]) for name in names for mode in MODES]
     if all(change > 0 for change in changes):
-        expansion = (f"Its a3 term has the sign of a1 at every corner, so the model's gain rises with the level, by "
-                     f"{min(changes):.1f} to {max(changes):.1f} dB at {top_level:g} dBm, and the model gives no 1 dB "
-                     "compression point.")
+        expansion = (f"Its a3 term has the sign of a1 at every corner in both modes, so the model's gain rises with "
+                     f"the level, by {min(changes):.1f} to {max(changes):.1f} dB at {top_level:g} dBm, and the model "
+                     "gives no 1 dB compression point.")
     elif all(change < 0 for change in changes):
         expansion = (f"The model's gain falls with the level, by {-max(changes):.1f} to {-min(changes):.1f} dB at "
                      f"{top_level:g} dBm.")
     else:
-        expansion = f"The model's gain change at {top_level:g} dBm has a different sign at different corners."
+        expansion = f"The model's gain change at {top_level:g} dBm has a different sign at different corners or modes."
+    logic, unrecorded_logic = logic_table(runs, rows)
+    stale = stale_records(runs)
+    stale_note = (f"These transient records were made on an earlier core and do not describe the circuit as built: "
+                  f"{'; '.join(stale)}." if stale else "")
+    settle_cycles = rtl_parameter("SETTLE_CYCLES")
 
     reference_volts = {name: corner["vdd"] - runs.extracted_figure("powerup", name, "iref_compliance_v")
                        for name, corner in zip(names, corners)}
@@ -887,9 +1088,12 @@ def write(runs, rows, corners, plots):
          f"runs, {headroom[tightest]:.2f} V below vcc at {tightest}"],
         ["vccd", "supply of the mode logic and the switch cell, its own bond wire from the board supply", "supply",
          f"{min(vdd):g} to {max(vdd):g} V"],
-        ["clk, rst_n, gain_low", "the mode logic's clock (up to 100 MHz), reset to the high-gain mode, and gain request",
+        ["clk", "the mode logic's clock, up to 100 MHz", "input", "0 V to vccd"],
+        ["rst_n", "asynchronous reset, active low, to the high-gain mode", "input", "0 V to vccd"],
+        ["gain_low", "request for the low-gain mode while high, asynchronous, through a two-flop synchroniser",
          "input", "0 V to vccd"],
-        ["mode_ack", "the mode applied, from the mode logic", "output", "0 V to vccd"],
+        ["mode_ack", "the mode applied (high for the low-gain mode), one clock cycle after the outgoing cascode group "
+         "is switched off", "output", "0 V to vccd"],
         ["gnde", "emitter return, by an exposed-paddle downbond", "ground", "0 V"],
         ["gndc", "cascode-bias ground, by two downbonds", "ground", "0 V"],
         ["gnds", "steer-node ground, by its own downbond", "ground", "0 V"],
@@ -899,6 +1103,12 @@ def write(runs, rows, corners, plots):
     corner_rows = [[corner["name"], corner["process"], corner.get("hbt", corner["process"]),
                     corner.get("res", corner["process"]),
                     f"{corner['vdd']:g} V", f"{corner['temp']:g} C"] for corner in corners]
+
+    mode_params = "; ".join(f"{mode_label(mode)}, " + ", ".join(f"{name} = {value:g}" for name, value in values.items())
+                            for mode, values in MODES.items())
+    logic_note = (f"No run of {words(unrecorded_logic)} is in ``{runs.signoff_source}``, which records the deck "
+                  "benches of the sign-off run alone, so these figures are not given here. The sign-off run judges "
+                  "them, and its report holds them." if unrecorded_logic else f"Source: ``{runs.signoff_source}``.")
 
     text = f"""\
 .. generated by make datasheet (python3 scripts/datasheet.py) from runs/; it is rewritten on every run, so change the script, not this file
@@ -915,10 +1125,12 @@ current. A second gain step of 12 dB steers part of the signal current away from
 switched by a mode logic on vccd. The core (input array, split cascode, bias, steer node and bypass capacitors)
 is drawn, and every extracted figure below comes from its extraction inside the whole circuit and board fixture.
 
-This datasheet covers the high-gain mode, in which every row of the specification is judged. The rows of the
-low-gain mode, the mode change and the mode logic ({words(low_gain_and_logic_rows(rows))}) are given in the README's
-results from ``signoff run signoff/fagel.toml``, and the model's tables, the Touchstone files and the tables here do
-not yet cover them.
+Fagel has two gain modes. The mode logic selects the high-gain mode after reset, and every row of the
+specification is judged in it. A request on gain_low selects the low-gain mode, about 12 dB lower, in which part of
+the input array's signal current is steered away from the load. The limits hold rows on the gain step, the
+stability in the low-gain mode, the tone step through the mode logic and the logic's bench, reset test and flow.
+The low-gain NF and input match, the step under mismatch, the settling and headroom of the mode change and the
+logic bench's number of checks are rows of the project's own.
 
 Each figure below says whether it comes from the schematic, the extracted core or the Python model, and names the
 run that made it. The figures are printed beside the limits, and the verdicts are those of
@@ -970,23 +1182,56 @@ The corners are those of the specification's limits.
 Results
 -------
 
-Each figure is given at every corner from three sources: the schematic core without wire loads, the extracted
-core and the Python model fitted to the extracted core's blocks. "none" means that the source does not give the
-figure, and "not run" that it gives it but has no run at that corner. The model's supply current is the operating
-point, where the transistors' is read from the power-up transient. NF - NFmin of the schematic and the extracted
-core comes from the sparam bench's .sp run, whose noise reference is the circuit temperature, and the model's from
-its noise parameters at 290 K. The two scale by about 290 K over the corner's temperature, so the model reads
-higher at 85 C and lower at -40 C.
+Each figure is given at every corner from three sources: the schematic core, the extracted core and the Python
+model fitted to the extracted core's blocks. "none" means that the source does not give the figure, "not run" that
+it gives it but has no run at that corner, and "no row" that no row of the limits judges the figure.
 
-{results_table(runs, rows, names)}
+High-gain mode
+~~~~~~~~~~~~~~
+
+The model's supply current is the operating point, where the transistors' is read from the power-up transient.
+NF - NFmin of the schematic and the extracted core comes from the sparam bench's .sp run, whose noise reference is
+the circuit temperature, and the model's from its noise parameters at 290 K. The two scale by about 290 K over the
+corner's temperature, so the model reads higher at 85 C and lower at -40 C.
+
+{results_table(results_figures(runs, rows), rows, names)}
 
 The schematic column is ``{runs.findings_source}``, case "{', '.join(SCHEMATIC)}", which was last run on the
-schematic before the gain step (one 210-unit cascode, LB 4.6 nH, a 5 pF DC block and 0.5 pF of base-emitter
-MIM), so it is not the circuit as built; the gain step's schematic runs are ``make findings-gain-step``
-(runs/findings_gain_step.csv). Its IIP3 is the as-built
-case of R4, and its iref-pin rows are the worse of the as-built cases of F3 with 0 and 10 pF on the pin, since the
-findings hold no other such runs of the schematic. The extracted column is ``{runs.signoff_source}``, and the model
-column is ``{runs.model_source}``.
+schematic without wire loads before the gain step (one 210-unit cascode, LB 4.6 nH, a 5 pF DC block and 0.5 pF of
+base-emitter MIM), so it is not the circuit as built. Its IIP3 is the as-built case of R4, and its iref-pin rows are
+the worse of the as-built cases of F3 with 0 and 10 pF on the pin, since the findings hold no other such runs of
+the schematic. The extracted column is ``{runs.signoff_source}``, and the model column is
+``{runs.model_source}``.
+
+Low-gain mode
+~~~~~~~~~~~~~
+
+The transistors' figures come from the gainstep bench, which runs both modes with the logic's output buffers held
+at their settled levels. No bench runs the two tones in the low-gain mode, so its IIP3 is the model's alone. The
+supply current of both sources is the operating point.
+
+{results_table(low_gain_figures(runs), rows, names)}
+
+The schematic column is ``{runs.gain_step_source}``, case "{', '.join(SCHEMATIC_GAIN_STEP)}", the schematic as built
+with its estimated wire loads. The extracted column is ``{runs.signoff_source}``, and the model column is
+``{runs.model_source}``.
+
+Mode change
+~~~~~~~~~~~
+
+The modechange bench runs the whole circuit on the extracted core with the mode logic's RTL inside ngspice, and
+requests the low-gain mode once with a -35 dBm tone at 1.8 GHz on the input. The logic enables the incoming cascode
+group first and disables the outgoing one {settle_cycles} clock cycles later. The step is the tone gain before the
+request less the tone gain at the end of the run, and the settling time runs from the request at the gain_low pin
+until the gain stays within 0.2 dB of its final value. The model has no transient, and the schematic has no run of
+this bench in runs/.
+
+{results_table(mode_change_figures(runs), rows, names, sources=("extracted",))}
+
+Source: ``{runs.signoff_source}``.
+
+Mismatch
+~~~~~~~~
 
 Under mismatch, {samples} samples at typical on the extracted core give the following spread.
 
@@ -997,25 +1242,36 @@ Source: ``{runs.signoff_source}``, runs typical_sample_1 to typical_sample_{samp
 The stretch row model_gain_spread, the model's gain sigma under mismatch, is not shown, since
 {UNRECORDED_ROWS['model_gain_spread']}.
 
+Mode logic
+~~~~~~~~~~
+
+The mode logic is judged by its self-checking bench and its reset test in Icarus, and by the kit's stock OpenROAD
+flow, each run once, since no corner of the amplifier bears on them.
+
+{logic}
+
+{logic_note}
+
 Curves
 ------
 
 .. figure:: {plots['noise']}
 
-   NF and NFmin against frequency at the four corners, from the model fitted to the extracted core
-   (``{runs.sweep_source}``), with the extracted core's NF at 1.8 GHz from ``{runs.signoff_source}``. The grey band
-   is the receive band, and the axis is cut at {NOISE_AXIS_DB:g} dB.
+   NF and NFmin against frequency at the four corners in both modes, from the model fitted to the extracted core
+   (``{runs.sweep_source}``), with the extracted core's NF at 1.8 GHz from ``{runs.signoff_source}`` (the noise
+   bench in the high-gain mode, the gainstep bench in the low-gain mode). The grey band is the receive band.
 
 .. figure:: {plots['sparam']}
 
-   S21, S11 (solid) and S22 (dashed) against frequency between 50 ohm ports, from the model fitted to the extracted
-   core (``{runs.sweep_source}``), with the extracted core's S21 at 1.8 GHz and worst in-band S11 from
-   ``{runs.signoff_source}``.
+   S21, S11 (solid) and S22 (dashed) against frequency between 50 ohm ports in both modes, from the model fitted to
+   the extracted core (``{runs.sweep_source}``), with the extracted core's S21 at 1.8 GHz and worst in-band S11 from
+   ``{runs.signoff_source}`` (the sparam bench in the high-gain mode, the gainstep bench in the low-gain mode).
 
 .. figure:: {plots['mu']}
 
-   Stability factor mu from 10 MHz to 20 GHz, from the model fitted to the extracted core (``{runs.mu_source}``). The
-   extracted core's least mu over the same range is in the results table.
+   Stability factor mu from 10 MHz to 20 GHz in both modes, from the model fitted to the extracted core
+   (``{runs.mu_source}``). The axis is cut at {MU_AXIS[1]:g}, above which mu peaks near the band. The extracted
+   core's least mu over the same range is in the results tables.
 
 .. figure:: {plots['twotone']}
 
@@ -1024,21 +1280,24 @@ Curves
 
 .. figure:: {plots['budget']}
 
-   Added noise at 1.8 GHz by contributor on the {core_of(runs.budget_source)}, transistors and model side by side
-   (``{runs.budget_source}``). Contributors under
-   {BUDGET_SHOWN_PERCENT:g} % on both sides are summed as others.
+   Added noise at 1.8 GHz by contributor in both modes on the {core_of(runs.budget_source)}, transistors and model
+   side by side (``{runs.budget_source}``). Contributors under {BUDGET_SHOWN_PERCENT:g} % in every panel are
+   summed as others.
 
 Model
 -----
 
 The Python model cascades three analytic networks (LB, the input bond wire and the output bond wire) with a die
 block. The die block is the whole circuit on the extracted core with those three coils shorted, simulated at the
-same corner. Its S-parameters come from .sp runs, its noise parameters are fitted to .noise runs at six source
-impedances, and the input array's current is fitted as a polynomial in its base-emitter voltage from a DC sweep
-of the reference current. Since everything but the three coils stays in the die block, the model's NF at 1.8 GHz
-{nf_agreement}, and its S21 and S11 lie within {worst_sparam:.3f} dB of the sparam bench. The model has no
-transient, so the power-up, collector-emitter
-voltage and tone-gain rows are the transistors' alone, and its supply current is the operating point.
+same corner and in the same mode, which sets the board deck's parameters ({mode_params}). Its S-parameters come
+from the port voltages and currents of two AC runs, one driven from each port, its noise parameters are fitted to
+.noise runs at six source impedances, and the input array's current is fitted as a polynomial in its base-emitter
+voltage from a DC sweep of the reference current. Since everything but the three coils stays in the die block,
+the model's NF at 1.8 GHz {nf_agreement}. Its S21, S11 and gain step lie within {worst_sparam:.3f} dB of the sparam
+and gainstep benches. The model has no transient, so the power-up,
+collector-emitter voltage, tone-gain and mode-change rows are the transistors' alone, and its supply current is the
+operating point. The model also writes one Touchstone file for each corner and mode (``make touchstone``), with the
+S-parameters and the noise parameters from 0.5 to 4 GHz.
 
 The model's IIP3 comes from the input array's cubic term alone. In the transistors the second-order products at
 the tone difference and at twice the tone frequency feed back to the base-emitter voltage and partly cancel the
@@ -1046,14 +1305,17 @@ cubic term, and the model leaves them out. Its IIP3 therefore reads below the tr
 {typical} the model gives {model_iip3:.1f} dBm, where the twotone bench gives {transistor_iip3:.1f} dBm on the
 extracted core and {schematic_iip3:.1f} dBm on the schematic. Over the four corners the model lies
 {least_gap:.1f} to {worst_gap:.1f} dB below the extracted core, so its IIP3 figures, the long records below
-included, read as lower bounds. The model's gain change with level also comes from the cubic term alone and is
-not the transistors' compression.
+included, read as lower bounds. The array keeps its operating point in both modes, and the model's low-gain IIP3
+is {low_iip3[typical]:.1f} dBm at {typical}, {min(iip3_shift):+.1f} to {max(iip3_shift):+.1f} dB from the
+high-gain figure over the corners. It is a lower bound for the same reason. The model's gain change with level also comes from the cubic term alone and is not the
+transistors' compression.
 
 Long records
 ------------
 
-The records that are too long for the sign-off come from the model, except for the compression and the settling
-records, which are transient runs of the extracted core.
+The records that are too long for the sign-off come from the model in both modes, except for the compression and
+the settling records and the two-tone spectrum, which are transient runs of the extracted core in the high-gain
+mode. {stale_note}
 
 The model's IIP3 against the tone spacing and against the tone frequency is given below as the worse of the two IM3
 products.
@@ -1116,6 +1378,7 @@ def main():
         if not LAYOUT.is_file():
             raise InputError(f"doc/{LAYOUT.name} is missing, run make png")
         runs = Runs(names)
+        check_placed(runs, rows)
         plots = {"noise": plot_noise(runs, names), "sparam": plot_sparam(runs, names), "mu": plot_mu(runs, names),
                  "twotone": plot_twotone(runs), "budget": plot_budget(runs)}
         write(runs, rows, corners, plots)

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, lna
+from model import bench, blocks, lna
 
 CONFIG = "signoff/fagel.toml"
 FOLDER = ROOT / "build" / "records"
@@ -37,7 +37,7 @@ COMPRESSION_DBM = tuple(range(-40, -9, 2))
 # typical, the quickest corner: the clean and the patched run follow one another in the fault run, and the
 # replica fault moves the model's gain by about 4 dB there
 CHECK_CORNER = "typical"
-MOVED = {"gain_db": 0.5, "nf_db": 0.2}
+MOVED = {"gain": 0.5, "nf": 0.2}
 
 SUMMARY = re.compile(r"^model ([^:]+): (.*)$", re.M)
 
@@ -57,15 +57,20 @@ def simulate(corner, wide=True, iref_ma=None):
     found = SUMMARY.search(done.stdout)
     if found and "nf_db=" not in found[2]:
         found = None
-    runs = sorted((out / "spec" / "model").glob(f"{corner}*/model_blocks.log"))
+    runs = sorted((out / "spec" / "model").glob(f"{corner}*/model.json"))
     if not found or len(runs) != 1:
         raise RuntimeError(f"model at {name} gave no figures: " + " | ".join((done.stdout + done.stderr).splitlines()[-3:]))
     figures = {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.e]+)", found[2])}
+    missing = [key for key in bench.names() if key not in figures]
+    if missing:
+        raise RuntimeError(f"model at {name} printed no {', '.join(missing)}")
     return figures, runs[0].parent
 
 
-def load(folder, plan=blocks.WIDE):
-    found = blocks.read(folder, (folder / "model_blocks.log").read_text(), plan)
+def load(folder, mode, plan=blocks.WIDE):
+    """The model of one mode from the block runs of a model bench run."""
+    folder = folder / mode
+    found = blocks.read(folder, (folder / "model_blocks.log").read_text(), plan, mode=mode)
     return lna.Lna(found)
 
 
@@ -81,8 +86,8 @@ def fmt(value, digits=4):
     return f"{value:.{digits}f}"
 
 
-def sweeps(corner, model):
-    """Curves of one corner: noise and s-parameters, mu, IIP3 against spacing and tone, compression."""
+def sweeps(corner, mode, model):
+    """Curves of one corner and mode: noise and s-parameters, mu, IIP3 against spacing and tone, compression."""
     blocks_ = model.blocks
     curves = []
     nf = model.nf_db(blocks_.noise_frequency)
@@ -90,23 +95,25 @@ def sweeps(corner, model):
     s = model.s(blocks_.noise_frequency)
     stability = lna.mu(s)
     for index, frequency in enumerate(blocks_.noise_frequency):
-        curves.append([corner, fmt(frequency / 1e9, 3), fmt(nf[index]), fmt(nfmin[index]),
+        curves.append([corner, mode, fmt(frequency / 1e9, 3), fmt(nf[index]), fmt(nfmin[index]),
                        *(fmt(float(lna.db20(s[index, row, column]))) for row, column in lna.S_NAMES.values()),
                        fmt(stability[index])])
 
     wide = model.s(blocks_.mu_frequency, wide=True)
-    mu_rows = [[corner, f"{frequency / 1e9:.5g}", fmt(value)] for frequency, value in
+    mu_rows = [[corner, mode, f"{frequency / 1e9:.5g}", fmt(value)] for frequency, value in
                zip(blocks_.mu_frequency, lna.mu(wide))]
 
     iip3_rows = []
     for spacing in SPACINGS_MHZ:
         found = model.iip3_dbm(tones=(1.80e9, 1.80e9 + spacing * 1e6))
-        iip3_rows.append([corner, "spacing", "1.800", fmt(spacing * 1e-3, 3), fmt(found["lower"], 2), fmt(found["upper"], 2)])
+        iip3_rows.append([corner, mode, "spacing", "1.800", fmt(spacing * 1e-3, 3), fmt(found["lower"], 2),
+                          fmt(found["upper"], 2)])
     for lower in LOWER_TONES_GHZ:
         found = model.iip3_dbm(tones=(lower * 1e9, lower * 1e9 + 40e6))
-        iip3_rows.append([corner, "tone", fmt(lower, 3), "0.040", fmt(found["lower"], 2), fmt(found["upper"], 2)])
+        iip3_rows.append([corner, mode, "tone", fmt(lower, 3), "0.040", fmt(found["lower"], 2),
+                          fmt(found["upper"], 2)])
 
-    compression_rows = [[corner, level, fmt(model.gain_db(), 3), fmt(model.cubic_gain_change_db(level), 3)]
+    compression_rows = [[corner, mode, level, fmt(model.gain_db(), 3), fmt(model.cubic_gain_change_db(level), 3)]
                         for level in COMPRESSION_DBM]
     return curves, mu_rows, iip3_rows, compression_rows
 
@@ -131,79 +138,91 @@ def records():
     for (corner, iref), result, error in results:
         if error:
             failures += 1
-            row = [corner, f"{iref or 1.34:g}", "FAILED: " + error]
-            (current_rows if iref else figures_rows).append(row)
+            if iref:
+                current_rows += [[corner, mode, f"{iref:g}", "FAILED: " + error] for mode in blocks.MODES]
+            else:
+                figures_rows.append([corner, "1.34", "FAILED: " + error])
             continue
         figures, folder = result
-        if iref:
-            model = load(folder, blocks.BAND)
-            iip3 = model.iip3_dbm()
-            current_rows.append([corner, f"{iref:g}", fmt(1e3 * model.polynomial.bias_current, 3),
-                                 fmt(model.gain_db(), 2), fmt(float(model.nf_db([lna.CENTRE])[0]), 3),
-                                 fmt(model.s11_db(), 2), fmt(min(iip3.values()), 2)])
-            continue
-        model = load(folder)
-        figures_rows.append([corner, "1.34", *(f"{figures[name]:.4g}" if name == "nf_error_db" else fmt(figures[name]) for name in FIGURES)])
-        curves, mus, iip3s, compressions = sweeps(corner, model)
-        curve_rows += curves
-        mu_rows += mus
-        iip3_rows += iip3s
-        compression_rows += compressions
-        current_rows.append([corner, "1.34", fmt(figures["array_current_ma"], 3), fmt(figures["gain_db"], 2),
-                             fmt(figures["nf_db"], 3), fmt(figures["s11_db"], 2), fmt(figures["iip3_dbm"], 2)])
-        write_touchstone(corner, model)
+        for mode in blocks.MODES:
+            if iref:
+                model = load(folder, mode, blocks.BAND)
+                current_rows.append([corner, mode, f"{iref:g}", *current_figures(model)])
+                continue
+            model = load(folder, mode)
+            curves, mus, iip3s, compressions = sweeps(corner, mode, model)
+            curve_rows += curves
+            mu_rows += mus
+            iip3_rows += iip3s
+            compression_rows += compressions
+            current_rows.append([corner, mode, "1.34", *current_figures(model)])
+            write_touchstone(corner, mode, model)
+        if not iref:
+            figures_rows.append([corner, "1.34", *(f"{figures[name]:.4g}" if "error" in name else fmt(figures[name])
+                                                   for name in bench.names())])
 
     note = "model fitted to the extracted core from make gds, no mismatch"
     command = "make model-records"
-    write_csv(RUNS / "model.csv", command, note, ["corner", "iref_ma", *FIGURES], sorted(figures_rows))
+    write_csv(RUNS / "model.csv", command, note + ", figures of every mode as the model bench prints them",
+              ["corner", "iref_ma", *bench.names()], sorted(figures_rows))
     write_csv(RUNS / "model_sweep.csv", command, note,
-              ["corner", "frequency_ghz", "nf_db", "nfmin_db", *lna.S_NAMES, "mu"], curve_rows)
-    write_csv(RUNS / "model_mu.csv", command, note, ["corner", "frequency_ghz", "mu"], mu_rows)
+              ["corner", "mode", "frequency_ghz", "nf_db", "nfmin_db", *lna.S_NAMES, "mu"], curve_rows)
+    write_csv(RUNS / "model_mu.csv", command, note, ["corner", "mode", "frequency_ghz", "mu"], mu_rows)
     write_csv(RUNS / "model_iip3.csv", command, note + ", cubic term only",
-              ["corner", "sweep", "lower_tone_ghz", "spacing_ghz", "iip3_lower_dbm", "iip3_upper_dbm"], iip3_rows)
+              ["corner", "mode", "sweep", "lower_tone_ghz", "spacing_ghz", "iip3_lower_dbm", "iip3_upper_dbm"],
+              iip3_rows)
     write_csv(RUNS / "model_compression.csv", command, note + ", gain change of the cubic term alone",
-              ["corner", "tone_dbm", "small_signal_gain_db", "gain_change_db"], compression_rows)
+              ["corner", "mode", "tone_dbm", "small_signal_gain_db", "gain_change_db"], compression_rows)
     write_csv(RUNS / "model_current.csv", command, note + ", reference current swept with --at iref, cubic IIP3",
-              ["corner", "iref_ma", "array_current_ma", "gain_db", "nf_db", "s11_db", "iip3_dbm"],
-              sorted(current_rows, key=lambda row: (row[0], float(row[1]))))
-    needed = needed_current(current_rows)
-    for corner, value in needed.items():
-        print(f"array current for IIP3 {IIP3_LIMIT_DBM:g} dBm at {corner}: {value}")
+              ["corner", "mode", "iref_ma", "array_current_ma", "gain_db", "nf_db", "s11_db", "iip3_dbm"],
+              sorted(current_rows, key=lambda row: (row[0], list(blocks.MODES).index(row[1]), float(row[2]))))
+    for (corner, mode), value in needed_current(current_rows).items():
+        print(f"array current for IIP3 {IIP3_LIMIT_DBM:g} dBm at {corner}, {mode} mode: {value}")
     print(f"{len(results) - failures} of {len(results)} model runs gave figures")
     return 1 if failures == len(results) else 0
 
 
-FIGURES = ("nf_db", "nfmin_db", "transistor_nf_db", "nf_error_db", "gain_db", "s11_db", "iip3_dbm",
-           "iip3_lower_dbm", "iip3_upper_dbm", "array_current_ma", "idd_op_ma",
-           "gain_low_db", "step_db", "nf_low_db", "transistor_nf_low_db", "s11_low_db")
+def current_figures(model):
+    return [fmt(1e3 * model.polynomial.bias_current, 3), fmt(model.gain_db(), 2),
+            fmt(float(model.nf_db([lna.CENTRE])[0]), 3), fmt(model.s11_db(), 2), fmt(min(model.iip3_dbm().values()), 2)]
 
 
 def needed_current(rows):
-    """The array current at which the model's IIP3 crosses the limit, interpolated in log current."""
+    """The array current at which the model's IIP3 crosses the limit in each swept corner and mode, interpolated
+    in log current."""
     found = {}
     for corner in IREF_CORNERS:
-        points = sorted((float(row[2]), float(row[6])) for row in rows if row[0] == corner and "FAILED" not in row[2])
-        if not points:
-            found[corner] = "no run gave figures"
-            continue
-        crossing = (f"none swept, IIP3 above the limit down to {points[0][0]:.2f} mA" if points[0][1] >= IIP3_LIMIT_DBM
-                    else f"none swept, IIP3 below the limit up to {points[-1][0]:.2f} mA")
-        for (low_current, low_iip3), (high_current, high_iip3) in zip(points, points[1:]):
-            if (low_iip3 - IIP3_LIMIT_DBM) * (high_iip3 - IIP3_LIMIT_DBM) <= 0 and low_iip3 != high_iip3:
-                share = (IIP3_LIMIT_DBM - low_iip3) / (high_iip3 - low_iip3)
-                crossing = f"{math.exp(math.log(low_current) + share * math.log(high_current / low_current)):.2f} mA"
-                break
-        found[corner] = crossing
+        for mode in blocks.MODES:
+            found[corner, mode] = crossing_current([(float(row[3]), float(row[7])) for row in rows
+                                                    if row[:2] == [corner, mode] and "FAILED" not in row[3]])
     return found
 
 
-def write_touchstone(corner, model):
-    """S2P of the whole LNA between 50 ohm ports, with its noise parameters at T0 (Touchstone 1.0)."""
+def crossing_current(points):
+    points = sorted(points)
+    if not points:
+        return "no run gave figures"
+    for (low_current, low_iip3), (high_current, high_iip3) in zip(points, points[1:]):
+        if (low_iip3 - IIP3_LIMIT_DBM) * (high_iip3 - IIP3_LIMIT_DBM) <= 0 and low_iip3 != high_iip3:
+            share = (IIP3_LIMIT_DBM - low_iip3) / (high_iip3 - low_iip3)
+            return f"{math.exp(math.log(low_current) + share * math.log(high_current / low_current)):.2f} mA"
+    if points[0][1] >= IIP3_LIMIT_DBM:
+        return f"none swept, IIP3 above the limit down to {points[0][0]:.2f} mA"
+    return f"none swept, IIP3 below the limit up to {points[-1][0]:.2f} mA"
+
+
+def touchstone_path(corner, mode):
+    return TOUCHSTONE / f"fagel_{corner}_{mode}.s2p"
+
+
+def write_touchstone(corner, mode, model):
+    """S2P of the whole LNA in one mode between 50 ohm ports, with its noise parameters at T0 (Touchstone 1.0)."""
     TOUCHSTONE.mkdir(parents=True, exist_ok=True)
     frequency = model.blocks.sp_frequency
     s = model.s(frequency)
     noisy = model.cascade(model.blocks.noise_frequency)
-    lines = [f"! fagel {corner}, model fitted to the extracted core (make touchstone, python3 scripts/model_runs.py)",
+    lines = [f"! fagel {corner}, mode {mode}, model fitted to the extracted core "
+             "(make touchstone, python3 scripts/model_runs.py)",
              "! noise parameters at 290 K: frequency, NFmin (dB), |Gamma opt|, angle (deg), Rn / 50",
              "# HZ S MA R 50"]
     for index, value in enumerate(frequency):
@@ -217,22 +236,23 @@ def write_touchstone(corner, model):
         gamma = (1 / parameters.yopt - lna.Z0) / (1 / parameters.yopt + lna.Z0)
         lines.append(f"{value:.6g} {parameters.nfmin_db:.4f} {abs(gamma):.4f} {math.degrees(np.angle(gamma)):.3f} "
                      f"{parameters.rn / lna.Z0:.4f}")
-    (TOUCHSTONE / f"fagel_{corner}.s2p").write_text("\n".join(lines) + "\n")
+    touchstone_path(corner, mode).write_text("\n".join(lines) + "\n")
 
 
 def touchstone():
     written = 0
     for corner in CORNERS:
-        folders = sorted((FOLDER / f"model.{corner}" / "spec" / "model").glob(f"{corner}*"))
+        folders = sorted(path.parent for path in (FOLDER / f"model.{corner}" / "spec" / "model").glob(f"{corner}*/model.json"))
         folder = folders[0] if folders else simulate(corner)[1]
-        write_touchstone(corner, load(folder))
-        written += 1
-        print(f"wrote {(TOUCHSTONE / f'fagel_{corner}.s2p').relative_to(ROOT)}")
-    return 0 if written == len(CORNERS) else 1
+        for mode in blocks.MODES:
+            write_touchstone(corner, mode, load(folder, mode))
+            written += 1
+            print(f"wrote {touchstone_path(corner, mode).relative_to(ROOT)}")
+    return 0 if written == len(CORNERS) * len(blocks.MODES) else 1
 
 
 def check():
-    """The model at the check corner against the recorded figures; fails on a moved gain or NF."""
+    """The model at the check corner against the recorded figures; fails on a moved gain or NF in any mode."""
     recorded = {}
     with (RUNS / "model.csv").open() as handle:
         for row in csv.DictReader(line for line in handle if not line.startswith("#")):
@@ -242,12 +262,18 @@ def check():
         raise SystemExit(f"runs/model.csv holds no {CHECK_CORNER} row")
     figures, _ = simulate(CHECK_CORNER, wide=False)
     moved = []
-    for name, allowed in MOVED.items():
-        change = figures[name] - float(recorded[name])
-        print(f"model {name} at {CHECK_CORNER}: {figures[name]:.3f}, recorded {float(recorded[name]):.3f}, "
-              f"moved {change:+.3f} (allowed {allowed:g})")
-        if abs(change) > allowed:
-            moved.append(f"model {name.removesuffix('_db')} moved by {change:+.2f} dB at {CHECK_CORNER}")
+    for mode in blocks.MODES:
+        for quantity, allowed in MOVED.items():
+            name = bench.printed_name(quantity, "_db", mode)
+            try:
+                value = float(recorded[name])
+            except (KeyError, TypeError, ValueError):
+                raise SystemExit(f"runs/model.csv holds no {name} at {CHECK_CORNER}") from None
+            change = figures[name] - value
+            print(f"model {name} at {CHECK_CORNER}: {figures[name]:.3f}, recorded {value:.3f}, "
+                  f"moved {change:+.3f} (allowed {allowed:g})")
+            if abs(change) > allowed:
+                moved.append(f"model {quantity} moved by {change:+.2f} dB at {CHECK_CORNER}, mode {mode}")
     for line in moved:
         print(line)
     return 1 if moved else 0

@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import pytest
@@ -56,3 +57,32 @@ def test_garbled_file_fails(tmp_path):
         read_raw(tmp_path / "bad.raw")
     with pytest.raises(FileNotFoundError):
         read_raw(tmp_path / "missing.raw")
+
+
+# rows of make budget
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import budget  # noqa: E402
+
+MODELLED = (0.97, 0.97, {"input array": 0.4, "LB": 0.35, "switch cell": 0.25})
+
+
+@pytest.mark.parametrize("found, first", [({"input array": 0.6, "LB": 0.3, "r_b": 0.1}, "input array"),
+                                          ({"input array": 0.3, "LB": 0.6, "r_b": 0.1}, "LB")])
+def test_budget_rows_largest_transistor_share_first(found, first):
+    table = budget.rows("typical", "low", 5.94, found, MODELLED)
+
+    assert [row[5] for row in table][:2] == [first, "LB" if first == "input array" else "input array"]
+    assert all(row[:2] == ("typical", "low") for row in table)
+    assert table[0][2:5] == ("5.940", "0.970", "0.970")
+
+
+def test_budget_rows_leave_a_side_without_the_contributor_empty():
+    table = {row[5]: row for row in budget.rows("slow_hot", "high", 1.33, {"input array": 0.9, "r_b": 0.1},
+                                                MODELLED)}
+
+    assert table["r_b"][6:] == ("10.0", "")
+    assert table["switch cell"][6:] == ("", "25.0")
+    assert table["input array"][6:] == ("90.0", "40.0")
+    assert len(table) == 4

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, lna, spice
+from model import bench, blocks, lna, spice
 from model.noise import NoiseParameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -31,6 +31,7 @@ COEFFICIENT_TOLERANCE = 1e-6  # relative
 INTERCEPT_TOLERANCE_DB = 0.01  # dB, as 20 log10 of the amplitude
 FIGURE_TOLERANCE_DB = 1e-6  # dB
 TABLE_TOLERANCE = 1e-12  # relative, on values printed with 11 digits
+WAVE_TOLERANCE = 1e-9  # relative, on s-parameters solved from port values printed with 11 digits
 
 
 def db10(value):
@@ -477,51 +478,51 @@ def run_copy(tmp_path, monkeypatch):
 
 
 def test_table_reads_complex_pairs():
-    table = spice.read_table(RUN / "sparam0.dat", ["frequency", "s_2_1", "s_2_2"])
+    table = spice.read_table(RUN / "probe_reverse0.dat", ["frequency", "v(xboard.rfout)", "vbe"])
 
     assert len(table["frequency"]) == 27
     assert table["frequency"][0] == 1.75e9
-    assert set(table["s_2_1"]) == {3.0 + 1.0j}
-    assert set(table["s_2_2"]) == {0.1 - 0.3j}
+    assert set(table["v(xboard.rfout)"]) == {1.0 + 0.0j}
+    assert set(table["vbe"]) == {0.005 + 0.02j}
 
 
 def test_table_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        spice.read_table(tmp_path / "sparam0.dat", ["frequency"])
+        spice.read_table(tmp_path / "probe_forward0.dat", ["frequency"])
 
 
 def garbled(tmp_path, row, edit):
-    lines = (RUN / "sparam0.dat").read_text().splitlines()
+    lines = (RUN / "probe_forward0.dat").read_text().splitlines()
     fields = lines[row].split()
     lines[row] = " ".join(edit(fields))
-    path = tmp_path / "sparam0.dat"
+    path = tmp_path / "probe_forward0.dat"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def test_table_row_with_missing_field_fails(tmp_path):
     path = garbled(tmp_path, 5, lambda fields: fields[:-1])
-    with pytest.raises(ValueError, match="row 5 has 8 fields"):
-        spice.read_table(path, ["frequency", "s_2_1"])
+    with pytest.raises(ValueError, match="row 5 has 10 fields"):
+        spice.read_table(path, ["frequency", "i1"])
 
 
 @pytest.mark.parametrize("value", ["3.0e+00x", "--", "1,5"])
 def test_table_non_numeric_field_fails(tmp_path, value):
     path = garbled(tmp_path, 3, lambda fields: fields[:3] + [value] + fields[4:])
     with pytest.raises(ValueError):
-        spice.read_table(path, ["frequency", "s_2_1"])
+        spice.read_table(path, ["frequency", "i1"])
 
 
 @pytest.mark.parametrize("value", ["nan", "-nan", "inf"])
 def test_table_non_finite_field_fails(tmp_path, value):
     path = garbled(tmp_path, 3, lambda fields: fields[:3] + [value] + fields[4:])
     with pytest.raises(ValueError, match="not finite"):
-        spice.read_table(path, ["frequency", "s_2_1"])
+        spice.read_table(path, ["frequency", "i1"])
 
 
 def test_table_missing_column_fails():
-    with pytest.raises(ValueError, match="lacks the columns s_3_3"):
-        spice.read_table(RUN / "sparam0.dat", ["frequency", "s_3_3"])
+    with pytest.raises(ValueError, match="lacks the columns i3"):
+        spice.read_table(RUN / "probe_forward0.dat", ["frequency", "i3"])
 
 
 def test_table_without_rows_fails(tmp_path):
@@ -536,10 +537,15 @@ def test_intact_run_reads(run_copy):
 
     assert found.temperature_c == 27
     assert found.transistor_nf_db == 0.9
-    assert found.idd_ma == 14.5
+    assert found.mode == "high"
+
+    # supply current at the nominal reference, where the case's idd is 14.5 mA
+    assert found.idd_ma == pytest.approx(14.5, rel=TABLE_TOLERANCE)
     assert found.sp_frequency == pytest.approx(SP_FREQUENCY, rel=TABLE_TOLERANCE)
-    assert found.die_s[10] == pytest.approx(np.array([[0.2 - 0.1j, 0.01], [3.0 + 1.0j, 0.1 - 0.3j]]),
-                                            rel=TABLE_TOLERANCE)
+
+    # the case's port currents are those of this die at the drives' port voltages
+    for s in found.die_s:
+        assert s == pytest.approx(np.array([[0.2 - 0.1j, 0.01], [3.0 + 1.0j, 0.1 - 0.3j]]), rel=WAVE_TOLERANCE)
     for k in found.probe_k:
         assert k == pytest.approx([0.5, 0.02j], abs=TABLE_TOLERANCE)
     assert found.vbe == pytest.approx(VBE_CENTRE + VBE_STEP * np.arange(-6, 7), rel=TABLE_TOLERANCE)
@@ -569,7 +575,7 @@ TRUNCATIONS = {
     "noise_inside_frequency": ("noise3.dat", lambda text: text[:text.index("e+09") - 4]),
     "noise_inside_exponent": ("noise3.dat", lambda text: text[:text.rindex("e-") + 2]),
     "noise_inside_exponent_digits": ("noise3.dat", lambda text: text[:text.rindex("e-") + 3]),
-    "sparam_rows_lost": ("sparam0.dat", lambda text: "".join(text.splitlines(keepends=True)[:-5])),
+    "probe_rows_lost": ("probe_forward0.dat", lambda text: "".join(text.splitlines(keepends=True)[:-5])),
     "probe_inside_row": ("probe_reverse0.dat", lambda text: text[:len(text) - 30]),
     "polynomial_row_lost": ("polynomial.dat", lambda text: "".join(text.splitlines(keepends=True)[:-1])),
 }
@@ -584,11 +590,33 @@ def test_run_with_truncated_file_fails(run_copy, case):
         blocks.read(run_copy, OUTPUT)
 
 
-@pytest.mark.parametrize("name", ["idd_op_ma", "transistor_nf_db"])
-def test_run_without_printed_value_fails(run_copy, name):
-    output = "\n".join(line for line in OUTPUT.splitlines() if not line.startswith(name))
-    with pytest.raises(ValueError, match=name):
+def test_run_without_printed_value_fails(run_copy):
+    output = "\n".join(line for line in OUTPUT.splitlines() if not line.startswith("transistor_nf_db"))
+    with pytest.raises(ValueError, match="transistor_nf_db"):
         blocks.read(run_copy, output)
+
+
+def test_run_without_supply_current_fails(run_copy):
+    path = run_copy / "polynomial.dat"
+    lines = [line.split()[:3] for line in path.read_text().splitlines()]
+    path.write_text("".join(" ".join(fields) + "\n" for fields in lines))
+    with pytest.raises(ValueError, match="idd"):
+        blocks.read(run_copy, OUTPUT)
+
+
+def test_polynomial_off_its_planned_scale_fails(run_copy):
+    path = run_copy / "polynomial.dat"
+    text = path.read_text()
+    path.write_text(text.replace(" 1.0000000000e+00  7.7000000000e-01", " 1.0100000000e+00  7.7000000000e-01"))
+    with pytest.raises(ValueError, match="reference scale"):
+        blocks.read(run_copy, OUTPUT)
+
+
+def test_drives_on_different_frequencies_fail(run_copy):
+    path = run_copy / "probe_reverse0.dat"
+    path.write_text(path.read_text().replace(" 1.7600000000e+09", " 1.7610000000e+09"))
+    with pytest.raises(ValueError, match="planned sweep"):
+        blocks.read(run_copy, OUTPUT)
 
 
 def test_bench_without_corner_files_exits_non_zero(tmp_path):
@@ -600,3 +628,198 @@ def test_bench_without_corner_files_exits_non_zero(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
     assert not (tmp_path / "model.json").exists()
+
+
+# s-parameters from two drives
+
+WAVE_S = np.array([[[0.3 - 0.2j, 0.02 + 0.01j], [4.0 - 1.5j, -0.2 + 0.4j]],
+                   [[-0.1 + 0.45j, 0.05 - 0.03j], [-2.5 + 3.0j, 0.35 + 0.1j]]])
+
+
+def driven(s, emf, source_ohm, load_ohm):
+    """Port voltages and currents of a two-port driven at port 1 through source_ohm, port 2 ended in load_ohm."""
+    z = Z0 * (np.eye(2) + s) @ np.linalg.inv(np.eye(2) - s)
+    # v = z i, v1 = emf - source i1, v2 = -load i2
+    currents = np.linalg.solve(z + np.diag([source_ohm, load_ohm]), [emf, 0])
+    voltages = z @ currents
+    return [voltages[0], voltages[1], currents[0], currents[1]]
+
+
+def swapped(values):
+    v1, v2, i1, i2 = values
+    return [v2, v1, i2, i1]
+
+
+@pytest.mark.parametrize("source_ohm, load_ohm", [(50.0, 50.0), (50.001, 50.0), (75.0, 20.0)])
+def test_s_from_drives_recovers_a_known_two_port(source_ohm, load_ohm):
+    forward = [driven(s, 1.0, source_ohm, load_ohm) for s in WAVE_S]
+    # the reverse drive is the same circuit seen from port 2
+    reverse = [swapped(driven(s[::-1, ::-1], 0.7j, load_ohm, source_ohm)) for s in WAVE_S]
+    found = blocks.s_from_drives(forward, reverse)
+
+    assert found == pytest.approx(WAVE_S, rel=1e-12, abs=1e-14)
+
+
+def test_s_from_matched_drives_is_the_voltage_ratio():
+    s = WAVE_S[0]
+    forward = driven(s, 1.0, Z0, Z0)
+
+    # into 50 ohm at both ends, 2 v2 / E = s21 and 2 v1 / E - 1 = s11
+    assert 2 * forward[1] == pytest.approx(s[1, 0], rel=1e-12)
+    assert 2 * forward[0] - 1 == pytest.approx(s[0, 0], rel=1e-12)
+
+
+def test_s_from_drives_with_a_current_of_the_wrong_sign_is_off():
+    forward = [driven(s, 1.0, Z0, Z0) for s in WAVE_S]
+    reverse = [swapped(driven(s[::-1, ::-1], 1.0, Z0, Z0)) for s in WAVE_S]
+    wrong = [[v1, v2, -i1, i2] for v1, v2, i1, i2 in forward]
+    found = blocks.s_from_drives(wrong, reverse)
+
+    assert abs(found[0, 1, 0] - WAVE_S[0, 1, 0]) > 0.1 * abs(WAVE_S[0, 1, 0])
+
+
+def test_s_from_one_drive_twice_fails():
+    forward = [driven(s, 1.0, Z0, Z0) for s in WAVE_S]
+    with pytest.raises(ValueError, match="not independent"):
+        blocks.s_from_drives(forward, [[2 * value for value in row] for row in forward])
+
+
+def test_s_from_drives_without_currents_fails():
+    forward = [driven(s, 1.0, Z0, Z0)[:3] for s in WAVE_S]
+    with pytest.raises(ValueError, match="v1, v2, i1 and i2"):
+        blocks.s_from_drives(forward, forward)
+
+
+# gain modes
+
+BOARD_TEXT = spice.expand(blocks.BOARD, skip=blocks.SUPPLIED)
+
+
+def test_modes_are_the_board_parameter():
+    assert blocks.MAIN_MODE == "high"
+    assert blocks.mode_lines("high", BOARD_TEXT) == []
+    assert blocks.mode_lines("low", BOARD_TEXT) == ["* low mode", "alterparam gain_low = 1", "reset", ""]
+
+
+def test_mode_with_a_parameter_the_board_lacks_fails(monkeypatch):
+    monkeypatch.setitem(blocks.MODES, "linearity", {"gain_low": 0, "lin_extra": 1})
+    with pytest.raises(ValueError, match="lin_extra"):
+        blocks.mode_lines("linearity", BOARD_TEXT)
+
+
+def test_unknown_mode_fails():
+    with pytest.raises(ValueError, match="unknown mode"):
+        blocks.mode_lines("medium", BOARD_TEXT)
+
+
+ANALYSES = ("noise ", "dc ", "ac ", "sp ")
+
+
+@pytest.mark.parametrize("mode", list(blocks.MODES))
+@pytest.mark.parametrize("plan", [blocks.BAND, blocks.WIDE], ids=["band", "wide"])
+def test_deck_runs_every_part_in_its_mode(mode, plan):
+    lines = blocks.deck("header.spice", "netlist.spice", plan, budget=True, mode=mode).splitlines()
+    control = lines[lines.index(".control"):]
+    analyses = [index for index, line in enumerate(control) if line.startswith(ANALYSES)]
+    mode_set = [index for index, line in enumerate(control) if line.startswith("alterparam")]
+
+    # the mode is set once, before the first analysis
+    assert len(mode_set) == (0 if mode == blocks.MAIN_MODE else 1)
+    assert all(index < analyses[0] for index in mode_set)
+
+    # the whole circuit's noise, the polynomial, two drives a linear sweep, six die noise runs, mu on the wide plan
+    kinds = [control[index].split()[0] for index in analyses]
+    assert kinds.count("dc") == 1
+    assert kinds.count("ac") == 2 * len(plan["linear"])
+    assert kinds.count("noise") == 1 + len(blocks.SOURCES)
+    assert kinds.count("sp") == (1 if "mu" in plan else 0)
+    assert sum(line.startswith("write noise") for line in control) == len(blocks.SOURCES)
+    assert "wrdata polynomial.dat vbe ic idd" in control
+
+
+# printed figures
+
+HIGH_FIGURES = {"nf_db": 1.0, "nfmin_db": 0.9, "transistor_nf_db": 1.0, "nf_error_db": 1e-7, "gain_db": 18.0,
+                "s11_db": -14.0, "iip3_dbm": -4.5, "iip3_lower_dbm": -4.4, "iip3_upper_dbm": -4.5,
+                "array_current_ma": 13.2, "idd_op_ma": 14.5}
+LOW_FIGURES = {"nf_db": 6.0, "nfmin_db": 5.5, "transistor_nf_db": 6.0, "nf_error_db": 2e-7, "gain_db": 6.5,
+               "s11_db": -15.0, "iip3_dbm": -3.0, "iip3_lower_dbm": -2.9, "iip3_upper_dbm": -3.0,
+               "array_current_ma": 13.1, "idd_op_ma": 14.4}
+
+# the names that the bench printed before it gave the low-gain intercept, which the sign-off and records read
+NAMES_BEFORE = ("nf_db", "nfmin_db", "transistor_nf_db", "nf_error_db", "gain_db", "s11_db", "iip3_dbm",
+                "iip3_lower_dbm", "iip3_upper_dbm", "array_current_ma", "idd_op_ma", "gain_low_db", "step_db",
+                "nf_low_db", "transistor_nf_low_db", "nf_low_error_db", "s11_low_db")
+
+
+def test_bench_keeps_its_names_and_adds_the_low_gain_intercept():
+    names = bench.names()
+
+    assert set(NAMES_BEFORE) <= set(names)
+    assert {"iip3_low_dbm", "iip3_low_lower_dbm", "iip3_low_upper_dbm"} <= set(names)
+    assert len(names) == len(set(names))
+
+
+@pytest.mark.parametrize("order", [("high", "low"), ("low", "high")])
+def test_printed_figures_keep_each_mode_apart(order):
+    by_mode = {mode: {"high": HIGH_FIGURES, "low": LOW_FIGURES}[mode] for mode in order}
+    found = bench.printed(by_mode)
+
+    assert found["gain_db"] == 18.0
+    assert found["gain_low_db"] == 6.5
+    assert found["step_db"] == pytest.approx(11.5)
+    assert found["nf_low_error_db"] == 2e-7
+    assert found["iip3_dbm"] == -4.5
+    assert found["iip3_low_dbm"] == -3.0
+    assert found["iip3_low_upper_dbm"] == -3.0
+    assert found["idd_op_low_ma"] == 14.4
+
+
+def test_printed_figures_without_a_mode_fail():
+    with pytest.raises(KeyError):
+        bench.printed({"high": HIGH_FIGURES})
+
+
+# reference-current crossing of the records
+
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import model_runs  # noqa: E402
+
+# IIP3 of -14 dBm at 1 mA and -10 dBm at 4 mA cross -12 dBm halfway in log current, at 2 mA
+SWEEP = [(1.0, -14.0), (4.0, -10.0), (13.0, -4.0)]
+
+
+@pytest.mark.parametrize("points", [SWEEP, SWEEP[::-1]], ids=["rising", "reversed"])
+def test_crossing_current_interpolates_in_log_current(points):
+    assert model_runs.crossing_current(points) == "2.00 mA"
+
+
+def test_crossing_current_outside_the_sweep():
+    assert model_runs.crossing_current([(2.0, -8.0), (13.0, -4.0)]) == "none swept, IIP3 above the limit down to 2.00 mA"
+    assert model_runs.crossing_current([(2.0, -20.0), (13.0, -13.0)]) == "none swept, IIP3 below the limit up to 13.00 mA"
+    assert model_runs.crossing_current([]) == "no run gave figures"
+
+
+def test_needed_current_keeps_each_mode_apart():
+    rows = [["typical", "high", "1.34", "13.0", "18", "1", "-13", "-4.0"],
+            ["typical", "high", "0.1", "1.0", "18", "1", "-13", "-14.0"],
+            ["typical", "low", "1.34", "13.0", "6", "6", "-15", "-13.0"],
+            ["typical", "low", "0.1", "1.0", "6", "6", "-15", "-20.0"]]
+    found = model_runs.needed_current(rows)
+
+    assert found["typical", "high"] == f"{13.0 ** 0.2:.2f} mA"
+    assert found["typical", "low"] == "none swept, IIP3 below the limit up to 13.00 mA"
+    assert found["slow_hot", "low"] == "no run gave figures"
+
+
+def test_polynomial_swept_downwards_reads_the_same(run_copy):
+    upwards = blocks.read(run_copy, OUTPUT)
+    path = run_copy / "polynomial.dat"
+    header, *rows = path.read_text().splitlines()
+    path.write_text("\n".join([header, *rows[::-1]]) + "\n")
+    downwards = blocks.read(run_copy, OUTPUT)
+
+    assert downwards.vbe == pytest.approx(upwards.vbe, rel=1e-15)
+    assert downwards.ic == pytest.approx(upwards.ic, rel=1e-15)
+    assert downwards.idd_ma == upwards.idd_ma

@@ -158,12 +158,14 @@ nf_low_gain, at most 8 dB), while the specification's NF row is judged in the hi
 
 ### Noise budget
 
-`make budget` (runs/noise_budget.csv) splits the added noise at 1.8 GHz in the high-gain mode at typical and
-slow_hot by contributor, twice: from ngspice's .noise device summary of the whole circuit, and from the model (see
-Model), whose die contributors come from the same device summary in its six die runs, each fitted against the
-source admittance and taken at the admittance that LB and the input bond wire present. Both run on the schematic
-core with the gain step, since the extraction renames the devices. NF there is 0.87 and 1.33 dB, and the model's
-shares add up to the same NF. Every contributor above 5 % is kept, for the reasons below.
+`make budget` (runs/noise_budget.csv) splits the added noise at 1.8 GHz by contributor in both gain modes at
+typical and slow_hot, twice: from ngspice's .noise device summary of the whole circuit (the noise bench, with the
+mode's gain_low given by `--at`), and from the model (see Model), whose die contributors come from the same device
+summary in its six die runs of the same mode, each fitted against the source admittance and taken at the
+admittance that LB and the input bond wire present. Both run on the schematic core with the gain step, since the
+extraction renames the devices. NF there is 0.87 and 1.33 dB in the high-gain mode and 5.66 and 6.44 dB in the
+low-gain mode, and the model's shares add up to the same NF in every case. Every contributor above 5 % is kept,
+for the reasons below.
 
 | Contributor | Typical, transistors | Typical, model | slow_hot, transistors | slow_hot, model | Reason it stays |
 |---|---|---|---|---|---|
@@ -175,11 +177,23 @@ shares add up to the same NF. Every contributor above 5 % is kept, for the reaso
 | Cascode HBTs | 3.2 % | 3.2 % | 4.2 % | 4.2 % | A and B, the groups on in the high-gain mode, below the input array |
 | Cascode base resistors | 2.8 % | 2.8 % | 2.9 % | 2.9 % | 2.5 ohm for the on groups; with none mu falls to 0.8 |
 
-The two columns agree to the 0.1 % of rounding. The steer node's feed adds 0.5 %, and the switch cell and the
-logic's buffers nothing. The one difference is in the naming: the model holds the output bond wire as its own
-two-port (0.1 %), while the transistors' summary counts it with the other bonds and downbonds. LB and the input
-bond wire are analytic in the model, and their shares there are Re Z / 50 ohm at the corner's temperature,
-scaled to 290 K.
+The low-gain mode's added noise is partition noise. A and S share the array's current like a differential pair on
+c1, so the thermal noise of their base resistors (about 8.8 and 3.5 ohm, against emitter resistances of about 7
+and 3 ohm at 3.8 and 9.4 mA) and the groups' own shot noise move current between them. That current reaches the
+load at full weight, while 60 / 210 of the signal does.
+
+| Contributor, low-gain mode | Typical, transistors | Typical, model | slow_hot, transistors | slow_hot, model | Reason it stays |
+|---|---|---|---|---|---|
+| Cascode base resistors | 43.8 % | 43.8 % | 39.5 % | 39.5 % | partition noise; the resistors are the on groups' share of the 2.5 ohm that mu needs |
+| Cascode HBTs | 38.3 % | 38.3 % | 41.1 % | 41.1 % | partition noise, set by the split of A against S that gives the step |
+| Cascode bias feed | 5.2 % | 5.2 % | 3.4 % | 3.4 % | A's and S's feeds (980 ohm, and 376 ohm with the switch) behind their 2.86 and 7.14 pF bypasses, sized for the 2.8 ns ramp of an incoming base (design review G2) |
+| Input array | 3.2 % | 3.2 % | 5.4 % | 5.4 % | the same array noise as in the high-gain mode, small beside the partition noise |
+
+In both modes the two columns agree to the 0.1 % of rounding. The steer node's feed adds 0.5 to 0.6 %, the switch
+cell 0.1 % in the low-gain mode and nothing in the high-gain mode, and the logic's buffers nothing. The one
+difference is in the naming: the model holds the output bond wire as its own two-port (0.1 %), while the
+transistors' summary counts it with the other bonds and downbonds. LB and the input bond wire are analytic in the
+model, and their shares there are Re Z / 50 ohm at the corner's temperature, scaled to 290 K.
 
 ## Model
 
@@ -188,55 +202,77 @@ two-ports in cascade in scikit-rf: LB with the input bond wire, the die, and the
 networks are analytic, with the fagel_coil equations of spice/lumped.sp and the values read from
 benches/board.sp, and their thermal noise at the corner's temperature. The die holds everything else, the drawn
 core, fagel_load, the lumped coils, the pads, the downbonds and the supply and reference pins, because those
-return through the die's ground nets. It comes from one ngspice run at the same corner:
+return through the die's ground nets. It comes from one ngspice run at the same corner in the same gain mode:
 
 | Block simulation | Gives |
 |---|---|
-| .sp between 50 ohm ports, with the board's series coils shorted | the die's S-parameters |
+| .noise of the whole circuit, as the noise bench | the transistors' NF, which the model is held to |
+| DC sweep of the reference from 1.3 down to 0.7 times its value | the array's collector current against its base-emitter voltage (a fifth-order fit giving a1, a2 and a3), and the supply current at the nominal reference |
+| .ac driven from each die port in turn, with the board's series coils shorted | the die's S-parameters from the incident and reflected waves at its ports, and the base-emitter voltage per port voltage for the IM3 products' transfer |
 | .noise at six source impedances (25 to 100 ohm, 2.8 to 8.4 nH) | the die's noise parameters, fitted by model/noise.py |
-| DC sweep of the reference from 0.7 to 1.3 times its value | the array's collector current against its base-emitter voltage, a fifth-order fit giving a1, a2 and a3 |
-| .ac from each die port in turn | the base-emitter voltage per port voltage, for the IM3 products' transfer |
-| .op and .noise of the whole circuit, as the noise bench | the transistors' NF, which the model is held to |
+| .sp from 10 MHz to 20 GHz, in the records only | the die's S-parameters for mu |
 
-The model bench (`model`, a command bench on fagel_core, `python3 -m model.bench`) runs this deck through the
-sign-off's header and netlist, so it fits the extracted core at each corner and mismatch sample, and prints the
-model's NF, NFmin, gain, S11 and IIP3 beside the transistors' NF. A second deck fits the die again in the
-low-gain mode (the logic's buffers at their other levels, without the polynomial and probe runs), and the bench
-prints the low-gain gain, the step, the low-gain NF beside the transistors' and the low-gain S11. It exits
-non-zero when a simulation, a file or a fit fails. The figures below are `make model-records` (runs/model.csv),
-on the extracted core from `make gds`. The model's equations, its Touchstone files and the datasheet still
-describe the high-gain mode alone; the low-gain figures are the fitted die's.
+A gain mode is a set of .param values of the board deck, listed in MODES in model/blocks.py. The high-gain mode is
+the board deck as written (gain_low = 0), and the low-gain mode sets gain_low = 1 by alterparam before the first
+analysis. Every block simulation runs in every mode, each mode in a folder of its own below the run folder, so a
+further mode is one more entry in MODES once the board deck has its parameter. A mode that names a parameter the
+board deck does not define is refused. The die's S-parameters from the two drives agreed with an .sp run of the
+same die to 2e-5 in one run at typical, the size of the 1 mohm port resistors of the .sp run.
 
-| Corner | NF, model | NF, transistors | Gain, model | S11 worst in band, model | Low-gain gain, model | Step, model | Low-gain NF, model | Low-gain NF, transistors | IIP3, model (cubic term) | IIP3, twotone bench |
-|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 0.963 dB | 0.963 dB | 18.19 dB | -13.79 dB | 6.34 dB | 11.85 dB | 5.940 dB | 5.940 dB | -4.5 dBm | -0.4 dBm |
-| slow_hot | 1.482 dB | 1.482 dB | 16.77 dB | -11.02 dB | 5.19 dB | 11.57 dB | 6.866 dB | 6.866 dB | -3.0 dBm | -0.8 dBm |
-| slow_cold | 0.793 dB | 0.793 dB | 18.75 dB | -13.71 dB | 6.82 dB | 11.93 dB | 5.981 dB | 5.981 dB | -3.7 dBm | -0.7 dBm |
-| fast_cold | 0.600 dB | 0.600 dB | 19.52 dB | -11.60 dB | 7.21 dB | 12.31 dB | 5.220 dB | 5.220 dB | -6.2 dBm | -1.0 dBm |
+The model bench (`model`, a command bench on fagel_core, `python3 -m model.bench`) runs the decks through the
+sign-off's header and netlist, so it fits the extracted core at each corner and mismatch sample. It prints the same
+figures in each mode: nf_db, nfmin_db, transistor_nf_db, nf_error_db, gain_db, s11_db, iip3_dbm (with
+iip3_lower_dbm and iip3_upper_dbm), array_current_ma and idd_op_ma. In the low-gain mode the mode follows the
+quantity (nf_low_db, nf_low_error_db, gain_low_db, iip3_low_dbm and so on), and step_db is gain_db less
+gain_low_db. The bench exits non-zero when a simulation, a file or a fit fails.
+
+The operating point comes from the DC sweep, and the S-parameters from the two drives that the probes need anyway,
+so the bench with both modes took 68.0 s of CPU in one run at typical (`signoff sim signoff/fagel.toml model
+--corner typical`, extraction included, 48.8 s of it in ngspice), against 63.2 s for the bench that fitted the
+low-gain mode without its polynomial and probes.
+
+The figures below are `make model-records` (runs/model.csv and runs/model_mu.csv) on the extracted core from `make
+gds`. The transistors' NF is the model bench's own whole-circuit run, and the two-tone IIP3 is the twotone bench of
+the sign-off run in Results (runs/signoff_runs.csv).
+
+| Corner | Mode | NF, model | NF, transistors | Gain, model | Step, model | S11 worst in band, model | IIP3, model (cubic term) | IIP3, twotone bench | mu, model |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | high | 0.963 dB | 0.963 dB | 18.19 dB | | -13.79 dB | -4.5 dBm | -0.4 dBm | 1.17 |
+| typical | low | 5.940 dB | 5.940 dB | 6.34 dB | 11.85 dB | -15.13 dB | -5.0 dBm | not run | 1.25 |
+| slow_hot | high | 1.482 dB | 1.482 dB | 16.77 dB | | -11.02 dB | -3.0 dBm | -0.8 dBm | 1.17 |
+| slow_hot | low | 6.866 dB | 6.866 dB | 5.19 dB | 11.57 dB | -13.10 dB | -3.5 dBm | not run | 1.23 |
+| slow_cold | high | 0.793 dB | 0.793 dB | 18.75 dB | | -13.71 dB | -3.7 dBm | -0.7 dBm | 1.15 |
+| slow_cold | low | 5.981 dB | 5.981 dB | 6.82 dB | 11.93 dB | -14.92 dB | -4.3 dBm | not run | 1.23 |
+| fast_cold | high | 0.600 dB | 0.600 dB | 19.52 dB | | -11.60 dB | -6.2 dBm | -1.0 dBm | 1.17 |
+| fast_cold | low | 5.220 dB | 5.220 dB | 7.21 dB | 12.31 dB | -10.79 dB | -6.6 dBm | not run | 1.26 |
 
 The NF error is under 1e-6 dB at every corner in both modes (limit 0.5 dB, design target 0.2 dB): a linear
 circuit is exactly a noisy two-port, and the fit of four noise parameters from six runs leaves only round-off. The
 row therefore holds the fit and the cascade code to the transistors rather than an approximation of the circuit.
-Over the 20 mismatch samples at typical of that sign-off run (Results), the model's gain has a sigma of 0.042 dB (stretch row
-model_gain_spread, at most 0.1667 dB). The twotone column is the bench's worst side in the same run.
+The model's gain, step and S11 lie within 0.001 dB of the sparam and gainstep benches of the sign-off run, and its
+least mu within 0.001 of theirs. Over the 20 mismatch samples at typical of that sign-off run (Results), the
+model's gain has a sigma of 0.042 dB (stretch row model_gain_spread, at most 0.1667 dB).
 
 The model's IIP3 comes from the cubic term alone, carried to the output as the fundamental current is. The
 second-order products fed back at the tone difference and at twice the tone frequency partly cancel it in the
 transistors, and the model leaves them out (doc/failures.rst), so its IIP3 reads 2.2 to 5.1 dB below the
-two-tone bench at the four corners and is a lower bound. The same holds for the model's compression, where the
-cubic term of a bipolar array expands the gain rather than compressing it; the transistor-level compression
-sweep gives the real figure.
+two-tone bench at the four corners and is a lower bound. The array keeps its operating point in both modes, and
+the model's low-gain IIP3 lies 0.5 to 0.6 dB below its high-gain figure at every corner. No bench runs two tones in the
+low-gain mode, so this lower bound is the only low-gain intercept recorded. The same holds for the model's
+compression, where the cubic term of a bipolar array expands the gain rather than compressing it; the
+transistor-level compression sweep gives the real figure.
 
 | Command | Record |
 |---|---|
-| `make model-records` | runs/model.csv, runs/model_sweep.csv (NF, NFmin, S-parameters and mu from 0.5 to 4 GHz), runs/model_mu.csv (mu from 10 MHz to 20 GHz), runs/model_iip3.csv (IIP3 against tone spacing and tone frequency), runs/model_compression.csv, runs/model_current.csv (the reference current swept), and the S2P files |
-| `make touchstone` | build/touchstone/fagel_CORNER.s2p, S-parameters and noise parameters of the whole LNA between 50 ohm ports |
-| `make model-check` | the model at typical against runs/model.csv; fails on a gain moved by over 0.5 dB or an NF moved by over 0.2 dB |
+| `make model-records` | runs/model.csv (every figure that the model bench prints, both modes in one row a corner), and with a mode column runs/model_sweep.csv (NF, NFmin, S-parameters and mu from 0.5 to 4 GHz), runs/model_mu.csv (mu from 10 MHz to 20 GHz), runs/model_iip3.csv (IIP3 against tone spacing and tone frequency), runs/model_compression.csv and runs/model_current.csv (the reference current swept), and the S2P files |
+| `make touchstone` | build/touchstone/fagel_CORNER_MODE.s2p, S-parameters and noise parameters from 0.5 to 4 GHz of the whole LNA between 50 ohm ports, one file for each corner and mode |
+| `make model-check` | the model at typical against runs/model.csv; fails on a gain moved by over 0.5 dB or an NF moved by over 0.2 dB in either mode |
 
 The reference-current sweep answers the design review's R4. By the model's cubic IIP3, a lower bound, IIP3 stays
-above the -12 dBm limit down to the sweep's least array current, 1.48 mA at typical and 1.45 mA at slow_hot. The
-array runs at 13.2 mA because the noise match needs it (Rs-opt = 50 ohm at the design density), not because of
-IIP3.
+above the -12 dBm limit in the high-gain mode down to the sweep's least array current, 1.48 mA at typical and
+1.45 mA at slow_hot. In the low-gain mode it reaches -12 dBm at an array current of 1.59 mA at typical and stays above it down to
+1.45 mA at slow_hot. The array runs at 13.2 mA because the noise match needs it (Rs-opt = 50 ohm at the
+design density), not because of IIP3.
 
 ### Transient records
 
