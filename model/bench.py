@@ -15,7 +15,7 @@ PRINTED = (("nf", "_db"), ("nfmin", "_db"), ("transistor_nf", "_db"), ("nf", "_e
            ("array_current", "_ma"), ("idd_op", "_ma"))
 
 # gain steps, S21 at 1.8 GHz in the first mode less S21 in the second
-STEPS = {"step_db": ("high", "low")}
+STEPS = {"step_db": ("high", "low"), "step_linearity_db": ("linearity", "low")}
 
 
 def printed_name(quantity, unit, mode):
@@ -23,17 +23,22 @@ def printed_name(quantity, unit, mode):
 
 
 def names(modes=tuple(blocks.MODES)):
-    return [printed_name(quantity, unit, mode) for mode in modes for quantity, unit in PRINTED] + list(STEPS)
+    return ([printed_name(quantity, unit, mode) for mode in modes for quantity, unit in PRINTED]
+            + [name for name, pair in STEPS.items() if set(pair) <= set(modes)])
 
 
 def printed(by_mode):
     """The figures of every mode under their printed names, and the steps between modes."""
+    missing = [mode for mode in blocks.SIGNOFF_MODES if mode not in by_mode]
+    if missing:
+        raise KeyError(f"no figures of the {', '.join(missing)} mode")
     found = {}
     for mode, figures in by_mode.items():
         for quantity, unit in PRINTED:
             found[printed_name(quantity, unit, mode)] = figures[quantity + unit]
     for name, (upper, lower) in STEPS.items():
-        found[name] = by_mode[upper]["gain_db"] - by_mode[lower]["gain_db"]
+        if upper in by_mode and lower in by_mode:
+            found[name] = by_mode[upper]["gain_db"] - by_mode[lower]["gain_db"]
     return found
 
 
@@ -71,7 +76,13 @@ def main(argv=None):
                         help="noise and s-parameters from 0.5 to 4 GHz, and mu from 10 MHz to 20 GHz")
     parser.add_argument("--budget", action="store_true", default=os.environ.get("FAGEL_MODEL_BUDGET") == "1",
                         help="write every device's noise, for the budget by contributor")
+    parser.add_argument("--modes", default=os.environ.get("FAGEL_MODEL_MODES", ",".join(blocks.SIGNOFF_MODES)),
+                        help="modes to fit, with commas between them, or all")
     arguments = parser.parse_args(argv)
+    modes = list(blocks.MODES) if arguments.modes == "all" else arguments.modes.split(",")
+    unknown = [mode for mode in modes if mode not in blocks.MODES]
+    if unknown or blocks.MAIN_MODE not in modes:
+        parser.error(f"modes must include {blocks.MAIN_MODE} and name only {', '.join(blocks.MODES)}")
 
     # skrf warns on the unsorted frequencies of single points; the model never sorts them
     warnings.simplefilter("ignore", category=UserWarning)
@@ -80,7 +91,7 @@ def main(argv=None):
     by_mode, records = {}, {}
     try:
         # each mode is fitted in a folder of its own
-        for mode in blocks.MODES:
+        for mode in modes:
             found = blocks.simulate(folder / mode, plan=plan, budget=arguments.budget, mode=mode)
             model = lna.Lna(found)
             by_mode[mode] = model.figures()

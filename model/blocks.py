@@ -14,8 +14,13 @@ BOARD = ROOT / "benches" / "board.sp"
 MODES = {
     "high": {"gain_low": 0},
     "low": {"gain_low": 1},
+    "linearity": {"gain_low": 0, "lin": 1},
 }
 MAIN_MODE = next(iter(MODES))
+
+# the sign-off's model bench fits the two gain modes at every corner and mismatch sample, and the records fit
+# every mode; the linearity mode's fit would add half again to the bench's CPU time in CI
+SIGNOFF_MODES = ("high", "low")
 
 # cells that the sign-off netlist brings; their schematic files stay out of the block deck
 SUPPLIED = ("fagel_core.sp",)

@@ -50,7 +50,7 @@ def simulate(corner, wide=True, iref_ma=None):
                "--out", str(out.relative_to(ROOT))]
     if iref_ma:
         command += ["--at", f"iref={iref_ma:g}m"]
-    environment = dict(os.environ, FAGEL_MODEL_WIDE="1" if wide else "0")
+    environment = dict(os.environ, FAGEL_MODEL_WIDE="1" if wide else "0", FAGEL_MODEL_MODES="all")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     FOLDER.mkdir(parents=True, exist_ok=True)
     (FOLDER / f"{name}.log").write_text(done.stdout + done.stderr)

@@ -62,12 +62,33 @@ def test_cascode_groups_on_their_own_nets():
             assert line.split()[1:4] == [collector, base, "e"], line
 
 
-def test_replica_base_resistor_scaled_by_the_mirror_ratio():
-    text = (ROOT / "spice" / "fagel_bias.sp").read_text()
-    unit = re.search(r"(?m)^xrb ref b vss (rhigh w=\S+ l=\S+)", text)[1]
-    segments = re.findall(r"(?m)^xrref\d+ \S+ \S+ vss (rhigh w=\S+ l=\S+)", text)
+def replica_groups():
+    lines = [line.split() for line in units("fagel_bias")]
+    return {base: sum(1 for fields in lines if fields[2] == base) for base in ("rbase1", "rbase2")}
 
-    assert segments == [unit] * (len(units("fagel_input")) // REPLICA_UNITS)
+
+def resistor_path(text, start, end):
+    """The rhigh segments from start to end of a chain, each as its size."""
+    segments = {fields[1]: (fields[2], " ".join(fields[4:7])) for fields in
+                (line.split() for line in text.splitlines() if re.match(r"xr(one|two)\d+ ", line))}
+    path, node = [], start
+    while node != end:
+        node, size = segments.pop(node)
+        path.append(size)
+    return path
+
+
+def test_replica_chains_scaled_by_their_groups():
+    # each group's chain is 210 / n segments' worth of r_b, so every base drop equals the array's
+    text = (ROOT / "spice" / "fagel_bias.sp").read_text()
+    groups = replica_groups()
+    one = resistor_path(text, "top1", "rbase1")
+    two = resistor_path(text, "top2", "rbase2")
+
+    assert groups == {"rbase1": 12, "rbase2": 9}
+    assert len(set(one + two)) == 1
+    assert len(one) * groups["rbase1"] == len(two) * groups["rbase2"]
+    assert sum(groups.values()) == REPLICA_UNITS
 
 
 def test_design_density_on_the_floor(sweep):
