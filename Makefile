@@ -3,7 +3,7 @@ BENCHES := noise sparam twotone powerup
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test sweep findings findings-gain-step findings-gain-step-extracted budget crossings runs plots clean gds straps png model-records touchstone model-check datasheet datasheet-twotone settling compression
+.PHONY: all test sweep findings findings-gain-step findings-gain-step-extracted findings-linearity budget crossings runs plots clean gds straps png model-records touchstone model-check datasheet datasheet-twotone settling compression
 
 # a missed row makes signoff sim exit 1, which here is a result to print, so only a run with no figures fails
 all:
@@ -36,6 +36,10 @@ findings-gain-step:
 
 findings-gain-step-extracted: gds
 	$(PYTHON) scripts/findings_gain_step.py --extracted
+
+# the linearity mode's IIP3 attempts on the drawn core, each drawn as well as written
+findings-linearity: gds cosim
+	$(PYTHON) scripts/findings_linearity.py
 
 budget:
 	$(PYTHON) scripts/budget.py

@@ -150,18 +150,25 @@ def copy_project(folder, edits, schematic=True):
 
 
 def run_case(case, corner, schematic=True):
-    finding, name, bench, _, edits = case
+    # a case may end with the bench parameters it sets, such as ["lin=1"]
+    finding, name, bench, _, edits, *rest = case
+    parameters = rest[0] if rest else []
     with tempfile.TemporaryDirectory(prefix="fagel-finding-") as folder:
         folder = Path(folder)
         copy_project(folder, edits, schematic)
-        done = subprocess.run(["signoff", "sim", "signoff/fagel.toml", bench, "--corner", corner, "--samples", "0"]
+        done = subprocess.run(["signoff", "sim", "signoff/fagel.toml", bench, "--corner", corner, "--samples", "0",
+                               "-j", "1"] + [item for parameter in parameters for item in ("--at", parameter)]
                               + (["--schematic"] if schematic else []),
                               cwd=folder, capture_output=True, text=True)
-        run = folder / "build" / "signoff" / f"fagel.sim.{bench}" / "spec" / bench / corner
-        found = figures(run) if run.is_dir() else {}
+        spec = folder / "build" / "signoff" / f"fagel.sim.{bench}" / "spec" / bench
+        # with parameters the run folder is named after them too, and a row's own parameters add more runs
+        keys = [parameter.split("=")[0] for parameter in parameters]
+        runs = sorted((run for run in spec.glob(f"{corner}_*") if all(f"_{key}_" in run.name for key in keys)),
+                      key=lambda run: len(run.name)) if spec.is_dir() and keys else [spec / corner]
+        found = figures(runs[0]) if runs and runs[0].is_dir() else {}
 
     # signoff sim exits non-zero when a row is missed, which is what some cases show, so the figures decide
-    if not found or not re.match(rf"{bench} {corner}: (?!ngspice)", done.stdout):
+    if not found or not re.search(rf"^{bench} {corner}[^:]*: (?!ngspice)", done.stdout, re.M):
         raise SystemExit(f"{finding} {name} at {corner}: no figures\n{done.stdout}{done.stderr}")
     refused = re.search(r"refused: .*?: (.*?);", done.stdout)
     note = f"post refused: {refused[1]}" if refused else ""
