@@ -3,8 +3,8 @@ import os
 import sys
 
 # passives, (w, l) in um as in the schematic
-CDC = (68.5, 68.5)  # xinput.xcdc
-CBE = (23.2, 23.2)  # xinput.xcbe
+CDC = (97.0, 97.0)  # xinput.xcdc
+CBE = (22.4, 22.4)  # xinput.xcbe
 CBESW = (22.4, 22.4)  # xinput.xcbesw
 CPIN = (57.0, 57.0)  # xbias.xfeed.xcpin
 CBYP_REF = (115.0, 115.0)  # xbias.xfeed.xcbyp
@@ -16,11 +16,12 @@ CBYP_VCC = (115.0, 115.0)  # xdecap.xcbyp
 RBASE_A = (22.9, 0.5)  # xcascode.xrbasea
 RBASE_B = (57.1, 0.5)  # xcascode.xrbaseb
 RBASE_S = (57.1, 0.5)  # xcascode.xrbases
-RISO = (6.6, 1.0)  # xbias.xfeed.xriso
+RISO = (3.3, 1.0)  # xbias.xfeed.xriso
 RPIN = (10.0, 0.5)  # xbias.xfeed.xrpin
-RB = (3.0, 9.0)  # xbias.xfeed.xrb
-RCHAIN = (3.0, 26.47)  # xbias.xreplica.xrone1 to xrone6 and xrtwo1 to xrtwo8
+RB = (3.0, 6.75)  # xbias.xfeed.xrb
+RCHAIN = (3.0, 19.91)  # xbias.xreplica.xrone1 to xrone6 and xrtwo1 to xrtwo8
 RGATE = (1.0, 14.0)  # xinput.xrgate
+RBIAS = (1.0, 35.0)  # xinput.xrbias
 RFEED_A = (4.0, 14.95)  # xcbias.xrfeeda
 RFEED_B = (4.0, 5.55)  # xcbias.xrfeedb
 RFEED_S = (4.0, 5.55)  # xcbias.xrfeeds
@@ -28,7 +29,7 @@ RFEED_CS = (30.0, 2.1)  # xsteer.xrfeed
 RDAMP = (20.0, 0.5)  # xdecap.xrdamp
 
 # base-emitter switch, xinput.xnbesw: total width and length in um, fingers
-NBESW = (240.0, 0.13, 48)
+NBESW = (160.0, 0.13, 32)
 
 BYPASS = {"A": CBYP_A, "B": CBYP_B, "S": CBYP_S}
 BASE_RESISTOR = {"A": RBASE_A, "B": RBASE_B, "S": RBASE_S}
@@ -555,9 +556,9 @@ def main(out):
     stack("M4", "M5", -13.5, ref_top, -12.5, ref_top + 2.0)
     vias("M5", -13.5, ref_top + 0.4, -12.5, ref_top + 1.6, 0.1)
 
-    # dc block below the middle of the array, b on its top plate and rfin on the bottom plate,
-    # tied with the base-emitter capacitor to the base strap
-    cdc_x = CENTRE * PX - capacitor_width(CDC) / 2
+    # dc block below the array, b on its top plate and rfin on the bottom plate, tied with the base-emitter
+    # capacitor to the base strap; it is moved right as far as it must to clear the replica chains and r_b
+    cdc_x = max(CENTRE * PX - capacitor_width(CDC) / 2, chain_x(CHAIN_COLS) + RB[0] + 1.0)
     cdc_y = -58.0 - CDC[1] - 3.0
     capacitor(cdc_x, cdc_y, CDC, "top")
     tab = (CENTRE * PX - 10.0, CENTRE * PX + 10.0)
@@ -701,11 +702,21 @@ def main(out):
     switch_top = ny - 2.2
     switch_bottom = switch_top - CBESW[1]
     place(pcell("cmim", w=um(CBESW[0]), l=um(CBESW[1])), switch_x, switch_bottom)
-    rect("M5", switch_x - 0.6, switch_top, max(switch_x + CBESW[0] + 0.6, drain[1]), ny - 1.0)
+    join_x = max(switch_x + CBESW[0] + 1.0, drain[1])
+    rect("M5", switch_x - 0.6, switch_top, join_x + 1.6, ny - 1.0)
     right = switch_x + CBESW[0] - 0.05
     rect("TM1", switch_x + 0.05, switch_bottom - 3.0, right, max(switch_bottom, B_STRAP[1]) + 1.0)
     rect("TM2", B_COLS[-1] * PX - 1.0, B_STRAP[0], max(B_COLS[-1] * PX - 0.2, right), B_STRAP[1])
     vias("TM1", switch_x + 0.05, max(B_STRAP[0], switch_bottom - 3.0), right, B_STRAP[1])
+
+    # drain bias: besw drops on Metal5 beside the capacitor to the resistor, which runs right, away from b,
+    # to the steer feed's vcc riser
+    bias_y = switch_top - 3.0
+    rect("M5", join_x, bias_y - 0.5, join_x + 1.6, ny - 1.0)
+    stack("M1", "M5", join_x, bias_y - 0.5, join_x + 1.6, bias_y + 1.5)
+    bias_x = join_x + 2.6 + RBIAS[1]
+    place(pcell("rhigh", w=um(RBIAS[0]), l=um(RBIAS[1]), b="0"), bias_x, bias_y, 1)
+    rect("M1", join_x, bias_y + 0.02, bias_x - RBIAS[1] - 0.15, bias_y + RBIAS[0] - 0.02)
 
     # cascode bases: each part of a group's feed takes the spines below it on a TopMetal2 strap,
     # with its resistor on the strap and its bypass straight above
@@ -838,6 +849,10 @@ def main(out):
     rect("TM2", damp_x + RDAMP[0] - 2.5, vcc_bottom, damp_x + RDAMP[0] - 0.02, low[0] + 1.0)
     rect("TM2", damp_x + RDAMP[0] - 2.5, vcc_bottom, vcc_right + 4.0, vcc_bottom + 4.0)
     rect("TM2", cs_x + 8.0, vcc_bottom, cs_x + 12.0, steer_low[0] + 2.0)
+    if bias_x + 1.0 > cs_x + 8.0:
+        raise ValueError("the drain bias resistor reaches the vcc riser")
+    rect("M1", bias_x + 0.15, bias_y + 0.02, cs_x + 12.0, bias_y + RBIAS[0] - 0.02)
+    stack("M1", "TM2", cs_x + 8.0, bias_y - 0.5, cs_x + 12.0, bias_y + 1.5)
     rect("TM2", vcc_right, vcc_bottom, vcc_right + 4.0, vcc_top + 2.0)
     rect("TM2", a_x + 0.02, vcc_top, vcc_right + 4.0, vcc_top + 2.0)
 

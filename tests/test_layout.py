@@ -18,6 +18,7 @@ PASSIVES = {
     "CBE": ("fagel_input", ["xcbe"]),
     "CBESW": ("fagel_input", ["xcbesw"]),
     "RGATE": ("fagel_input", ["xrgate"]),
+    "RBIAS": ("fagel_input", ["xrbias"]),
     "CPIN": ("fagel_bias", ["xcpin"]),
     "CBYP_REF": ("fagel_bias", ["xcbyp"]),
     "RISO": ("fagel_bias", ["xriso"]),
@@ -65,6 +66,26 @@ def test_switch_follows_the_schematic():
     assert "sg13_lv_nmos" in line.split()
     fingers = int(re.search(r"\bng=(\d+)\b", line).group(1))
     assert (*schematic_size("fagel_input", "xnbesw"), fingers) == pytest.approx(core.NBESW)
+
+
+def subcircuit_ports(cell, name):
+    for line in (ROOT / "spice" / f"{cell}.sp").read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return fields[2:]
+    raise KeyError(f"{name} not in {cell}.sp")
+
+
+# the layout ties the drain bias resistor to the core's vcc wiring and to the switch's drain
+def test_drain_bias_runs_from_the_core_supply():
+    ports = subcircuit_ports("fagel_input", "fagel_input")
+    nets = dict(zip(ports, schematic_line("fagel_core", "xinput").split()[1:]))
+    assert nets["vcc"] == "vcc"
+    assert "vcc" in subcircuit_ports("fagel_core", "fagel_core")
+    fields = schematic_line("fagel_input", "xrbias").split()
+    assert fields[1:5] == ["vcc", "besw", "vss", "rhigh"]
+    assert schematic_line("fagel_input", "xnbesw").split()[1] == "besw"
+    assert schematic_line("fagel_input", "xcbesw").split()[1:3] == ["b", "besw"]
 
 
 def replica_units():

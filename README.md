@@ -464,8 +464,8 @@ slow passives and -40 C (-9.7 dB); the core as built gives -12.9 dB there in the
 The core (fagel_core) is drawn by layout/core.py, which `make gds` runs into build/gds/fagel_core.gds. It places
 the kit's fixed npn13G2 cell (6.7 x 7.11 um) from sg13g2_pr.gds and the kit's cmim, rppd, rhigh, nmos and ptap1
 PCells, and draws the wiring as rectangles. The device sizes are constants at the top of the script, one line a
-device. With the linearity mode the core is 209,561 um2 with 3,925 fF of extracted wiring capacitance
-(`signoff run signoff/core.toml -j 2` on the layout of this section, 2026-12-24, which ended SIGNOFF PASS).
+device. At the sized linearity mode the core is 218,746 um2 with 3,947 fF of extracted wiring capacitance
+(`signoff run signoff/core.toml -j 2` on the layout of this section, which ended SIGNOFF PASS).
 
 ![layout](doc/layout.png)
 
@@ -479,8 +479,8 @@ device. With the linearity mode the core is 209,561 um2 with 3,925 fF of extract
 | Substrate ties | ptap1 strips beside the two dummy columns, on vss, and one beside the base-emitter switch |
 | Emitter | Metal2 and Metal3 rows, four TopMetal1 spines down to a strap below the array, e pin at its centre |
 | Base | Metal2 rows below the emitter rows, three TopMetal2 spines down to a strap that the DC block and the base-emitter MIM feed at its centre, away from c1 |
-| Base-emitter switch | the switched MIM right of the fixed one, between the base and emitter straps, with its NMOS directly under the emitter strap: the sources are stacked straight up into the strap, the drains straight down onto the MIM's bottom plate (besw), and the MIM's top plate meets the base strap below; the gate is contacted at the right end of the NMOS and runs through the gate resistor to lin, away from b |
-| DC block | below the array, top plate on b, bottom plate on rfin |
+| Base-emitter switch | the switched MIM right of the fixed one, between the base and emitter straps, with its NMOS directly under the emitter strap: the sources are stacked straight up into the strap, the drains straight down onto the MIM's bottom plate (besw), and the MIM's top plate meets the base strap below; the gate is contacted at the right end of the NMOS and runs through the gate resistor to lin, away from b; besw drops on Metal5 beside the MIM to the drain bias resistor, which runs right under the lin line to the steer feed's vcc riser |
+| DC block | below the array, right of the replica chains and r_b, in two strips; top plate on b and joined to the base strap by a 20 um TopMetal1 tab under its centre, bottom plate on rfin |
 | Cascode bases | each group's base rows on Metal2, its spines up under its own part of the feed; above the array from left to right half of S, half of B, A, half of B, half of S, each part with its base resistor on a TopMetal2 strap and its bypass straight above, so each base net's bypass sits at the centre of its group's spines; gndc pin on the joined bottom plates |
 | Steer node | the S collectors' cs spines down to a strap along the shared dummy row, the 20 pF bypass right of the array with its top plate on the strap, the 20 ohm feed below it, the gnds pin on the bypass's bottom-plate bar |
 | Replica chains | two tiers of seven rhigh segments below the left of the array, all the same way up, R2 in the even and R1 in the odd columns of each tier, so both chains have their centroid at the bank's centre; R1's links run on Metal3 and R2's on Metal2 |
@@ -498,15 +498,18 @@ core.
 | chain2 | Metal2 | from the top of R2's chain down the left of the bank, to fagel_bias_switch |
 | lin | Metal2 | from the gate resistor right to x = 150 um, then down right of the DC block, from the logic's buffer |
 
-The switched MIM, the NMOS (width, length and fingers) and the gate resistor are constants like the passives, and
-the layout leaves room for the switched MIM from 0.5 to 1.0 pF, the NMOS from 120 to 320 um, the fixed MIM 0.3 pF
-either way and the DC block 2 pF either way: builds at the extremes of these ranges passed DRC and LVS.
+The switched MIM, the NMOS (width, length and fingers), the gate resistor and the drain bias resistor are
+constants like the passives. The layout leaves room for the switched MIM from 0.5 to 1.0 pF, the NMOS from 120 to
+320 um at 5 um a finger, the fixed MIM from 0.45 to 1.05 pF and the DC block from 12 to 16 pF. Builds with every
+one of these at its low end, and with every one at its high end, passed DRC and LVS (`signoff run
+signoff/core.toml -j 2 --only drc,lvs` in copies whose schematic was changed to match).
 
 The extraction is capacitance only. `make gds` also writes the strap lengths and widths, and scripts/straps.py
 turns them into the series resistance and an inductance estimate of each loop, which `make straps` copies to
 runs/straps.csv and spice/straps.sp for the top cell; the sign-off's rebuilt check compares the committed copies
-with the ones made from the GDS, so no bench runs on stale straps. The linearity mode leaves the input base and
-emitter paths as they were, and `make straps` on the layout of this section gives the figures below unchanged.
+with the ones made from the GDS, so no bench runs on stale straps. The sized linearity mode leaves the input base
+and emitter paths as they were (the DC block's tab keeps its 20 x 12 um), and `make straps` on the layout of this
+section gives the figures below unchanged.
 
 | Loop | Resistance | Inductance |
 |---|---|---|
@@ -519,18 +522,23 @@ emitter paths as they were, and `make straps` on the layout of this section give
 
 Every femtofarad from b to a net other than e lowers the input resistance, and the b-e part adds to the
 base-emitter MIM. The extraction of the layout above (`signoff extract signoff/core.toml fagel_core`) gives the
-following capacitances on b, 363 fF in all, besides the MIMs themselves.
+following capacitances on b, 377 fF in all, besides the MIMs themselves. The larger DC block adds 8 fF to rfin,
+which only adds to the block, and 6 fF to vss along the edges of its two strips.
 
 | Net | Capacitance to b |
 |---|---|
-| e | 177 fF |
-| vss | 130 fF |
+| e | 176 fF |
+| vss | 136 fF |
 | c1 | 25 fF |
+| rfin | 18 fF |
 | rbase1 and rbase2 (replica bases) | 15 fF |
-| rfin | 10 fF |
 | ref | 3 fF |
 | besw (switched MIM's bottom plate) | 3 fF |
-| gate, and all others | 2 fF |
+| vcc | 1 fF |
+| cs, gate, and all others | 1 fF |
+
+The 1 fF to vcc is the vcc bar along the bottom edge, 5 um below the DC block. A build with that bar 21 um lower
+extracted no capacitance from b to vcc at all, so the drain bias resistor and its link to vcc add none.
 
 ### Drawn switch cells and output network
 
