@@ -1,6 +1,6 @@
 .include ../spice/fagel.sp
 
-.param lb=3.4n cext_iref=5p gain_low=0 lin=0
+.param lb=3.85n cext_iref=5p gain_low=0 lin=0
 
 .subckt fagel_board p1 p2 vsup irefb
 

@@ -3,7 +3,7 @@ import os
 import sys
 
 # passives, (w, l) in um as in the schematic
-CDC = (97.0, 97.0)  # xinput.xcdc
+CDC = (68.5, 68.5)  # xinput.xcdc
 CBE = (22.4, 22.4)  # xinput.xcbe
 CBESW = (22.4, 22.4)  # xinput.xcbesw
 CPIN = (57.0, 57.0)  # xbias.xfeed.xcpin

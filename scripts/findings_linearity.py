@@ -10,9 +10,9 @@ CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 
 
 def dc_block(side, henry):
-    return [("spice/fagel_input.sp", "xcdc b in cap_cmim w=97u l=97u", f"xcdc b in cap_cmim w={side}u l={side}u"),
-            ("layout/core.py", "CDC = (97.0, 97.0)", f"CDC = ({side}, {side})"),
-            ("benches/board.sp", ".param lb=3.4n", f".param lb={henry}")]
+    return [("spice/fagel_input.sp", "xcdc b in cap_cmim w=68.5u l=68.5u", f"xcdc b in cap_cmim w={side}u l={side}u"),
+            ("layout/core.py", "CDC = (68.5, 68.5)", f"CDC = ({side}, {side})"),
+            ("benches/board.sp", ".param lb=3.85n", f".param lb={henry}")]
 
 
 def switched_capacitance(side):
@@ -25,12 +25,15 @@ RATIO_19 = ["lin=1", "iref=1.462m"]
 
 # IIP3 in the linearity mode against the own row's +2 dBm, and what each attempt does to the input match
 CASES = [
-    ("M5", "extracted (as built: 14 pF dc block, LB 3.4 nH, 0.75 pF switched)", "twotone", IIP3_CORNERS, [], LINEARITY),
-    ("M5", "extracted, 7 pF dc block and LB 3.9 nH (the gain step's input)", "twotone", IIP3_CORNERS,
-     dc_block(68.5, "3.9n"), LINEARITY),
+    ("M5", "extracted (as built: 7 pF dc block, LB 3.85 nH, 0.75 pF switched)", "twotone", IIP3_CORNERS, [], LINEARITY),
+    ("M5", "extracted, 14 pF dc block and LB 3.4 nH", "twotone", IIP3_CORNERS, dc_block(97, "3.4n"), LINEARITY),
+    ("M5", "extracted, 14 pF dc block and LB 3.4 nH", "sparam", CORNERS, dc_block(97, "3.4n"), LINEARITY),
+    ("M5", "extracted, 14 pF dc block and LB 3.4 nH, normal mode", "sparam", CORNERS, dc_block(97, "3.4n")),
+    ("M5", "extracted, 14 pF dc block and LB 3.4 nH, normal mode", "gainstep", CORNERS, dc_block(97, "3.4n")),
     ("M5", "extracted, 20 pF dc block and LB 3.25 nH", "twotone", IIP3_CORNERS, dc_block(115.5, "3.25n"), LINEARITY),
     ("M5", "extracted, 20 pF dc block and LB 3.25 nH", "sparam", CORNERS, dc_block(115.5, "3.25n"), LINEARITY),
     ("M5", "extracted, 20 pF dc block and LB 3.25 nH, normal mode", "sparam", CORNERS, dc_block(115.5, "3.25n")),
+    ("M5", "extracted, 20 pF dc block and LB 3.25 nH, normal mode", "gainstep", CORNERS, dc_block(115.5, "3.25n")),
     ("M5", "extracted, switched MIM 1.5 pF", "twotone", IIP3_CORNERS, switched_capacitance(31.6), LINEARITY),
     ("M5", "extracted, switched MIM 1.5 pF", "noise", CORNERS, switched_capacitance(31.6), LINEARITY),
     ("M5", "extracted, array current of a ratio of 19.1 (reference raised by 9 %)", "twotone", IIP3_CORNERS, [],

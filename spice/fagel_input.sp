@@ -1,10 +1,10 @@
 .subckt fagel_input in b c e lin vcc vss
 
-* dc block, 14 pF
+* dc block, 7 pF
 * top plate on b, so the bottom plate's substrate capacitance hangs on the pad side
-* its 280 ohm at the 40 MHz tone spacing, with r_b, is the base's impedance to the second-order products, and the
-* 7 pF of the gain step gave 0.5 dB less IIP3 in the linearity mode; LB comes down to 3.4 nH with it
-xcdc b in cap_cmim w=97u l=97u
+* 14 pF with LB at 3.4 nH gave 0.5 dB more IIP3 in the linearity mode, since it lowers the base's impedance at
+* the tone spacing, but its larger plates cost 0.35 dB of the worst s11 over the corners and modes
+xcdc b in cap_cmim w=68.5u l=68.5u
 
 * added base-emitter capacitance, 0.75 pF
 * it lowers the array's fT so LE grows well past the downbond, and a MIM moves less over the corners than the hbts

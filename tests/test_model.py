@@ -156,7 +156,7 @@ def test_single_stage_keeps_its_noise_parameters():
 # board coils
 
 # l, q and srf as written in benches/board.sp
-LB = (3.4e-9, 30.0, 5e9)
+LB = (3.85e-9, 30.0, 5e9)
 BOND = (1e-9, 20.0, 40e9)
 DOWNBOND = (0.15e-9, 20.0, 60e9)
 
@@ -216,7 +216,7 @@ COIL_DECK = """\
 * lb of the board deck on its own, driven by 1 V
 .include {lumped}
 
-xlb a 0 fagel_coil l=3.4n q=30 srf=5g
+xlb a 0 fagel_coil l=3.85n q=30 srf=5g
 vdrive a 0 dc 0 ac 1
 
 .control
