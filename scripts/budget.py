@@ -25,12 +25,16 @@ def simulate(bench, corner, name, at=None, environment=None):
     command = ["signoff", "sim", "signoff/fagel.toml", bench, "--corner", corner, "--samples", "0", "--schematic",
                "-j", "1", "--out", str(out.relative_to(ROOT))]
     if at:
-        command += ["--at", ",".join(f"{key}={value}" for key, value in at.items())]
+        command += [item for key, value in at.items() for item in ("--at", f"{key}={value}")]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                           env=dict(os.environ, **(environment or {})))
     if not re.search(rf"^{bench} {corner}\b[^:]*: .*nf_db=", done.stdout, re.M):
         raise SystemExit(f"{bench} at {corner} gave no figures\n{done.stdout}{done.stderr}")
-    folders = sorted((out / "spec" / bench).glob(f"{corner}*"))
+    # rows with parameters of their own (the linearity mode's) add runs, whose folders name more parameters
+    keys = list(at or {})
+    folders = sorted((folder for folder in (out / "spec" / bench).glob(f"{corner}*")
+                      if all(f"_{key}_" in folder.name for key in keys)), key=lambda folder: len(folder.name))
+    folders = [folder for folder in folders if len(folder.name) == len(folders[0].name)] if folders else []
     if len(folders) != 1:
         raise SystemExit(f"{bench} at {corner}: {len(folders)} run folders in {out.relative_to(ROOT)}")
     return folders[0]
@@ -47,7 +51,7 @@ def transistors(corner, mode):
 
 def model(corner):
     """NF, the NF of the summed shares and the shares of every mode, from one model run."""
-    saved = simulate("model", corner, "all", environment={"FAGEL_MODEL_BUDGET": "1"}) / "model.json"
+    saved = simulate("model", corner, "all", environment={"FAGEL_MODEL_BUDGET": "1", "FAGEL_MODEL_MODES": "all"}) / "model.json"
     if not saved.is_file():
         raise SystemExit(f"the model at {corner} wrote no {saved.name}")
     modes = json.loads(saved.read_text())["modes"]
