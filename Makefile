@@ -17,12 +17,20 @@ all:
 	@head -2 build/signoff/fagel.sim.noise/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/fagel.sim.$$bench/spec/table.md; done
 
+# the drawn blocks' configurations run mostly one-core tools (DRC, extraction, LVS), so they run side by side
+# and print in turn, then the whole circuit's, which spreads its benches over every core
+BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
 test: gds cosim
 	$(PYTHON) -m pytest -q tests
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@pids=""; for config in $(BLOCK_CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	test $$status = 0
+	signoff run $(CONFIG)
 
 sweep:
 	$(PYTHON) scripts/unit_sweep.py

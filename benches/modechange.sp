@@ -65,7 +65,8 @@ end
 * the operating point is taken with rst_n low, and d_cosim runs no rtl there: it holds its outputs at zero,
 * which the complemented en_b bridge turns into the reset levels (en_b high, en_s and mode_ack low)
 * the rtl starts at the first time step and, with rst_n already low, takes the reset at the first clock edge
-tran 10p $&t_stop 0 10p
+* 20 ps steps: at 10 ps the step, the settling and vb differ by under 0.01 dB, 0.02 ns and 0.1 mV
+tran 20p $&t_stop 0 20p
 
 * the request at its pad, and the logic's last edges after it, all at half of vccd
 * rst_n counts from 40 ns on, after its release from the first reset
@@ -105,7 +106,6 @@ let vb_fall_v = vb_before - vb_low
 let vb_droop_v = max(vb_rise_v, vb_fall_v)
 print vb_rise_v vb_fall_v vb_droop_v
 
-linearize v(src) v(out) request
 wrdata modechange.dat v(src) v(out) request
 
 * cpu time for the bench budget

@@ -16,10 +16,11 @@ vtone2 mid 0 dc 0 sin(0 {amp} 1.84g)
 rsrc src p1 50
 rload out 0 50
 
-* the window opens after 75 ns, about 14 time constants of the 5 pF dc block with r_b and the array's r_pi
+* the window is the record's last 25 ns, from 75 ns, about ten time constants of the dc block with r_b and the array's r_pi
 * (opened at 150 ns instead, IIP3 differed by under 0.01 dB at typical on the schematic)
-* 2.5 ps steps because the low-level IM3 lies about 80 dB below the tones, and with 5 ps the error of
-* interpolating onto the window's grid moved IIP3 by 0.45 dB and the IM3 slope off 3
+* the record holds the simulator's own time points, which the post puts on a 2.5 ps grid through a cubic spline:
+* linear interpolation (ngspice's linearize) moved the low level's IIP3 by 0.3 dB and the IM3 slope off 3, where
+* at 5, 10 and 20 ps steps with the spline the high level's IIP3 agrees within 0.03 dB (typical, extracted core)
 
 * the KLU solver, since the extracted core's matrix has about 5,000 equations (.noise refuses it, so only the transients set it)
 .options klu
@@ -29,14 +30,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-tran 2.5p 100n 75n 2.5p
-linearize v(src) v(out)
+tran 10p 100n 74.9n 10p
 wrdata twotone_lo.dat v(src) v(out)
 
 alterparam tone_dbm=-35
 reset
-tran 2.5p 100n 75n 2.5p
-linearize v(src) v(out)
+tran 10p 100n 74.9n 10p
 wrdata twotone_hi.dat v(src) v(out)
 
 * cpu time for the bench budget

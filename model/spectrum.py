@@ -9,6 +9,7 @@ from pathlib import Path
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
+from scipy.interpolate import CubicSpline  # noqa: E402
 
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
@@ -17,6 +18,11 @@ LOWER_TONE_HZ = 1.80e9
 UPPER_TONE_HZ = 1.84e9
 SINGLE_TONE_HZ = 1.80e9
 MIN_WINDOW_S = 25e-9
+
+# a raw record, at the simulator's own time points, is sampled on these grids through a cubic spline:
+# linear interpolation at 5 ps moved IIP3 by 0.45 dB, since the low-level IM3 lies about 80 dB below the tones
+TWO_TONE_STEP_S = 2.5e-12
+TONE_STEP_S = 10e-12
 
 COLUMNS = ("time", "v(src)", "v(out)")
 MIN_ROWS = 8
@@ -147,6 +153,34 @@ def uniform_step(record, highest):
     if highest >= 0.5 / step:
         raise RecordError(f"{record.path}: step of {step:.4g} s aliases {highest / 1e9:.3f} GHz")
     return step
+
+
+def is_uniform(time):
+    steps = np.diff(time)
+    return len(steps) > 0 and np.max(np.abs(steps - np.median(steps))) <= STEP_TOLERANCE * np.median(steps)
+
+
+def resample(record, step, start=None, stop=None):
+    """A raw record on a uniform grid of step from start to stop (the record's own ends when left out)."""
+    time = record.time
+    if np.any(np.diff(time) <= 0):
+        raise RecordError(f"{record.path}: time does not increase")
+    stop = time[-1] if stop is None else stop
+    start = stop - math.floor((stop - time[0]) / step + STEP_TOLERANCE) * step if start is None else start
+    count = round((stop - start) / step)
+    if count < MIN_ROWS:
+        raise RecordError(f"{record.path}: short record, {count} steps of {step:.4g} s")
+    edge = STEP_TOLERANCE * step
+    if start < time[0] - edge or stop > time[-1] + edge:
+        raise RecordError(
+            f"{record.path}: record from {time[0] * 1e9:.4f} to {time[-1] * 1e9:.4f} ns does not hold "
+            f"the window from {start * 1e9:.4f} to {stop * 1e9:.4f} ns"
+        )
+    grid = start + step * np.arange(count + 1)
+    # logic levels go through straight lines, where a spline would ring at the edges
+    extra = {name: np.interp(grid, time, values) for name, values in record.extra.items()}
+    return Record(path=record.path, time=grid, source=CubicSpline(time, record.source)(grid),
+                  output=CubicSpline(time, record.output)(grid), extra=extra)
 
 
 def coherent_window(record, frequencies):
@@ -291,10 +325,17 @@ def side_figures(level, fundamental, product):
     return {"pin": pin, "im3": im3, "gain": fund - pin, "iip3": pin + (fund - im3) / 2}
 
 
+def two_tone_record(path):
+    record = read_record(path)
+    if is_uniform(record.time):
+        return record
+    return resample(record, TWO_TONE_STEP_S, start=record.time[-1] - MIN_WINDOW_S)
+
+
 def measure_twotone(directory):
     directory = Path(directory)
-    low = analyse_two_tone(read_record(directory / "twotone_lo.dat"))
-    high = analyse_two_tone(read_record(directory / "twotone_hi.dat"))
+    low = analyse_two_tone(two_tone_record(directory / "twotone_lo.dat"))
+    high = analyse_two_tone(two_tone_record(directory / "twotone_hi.dat"))
 
     drift = max(abs(value) for level in (low, high) for value in level.drift_db)
     if drift > DRIFT_LIMIT_DB:
@@ -351,7 +392,10 @@ def window_from(record, start):
 
 def measure_tone(directory, start=None):
     record = read_record(Path(directory) / "tone.dat")
-    if start is not None:
+    if not is_uniform(record.time):
+        window_start = record.time[-1] - MIN_WINDOW_S if start is None else start
+        record = resample(record, TONE_STEP_S, start=window_start, stop=window_start + MIN_WINDOW_S)
+    elif start is not None:
         record = window_from(record, start)
     frequencies = [harmonic * SINGLE_TONE_HZ for harmonic in SINGLE_TONE_HARMONICS]
     window = coherent_window(record, frequencies)
@@ -452,6 +496,8 @@ def settle_time(centres, gains, final, request, end_start):
 
 def measure_mode_change(directory):
     record = read_record(Path(directory) / MODE_CHANGE_RECORD, extra_columns=(REQUEST_COLUMN,))
+    if not is_uniform(record.time):
+        record = resample(record, TONE_STEP_S)
     frequencies = [harmonic * SINGLE_TONE_HZ for harmonic in SINGLE_TONE_HARMONICS]
     step = uniform_step(record, max(frequencies))
     window = cycle_samples(record, MODE_WINDOW_CYCLES, step)

@@ -337,12 +337,52 @@ def test_short_tone_window_refused(tmp_path):
         measure_tone(tmp_path)
 
 
-def test_uneven_step_refused(tmp_path):
-    time = grid()
-    time[1000] += 0.2 * STEP
+def raw_grid(start, stop, step, seed):
+    # the simulator's own time points: steps of 0.3 to 1 of step, both ends included
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.3, 1.0, int(2 * (stop - start) / step))
+    time = start + np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < stop], stop)
+
+
+def test_raw_record_known_iip3(tmp_path):
+    a1 = 3.0
+    a3 = cubic_for(-8.0, a1)
+    write_cubic(tmp_path, "twotone_lo.dat", -38.0, a1, a3, time=raw_grid(START - 0.1e-9, START + WINDOW, 10e-12, 1))
+    write_cubic(tmp_path, "twotone_hi.dat", -30.0, a1, a3, time=raw_grid(START - 0.1e-9, START + WINDOW, 10e-12, 2))
+    uniform = tmp_path / "uniform"
+    uniform.mkdir()
+    write_cubic(uniform, "twotone_lo.dat", -38.0, a1, a3)
+    write_cubic(uniform, "twotone_hi.dat", -30.0, a1, a3)
+
+    raw, reference = measure_twotone(tmp_path), measure_twotone(uniform)
+
+    for name in ("iip3_lo_dbm", "iip3_hi_dbm", "gain_db"):
+        assert raw[name] == pytest.approx(reference[name], abs=0.01)
+
+
+def test_raw_tone_window_from_start(tmp_path):
+    time = raw_grid(0.0, START + WINDOW + 1e-9, 20e-12, 3)
+    write_tone(tmp_path, gain=6.0, time=time)
+
+    figures = measure_tone(tmp_path, start=START)
+
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2 * 6.0), abs=0.01)
+
+
+def test_raw_record_short_of_the_window_refused(tmp_path):
+    write_tone(tmp_path, time=raw_grid(START + 1e-9, START + WINDOW, 10e-12, 4))
+
+    with pytest.raises(RecordError, match="does not hold the window"):
+        measure_tone(tmp_path, start=START)
+
+
+def test_raw_record_time_backwards_refused(tmp_path):
+    time = raw_grid(START, START + WINDOW, 10e-12, 5)
+    time[100], time[101] = time[101], time[100]
     write_tone(tmp_path, time=time)
 
-    with pytest.raises(RecordError, match="not uniform"):
+    with pytest.raises(RecordError, match="time does not increase"):
         measure_tone(tmp_path)
 
 
@@ -508,8 +548,9 @@ PIN_VOLTS = 1.5
 
 
 def mode_change_record(directory, step_db=12.0, tau=4e-9, rising=True, start=0.0, stop=MODE_STOP,
-                       request=REQUEST, edges=None, header="time v(src) v(out) request"):
-    time = start + MODE_STEP * np.arange(int(round((stop - start) / MODE_STEP)) + 1)
+                       request=REQUEST, edges=None, header="time v(src) v(out) request", time=None):
+    if time is None:
+        time = start + MODE_STEP * np.arange(int(round((stop - start) / MODE_STEP)) + 1)
     amplitude = amplitude_for(-35.0)
     source = tones(time, [(F1, amplitude, 0.5)])
 
@@ -558,6 +599,15 @@ def test_mode_change_step_down(tmp_path, tau):
     assert figures["step_db"] == pytest.approx(12.0, abs=1e-3)
     assert figures["settle_ns"] == pytest.approx(expected_settle_ns(12.0, tau), abs=0.2)
     assert figures["drift_db"] < 1e-4
+
+
+def test_mode_change_raw_record(tmp_path):
+    mode_change_record(tmp_path, step_db=12.0, tau=4e-9, time=raw_grid(0.0, MODE_STOP, 20e-12, 6))
+
+    figures = measure_mode_change(tmp_path)
+
+    assert figures["step_db"] == pytest.approx(12.0, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(expected_settle_ns(12.0, 4e-9), abs=0.3)
 
 
 @pytest.mark.parametrize("tau", [3e-9, 6e-9])
