@@ -17,8 +17,8 @@ all:
 	@head -2 build/signoff/fagel.sim.noise/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/fagel.sim.$$bench/spec/table.md; done
 
-# the drawn blocks' configurations run mostly one-core tools (DRC, extraction, LVS), so they run side by side
-# and print in turn, then the whole circuit's, which spreads its benches over every core
+# the drawn blocks' configurations run mostly one-core tools (DRC, extraction, LVS), so they run beside the whole
+# circuit's, which spreads its benches over every core, and print after it
 BLOCK_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 test: gds cosim
@@ -27,10 +27,10 @@ test: gds cosim
 	@pids=""; for config in $(BLOCK_CONFIGS); do \
 		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(BLOCK_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
-	test $$status = 0
-	signoff run $(CONFIG)
+	status=0; signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do echo; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 sweep:
 	$(PYTHON) scripts/unit_sweep.py
