@@ -3,7 +3,7 @@ BENCHES := noise sparam twotone powerup
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test sweep findings findings-gain-step findings-gain-step-extracted findings-linearity budget crossings runs plots clean gds straps png model-records touchstone model-check datasheet datasheet-twotone settling compression
+.PHONY: all test sweep findings findings-gain-step findings-gain-step-extracted findings-linearity budget crossings runs plots clean gds straps png model-records touchstone model-check datasheet areas settling compression
 
 # a missed row makes signoff sim exit 1, which here is a result to print, so only a run with no figures fails
 all:
@@ -73,13 +73,14 @@ settling: gds
 compression: gds
 	$(PYTHON) scripts/records_tran.py compression
 
-# the datasheet from runs/; the two-tone spectrum comes from runs/twotone_spectrum.csv
+# the datasheet and its two plots from runs/
 datasheet:
 	$(PYTHON) scripts/datasheet.py
 
-# one twotone run at typical on the extracted core, about 7 minutes, then the datasheet
-datasheet-twotone: gds
-	$(PYTHON) scripts/datasheet.py --twotone
+# bounding boxes of the drawn cells, for the datasheet's area table
+areas: gds
+	$(KLAYOUT_PYTHON) scripts/areas.py build/gds > build/areas.csv
+	mv build/areas.csv runs/areas.csv
 
 runs:
 	$(PYTHON) scripts/signoff_runs.py build/signoff/fagel/report.json > build/signoff_runs.csv
