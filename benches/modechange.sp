@@ -11,7 +11,9 @@
 .param way_back=0 lin_request=0 reset_low=0
 .param held_low={max(way_back, reset_low)}
 .param t_request={55.5n + 100n * held_low}
-.csparam t_stop={250n + 50n * held_low + 110n * lin_request}
+* the end window closes 145 ns after the request, 70 ns past the settling; at 250 ns the step, the settling
+* and vb moved by under 0.001 dB, 0.01 ns and 0.1 mV
+.csparam t_stop={200n + 100n * held_low + 160n * lin_request}
 .csparam gain_change={1 - lin_request - reset_low}
 .csparam pick_gain={1 - lin_request - reset_low}
 .csparam pick_lin={lin_request}
