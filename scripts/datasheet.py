@@ -772,6 +772,16 @@ def save(figure, name, sources):
     return name
 
 
+def pending_curve(records, table, record, corner, mode, missing):
+    try:
+        return records.curve(table, record, corner, mode)
+    except Missing as error:
+        if error.subject not in PENDING:
+            raise
+        missing.setdefault(error.key, []).append(corner)
+        return None
+
+
 def plot_sparam(records, names, missing):
     quantities = (("s21_db", "S21 (dB)"), ("s11_db", "S11 (dB)"), ("nf_db", "NF (dB)"))
     figure, panels = plt.subplots(len(quantities), len(MODES), figsize=(7.5, 6.0), sharex=True, sharey="row")
@@ -779,12 +789,8 @@ def plot_sparam(records, names, missing):
         for row, (quantity, label) in enumerate(quantities):
             axes = panels[row, column]
             for corner in names:
-                try:
-                    curve = records.curve(records.sweep, records.sweep_record, corner, mode)
-                except Missing as error:
-                    if error.subject not in PENDING:
-                        raise
-                    missing.setdefault(error.key, []).append(corner)
+                curve = pending_curve(records, records.sweep, records.sweep_record, corner, mode, missing)
+                if curve is None:
                     continue
                 axes.plot(curve["frequency_ghz"], curve[quantity], color=COLOURS[corner], label=corner,
                           linewidth=1.0)
@@ -805,12 +811,8 @@ def plot_mu(records, names, missing):
     figure, panels = plt.subplots(1, len(MODES), figsize=(7.5, 2.6), sharey=True)
     for axes, mode in zip(panels, MODES):
         for corner in names:
-            try:
-                curve = records.curve(records.mu, records.mu_record, corner, mode)
-            except Missing as error:
-                if error.subject not in PENDING:
-                    raise
-                missing.setdefault(error.key, []).append(corner)
+            curve = pending_curve(records, records.mu, records.mu_record, corner, mode, missing)
+            if curve is None:
                 continue
             axes.plot(curve["frequency_ghz"], curve["mu"], color=COLOURS[corner], label=corner, linewidth=1.0)
         if not axes.lines:

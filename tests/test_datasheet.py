@@ -86,7 +86,8 @@ def test_worst_of_the_pin_loads_follows_the_limit(folder):
         found, "typical", "high") == 1.1
 
 
-def test_missing_linearity_record_reads_not_run_and_is_named(folder):
+def test_missing_pending_record_reads_not_run_and_is_named(folder, monkeypatch):
+    monkeypatch.setattr(datasheet, "PENDING", {"linearity"})
     found = records(folder, ["noise,typical,1,nf_db=1.0"])
     missing = {}
 
