@@ -21,7 +21,7 @@ FOLDER = ROOT / "build" / "records"
 TOUCHSTONE = ROOT / "build" / "touchstone"
 RUNS = ROOT / "runs"
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
-WORKERS = 2
+WORKERS = 4
 
 # reference currents for the array current that the IIP3 limit needs
 IREF_MA = (0.15, 0.25, 0.4, 0.67, 1.0, 1.34)
@@ -39,7 +39,6 @@ COMPRESSION_DBM = tuple(range(-40, -9, 2))
 CHECK_CORNER = "typical"
 MOVED = {"gain": 0.5, "nf": 0.2}
 
-SUMMARY = re.compile(r"^model ([^:]+): (.*)$", re.M)
 
 
 def simulate(corner, wide=True, iref_ma=None):
@@ -54,13 +53,12 @@ def simulate(corner, wide=True, iref_ma=None):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     FOLDER.mkdir(parents=True, exist_ok=True)
     (FOLDER / f"{name}.log").write_text(done.stdout + done.stderr)
-    found = SUMMARY.search(done.stdout)
-    if found and "nf_db=" not in found[2]:
-        found = None
     runs = sorted((out / "spec" / "model").glob(f"{corner}*/model.json"))
-    if not found or len(runs) != 1:
+    if len(runs) != 1:
         raise RuntimeError(f"model at {name} gave no figures: " + " | ".join((done.stdout + done.stderr).splitlines()[-3:]))
-    figures = {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.e]+)", found[2])}
+    # the bench's own log, since signoff's summary line is cut short once three modes print
+    printed = (runs[0].parent / "command.log").read_text()
+    figures = {key: float(value) for key, value in re.findall(r"^(\w+) = ([-+0-9.e]+)$", printed, re.M)}
     missing = [key for key in bench.names() if key not in figures]
     if missing:
         raise RuntimeError(f"model at {name} printed no {', '.join(missing)}")
