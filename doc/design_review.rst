@@ -7,7 +7,8 @@ a review of its own (L1 to L6). Each finding is kept below with the fix in the d
 it. In those rows "signoff run" means ``signoff run signoff/fagel.toml`` of 2026-12-23, 12:34 UTC on the core
 before the gain step (runs/signoff_runs.csv as committed in 74500c5), which simulates the extracted core inside the
 whole circuit and board fixture at the four corners, and the figures are that core's. The gain step's review
-(G1 to G4) and the review of the gain step as built (H1 to H6) follow the first table with their own runs. "findings" means ``make findings``
+(G1 to G4), the review of the gain step as built (H1 to H6) and the linearity mode's review (M1 to M5, K1,
+K2) follow the first table with their own runs. "findings" means ``make findings``
 (runs/findings.csv), whose cases each edit one thing in a copy of the project and run the schematic
 (``signoff sim --schematic``), without wire loads unless the case adds the drawn loads of L2.
 
@@ -365,3 +366,85 @@ project does not keep; the rows below give the project's runs that cover each fi
        low-gain S11 into runs/model.csv.
      - runs/model.csv: the model's step 11.57 to 12.31 dB over the corners, its low-gain NF within 0.0001 dB of
        the transistors'.
+
+Linearity mode
+--------------
+
+The linearity mode was reviewed as a plan (M1 to M5), together with two findings on the design as built (K1, K2).
+"The sign-off run" below is the run of Results in the README, on the extracted core at the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - M1
+     - The raised current moves the input impedance by 3 to 9 ohm of resistance and 12 to 27 ohm of capacitive
+       reactance, and S11 fell to -6.8 dB at fast_cold on the schematic.
+     - blocking
+     - A 0.75 pF base-emitter MIM is switched in beside the fixed one by a 160 um LV NMOS to e, inside the drawn
+       core, with its gate fed through about 20 kohm and its drain held up to vcc through about 50 kohm while it is
+       off. The fixed MIM went from 0.8 to 0.75 pF and LB from 3.9 to 3.85 nH to absorb the off switch in the
+       normal mode. The switch's width trades its on-resistance noise against its off capacitance on b
+       (doc/failures.rst).
+     - Row s11_linearity in the sign-off run: -15.3, -13.6, -14.7 and -11.0 dB at typical, slow_hot, slow_cold and
+       fast_cold. Row nf_linearity: 1.26, 1.99, 1.09 and 0.75 dB, 0.25 dB above the normal mode at typical
+       (1.00 dB). The switch is 9 % of the added noise in the linearity mode at typical and 1 % in the normal mode
+       (runs/noise_budget.csv, ``make budget``).
+   * - M2
+     - The raised base current drops across r_b and leaves the reference 0.13 V at slow_hot.
+     - serious
+     - r_b is 3.2 kohm instead of 4.3 kohm, with both replica chains scaled with it, and the pin isolation stays at
+       100 ohm, since halving it let the iref pin's network load the emitter again (doc/failures.rst).
+     - Row iref_compliance_linearity (linop bench): 0.205 V at slow_hot and 0.202 V at slow_cold, 0.47 V at
+       typical. Rows s11_iref_pin, mu_iref_pin and replica_pm hold over 0 to 10 pF on the pin in the normal mode:
+       S11 -10.6 dB at worst (slow_hot, 10 pF) and a phase margin of 54 degrees at worst (fast_cold, 1 fF).
+   * - M3
+     - Applied in the low-gain mode, the linearity mode takes the step past 13 dB at fast_cold.
+     - serious
+     - The linearity mode is applied in the high-gain mode only (M4), so the locked step is measured between the
+       normal modes.
+     - Rows gain_step and gain_step_mismatch: 11.57 to 12.31 dB. The step from the linearity mode's high gain to
+       the low-gain mode (gainstep's step_lin_db in the sign-off run) is 12.70, 12.51, 12.63 and 12.99 dB at
+       typical, slow_hot, slow_cold and fast_cold.
+   * - M4
+     - Applied in the low-gain mode, the linearity mode takes the low-gain NF past 8 dB at slow_hot.
+     - serious
+     - rtl/fagel_mode.sv drives lin_on only while the high-gain mode is applied alone. It drops at the first edge
+       of a change to the low-gain mode, and a pending request is applied again once the high-gain mode is back.
+       The benches' settled buffers follow the same rule.
+     - Rows logic_bench and logic_checks: 0 failures in 774,213 checks, with random requests on both inputs and
+       resets in mid-sequence, and a check on every cycle that the linearity outputs are active only while the
+       high-gain mode is applied alone. The planted fault linearity_in_low_gain (lin_on without the gain state)
+       fails the logic bench.
+   * - M5
+     - The plan expected about +3 dB of IIP3 from 1.75 times the current, short of a +4 dBm target.
+     - minor
+     - The target is +3 dBm with an own row at +2 dBm, and the two-tone bench in the linearity mode at typical and
+       fast_cold set the design.
+     - Not met. Row iip3_linearity in the sign-off run: +1.16, +1.11, +1.99 and -0.54 dBm at typical, slow_hot,
+       slow_cold and fast_cold, against -1.14, -1.10, -1.31 and -2.46 dBm in the normal mode, so the current gives
+       1.9 to 3.3 dB. Three attempts on the drawn core are recorded (runs/findings_linearity.csv,
+       ``make findings-linearity``), and the row stays in signoff/pending with its best figure.
+   * - K1
+     - S11 stays near -11 dB at the worst corners after three recorded attempts, and the input resistance does
+       not rise above 30 to 36 ohm.
+     - minor
+     - No requirement moves. The README's input match section states the bound of a shunt capacitance at b on the
+       transformed resistance, near 1 / (2 a omega Cp), about 32 ohm for Cp near 1 pF, as an estimate.
+     - The sparam bench's Re(Zin) in the sign-off run. Rows s11 and s11_low_gain: -10.6 dB at worst (slow_hot in
+       the high-gain mode, fast_cold in the low-gain mode); s11_margin stays in signoff/pending.
+   * - K2
+     - No project bench ran the asynchronous reset from the low-gain mode, which switches S off and B on in one
+       edge.
+     - minor
+     - ``make reset-low`` runs the mode-change bench with the reset at its pad after the low-gain mode has
+       settled (reset_low = 1), at typical and at the fast and hot crossing at 1.65 V.
+     - runs/reset_low_gain.csv: the tone gain returns from 6.24 to 18.08 dB at typical and from 5.85 to 17.72 dB at the
+       crossing, within 0.2 dB 10.2 and 7.8 ns after rst_n reaches its pad, since the reset needs no clock. vb
+       moves by 14.5 and 15.6 mV at most (vb target 30 mV), and the input array keeps at least 0.64 and 0.86 V of
+       collector-emitter voltage.

@@ -269,3 +269,114 @@ gmin = 1e-12. The next sign-off run then stalled in the model deck at slow_hot, 
 sweep that fits the array's polynomial: at its tolerances (reltol 1e-7, vntol 1e-10) dynamic gmin stepping failed
 and true gmin stepping crept past the bench's 10 minutes. The deck turns the plain iteration back on for that
 sweep alone (ngspice's optran command), and the sweep converges in 38 s.
+
+Reference headroom in the linearity mode
+----------------------------------------
+
+With R2 off, the array's base current rises by 1.75 and drops across r_b, and on the schematic the reference
+kept 0.13 V at slow_hot (linop bench), where the bench's source loses 1 % of its current. Halving the pin
+isolation to 50 ohm gave the headroom back (0.20 V), but it let the iref pin's network load the emitter through
+the replica bypass again (design review F3): S11 fell by 0.9 dB at typical and 0.4 dB at slow_hot in runs on the
+gain step's extraction with the new devices added to its netlist by hand (scratch runs, not kept). The isolation
+stays at 100 ohm, and r_b is 3.2 kohm instead of 4.3 kohm, with the replica chains scaled with it. That leaves
+0.20 V at slow_hot and slow_cold for 0.03 dB of NF, and S11 does not move.
+
+Switched capacitance loading the input in the normal mode
+---------------------------------------------------------
+
+The switch of the base-emitter capacitance is an NMOS in the substrate, so when it is off its drain junction hangs
+on b through the 0.75 pF MIM as capacitance to vss, which is the shunt that bounds the input resistance (design
+review K1). With a 240 um switch the normal mode's S11 fell by about 1.3 dB at typical and 0.8 dB at slow_hot in the
+scratch runs above, and a smaller fixed MIM did not give it back. The switch is 160 um, the width that keeps the
+linearity mode within 0.3 dB of the normal mode's NF at typical, and its drain is pulled up to vcc
+through about 50 kohm while it is off, which shrinks the junction capacitance (0.3 dB of S11 at slow_hot in the scratch
+runs).
+
+On-resistance noise of the switch
+---------------------------------
+
+The first switch, 40 um wide, cost 0.54 dB of NF in the linearity mode at typical on the schematic, where an ideal
+switch cost 0.18 dB: the on-resistance in series with the MIM is a noisy shunt of about Q^2 Ron on the base. At
+160 um the switch is 9 % of the added noise at typical in the linearity mode (runs/noise_budget.csv).
+
+Linearity mode's IIP3 short of its row
+--------------------------------------
+
+The raised current lifts IIP3 by 1.9 to 3.3 dB over the corners, not the 3 dB at every corner that the plan
+expected, and the linearity mode stays under the +2 dBm of its own row: +1.16 dBm at typical and -0.54 dBm at
+fast_cold. Its IM3 slope is 3.3 to 3.5 at typical and the slow corners, so the cubic term is already partly
+cancelled there and the higher tone level reads the lower IIP3. ``make findings-linearity``
+(runs/findings_linearity.csv) records three attempts on the drawn core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - IIP3, typical
+     - IIP3, fast_cold
+     - Cost
+   * - As built
+     - +1.16 dBm
+     - -0.54 dBm
+     -
+   * - 14 pF DC block, LB 3.4 nH
+     - +2.01 dBm
+     - +0.99 dBm
+     - worst S11 of the normal mode -10.09 dB at slow_hot, against -10.58 dB
+   * - 20 pF DC block, LB 3.25 nH
+     - +2.45 dBm
+     - +1.64 dBm
+     - S11 of the normal mode -9.58 dB at slow_hot, past the limit
+   * - Switched MIM 1.5 pF
+     - +1.82 dBm
+     - -0.23 dBm
+     - NF in the linearity mode 2.73 dB at slow_hot
+   * - Mirror ratio 19.1 (the reference raised by 9 %)
+     - +1.40 dBm
+     - -0.25 dBm
+     - about 2 mA more supply current, estimated from the ratio
+
+The DC block sets the base's impedance at the 40 MHz tone spacing, where the second-order products feed back into
+the third-order ones, and it moves IIP3 most. Its larger plates add capacitance on b, which the weakest row of the
+specification (S11) cannot spare. The row stays in signoff/pending with the as-built figures.
+
+Model's polynomial sweep in the linearity mode
+----------------------------------------------
+
+At reltol 1e-7 the first point of the model's DC sweep in the linearity mode failed every operating-point method
+and ran into ngspice's transient operating point until the bench's time-out. At 1e-6 it converges, and the fitted
+a3 of the high-gain mode moved by 0.003 %.
+
+Sign-off over its time budget
+-----------------------------
+
+With the linearity mode's rows the clean-clone CI took 41 minutes on 8 cores, and the whole circuit's sign-off
+alone 40 minutes, against 25. Most of it was the transients: eight two-tone runs at 2.5 ps steps of about 16
+minutes of CPU each, and powerup and modechange at 10 ps. The steps were that small only because ngspice's
+linearize puts a record on the spectrum code's grid by straight lines, whose error lands in the IM3 bins 80 dB
+below the tones. The benches now write the simulator's own time points, and the spectrum code puts them on its
+grid through a cubic spline. twotone runs at 10 ps, where the high level's IIP3 agrees with 5 and 20 ps runs
+within 0.03 dB at typical and 0.07 dB at fast_cold in the linearity mode, and powerup and modechange run at 20 ps,
+where the tone gain, the step and the settling moved by under 0.03 dB and 0.02 ns at typical and slow_cold. The
+drawn blocks' configurations, which run mostly one-core tools, now run beside the whole circuit's.
+
+The straight-line interpolation had also biased the low level. At 2.5 ps it gave the low level's IIP3 0.4 dB
+above the high level's at typical and an IM3 slope of 3.21, where the spline gives 0.2 dB and 3.09, so the
+normal mode's IIP3 at typical reads -1.14 dBm instead of -1.05 dBm (the row takes the lower of the two levels).
+
+Model check against a record of the earlier circuit
+---------------------------------------------------
+
+The model fault's own check (``make model-check``) failed on the clean copy in CI, so the fault could not be
+judged: runs/model.csv still held the records of the core before the linearity mode, with no linearity-mode
+columns. The record was written again by ``make model-records`` on the core as built.
+
+Model records in three modes
+----------------------------
+
+With the linearity mode added, ``make model-records`` first wrote no figures at all: it read the model bench's
+figures from signoff's one-line summary, which is cut short once three modes print. It now reads them from the
+bench's own log in the run folder. Run with four workers, the slow_hot runs then passed the model bench's 10
+minutes (three modes with the wide sweeps at the slowest operating point, beside three other runs), so the
+records lack slow_hot and two points of the current sweep there. They stay listed in signoff/pending, and the
+script is back at two workers.

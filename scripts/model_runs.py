@@ -21,7 +21,7 @@ FOLDER = ROOT / "build" / "records"
 TOUCHSTONE = ROOT / "build" / "touchstone"
 RUNS = ROOT / "runs"
 CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
-WORKERS = 4
+WORKERS = 2
 
 # reference currents for the array current that the IIP3 limit needs
 IREF_MA = (0.15, 0.25, 0.4, 0.67, 1.0, 1.34)

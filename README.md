@@ -5,17 +5,19 @@ Fagel is a 1.8 GHz low-noise amplifier IP on IHP SG13G2 for the antenna port of 
 input array is biased at Fukui's optimum current density and sized so that its optimum source resistance is
 50 ohm, so one input network, an off-chip LB with the input bond wire, gives both the noise match and the power
 match. A second gain step of 12 dB steers part of the array's signal current away from the load at the cascode,
-switched make-before-break by a small mode logic on its own supply. Every block is hand-written SPICE on the
-kit's devices, and the mode logic is SystemVerilog. The core (input array, split cascode, bias, steer node and
-bypass capacitors) is drawn by a KLayout script, and every row of the sign-off runs on its extraction inside the
-whole circuit and board fixture.
+switched make-before-break by a small mode logic on its own supply. A linearity mode raises the array current by
+1.73 in the high-gain mode, for the transmitter's leakage in full-duplex bands, and switches in base-emitter
+capacitance so that the input match holds. Every block is hand-written SPICE on the kit's devices, and the mode
+logic is SystemVerilog. The core (input array, split cascode, split replica bias, switched capacitance, steer node
+and bypass capacitors), the two switch cells and the output network are drawn by KLayout scripts, and every row of
+the sign-off runs on their extractions inside the whole circuit and board fixture.
 
 ```
  board and package (benches/board.sp)   |  die (spice/fagel.sp; fagel_core drawn, the rest lumped or schematic)
                                         |
- port 1 -- LB 3.9 nH -- bond 1 nH --+-- rfin -- 7 pF --+-- b -- input array, 210 npn13G2 -- e -- LE coil 0.3 nH -- gnde -- downbond 0.15 nH
-                                    |                  |     0.8 pF b-e MIM             |
-                              pad 100 fF      r_b 4.3 k from ref                        c1
+ port 1 -- LB 3.85 nH -- bond 1 nH --+-- rfin -- 7 pF --+-- b -- input array, 210 npn13G2 -- e -- LE coil 0.3 nH -- gnde -- downbond 0.15 nH
+                                     |                  |     0.75 pF b-e MIM, and 0.75 pF through a 160 um NMOS to e on lin
+                               pad 100 fF      r_b 3.2 k from ref                        c1
                                                                                         |
             cascode A, 60 units, always on -------- vb  -- 980 ohm from vcc, 2.86 pF to gndc --+-- collectors to c2
             cascode B, 150 units, high gain ------- vbb -- 376 ohm + switch from vcc, 7.14 pF --+-- collectors to c2
@@ -25,64 +27,77 @@ whole circuit and board fixture.
  port 2 -- bond 1 nH --+-- rfout -- 1.7 pF --+------------------------------------ c2 -- load coil 3.5 nH || 300 ohm -- vcc -- bond 1 nH -- supply
                        |       |                                                                  |
                   pad 100 fF  450 ohm bleed to gndv                                    20 pF + 10 ohm bypass to vss
- iref pin (bond 1 nH, pad, 0 to 10 pF) -+- 100 ohm -- ref -- replica, 21 npn13G2 through ten r_b segments, emitters on e; 20 pF ref to e
+ iref pin (bond 1 nH, pad, 0 to 10 pF) -+- 100 ohm -- ref -- replica R1, 12 npn13G2 through six 2.92 r_b segments, emitters on e; 20 pF ref to e
+                                        |                +- fagel_bias_switch on lin -- chain2 -- replica R2, 9 npn13G2 through eight segments
                                         +- 20 ohm + 5 pF to vss
  vccd (bond 1 nH from the supply) -- fagel_steer: B and S feed switches (16 ohm PMOS at vcc) and base pull-downs to gndc, on en_b, en_s
- clk, rst_n, gain_low (bonds, pads) -- mode logic fagel_mode on vccd -- en_b, en_s, mode_ack through sg13g2_buf_2
+ clk, rst_n, gain_low, lin_high (bonds, pads) -- mode logic fagel_mode on vccd -- en_b, en_s, lin, mode_ack, lin_ack through sg13g2_buf_2
 ```
 
 ## Results
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`), gives every figure of the high-gain mode
-at each corner from the schematic, the extracted core and the model, with the pins, the operating conditions, the
-main curves and the long records. The table below is the short form, in both modes.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`), gives every figure of the three modes at
+each corner from the extracted core and the model, with the pins, the operating conditions, the main curves and
+the mode change. The table below is the short form.
 
-Every figure in the table is from `signoff run signoff/fagel.toml` in the clean-clone .ci/run of 2026-12-24 (05:06
-to 05:26 UTC), on the core drawn by `make gds`: the whole circuit and board fixture with the extracted core at the
-four corners (runs/signoff_runs.csv, written by `make runs`, holds every bench run of it with its CPU time). The
-limits are those of the specification; the rows mu_iref_pin, s11_iref_pin, replica_pm, nf_match, s11_match,
-idd_mismatch, nf_low_gain, s11_low_gain, gain_step_mismatch, mode_change_settle, mode_change_vce_input,
-mode_change_vb_droop and logic_checks are the project's own.
+Every figure in the table is from `signoff run signoff/fagel.toml` in the clean-clone .ci/run of 2026-12-24 (19:52 to 20:27 UTC, commit d1333bf), on the blocks drawn by `make gds`:
+the whole circuit and board fixture with the extracted core, switch cells and output network at the four corners
+(runs/signoff_runs.csv, written by `make runs`, holds every bench run of it with its CPU time). The limits are
+those of the specification, except the rows that the design adds: mu_iref_pin, s11_iref_pin, replica_pm,
+nf_match, s11_match, idd_mismatch, nf_low_gain, s11_low_gain, gain_step_mismatch, mode_change_settle,
+mode_change_vce_input, mode_change_vb_droop, logic_checks and the linearity mode's rows (nf_linearity,
+s21_linearity, s11_linearity, mu_linearity, iip3_linearity, idd_linearity, idd_linearity_mismatch,
+iref_compliance_linearity, vce_max_linearity, linearity_current_ratio).
 
-| Figure | High gain, typical | High gain, worst | Low gain, typical | Low gain, worst | Limit |
-|---|---|---|---|---|---|
-| NF at 1.8 GHz | 0.96 dB | 1.48 dB (slow_hot) | 5.94 dB | 6.87 dB (slow_hot) | high gain at most 2.8 dB; low gain at most 8 dB |
-| NF - NFmin at 1.8 GHz | 0.072 dB | | | | at most 0.1 dB, typical |
-| S21 at 1.8 GHz | 18.2 dB | 16.8 dB (slow_hot) | 6.34 dB | 5.19 dB (slow_hot) | at least 12 dB (high gain) |
-| Gain step at 1.8 GHz | 11.85 dB | 11.57 dB (slow_hot), 12.31 dB (fast_cold) | | | 11 to 13 dB |
-| Gain step under mismatch (10 samples at typical) | 11.73 to 11.95 dB | | | | 11 to 13 dB |
-| S11, 1.75 to 1.85 GHz | -13.8 dB | -11.0 dB (slow_hot) | -15.1 dB | -10.8 dB (fast_cold) | at most -10 dB |
-| S11 with 0 to 10 pF on the iref pin | -13.8 dB | -11.0 dB (slow_hot, 10 pF) | | | at most -10 dB |
-| S11 at typical, beside the noise match | -13.8 dB | | | | at most -15 dB (stretch) |
-| IIP3, tones at 1.80 and 1.84 GHz | -0.4 dBm | -1.0 dBm (fast_cold) | | | at least -12 dBm |
-| mu, 10 MHz to 20 GHz | 1.17 | 1.15 (slow_cold) | 1.25 | 1.23 (slow_hot) | above 1 |
-| Supply current, with the 1.34 mA reference | 14.5 mA | | 14.5 mA | | at most 28 mA, typical |
-| Largest collector-emitter voltage, power-up and tone | 1.00 V | 1.16 V (slow_cold) | | | below 1.5 V |
-| Tone gain after power-up | 18.2 dB | 16.8 dB (slow_hot) | | | at least 12 dB |
-| Mode change, tone step through the logic | 11.85 dB | 11.57 dB (slow_hot), 12.30 dB (fast_cold) | | | 11 to 13 dB |
-| Mode change, settling within 0.2 dB after the request | 72.9 ns | 73.4 ns (slow_cold) | | | at most 100 ns |
-| Mode change, least collector-emitter voltage of the input array | 0.69 V | 0.47 V (slow_cold) | | | at least 0.3 V |
-| Mode change, vb excursion | 9.3 mV | 17.3 mV (fast_cold) | | | at most 30 mV (stretch) |
-| NF, S21, S11 under mismatch (10 samples at typical, worst) | 0.97 dB, 18.1 dB, -13.6 dB | | | | as above |
-| Supply current under mismatch (10 samples at typical) | 14.35 to 14.77 mA | | | | at most 28 mA |
-| Replica loop phase margin, 0 to 10 pF on the iref pin | 76 deg | 67 deg (fast_cold, 1 fF) | | | at least 45 deg |
-| IREF compliance below vcc | 0.51 V | 0.25 V (slow_cold) | | | design target 0.25 V |
-| Logic bench, failed and made checks | 0 and 438,533 | | | | at most 0; at least 400,000 |
-| Unknown logic outputs after reset | 0 | | | | at most 0 |
-| Routed logic, worst setup and hold slack at 100 MHz | 4.655 and 0.270 ns (slow) | 4.840 and 0.101 ns (fast) | | | at least 0 ns |
-| Routed logic, routing DRC violations | 0 | | | | at most 0 |
+| Figure | High gain, typical | High gain, worst | Low gain, typical | Low gain, worst | Linearity, typical | Linearity, worst | Limit |
+|---|---|---|---|---|---|---|---|
+| NF at 1.8 GHz | 1.00 dB | 1.52 dB (slow_hot) | 6.00 dB | 6.92 dB (slow_hot) | 1.26 dB | 1.99 dB (slow_hot) | at most 2.8 dB; low gain at most 8 dB |
+| NF - NFmin at 1.8 GHz | 0.080 dB | | | | | | at most 0.1 dB, typical |
+| S21 at 1.8 GHz | 18.1 dB | 16.7 dB (slow_hot) | 6.27 dB | 5.15 dB (slow_hot) | 19.0 dB | 17.7 dB (slow_hot) | at least 12 dB (high gain and linearity) |
+| Gain step at 1.8 GHz | 11.85 dB | 11.57 dB (slow_hot), 12.31 dB (fast_cold) | | | 12.70 dB | 12.51 dB (slow_hot), 12.99 dB (fast_cold) | 11 to 13 dB, between the normal modes |
+| Gain step under mismatch (10 samples at typical) | 11.80 to 11.94 dB | | | | | | 11 to 13 dB |
+| S11, 1.75 to 1.85 GHz | -12.9 dB | -10.6 dB (slow_hot) | -14.2 dB | -10.6 dB (fast_cold) | -15.3 dB | -11.0 dB (fast_cold) | at most -10 dB |
+| S11 with 0 to 10 pF on the iref pin | -12.9 dB | -10.6 dB (slow_hot, 10 pF) | | | | | at most -10 dB |
+| S11 at typical, beside the noise match | -12.9 dB | | | | | | at most -15 dB (stretch) |
+| IIP3, tones at 1.80 and 1.84 GHz | -1.14 dBm | -2.46 dBm (fast_cold) | | | +1.16 dBm | -0.54 dBm (fast_cold) | at least -12 dBm; linearity at least +2 dBm |
+| mu, 10 MHz to 20 GHz | 1.18 | 1.16 (slow_cold) | 1.25 | 1.23 (slow_hot) | 1.15 | 1.14 (slow_cold) | above 1 |
+| Supply current, with the 1.34 mA reference | 14.6 mA | | 14.6 mA | | 24.3 mA | | at most 28 mA, typical |
+| Array current over the normal mode's | | | | | 1.733 | 1.709 (slow_hot), 1.744 (fast_cold) | 1.65 to 1.80 |
+| Largest collector-emitter voltage | 1.00 V | 1.16 V (slow_cold) | | | 0.88 V | 0.99 V (slow_cold) | below 1.5 V |
+| Tone gain after power-up | 18.1 dB | 16.7 dB (slow_hot) | | | | | at least 12 dB |
+| Mode change, tone step through the logic | 11.84 dB | 11.56 dB (slow_hot), 12.29 dB (fast_cold) | | | | | 11 to 13 dB |
+| Mode change, settling within 0.2 dB after the request | 72.9 ns | 73.4 ns (slow_cold) | | | | | at most 100 ns |
+| Mode change, least collector-emitter voltage of the input array | 0.69 V | 0.47 V (slow_cold) | | | | | at least 0.3 V |
+| Mode change, vb excursion | 9.9 mV | 18.1 mV (fast_cold) | | | | | at most 30 mV (stretch) |
+| NF, S21, S11 under mismatch (10 samples at typical, worst) | 1.00 dB, 18.1 dB, -12.8 dB | | | | | | as above |
+| Supply current under mismatch (10 samples at typical) | 14.35 to 14.75 mA | | | | 23.77 to 24.64 mA | | at most 28 mA |
+| Replica loop phase margin, 0 to 10 pF on the iref pin | 67 deg | 54 deg (fast_cold, 1 fF) | | | | | at least 45 deg |
+| IREF compliance below vcc | 0.53 V | 0.27 V (slow_cold) | | | 0.47 V | 0.20 V (slow_cold) | at least 0.15 V (linearity) |
+| Logic bench, failed and made checks | 0 and 774,213 | | | | | | at most 0; at least 400,000 |
+| Unknown logic outputs after reset | 0 | | | | | | at most 0 |
+| Routed logic, worst setup and hold slack at 100 MHz | 4.488 and 0.263 ns (slow) | 4.762 and 0.098 ns (fast) | | | | | at least 0 ns |
+| Routed logic, routing DRC violations | 0 | | | | | | at most 0 |
 
-Every row of the specification and every own row is met on the extracted core at the four corners, in both modes
-where the row applies, except the stretch row s11_match, which gates nothing. That .ci/run ended `signoff run
-signoff/fagel.toml` with SIGNOFF PASS, its five faults caught, and `signoff run signoff/core.toml` with SIGNOFF
-PASS: DRC clean, LVS matched, the core's own NF row 1.48 dB at worst and the layout fault caught. signoff/pending
-holds s11_match, s11_margin and logic_lvs, which are the project's own keys and gate nothing in the sign-off.
+The linearity mode's step is from its high gain to the low-gain mode (gainstep's step_lin_db), which the logic
+never applies in one change, since the linearity mode is left at the first edge of a change to the low-gain mode.
 
-The S11 margin is the weakest row. The design review asked for S11 of at most -13 dB at every corner in both
-modes (G1, G4); the extracted core reaches -11.0 dB in the high-gain mode at slow_hot and -10.8 dB in the low-gain
-mode at fast_cold, against the -10 dB limit, and three recorded attempts did not lift the worst of the eight
-(doc/design_review.rst, G1). S11 at typical is -13.8 dB, not the -15 dB that the noise match aimed at. Both stay
-open in signoff/pending (s11_margin, s11_match).
+Every row of the specification and every own row is met on the extracted blocks at the four corners, in every
+mode where the row applies, except two. The stretch row s11_match gates nothing, and the linearity mode's own
+IIP3 row (at least +2 dBm) is missed at every corner: +1.16, +1.11, +1.99 and -0.54 dBm at typical, slow_hot,
+slow_cold and fast_cold. The raised current gives 1.9 to 3.3 dB over the normal mode, not the 3 dB at every corner
+that the plan expected, and three recorded attempts did not reach the row (doc/failures.rst, "Linearity mode's
+IIP3 short of its row"). It stays in signoff/pending with its best figures, so `signoff run signoff/fagel.toml`
+ends SIGNOFF OPEN. That .ci/run ended it so, with its seven faults caught, and ended the drawn blocks'
+configurations (core, steer, load and bias_switch) with SIGNOFF PASS: DRC clean, LVS matched and the core's layout
+fault caught. signoff/pending also holds the project's own keys s11_match, s11_margin, logic_lvs, model_iip3,
+model_nf_linearity and model_records_slow_hot, which gate nothing in the sign-off.
+
+The S11 margin is the weakest row of the specification. The design review asked for S11 of at most -13 dB at
+every corner in both gain modes (G1, G4); the extracted core reaches -10.6 dB in the high-gain mode at slow_hot and
+-10.6 dB in the low-gain mode at fast_cold, against the -10 dB limit, and three recorded attempts did not lift the
+worst of the eight (doc/design_review.rst, G1). The input resistance is held near 30 to 36 ohm by the shunt
+capacitance at b (Input match and noise match). S11 at typical is -12.9 dB, not the -15 dB that the noise match
+aimed at. Both stay open in signoff/pending (s11_margin, s11_match).
 
 ![S-parameters](doc/sparam.png)
 
@@ -115,19 +130,28 @@ drops scale by 10 as the currents do). The ratio trades three figures:
 
 The first two lines are runs (the ratio 5 from the first cut's sign-off, the ratio 10 from the sign-off run of the
 core before the gain step). The ratio 25 is the plan review's estimate and was not run. At 10 the supply current
-falls by 1.6 mA, and the freed compliance goes to a longer r_b (less noise) and to a larger pin isolation. With
-the gain step in place the supply current is 14.5 mA at typical and spreads from 14.35 to 14.77 mA over ten
-mismatch samples (Results).
+falls by 1.6 mA, and the freed compliance goes to a longer r_b (less noise) and to a larger pin isolation. The
+linearity mode's raised base current later took r_b back to 3.2 kohm, with the replica split into R1 and R2 (Linearity
+mode). As built the supply current is 14.6 mA at typical and spreads from 14.35 to 14.75 mA over ten mismatch
+samples (Results).
 
 ### Input match and noise match
 
-LE is 0.45 nH in all (0.3 nH on chip and the 0.15 nH downbond), with 0.8 pF of base-emitter MIM, a 7 pF DC block
-and LB at 3.9 nH, set on the extracted core with the gain step in place for the best worst-case S11 over the
-corners in both modes. The noise match is within 0.1 dB of NFmin at typical (0.072 dB extracted). The optimum
-source and the power match both move with the HBTs' capacitance, and the shunt capacitance on the drawn base holds
-Re(Zin) at 30 to 36 ohm over the corners, so S11 stays short of the -13 dB that the design review asked for at
-every corner in both modes (G1, signoff/pending s11_margin). doc/design_review.rst (F1, F3, F6, L2, G1) and
-doc/failures.rst give the runs.
+LE is 0.45 nH in all (0.3 nH on chip and the 0.15 nH downbond), with 0.75 pF of fixed base-emitter MIM, the
+off switch of the linearity mode's 0.75 pF beside it, a 7 pF DC block and LB at 3.85 nH, set on the extracted core
+with the gain step and the linearity mode in place for the best worst-case S11 over the corners in the three
+modes. The noise match is within 0.1 dB of NFmin at typical (0.080 dB extracted). The optimum source and the
+power match both move with the HBTs' capacitance, so S11 stays short of the -13 dB that the design review asked
+for at every corner in both gain modes (G1, signoff/pending s11_margin).
+
+A shunt capacitance Cp at b bounds the real part of the input impedance that the series network transforms
+towards 50 ohm, near 1 / (2 a omega Cp), where a = 1 + omega Cp X and X is the series branch's reactance (design
+review K1). Cp is mostly the array's Cbc, doubled by the cascode's emitter, about 1 pF, which gives about 32 ohm.
+This is an estimate from the extracted impedances, not a proof, and it agrees with the sparam bench's Re(Zin) in
+the sign-off run of Results, 29 to 34 ohm over the corners in the normal mode and 35 to 38 ohm in the linearity
+mode. With the resistance held there, the worst corners lose their margin to reactance, which spreads from
+-14 ohm at fast_cold to +8 ohm at slow_hot with the HBTs' capacitance while LB is fixed. A larger margin needs a topology whose shunt at b is smaller or whose match does not lean on the HBTs' capacitance.
+doc/design_review.rst (F1, F3, F6, L2, G1, K1) and doc/failures.rst give the runs.
 
 ### Gain step
 
@@ -156,44 +180,73 @@ emitter-base breakdown figure (BVebo) found none, so 1.6 V is the rating taken h
 The low-gain mode pays in partition noise: the low-gain NF is 5.2 to 6.9 dB over the corners (own row
 nf_low_gain, at most 8 dB), while the specification's NF row is judged in the high-gain mode (G3).
 
+### Linearity mode
+
+In a full-duplex band the transmitter's leakage reaches the LNA while it receives, mostly at the cell edge where
+the wanted signal is weak and the high-gain mode is in use. The linearity mode keeps the gain and raises the array
+current by switching part of the replica off, which raises the mirror ratio while IREF stays the same. It is
+applied in the high-gain mode only: the low-gain mode always runs at the normal current (design review M3, M4).
+
+| Part | Size | Reason |
+|---|---|---|
+| Replica R1, always on | 12 units, chain of six 3 x 19.91 um rhigh segments (17.5 r_b) | 210 / 12 times r_b, so its base drop equals the array's in either mode |
+| Replica R2, switched | 9 units, chain of eight segments (23.3 r_b) | with both on, the two chains in parallel are the 10 r_b of the 21-unit replica, and the normal mode keeps its operating point |
+| fagel_bias_switch | 10 um PMOS at ref (about 400 ohm at slow_cold, its well on ref), 1 um NMOS pull-down to e | opens R2's chain at ref and holds R2's bases at their emitters; its on-resistance is in series with a chain of about 100 kohm |
+| r_b | 3.2 kohm (rhigh 3 x 6.75 um) | the raised base current drops across it; 4.3 kohm left the reference 0.13 V at slow_hot |
+| Switched base-emitter MIM | 0.75 pF beside the fixed 0.75 pF, through a 160 um LV NMOS (32 fingers) to e | keeps the input's effective fT, and with it the match, near the normal mode's (M1) |
+| Switch gate and drain bias | about 20 kohm of gate resistor from lin, about 50 kohm from vcc to the switch's drain | the gate line carries no RF, and the off switch's junction is reverse biased, which shrinks its capacitance on b |
+
+With R2 off the ratio is 210 / 12 = 17.5, and the array current rises by 1.73 (linop bench). R1 and R2 keep a
+common centroid in the replica positions of the drawn core. The off switch leaves the series combination of the
+MIM and its junction capacitance on b, which the normal mode's tuning absorbs. The gate and the bias switch are
+driven from the mode logic's lin output (lin_on), which is high only while the high-gain mode is applied alone, so
+a change to the low-gain mode returns to the normal current at its first edge and a pending request is applied
+again once the high-gain mode is back.
+
 ### Noise budget
 
-`make budget` (runs/noise_budget.csv) splits the added noise at 1.8 GHz by contributor in both gain modes at
+`make budget` (runs/noise_budget.csv) splits the added noise at 1.8 GHz by contributor in the three modes at
 typical and slow_hot, twice: from ngspice's .noise device summary of the whole circuit (the noise bench, with the
-mode's gain_low given by `--at`), and from the model (see Model), whose die contributors come from the same device
-summary in its six die runs of the same mode, each fitted against the source admittance and taken at the
-admittance that LB and the input bond wire present. Both run on the schematic core with the gain step, since the
-extraction renames the devices. NF there is 0.87 and 1.33 dB in the high-gain mode and 5.66 and 6.44 dB in the
-low-gain mode, and the model's shares add up to the same NF in every case. Every contributor above 5 % is kept,
-for the reasons below.
+mode's gain_low and lin given by `--at`), and from the model (see Model), whose die contributors come from the same
+device summary in its six die runs of the same mode, each fitted against the source admittance and taken at the
+admittance that LB and the input bond wire present. Both run on the schematic core, since the extraction renames
+the devices. NF there is 0.90 and 1.36 dB in the high-gain mode, 1.16 and 1.84 dB in the linearity mode and 5.67
+and 6.44 dB in the low-gain mode, and the model's shares add up to the same NF in every case. Every contributor
+above 5 % is kept, for the reasons below.
 
-| Contributor | Typical, transistors | Typical, model | slow_hot, transistors | slow_hot, model | Reason it stays |
+| Contributor | High gain, typical | High gain, slow_hot | Linearity, typical | Linearity, slow_hot | Reason it stays |
 |---|---|---|---|---|---|
-| Input array | 39.0 % | 39.0 % | 51.9 % | 51.9 % | the array's own noise at the noise match; the density is 0.015 dB above the NFmin floor |
-| LB | 18.2 % | 18.2 % | 13.4 % | 13.4 % | off-chip, Q 30 by the specification |
-| r_b | 12.8 % | 12.8 % | 8.7 % | 8.7 % | 4.3 kohm is the longest that the IREF compliance allows at slow_cold (0.25 V left) |
-| Drawn straps | 7.7 % | 7.7 % | 5.7 % | 5.7 % | base and emitter strap resistance (0.71 and 0.28 ohm); wider straps add capacitance on b, which S11 cannot spare |
-| Input bond wire | 5.3 % | 5.3 % | 3.9 % | 3.9 % | package, Q 20 by the specification |
-| Cascode HBTs | 3.2 % | 3.2 % | 4.2 % | 4.2 % | A and B, the groups on in the high-gain mode, below the input array |
-| Cascode base resistors | 2.8 % | 2.8 % | 2.9 % | 2.9 % | 2.5 ohm for the on groups; with none mu falls to 0.8 |
+| Input array | 37.1 % | 50.0 % | 44.9 % | 56.8 % | the array's own noise at the noise match; the density is 0.015 dB above the NFmin floor |
+| LB | 17.2 % | 12.9 % | 13.0 % | 9.0 % | off-chip, Q 30 by the specification |
+| r_b | 16.0 % | 11.1 % | 12.1 % | 7.8 % | 3.2 kohm leaves the reference 0.2 V in the linearity mode at slow_hot and slow_cold |
+| Base-emitter switch | 1.1 % | 0.8 % | 9.0 % | 9.7 % | the 160 um NMOS's on-resistance in series with the 0.75 pF MIM is a shunt of about Q^2 Ron on b; wider, its off capacitance costs the normal mode's S11 |
+| Drawn straps | 7.4 % | 5.6 % | 5.6 % | 3.9 % | base and emitter strap resistance; wider straps add capacitance on b, which S11 cannot spare |
+| Input bond wire | 5.1 % | 3.8 % | 3.8 % | 2.7 % | package, Q 20 by the specification |
+| Cascode HBTs | 3.0 % | 4.0 % | 1.8 % | 2.4 % | A and B, the groups on in the high-gain mode, below the input array |
+| Cascode base resistors | 2.6 % | 2.8 % | 2.0 % | 2.0 % | 2.5 ohm for the on groups; with none mu falls to 0.8 |
+
+The linearity mode's 0.26 dB at typical comes from the array's own noise at the raised current and from the
+switched capacitance's path. The replica and its chains stay at 0.1 % or less in every mode, and the bias switch
+adds nothing, since its on-resistance sits in series with a chain of about 100 kohm.
 
 The low-gain mode's added noise is partition noise. A and S share the array's current like a differential pair on
 c1, so the thermal noise of their base resistors (about 8.8 and 3.5 ohm, against emitter resistances of about 7
 and 3 ohm at 3.8 and 9.4 mA) and the groups' own shot noise move current between them. That current reaches the
 load at full weight, while 60 / 210 of the signal does.
 
-| Contributor, low-gain mode | Typical, transistors | Typical, model | slow_hot, transistors | slow_hot, model | Reason it stays |
-|---|---|---|---|---|---|
-| Cascode base resistors | 43.8 % | 43.8 % | 39.5 % | 39.5 % | partition noise; the resistors are the on groups' share of the 2.5 ohm that mu needs |
-| Cascode HBTs | 38.3 % | 38.3 % | 41.1 % | 41.1 % | partition noise, set by the split of A against S that gives the step |
-| Cascode bias feed | 5.2 % | 5.2 % | 3.4 % | 3.4 % | A's and S's feeds (980 ohm, and 376 ohm with the switch) behind their 2.86 and 7.14 pF bypasses, sized for the 2.8 ns ramp of an incoming base (design review G2) |
-| Input array | 3.2 % | 3.2 % | 5.4 % | 5.4 % | the same array noise as in the high-gain mode, small beside the partition noise |
+| Contributor, low-gain mode | Typical | slow_hot | Reason it stays |
+|---|---|---|---|
+| Cascode base resistors | 43.6 % | 39.5 % | partition noise; the resistors are the on groups' share of the 2.5 ohm that mu needs |
+| Cascode HBTs | 38.1 % | 41.0 % | partition noise, set by the split of A against S that gives the step |
+| Cascode bias feed | 5.2 % | 3.4 % | A's and S's feeds (980 ohm, and 376 ohm with the switch) behind their 2.86 and 7.14 pF bypasses, sized for the 2.8 ns ramp of an incoming base (design review G2) |
+| Input array | 3.2 % | 5.4 % | the same array noise as in the high-gain mode, small beside the partition noise |
 
-In both modes the two columns agree to the 0.1 % of rounding. The steer node's feed adds 0.5 to 0.6 %, the switch
-cell 0.1 % in the low-gain mode and nothing in the high-gain mode, and the logic's buffers nothing. The one
-difference is in the naming: the model holds the output bond wire as its own two-port (0.1 %), while the
-transistors' summary counts it with the other bonds and downbonds. LB and the input bond wire are analytic in the
-model, and their shares there are Re Z / 50 ohm at the corner's temperature, scaled to 290 K.
+The transistors' and the model's shares agree to the 0.1 % of rounding in every mode and at both corners, so the
+tables give one figure for both. The steer node's feed adds 0.3 to 0.6 %, the switch cell 0.1 % in the low-gain
+mode and nothing in the high-gain mode, and the logic's buffers nothing. The one difference is in the naming: the
+model holds the output bond wire as its own two-port (0.1 %), while the transistors' summary counts it with the
+other bonds and downbonds. LB and the input bond wire are analytic in the model, and their shares there are
+Re Z / 50 ohm at the corner's temperature, scaled to 290 K.
 
 ## Model
 
@@ -213,8 +266,8 @@ return through the die's ground nets. It comes from one ngspice run at the same 
 | .sp from 10 MHz to 20 GHz, in the records only | the die's S-parameters for mu |
 
 A gain mode is a set of .param values of the board deck, listed in MODES in model/blocks.py. The high-gain mode is
-the board deck as written (gain_low = 0), and the low-gain mode sets gain_low = 1 by alterparam before the first
-analysis. Every block simulation runs in every mode, each mode in a folder of its own below the run folder, so a
+the board deck as written (gain_low = 0 and lin = 0), the low-gain mode sets gain_low = 1 and the linearity mode
+lin = 1 by alterparam before the first analysis. Every block simulation runs in every mode, each mode in a folder of its own below the run folder, so a
 further mode is one more entry in MODES once the board deck has its parameter. A mode that names a parameter the
 board deck does not define is refused. The die's S-parameters from the two drives agreed with an .sp run of the
 same die to 2e-5 in one run at typical, the size of the 1 mohm port resistors of the .sp run.
@@ -224,55 +277,63 @@ sign-off's header and netlist, so it fits the extracted core at each corner and 
 figures in each mode: nf_db, nfmin_db, transistor_nf_db, nf_error_db, gain_db, s11_db, iip3_dbm (with
 iip3_lower_dbm and iip3_upper_dbm), array_current_ma and idd_op_ma. In the low-gain mode the mode follows the
 quantity (nf_low_db, nf_low_error_db, gain_low_db, iip3_low_dbm and so on), and step_db is gain_db less
-gain_low_db. The bench exits non-zero when a simulation, a file or a fit fails.
+gain_low_db. The sign-off's bench fits the high- and low-gain modes; `make model-records` and `make touchstone` add
+the linearity mode (FAGEL_MODEL_MODES=all), whose figures carry _linearity (nf_linearity_db, step_linearity_db
+from its high gain to the low-gain mode, and so on). The bench exits non-zero when a simulation, a file or a fit
+fails.
 
 The operating point comes from the DC sweep, and the S-parameters from the two drives that the probes need anyway,
 so the bench with both modes took 68.0 s of CPU in one run at typical (`signoff sim signoff/fagel.toml model
 --corner typical`, extraction included, 48.8 s of it in ngspice), against 63.2 s for the bench that fitted the
 low-gain mode without its polynomial and probes.
 
-The figures below are `make model-records` (runs/model.csv and runs/model_mu.csv) on the extracted core from `make
-gds`. The transistors' NF is the model bench's own whole-circuit run, and the two-tone IIP3 is the twotone bench of
-the sign-off run in Results (runs/signoff_runs.csv).
+The figures below are `make model-records` (runs/model.csv and runs/model_mu.csv) on the extracted blocks from
+`make gds`, in the three modes. The transistors' NF is the model bench's own whole-circuit run, and the two-tone
+IIP3 is the twotone bench of the sign-off run in Results. At slow_hot the records' model run, three modes with the
+wide sweeps, ran past the bench's 10 minutes beside three other runs, so that corner is missing here
+(signoff/pending, model_records_slow_hot); the sign-off's own model bench runs it in both gain modes.
 
-| Corner | Mode | NF, model | NF, transistors | Gain, model | Step, model | S11 worst in band, model | IIP3, model (cubic term) | IIP3, twotone bench | mu, model |
+| Corner | Mode | NF, model | NF, transistors | Gain, model | Step to low gain, model | S11 worst in band, model | IIP3, model (cubic term) | IIP3, twotone bench | mu, model |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | high | 0.963 dB | 0.963 dB | 18.19 dB | | -13.79 dB | -4.5 dBm | -0.4 dBm | 1.17 |
-| typical | low | 5.940 dB | 5.940 dB | 6.34 dB | 11.85 dB | -15.13 dB | -5.0 dBm | not run | 1.25 |
-| slow_hot | high | 1.482 dB | 1.482 dB | 16.77 dB | | -11.02 dB | -3.0 dBm | -0.8 dBm | 1.17 |
-| slow_hot | low | 6.866 dB | 6.866 dB | 5.19 dB | 11.57 dB | -13.10 dB | -3.5 dBm | not run | 1.23 |
-| slow_cold | high | 0.793 dB | 0.793 dB | 18.75 dB | | -13.71 dB | -3.7 dBm | -0.7 dBm | 1.15 |
-| slow_cold | low | 5.981 dB | 5.981 dB | 6.82 dB | 11.93 dB | -14.92 dB | -4.3 dBm | not run | 1.23 |
-| fast_cold | high | 0.600 dB | 0.600 dB | 19.52 dB | | -11.60 dB | -6.2 dBm | -1.0 dBm | 1.17 |
-| fast_cold | low | 5.220 dB | 5.220 dB | 7.21 dB | 12.31 dB | -10.79 dB | -6.6 dBm | not run | 1.26 |
+| typical | high | 1.004 dB | 1.004 dB | 18.12 dB | | -12.88 dB | -4.4 dBm | -1.14 dBm | 1.17 |
+| typical | low | 6.000 dB | 6.000 dB | 6.27 dB | 11.85 dB | -14.24 dB | -4.9 dBm | not run | 1.25 |
+| typical | linearity | 1.256 dB | 1.256 dB | 18.96 dB | 12.69 dB | -15.32 dB | +0.6 dBm | +1.16 dBm | 1.14 |
+| slow_cold | high | 0.815 dB | 0.815 dB | 18.69 dB | | -12.66 dB | -3.6 dBm | -1.31 dBm | 1.15 |
+| slow_cold | low | 6.033 dB | 6.033 dB | 6.77 dB | 11.92 dB | -13.95 dB | -4.2 dBm | not run | 1.23 |
+| slow_cold | linearity | 1.094 dB | 1.094 dB | 19.39 dB | 12.62 dB | -14.70 dB | +2.7 dBm | +1.99 dBm | 1.13 |
+| fast_cold | high | 0.639 dB | 0.639 dB | 19.43 dB | | -11.09 dB | -6.1 dBm | -2.46 dBm | 1.17 |
+| fast_cold | low | 5.281 dB | 5.281 dB | 7.13 dB | 12.30 dB | -10.59 dB | -6.5 dBm | not run | 1.26 |
+| fast_cold | linearity | 0.752 dB | 0.752 dB | 20.11 dB | 12.98 dB | -10.96 dB | -0.9 dBm | -0.54 dBm | 1.15 |
 
-The NF error is under 1e-6 dB at every corner in both modes (limit 0.5 dB, design target 0.2 dB): a linear
+The NF error is under 1e-6 dB at every corner in every mode (limit 0.5 dB, design target 0.2 dB): a linear
 circuit is exactly a noisy two-port, and the fit of four noise parameters from six runs leaves only round-off. The
 row therefore holds the fit and the cascade code to the transistors rather than an approximation of the circuit.
-The model's gain, step and S11 lie within 0.001 dB of the sparam and gainstep benches of the sign-off run, and its
-least mu within 0.001 of theirs. Over the 20 mismatch samples at typical of that sign-off run (Results), the
-model's gain has a sigma of 0.042 dB (stretch row model_gain_spread, at most 0.1667 dB).
+The model's gain, step and S11 lie within 0.01 dB of the sparam and gainstep benches of the sign-off run. Over the
+20 mismatch samples at typical of that sign-off run (Results), the model's gain has a sigma of 0.036 dB (stretch
+row model_gain_spread, at most 0.1667 dB).
 
 The model's IIP3 comes from the cubic term alone, carried to the output as the fundamental current is. The
 second-order products fed back at the tone difference and at twice the tone frequency partly cancel it in the
-transistors, and the model leaves them out (doc/failures.rst), so its IIP3 reads 2.2 to 5.1 dB below the
-two-tone bench at the four corners and is a lower bound. The array keeps its operating point in both modes, and
-the model's low-gain IIP3 lies 0.5 to 0.6 dB below its high-gain figure at every corner. No bench runs two tones in the
-low-gain mode, so this lower bound is the only low-gain intercept recorded. The same holds for the model's
-compression, where the cubic term of a bipolar array expands the gain rather than compressing it; the
+transistors, and the model leaves them out, so in the high-gain mode its IIP3 reads 2.3 to 3.6 dB below the
+two-tone bench and is a lower bound. In the linearity mode it lies within 0.4 to 0.7 dB of the bench, on either
+side, since the raised current changes the balance of the two effects. The model's low-gain IIP3 lies 0.5 to
+0.6 dB below its high-gain figure at every corner, and no bench runs two tones in the low-gain mode. Bringing the
+second-order terms into the model is not built, and it stays in signoff/pending (model_iip3). The same holds for
+the model's compression, where the cubic term of a bipolar array expands the gain rather than compressing it; the
 transistor-level compression sweep gives the real figure.
 
 | Command | Record |
 |---|---|
-| `make model-records` | runs/model.csv (every figure that the model bench prints, both modes in one row a corner), and with a mode column runs/model_sweep.csv (NF, NFmin, S-parameters and mu from 0.5 to 4 GHz), runs/model_mu.csv (mu from 10 MHz to 20 GHz), runs/model_iip3.csv (IIP3 against tone spacing and tone frequency), runs/model_compression.csv and runs/model_current.csv (the reference current swept), and the S2P files |
+| `make model-records` | runs/model.csv (every figure that the model bench prints, the three modes in one row a corner), and with a mode column runs/model_sweep.csv (NF, NFmin, S-parameters and mu from 0.5 to 4 GHz), runs/model_mu.csv (mu from 10 MHz to 20 GHz), runs/model_iip3.csv (IIP3 against tone spacing and tone frequency), runs/model_compression.csv and runs/model_current.csv (the reference current swept), and the S2P files |
 | `make touchstone` | build/touchstone/fagel_CORNER_MODE.s2p, S-parameters and noise parameters from 0.5 to 4 GHz of the whole LNA between 50 ohm ports, one file for each corner and mode |
 | `make model-check` | the model at typical against runs/model.csv; fails on a gain moved by over 0.5 dB or an NF moved by over 0.2 dB in either mode |
 
 The reference-current sweep answers the design review's R4. By the model's cubic IIP3, a lower bound, IIP3 stays
 above the -12 dBm limit in the high-gain mode down to the sweep's least array current, 1.48 mA at typical and
-1.45 mA at slow_hot. In the low-gain mode it reaches -12 dBm at an array current of 1.59 mA at typical and stays above it down to
-1.45 mA at slow_hot. The array runs at 13.2 mA because the noise match needs it (Rs-opt = 50 ohm at the
-design density), not because of IIP3.
+1.45 mA at slow_hot. In the low-gain mode it reaches -12 dBm at an array current of 1.52 mA at typical and stays
+above it down to 1.45 mA at slow_hot. The array runs at 13.2 mA because the noise match needs it (Rs-opt = 50 ohm
+at the design density), not because of IIP3. At slow_hot the sweep misses the 0.67 and 1 mA references, whose
+runs timed out beside the others.
 
 ### Transient records
 
@@ -295,25 +356,26 @@ what keeps IIP3 right.
 
 ## Blocks
 
-Each block is one subcircuit under spice/, and the mode logic is rtl/fagel_mode.sv. fagel_core, fagel_load and
-fagel_steer are the leaf cells of the sign-off configuration; fagel_core is drawn and extracted, fagel_load and
-fagel_steer stay schematic.
+Each block is one subcircuit under spice/, and the mode logic is rtl/fagel_mode.sv. fagel_core, fagel_load,
+fagel_steer and fagel_bias_switch are the leaf cells of the sign-off configuration, and all four are drawn and
+extracted, each signed off on its own as well (signoff/core.toml, load.toml, steer.toml, bias_switch.toml).
 
 | Cell | Ports | Contents |
 |---|---|---|
-| fagel_core | rfin e c2 vcc iref gndc vss feedb feeds vbb vbs gnds | fagel_input, fagel_cascode, fagel_bias, fagel_cbias, fagel_steer_node and fagel_decap |
-| fagel_input | in b c e vss | 7 pF DC block, 0.8 pF base-emitter MIM, 210 npn13G2 (Nx = 1) |
+| fagel_core | rfin e c2 vcc iref gndc vss feedb feeds vbb vbs gnds ref chain2 lin | fagel_input, fagel_cascode, fagel_bias, fagel_cbias, fagel_steer_node and fagel_decap |
+| fagel_input | in b c e lin vcc vss | 7 pF DC block, 0.75 pF base-emitter MIM, 0.75 pF switched by a 160 um LV NMOS to e (gate through about 20 kohm from lin, drain pulled to vcc through about 50 kohm), 210 npn13G2 (Nx = 1) |
 | fagel_cascode | e c cs vb vbb vbs vss | groups A (60 units, to c), B (150, to c) and S (150, to cs), each with its base resistor |
-| fagel_bias | iref ref b e vss | fagel_bias_feed and fagel_replica |
-| fagel_bias_feed | iref ref b e vss | 100 ohm pin isolation, 20 ohm + 5 pF pin bypass, 20 pF replica bypass to e, r_b 4.3 kohm |
-| fagel_replica | c top e vss | r_ref as ten r_b segments, 21 npn13G2 |
+| fagel_bias | iref ref b e chain2 vss | fagel_bias_feed and fagel_replica |
+| fagel_bias_feed | iref ref b e vss | 100 ohm pin isolation, 20 ohm + 5 pF pin bypass, 20 pF replica bypass to e, r_b 3.2 kohm |
+| fagel_replica | c top1 top2 e vss | R1, 12 npn13G2 whose chain from top1 is six segments of 2.92 r_b (17.5 r_b); R2, 9 npn13G2 whose chain from top2 is eight (23.3 r_b) |
 | fagel_cbias | vcc feedb feeds vb vbb vbs gndc vss | A's feed from vcc, B's and S's feeds from the switch cell, one bypass to gndc a group |
 | fagel_steer_node | vcc cs gnds vss | 20 ohm feed from vcc, 20 pF bypass to gnds |
 | fagel_decap | vcc vss | 20 pF supply bypass with a 10 ohm damping resistor |
 | fagel_steer | vcc vccd en_b en_s feedb feeds vbb vbs gndc vss | two fagel_switch cells on the kit's LV MOS: gate inverter on vccd, 16 ohm PMOS feed switch, NMOS base pull-down |
+| fagel_bias_switch | lin ref top e vss | 10 um PMOS from ref to R2's chain, well on ref, and 1 um NMOS pulling the chain to e, both gates on lin |
 | fagel_load | vcc c out gndv vss | 300 ohm de-Q resistor, 1.7 pF output capacitor, 450 ohm bleed to gndv |
-| fagel (top) | rfin rfout vcc vccd iref en_b en_s gnde gndc gnds gndv vss | fagel_core, the strap model (spice/straps.sp), fagel_load, fagel_steer and the lumped emitter and load coils |
-| fagel_mode (RTL) | clk rst_n gain_low en_b en_s mode_ack | two-flop synchroniser, make-before-break sequencer, mode_ack |
+| fagel (top) | rfin rfout vcc vccd iref en_b en_s lin gnde gndc gnds gndv vss | fagel_core, the strap model (spice/straps.sp), fagel_load, fagel_steer, fagel_bias_switch and the lumped emitter and load coils |
+| fagel_mode (RTL) | clk rst_n gain_low lin_high en_b en_s mode_ack lin_on lin_ack | two-flop synchronisers, make-before-break sequencer, linearity control, mode_ack and lin_ack |
 
 Every npn13G2 in the schematic is its own instance line with selft=0, since the kit's self-heating stalls at
 zero current and at -40 C while the rise here is under 1 K. The extracted netlist writes every HBT without
@@ -329,6 +391,7 @@ Q holds at 1.8 GHz, and with a winding capacitance for their self-resonance.
 | vccd | the mode logic's and switch cell's supply, its own bond wire from the same board supply |
 | iref | reference current input, 1.34 mA, from a source on the supply |
 | en_b, en_s | switch enables from the mode logic's output buffers, on vccd; en_b high and en_s low in the high-gain mode |
+| lin | linearity enable from the mode logic's buffer, on vccd; high turns R2 off and the switched base-emitter MIM on |
 | gnde | emitter return, to the board by an exposed-paddle downbond |
 | gndc | cascode-bias ground, by two downbonds |
 | gnds | steer-node ground, by its own downbond |
@@ -380,14 +443,15 @@ logic_lvs); its routing DRC and its timing on the routed database are the checks
 ## Benches
 
 Every bench is a plain ngspice deck around the top cell and the board fixture (benches/board.sp). The fixture
-holds LB (3.9 nH, Q 30), the 1 nH bond wires (Q 20) of every pin, vccd's included, the 0.15 nH downbonds (Q 20;
+holds LB (3.85 nH, Q 30), the 1 nH bond wires (Q 20) of every pin, vccd's included, the 0.15 nH downbonds (Q 20;
 gndc's two together 0.1 nH), 100 fF of pad and ESD capacitance on each pin, and 5 pF of board capacitance on the
 iref pin (1 fF to 10 pF in the rows that name cext_iref). The reference is a current source hung from the supply,
 whose current falls off as its headroom goes (tanh of the headroom over 50 mV), so at power-up it cannot hold the
 pin above the supply. The small-signal benches set the mode with the logic's output buffers (sg13g2_buf_2, at
-transistor level) held at their settled levels, gain_low = 0 or 1. benches/board_logic.sp puts the mode logic
-itself there instead: its RTL runs in Icarus inside ngspice by d_cosim (build/logic/fagel_mode_cosim.vvp, `make
-cosim`), fed with clk, rst_n and gain_low through bond wires and pads with 300 ps edges from 50 ohm drivers.
+transistor level) held at their settled levels: gain_low = 0 or 1, and lin = 1 for the linearity mode, which the
+buffers apply only with gain_low = 0, as the logic does. benches/board_logic.sp puts the mode logic itself there
+instead: its RTL runs in Icarus inside ngspice by d_cosim (build/logic/fagel_mode_cosim.vvp, `make cosim`), fed
+with clk, rst_n, gain_low and lin_high through bond wires and pads with 300 ps edges from 50 ohm drivers.
 All simulations run with gmin at 1e-12, which the extracted core with self-heating needs at slow_hot, except the
 sparam and model decks, which set 1e-11 (doc/failures.rst).
 
@@ -395,68 +459,82 @@ sparam and model decks, which set 1e-11 (doc/failures.rst).
 |---|---|---|
 | noise | .op and .noise at 1.8 GHz, noiseless 50 ohm ports, F = 1 + S_added / (4 k 290 K 50 ohm) | nf_db, idd_op_ma, vcc_op_ma |
 | sparam | .sp over the band in 5 MHz steps with noise parameters, and from 10 MHz to 20 GHz at 100 points a decade | s21_db, s11_db, nfmin_db, nf_minus_nfmin_db, zopt, zin, mu_min, mu_10meg |
-| gainstep | .op and .sp in both modes, .noise in the low-gain mode, mu from 10 MHz to 20 GHz in the low-gain mode | step_db, s21_low_db, s11_low_db, nf_low_db, mu_min, vce_steer_v, vbe_off_v, feed_mismatch_mv |
-| twotone | transient at 2.5 ps steps, tones at -40 and -35 dBm, 25 ns coherent window after 75 ns | iip3_dbm, IM3 slopes, gain_db, drift_db |
-| powerup | transient on the logic board, supply and IREF ramped in 20 ns from 10 mV and 10 uA with rst_n held low until 40 ns, supply current read from 300 to 345 ns, tone at -35 dBm from 350 ns, window from 500 ns | idd_ma, vce_max_v, iref_compliance_v, gain_db, drift_db, the switch drives |
-| modechange | transient on the logic board from the high-gain operating point, -35 dBm tone, one low-gain request at 55.5 ns, just after a clock edge so the synchroniser waits its longest; 250 ns, 10 ps steps | step_db, settle_ns, vce_input_min_v, vb_rise_v, vb_fall_v, vb_droop_v, the logic's edge times |
+| gainstep | .op and .sp in both modes and in the linearity mode, .noise in the low-gain mode, mu from 10 MHz to 20 GHz in the low-gain mode | step_db, s21_low_db, s11_low_db, nf_low_db, mu_min, vce_steer_v, vbe_off_v, feed_mismatch_mv, s21_lin_db, step_lin_db (the step from the linearity mode to the low-gain mode) |
+| linop | .op in the normal and the linearity mode | idd_normal_ma, idd_lin_ma, current_ratio, iref_compliance_lin_v, vce_max_lin_v, vce_input_lin_v |
+| twotone | transient at 10 ps steps, tones at -40 and -35 dBm, 25 ns coherent window after 75 ns; lin = 1 for the linearity mode | iip3_dbm, IM3 slopes, gain_db, drift_db |
+| powerup | transient on the logic board, supply and IREF ramped in 20 ns from 10 mV and 10 uA with rst_n held low until 40 ns, supply current read from 300 to 345 ns, tone at -35 dBm from 350 ns, window from 500 ns, 20 ps steps | idd_ma, vce_max_v, iref_compliance_v, gain_db, drift_db, the switch drives |
+| modechange | transient on the logic board from the high-gain operating point, -35 dBm tone, one low-gain request at 55.5 ns, just after a clock edge so the synchroniser waits its longest; 200 ns, 20 ps steps. way_back = 1, lin_request = 1 and reset_low = 1 run the way back to high gain, a linearity request (to 360 ns) and a reset from the low-gain mode instead, for the records | step_db, settle_ns, vce_input_min_v, vb_rise_v, vb_fall_v, vb_droop_v, the logic's edge times |
 | replica_loop | .ac with the replica mirror opened between the replica collectors and ref (voltage and current injection), beside the closed circuit, at 1 fF, 5 pF and 10 pF on the pin | loop_gain_db, phase_margin_deg, both operating points |
 | logic | Icarus: the self-checking bench tests/logic/fagel_mode_tb.sv, at settle delays of 4 and 7 cycles | failures, checks |
 | reset | Icarus: tests/logic/fagel_mode_reset.sv, every input unknown or random before reset | unknown outputs after reset |
 | flow | the kit's stock OpenROAD flow on the logic (scripts/flow.py) | setup and hold slack at slow and fast, routing DRC violations, cells, area |
 
 The modechange bench measures the tone gain in windows of whole cycles (model/spectrum.py): the step between the
-windows before the request and at the end, and settle_ns, the time from the request at the gain_low pad until the
-gain stays within 0.2 dB of its final value. vb_droop_v is the larger of vb's rise and fall about its mean before
+windows before the request and at the end, and settle_ns, the time from the request at its pad (gain_low,
+lin_high, or rst_n for the reset) until the gain stays within 0.2 dB of its final value. vb_droop_v is the larger of vb's rise and fall about its mean before
 the request. The logic bench's reference sequencer and its real-number model of the amplifier's gain in each
 switch state (the area ratios of A, B and S) check the order and the gain on every cycle, with random requests
 against the clock and resets in mid-sequence; it prints failures and checks, and exits non-zero if it could not
-run. The way back from low to high gain at typical on the extracted core (`make modechange-back`,
-runs/modechange_back.csv) steps the tone gain from 6.32 to 18.17 dB and settles within 0.2 dB 72.9 ns after the
-request, with the input array's collector-emitter voltage at 0.69 V or more.
+run. The records run the same bench through the logic on the extracted core (`signoff sim -j 1`, no mismatch):
+
+| Record | Corners | Result |
+|---|---|---|
+| Way back from low to high gain (`make modechange-back`, runs/modechange_back.csv) | typical | the tone gain steps from 6.24 to 18.08 dB and settles within 0.2 dB 72.9 ns after the request, with the input array's collector-emitter voltage at 0.69 V or more |
+| Linearity request in the high-gain mode (`make linearity-change`, runs/linearity_change.csv) | typical, slow_cold | lin rises 29.8 ns after the request; the gain rises by 0.85 and 0.71 dB and settles within 0.2 dB 83.3 and 92.7 ns after the request (target 300 ns), with the input array at 0.67 and 0.45 V or more |
+| Reset from the low-gain mode (`make reset-low`, runs/reset_low_gain.csv) | typical, fast and hot at 1.65 V | the gain returns to 18.08 and 17.72 dB within 0.2 dB 10.2 and 7.8 ns after rst_n reaches its pad; vb moves by 14.5 and 15.6 mV at most, and the input array keeps 0.64 and 0.86 V |
 
 The replica loop's open copy is built from the schematic sub-blocks, since the extraction flattens the core, and
-the closed circuit beside it is the extracted one. The transients use ngspice's KLU solver. The spectrum code
-(model/spectrum.py) fits the tones by least squares over a whole number of cycles and refuses a record whose
-fundamental moves by more than 0.01 dB between the two halves of the window.
+the closed circuit beside it is the extracted one. The transients use ngspice's KLU solver. The transients write the simulator's own time points, and the spectrum code (model/spectrum.py) puts them on a
+uniform grid through a cubic spline (2.5 ps for two tones, 10 ps for one), since straight lines between the points
+leave errors in the IM3 bins, 80 dB below the tones (doc/failures.rst). It fits the tones by least squares over a
+whole number of cycles and refuses a record whose fundamental moves by more than 0.01 dB between the two halves of
+the window.
 
 ## Crossings
 
-`make crossings` (runs/crossings.csv, run on 2026-12-24 on the core as built) runs the noise, sparam, gainstep and
-replica_loop benches, and powerup and modechange where the collector-emitter voltages are least and greatest, on
-the extracted core outside the four corners: slow and cold at 1.65 V, fast and hot at 1.35 and 1.65 V, and the
-HBTs at one extreme with the resistors and capacitors at the other, at -40, 27 and 85 C. Every row holds at every
+`make crossings` (runs/crossings.csv, run on 2026-12-24 on the blocks as built) runs the noise, sparam, gainstep,
+linop and replica_loop benches, each in every mode that a row names (the linearity mode and the iref pin's
+loads included), and powerup and modechange where the collector-emitter voltages are least and greatest, on the
+extracted blocks outside the four corners: slow and cold at 1.65 V, fast and hot at 1.35 and 1.65 V, and the HBTs
+at one extreme with the resistors and capacitors at the other, at -40, 27 and 85 C. Every row holds at every
 crossing.
 
 | Figure | Worst crossing | Value |
 |---|---|---|
-| NF | slow HBTs, fast passives, 85 C | 1.46 dB |
-| S21 | slow HBTs, fast passives, 85 C | 16.5 dB |
-| S11, high gain | slow HBTs, fast passives, 85 C | -11.8 dB |
-| S11, low gain | fast HBTs, slow passives, -40 C | -12.6 dB |
-| mu, high gain | fast HBTs, slow passives, -40 C | 1.14 |
+| NF, high gain and linearity | slow HBTs, fast passives, 85 C | 1.53 and 1.85 dB |
+| S21, high gain and linearity | slow HBTs, fast passives, 85 C | 16.5 and 17.5 dB |
+| S11, high gain | slow HBTs, fast passives, 85 C | -11.2 dB |
+| S11, low gain and linearity | fast HBTs, slow passives, -40 C | -12.1 and -12.5 dB |
+| mu, high gain and linearity | fast HBTs, slow passives, -40 C | 1.15 and 1.13 |
 | mu, low gain | fast HBTs, slow passives, 85 C | 1.23 |
 | Gain step | fast HBTs, slow passives, 85 C; slow HBTs, fast passives, -40 C | 11.63 dB; 12.20 dB |
-| Low-gain NF | slow HBTs, fast passives, 85 C | 6.57 dB |
-| Replica loop phase margin | fast HBTs, slow passives, -40 C, 1 fF on the pin | 70.4 deg |
-| Largest collector-emitter voltage | fast and hot, 1.65 V | 1.20 V |
-| Tone gain after power-up | fast and hot, 1.65 V | 17.8 dB |
-| Mode change, step and settling | fast and hot, 1.65 V; slow and cold, 1.65 V | 11.87 to 11.97 dB, at most 72.9 ns |
+| Step from the linearity mode to low gain | the same two | 12.47 dB; 12.96 dB |
+| Low-gain NF | slow HBTs, fast passives, 85 C | 6.65 dB |
+| Linearity mode's current step | slow HBTs, fast passives, 85 C; fast HBTs, slow passives, -40 C | 1.708; 1.745 |
+| Linearity mode's supply current | fast HBTs, slow passives, -40 C | 24.6 mA |
+| Linearity mode's IREF compliance | slow HBTs, fast passives, -40 C | 0.42 V |
+| Replica loop phase margin | fast HBTs, slow passives, -40 C, 1 fF on the pin | 57.2 deg |
+| Largest collector-emitter voltage | fast and hot, 1.65 V | 1.19 V |
+| Tone gain after power-up | fast and hot, 1.65 V | 17.7 dB |
+| Mode change, step and settling | fast and hot, 1.65 V; slow and cold, 1.65 V | 11.86 to 11.96 dB, at most 72.8 ns |
 | Mode change, least collector-emitter voltage of the input array | slow and cold, 1.65 V | 0.77 V |
-| Mode change, vb excursion | fast and hot, 1.65 V | 14.3 mV |
+| Mode change, vb excursion | fast and hot, 1.65 V | 15.1 mV |
 | Reverse base-emitter voltage of the off group | fast and hot, 1.65 V | 0.93 V |
 
 The first run of the crossings, on the schematic core before the input was retuned, missed S11 with fast HBTs,
-slow passives and -40 C (-9.7 dB); the core as built gives -12.9 dB there in the high-gain mode.
+slow passives and -40 C (-9.7 dB). Two-tone runs are not part of the crossings.
 
 ## Planted faults
 
-| Fault | Patch | Configuration | Must fail | Caught in the sign-off runs of Results by |
+| Fault | Patch | Configuration | Must fail | Caught in the sign-off run of Results by |
 |---|---|---|---|---|
-| Replica base resistor left at one r_b instead of ten, drawn and written | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s11 | S11 -5.0 dB at slow_hot |
-| the same, second entry | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s21 | S21 10.1 dB at slow_hot |
-| the same, seen by the model | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds`, command `make model-check` | model gain moved | model gain 14.2 dB against 18.2 dB at typical, NF up by 0.24 dB |
-| gndc bonded by a 1 nH wire instead of its downbonds | tests/faults/cascode_ground_wire.patch | fagel | spec:mu | mu -0.01 at slow_cold, under 1 at every corner |
-| Sequencer disabling the outgoing group on the cycle that it enables the incoming one | tests/faults/break_before_make.patch | fagel | spec:logic_bench | 54,355 failed checks |
+| Each replica group's base resistor chain left at its first segment, drawn and written | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s11 | S11 -5.6 dB at slow_hot |
+| the same, second entry | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s21 | S21 11.5 dB at slow_hot |
+| the same, seen by the model | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds`, command `make model-check` | model gain moved | model gain 15.1 dB against 18.1 dB at typical, -2.6 dB in the low-gain mode |
+| R2's chain left at R1's scaling, six segments instead of eight, drawn and written | tests/faults/linearity_chain.patch | fagel, rebuilt with `make gds` | spec:linearity_current_ratio | current step 1.82 to 1.91 over the corners, above 1.80 at every one |
+| gndc bonded by a 1 nH wire instead of its downbonds | tests/faults/cascode_ground_wire.patch | fagel | spec:mu | mu 0.02 at slow_cold, under 1 at every corner |
+| Sequencer disabling the outgoing group on the cycle that it enables the incoming one | tests/faults/break_before_make.patch | fagel | spec:logic_bench | 65,359 failed checks |
+| lin_on following the linearity request whatever the gain state | tests/faults/linearity_in_low_gain.patch | fagel | spec:logic_bench | 83,310 failed checks |
 | One replica unit's emitter left unconnected in the layout | tests/faults/replica_emitter_open.patch | core, rebuilt with `make gds` | lvs | LVS mismatch |
 
 ## Layout
@@ -464,8 +542,8 @@ slow passives and -40 C (-9.7 dB); the core as built gives -12.9 dB there in the
 The core (fagel_core) is drawn by layout/core.py, which `make gds` runs into build/gds/fagel_core.gds. It places
 the kit's fixed npn13G2 cell (6.7 x 7.11 um) from sg13g2_pr.gds and the kit's cmim, rppd, rhigh, nmos and ptap1
 PCells, and draws the wiring as rectangles. The device sizes are constants at the top of the script, one line a
-device. At the sized linearity mode the core is 218,746 um2 with 3,947 fF of extracted wiring capacitance
-(`signoff run signoff/core.toml -j 2` on the layout of this section, which ended SIGNOFF PASS).
+device. As built the core is 209,561 um2 with 3,884 fF of extracted wiring capacitance (`signoff run
+signoff/core.toml` beside the sign-off run of Results, which ended SIGNOFF PASS).
 
 ![layout](doc/layout.png)
 
@@ -480,7 +558,7 @@ device. At the sized linearity mode the core is 218,746 um2 with 3,947 fF of ext
 | Emitter | Metal2 and Metal3 rows, four TopMetal1 spines down to a strap below the array, e pin at its centre |
 | Base | Metal2 rows below the emitter rows, three TopMetal2 spines down to a strap that the DC block and the base-emitter MIM feed at its centre, away from c1 |
 | Base-emitter switch | the switched MIM right of the fixed one, between the base and emitter straps, with its NMOS directly under the emitter strap: the sources are stacked straight up into the strap, the drains straight down onto the MIM's bottom plate (besw), and the MIM's top plate meets the base strap below; the gate is contacted at the right end of the NMOS and runs through the gate resistor to lin, away from b; besw drops on Metal5 beside the MIM to the drain bias resistor, which runs right under the lin line to the steer feed's vcc riser |
-| DC block | below the array, right of the replica chains and r_b, in two strips; top plate on b and joined to the base strap by a 20 um TopMetal1 tab under its centre, bottom plate on rfin |
+| DC block | below the array, right of the replica chains and r_b, one 68.5 um plate; top plate on b and joined to the base strap by a 20 um TopMetal1 tab under its centre, bottom plate on rfin |
 | Cascode bases | each group's base rows on Metal2, its spines up under its own part of the feed; above the array from left to right half of S, half of B, A, half of B, half of S, each part with its base resistor on a TopMetal2 strap and its bypass straight above, so each base net's bypass sits at the centre of its group's spines; gndc pin on the joined bottom plates |
 | Steer node | the S collectors' cs spines down to a strap along the shared dummy row, the 20 pF bypass right of the array with its top plate on the strap, the 20 ohm feed below it, the gnds pin on the bypass's bottom-plate bar |
 | Replica chains | two tiers of seven rhigh segments below the left of the array, all the same way up, R2 in the even and R1 in the odd columns of each tier, so both chains have their centroid at the bank's centre; R1's links run on Metal3 and R2's on Metal2 |
@@ -488,8 +566,7 @@ device. At the sized linearity mode the core is 218,746 um2 with 3,947 fF of ext
 | Supply bypass | lower left corner with its damping resistor, vcc along the bottom to the steer feed and up the right side to the cascode feeds |
 
 The deck refuses a MIM over 5625 um2, so each capacitor above 5000 um2 is drawn as parallel strips of equal area,
-which LVS merges. The switch cell fagel_steer is not drawn: it stays a schematic leaf cell beside fagel_load, and
-the core's pins feedb, feeds, vbb and vbs lead to it. The pins of the linearity mode end at the bottom edge of the
+which LVS merges. The core's pins feedb, feeds, vbb and vbs lead to the switch cell fagel_steer. The pins of the linearity mode end at the bottom edge of the
 core.
 
 | Pin | Metal | Route |
@@ -500,7 +577,8 @@ core.
 
 The switched MIM, the NMOS (width, length and fingers), the gate resistor and the drain bias resistor are
 constants like the passives. The layout leaves room for the switched MIM from 0.5 to 1.0 pF, the NMOS from 120 to
-320 um at 5 um a finger, the fixed MIM from 0.45 to 1.05 pF and the DC block from 12 to 16 pF. Builds with every
+320 um at 5 um a finger, the fixed MIM from 0.45 to 1.05 pF and the DC block from 12 to 16 pF, besides the 7 pF
+of the build signed off. Builds with every
 one of these at its low end, and with every one at its high end, passed DRC and LVS (`signoff run
 signoff/core.toml -j 2 --only drc,lvs` in copies whose schematic was changed to match).
 
@@ -521,23 +599,22 @@ section gives the figures below unchanged.
 | Steer node, S collectors through cs to the bypass and the gnds pin | 0.78 ohm | 72 pH |
 
 Every femtofarad from b to a net other than e lowers the input resistance, and the b-e part adds to the
-base-emitter MIM. The extraction of the layout above (`signoff extract signoff/core.toml fagel_core`) gives the
-following capacitances on b, 377 fF in all, besides the MIMs themselves. The larger DC block adds 8 fF to rfin,
-which only adds to the block, and 6 fF to vss along the edges of its two strips.
+base-emitter MIM. The extraction of the layout above (build/signoff/core/netlists/fagel_core.spice of `signoff run
+signoff/core.toml`) gives the following capacitances on b, 363 fF in all, besides the MIMs themselves.
 
 | Net | Capacitance to b |
 |---|---|
 | e | 176 fF |
-| vss | 136 fF |
+| vss | 130 fF |
 | c1 | 25 fF |
-| rfin | 18 fF |
+| rfin | 10 fF |
 | rbase1 and rbase2 (replica bases) | 15 fF |
 | ref | 3 fF |
 | besw (switched MIM's bottom plate) | 3 fF |
-| vcc | 1 fF |
+| vcc | 0.6 fF |
 | cs, gate, and all others | 1 fF |
 
-The 1 fF to vcc is the vcc bar along the bottom edge, 5 um below the DC block. A build with that bar 21 um lower
+The 0.6 fF to vcc is the vcc bar along the bottom edge, 5 um below the DC block. A build with that bar 21 um lower
 extracted no capacitance from b to vcc at all, so the drain bias resistor and its link to vcc add none.
 
 ### Drawn switch cells and output network
@@ -621,18 +698,21 @@ The project needs these tools on the machine:
 | Command | What it does |
 |---|---|
 | `make` | runs the noise, sparam, twotone and powerup benches at typical through `signoff sim` and prints the table |
-| `make test` | the layout (`make gds`), the co-simulation build (`make cosim`), pytest, then `signoff run` on every configuration in signoff/ |
-| `make gds` | the core layout and the strap estimate, into build/gds/ |
+| `make test` | the layout (`make gds`), the co-simulation build (`make cosim`), pytest, then `signoff run` on signoff/fagel.toml with the drawn blocks' configurations beside it, whose output follows |
+| `make gds` | the core, fagel_steer, fagel_load and fagel_bias_switch layouts and the strap estimate, into build/gds/ |
 | `make straps` | copies the strap estimate to runs/straps.csv and spice/straps.sp |
 | `make png` | the layout picture, doc/layout.png |
 | `make cosim` | the mode logic compiled for d_cosim, build/logic/fagel_mode_cosim.vvp |
 | `make logic`, `make reset`, `make flow` | the logic bench, the reset test and the OpenROAD flow, as the sign-off runs them |
 | `make modechange-back` | the way back from low to high gain at typical on the extracted core, runs/modechange_back.csv |
+| `make linearity-change` | a linearity request through the logic at typical and slow_cold on the extracted core, runs/linearity_change.csv |
+| `make reset-low` | a reset from the low-gain mode at typical and at the fast and hot crossing at 1.65 V, runs/reset_low_gain.csv |
 | `make sweep` | the unit sweep, runs/unit_sweep.csv |
 | `make findings` | the recorded runs of the design review on the schematic, runs/findings.csv |
 | `make findings-gain-step` | the gain step's cases on the schematic with estimated loads, runs/findings_gain_step.csv |
 | `make findings-gain-step-extracted` | the gain step's cases on the drawn core, runs/findings_gain_step_drawn.csv |
-| `make budget` | the noise budget at typical and slow_hot, runs/noise_budget.csv |
+| `make findings-linearity` | the linearity mode's IIP3 attempts on the drawn core, runs/findings_linearity.csv |
+| `make budget` | the noise budget in the three modes at typical and slow_hot, runs/noise_budget.csv |
 | `make crossings` | the crossings on the extracted core, runs/crossings.csv |
 | `make runs` | every bench run of the last `signoff run` with its CPU time and figures, runs/signoff_runs.csv |
 | `make plots` | the S-parameter and unit-sweep plots in doc/ |
@@ -641,8 +721,11 @@ The project needs these tools on the machine:
 | `make model-check` | the model at typical against runs/model.csv (the model fault's own check) |
 | `make compression` | the single-tone compression sweep on the extracted core, runs/compression.csv |
 | `make settling` | IIP3 against settling time on the extracted core, runs/iip3_settling.csv |
-| `make datasheet` | doc/datasheet.rst and its plots from runs/ (`make datasheet-twotone` first renews the two-tone spectrum) |
+| `make areas` | the drawn blocks' areas from build/gds/, runs/areas.csv |
+| `make datasheet` | doc/datasheet.rst and its two plots from runs/ |
 
-The test command is `make test`, which .ci/run calls after setting up the venv. .ci/run took 21 minutes on 8 cores
-in a clean clone on 2026-12-24 (146 minutes of CPU), most of it the three transients and the model's 24 runs on
-the extracted core.
+The test command is `make test`, which .ci/run calls after setting up the venv. The clean-clone .ci/run of
+Results took 34.5 minutes on 8 cores (the whole circuit's rows 29.6 minutes, its faults 3.7 minutes), with another
+job's model records sharing the cores for most of it; a run of the commit before it took 26.5 minutes with the
+same job on two cores for part of the time. The target of 25 minutes is therefore not shown, and it stays in
+signoff/pending (ci_time).
