@@ -376,7 +376,8 @@ Model records in three modes
 
 With the linearity mode added, ``make model-records`` first wrote no figures at all: it read the model bench's
 figures from signoff's one-line summary, which is cut short once three modes print. It now reads them from the
-bench's own log in the run folder. Run with four workers, the slow_hot runs then passed the model bench's 10
-minutes (three modes with the wide sweeps at the slowest operating point, beside three other runs), so the
-records lack slow_hot and two points of the current sweep there. They stay listed in signoff/pending, and the
-script is back at two workers.
+bench's own log in the run folder. The slow_hot runs then passed the model bench's 10 minutes. Separate runs of
+the model deck outside the records stalled in the linearity mode's DC sweep at slow_hot, where gmin and source
+stepping fail at the nominal reference (a sweep started at 0.15 mA of reference finished in 100 s), so the
+linearity mode, not the load of four workers, is the likely cause. The records lack slow_hot and two points of
+the current sweep there. They stay listed in signoff/pending, and the script is back at two workers.
