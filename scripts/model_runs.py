@@ -40,7 +40,6 @@ CHECK_CORNER = "typical"
 MOVED = {"gain": 0.5, "nf": 0.2}
 
 
-
 def simulate(corner, wide=True, iref_ma=None):
     """One model run through signoff sim; returns its figures and its run folder."""
     name = f"model.{corner}" + (f".iref{iref_ma:g}" if iref_ma else "")
