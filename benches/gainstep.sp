@@ -53,8 +53,9 @@ let x_re = real(s_2_2) - (real(s_1_1)*d_re + imag(s_1_1)*d_im)
 let x_im = imag(s_2_2) - (real(s_1_1)*d_im - imag(s_1_1)*d_re)
 let mu = (1 - mag(s_1_1)^2) / (sqrt(x_re^2 + x_im^2) + mag(s_1_2)*mag(s_2_1))
 let mu_min = vecmin(mu)
+let mu_min_ghz = vecmax((mu le mu_min) * real(frequency)) / 1e9
 let mu_10meg = mu[0]
-print mu_min mu_10meg
+print mu_min mu_min_ghz mu_10meg
 
 * high-gain mode, as the logic leaves it after reset
 alterparam gain_low = 0

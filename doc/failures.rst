@@ -381,3 +381,43 @@ the model deck outside the records stalled in the linearity mode's DC sweep at s
 stepping fail at the nominal reference (a sweep started at 0.15 mA of reference finished in 100 s), so the
 linearity mode, not the load of four workers, is the likely cause. The records lack slow_hot and two points of
 the current sweep there. They stay listed in signoff/pending, and the script is back at two workers.
+
+mu under 1 near 8 to 10 GHz with the package at its stated Q
+------------------------------------------------------------
+
+Every bench built the bond wires, downbonds and LB with fagel_coil, whose parallel resistor holds Q at 1.8 GHz
+alone and lowers it above the band, to about 9 at 8 GHz and under 4 at 20 GHz for Q 20. With each package coil
+held at its stated Q at every frequency (the board fixture's constant_q), the sparam deck on the core before the
+snubbers gave mu under 1 in every mode at every corner, least at 8 to 10 GHz: 0.85 to 0.94 in the high-gain mode,
+0.78 to 0.87 in the linearity mode and 0.68 to 0.98 in the low-gain mode (gain_low = 1), 0.68 at slow_cold. There
+the inductance of the cascode groups' base return turns their emitter impedance negative, and the package's
+parallel resistors had been what held mu above 1 (1.14 to 1.26). With the gndc downbonds at zero inductance mu
+was 1.05 at typical, so the return is the cause.
+
+What-if runs on copies of that deck, with elements added to the extracted netlist, showed what does not serve, at
+typical unless named. A third of the cascode units, at three times the density, gave 0.64. A fifth of the cascode
+bypasses gave 1.04 for 2 dB of S21 and 1.5 dB of S11. Twice the cascode base resistors gave 0.95, and three times,
+beside a snubber from c2 to vcc, 1.05 in the high-gain mode but 1.4 dB more NF in the low-gain mode, where those
+resistors' noise is partition noise. A 5 ohm and 8 pF series RC from c1 gave 1.05 for 0.35 dB of NF. Snubbers from
+c2 to vcc gave 0.94 to 0.96, and to vcc or vss 0.87 to 0.88 in the linearity mode at fast_cold, since their
+current still returns through the supply bond or a downbond. Snubbers from c2 and cs to gndc lift every mode,
+because the collectors' current above the band then closes on the bases' own return. With the collector snubbers
+drawn (20 ohm and 0.5 pF from c2, 10 ohm and 1 pF from cs) the sign-off's rows give mu of at least 1.05, least at
+20 GHz, for 0.6 dB of S21. A 0.5 pF snubber on cs let the steer node's own loop ring near 7 GHz (1.01 in the
+linearity mode at fast_cold). LB went from 3.85 to 3.9 nH, which gives the low-gain mode's S11 at fast_cold back
+the margin that the snubbers took.
+
+A package whose loss grows more slowly than its reactance above the band is damped less still. With a constant
+series resistance set for the stated Q at 1.8 GHz, the same what-if runs give mu of 0.91 (linearity mode,
+fast_cold, 6.8 GHz) to 1.01 with the snubbers, against -1.1 to 0.70 without them; no row holds that package.
+
+Constant-Q coils in ngspice
+---------------------------
+
+A series resistance of 2 pi f L / Q written with ngspice's hertz makes ngspice solve the operating point again at
+every frequency point, about a second each on the extracted core, so one sweep to 20 GHz would take minutes. The
+fixture's constant_q coil is a ladder of R-L sections instead, whose resistances grow as omega^alpha. The first
+ladder had no DC resistance, and the extracted core's operating point at slow_hot then met a singular matrix at
+the pin bypass, fell through to true gmin stepping and ran past the bench's time-out. Each ladder now keeps its
+wire's DC resistance (fagel_coil's series part) in series, bypassed above 10 kHz, and converges as fast as the
+usual coils.

@@ -18,10 +18,16 @@ def number(text):
 
 
 def params(text):
-    """The .param assignments of a netlist, as numbers."""
+    """The top-level .param assignments of a netlist, as numbers; a subcircuit's own .param lines stay local to it."""
     found = {}
+    depth = 0
     for line in text.splitlines():
-        if line.lower().startswith(".param"):
+        word = line.lower().split()[0] if line.split() else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif word == ".param" and depth == 0:
             for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):
                 found[name.lower()] = number(value)
     return found

@@ -46,6 +46,8 @@ def topic(bench, name="", at=None):
 MODE_TITLES = {"high": "High-gain mode", "low": "Low-gain mode", "linearity": "Linearity mode"}
 SCHEMATIC_CASE = ("G4", "estimated loads (as built)")
 CEXT_IREF = ("1f", "10p")
+# the board fixture's package coils at their stated q at every frequency
+HELD = {"constant_q": 1}
 CEXT_LOOP = ("1f", "5p", "10p")
 BAND_GHZ = (1.75, 1.85)
 COLOURS = {"typical": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_cold": "tab:green"}
@@ -393,6 +395,9 @@ def high_gain_figures():
                (Schematic("sparam", "mu_min"), Extracted("sparam", "mu_min"), ModelMu())),
         Figure("mu with 1 fF to 10 pF on the iref pin", "", 2, ("mu_iref_pin",),
                (Extracted("sparam", "mu_min", loads=CEXT_IREF, worst=min),)),
+        Figure("mu, package at its stated Q at every frequency", "", 2, ("mu_constant_q",),
+               (Extracted("sparam", "mu_min", HELD),)),
+        Figure("Frequency of that least mu", "GHz", 1, (), (Extracted("sparam", "mu_min_ghz", HELD),)),
         Figure("Supply current, vcc and iref", "mA", 2, ("idd",),
                (Extracted("powerup", "idd_ma"), Model("idd_op", "_ma"))),
         Figure("Largest collector-emitter voltage, power-up and tone", "V", 2, ("vce_max",),
@@ -418,6 +423,9 @@ def low_gain_figures():
         Figure("IIP3 of the cubic term", "dBm", 1, (), (Model("iip3", "_dbm"),)),
         Figure("mu, least from 10 MHz to 20 GHz", "", 2, ("mu_low_gain",),
                (Schematic("gainstep", "mu_min"), Extracted("gainstep", "mu_min"), ModelMu())),
+        Figure("mu, package at its stated Q at every frequency", "", 2, ("mu_constant_q_low_gain",),
+               (Extracted("gainstep", "mu_min", HELD),)),
+        Figure("Frequency of that least mu", "GHz", 1, (), (Extracted("gainstep", "mu_min_ghz", HELD),)),
         Figure("Supply current at the operating point", "mA", 2, (),
                (Schematic("gainstep", "idd_low_ma"), Extracted("gainstep", "idd_low_ma"), Model("idd_op", "_ma"))),
         Figure("Reverse base-emitter voltage of the off group", "V", 2, (),
@@ -440,6 +448,9 @@ def linearity_figures():
                (Extracted("twotone", "iip3_dbm", lin), Model("iip3", "_dbm"))),
         Figure("mu, least from 10 MHz to 20 GHz", "", 2, ("mu_linearity",),
                (Extracted("sparam", "mu_min", lin), ModelMu())),
+        Figure("mu, package at its stated Q at every frequency", "", 2, ("mu_constant_q_linearity",),
+               (Extracted("sparam", "mu_min", lin | HELD),)),
+        Figure("Frequency of that least mu", "GHz", 1, (), (Extracted("sparam", "mu_min_ghz", lin | HELD),)),
         Figure("Array current over that of the high-gain mode", "", 3, ("linearity_current_ratio",),
                (Extracted("linop", "current_ratio"), Model("array_current", "_ma", per="array_current"))),
         Figure("Supply current at the operating point", "mA", 2, ("idd_linearity",),
@@ -530,8 +541,9 @@ def introduction():
         with the input bond wire) gives both the noise match and the power match. A replica of 21 units in two
         groups (R1 of 12 and R2 of 9) sets the array current at ten times the reference current. The cascode is
         split into groups A, B and S, so that part of the signal current can be steered away from the load, and
-        a small mode logic on vccd switches the groups and the replica. The core is drawn, and every extracted
-        figure below comes from its extraction inside the whole circuit and board fixture.""")
+        a small mode logic on vccd switches the groups and the replica. Series RC snubbers from the cascode's
+        collector nodes to the cascode bases' own ground damp the cascode above the band. The core is drawn, and
+        every extracted figure below comes from its extraction inside the whole circuit and board fixture.""")
 
 
 def pin_table():
@@ -559,12 +571,21 @@ def deck_param(path, name):
     return found[name]
 
 
+# the same words as the README's Benches section
+PACKAGE_Q = """Each Q is given at 1.8 GHz. The fixture's coils split their loss between a series and a parallel
+    resistance, which holds Q at 1.8 GHz and lowers it above the band, to about 9 at 8 GHz and under 4 at 20 GHz for
+    Q 20. With constant_q = 1 each package coil (LB, the bond wires and the downbonds) holds its Q from 10 MHz to
+    20 GHz instead, within 1 %. The stability rows mu_constant_q, mu_constant_q_low_gain and
+    mu_constant_q_linearity assume that the package's Q holds above the band in this way, and every other figure
+    takes the fixture's usual coils."""
+
+
 def board_rows():
     text = BOARD.read_text()
 
     def coil(name):
         _, values = spice.instance(text, name)
-        return f"{values['l'] * 1e9:g} nH, Q {values['q']:g}"
+        return f"{values['l'] * 1e9:g} nH, Q {values['q']:g} at 1.8 GHz"
 
     def capacitor(name):
         nodes, _ = spice.instance(text, name)
@@ -604,6 +625,7 @@ def operating_conditions(corners):
             goes. The source and the load are 50 ohm, and every figure assumes the board and package elements
             below."""),
         list_table(["Board element", "Value"], board_rows(), [50, 50]),
+        paragraph(PACKAGE_Q),
         paragraph(f"""Every figure is given at the {len(corners)} corners of the specification's limits
             ({LIMITS.relative_to(ROOT)})."""),
         list_table(["Corner", "Process", "HBT", "Resistors and capacitors", "Supply", "Temperature"], corner_rows),
@@ -631,7 +653,8 @@ def sources_text(records):
     return paragraph(f"""Each figure is given at every corner from up to three sources, each in a row of its own
         that names the bench figure. Schematic is the schematic core with estimated wire loads, case
         {SCHEMATIC_CASE[0]} "{SCHEMATIC_CASE[1]}" of {records.findings.name} (``{records.findings.command}``),
-        which holds no run of the linearity mode. Extracted is the extracted core from {records.signoff.name}
+        which holds no run of the linearity mode and was run before the collector snubbers (fagel_snubber) were
+        added, so it leaves them out. Extracted is the extracted core from {records.signoff.name}
         (``{records.signoff.command}``), in which a run is named by its corner and parameters (typical_lin_1 is
         typical with lin=1). Model is the Python model fitted to the extracted core, from {records.model.name}
         (``{records.model.command}``). Each limit names its row of the limits.""")

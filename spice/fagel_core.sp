@@ -4,6 +4,7 @@
 .include fagel_cbias.sp
 .include fagel_steer_node.sp
 .include fagel_decap.sp
+.include fagel_snubber.sp
 
 .subckt fagel_core rfin e c2 vcc iref gndc vss feedb feeds vbb vbs gnds ref chain2 lin
 
@@ -13,5 +14,6 @@ xbias iref ref b e chain2 vss fagel_bias
 xcbias vcc feedb feeds vb vbb vbs gndc vss fagel_cbias
 xsteer vcc cs gnds vss fagel_steer_node
 xdecap vcc vss fagel_decap
+xsnubber c2 cs gndc vss fagel_snubber
 
 .ends fagel_core

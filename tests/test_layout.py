@@ -38,6 +38,10 @@ PASSIVES = {
     "RFEED_CS": ("fagel_steer_node", ["xrfeed"]),
     "CBYP_VCC": ("fagel_decap", ["xcbyp"]),
     "RDAMP": ("fagel_decap", ["xrdamp"]),
+    "RSNUB_C2": ("fagel_snubber", ["xrc2"]),
+    "CSNUB_C2": ("fagel_snubber", ["xcc2"]),
+    "RSNUB_CS": ("fagel_snubber", ["xrcs"]),
+    "CSNUB_CS": ("fagel_snubber", ["xccs"]),
 }
 
 

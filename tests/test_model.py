@@ -156,7 +156,7 @@ def test_single_stage_keeps_its_noise_parameters():
 # board coils
 
 # l, q and srf as written in benches/board.sp
-LB = (3.85e-9, 30.0, 5e9)
+LB = (3.9e-9, 30.0, 5e9)
 BOND = (1e-9, 20.0, 40e9)
 DOWNBOND = (0.15e-9, 20.0, 60e9)
 
@@ -216,7 +216,7 @@ COIL_DECK = """\
 * lb of the board deck on its own, driven by 1 V
 .include {lumped}
 
-xlb a 0 fagel_coil l=3.85n q=30 srf=5g
+xlb a 0 fagel_coil l=3.9n q=30 srf=5g
 vdrive a 0 dc 0 ac 1
 
 .control
@@ -688,6 +688,24 @@ def test_s_from_drives_without_currents_fails():
     forward = [driven(s, 1.0, Z0, Z0)[:3] for s in WAVE_S]
     with pytest.raises(ValueError, match="v1, v2, i1 and i2"):
         blocks.s_from_drives(forward, forward)
+
+
+# netlist parameters
+
+def test_params_leave_a_subcircuits_own_parameters_local():
+    text = """.param lb=3.9n held=0
+.subckt coil a b l=1n
+.param scale = {l * 2}
+r1 a b {scale}
+.ends coil
+.param cext=5p
+"""
+    assert spice.params(text) == pytest.approx({"lb": 3.9e-9, "held": 0.0, "cext": 5e-12})
+
+
+def test_params_refuse_a_garbled_top_level_value():
+    with pytest.raises(ValueError, match="not a SPICE number"):
+        spice.params(".param lb={2 * l}\n")
 
 
 # gain modes

@@ -15,7 +15,7 @@ the sign-off runs on their extractions inside the whole circuit and board fixtur
 ```
  board and package (benches/board.sp)   |  die (spice/fagel.sp; fagel_core drawn, the rest lumped or schematic)
                                         |
- port 1 -- LB 3.85 nH -- bond 1 nH --+-- rfin -- 7 pF --+-- b -- input array, 210 npn13G2 -- e -- LE coil 0.3 nH -- gnde -- downbond 0.15 nH
+ port 1 -- LB 3.9 nH --- bond 1 nH --+-- rfin -- 7 pF --+-- b -- input array, 210 npn13G2 -- e -- LE coil 0.3 nH -- gnde -- downbond 0.15 nH
                                      |                  |     0.75 pF b-e MIM, and 0.75 pF through a 160 um NMOS to e on lin
                                pad 100 fF      r_b 3.2 k from ref                        c1
                                                                                         |
@@ -23,6 +23,7 @@ the sign-off runs on their extractions inside the whole circuit and board fixtur
             cascode B, 150 units, high gain ------- vbb -- 376 ohm + switch from vcc, 7.14 pF --+-- collectors to c2
             cascode S, 150 units, low gain -------- vbs -- 376 ohm + switch from vcc, 7.14 pF --+-- collectors to cs
                  gndc: two downbonds, 0.1 nH      cs: 20 ohm from vcc, 20 pF to gnds, own downbond 0.15 nH
+                 snubbers to gndc: c2 through 20 ohm + 0.5 pF, cs through 10 ohm + 1 pF
                                                                                         |
  port 2 -- bond 1 nH --+-- rfout -- 1.7 pF --+------------------------------------ c2 -- load coil 3.5 nH || 300 ohm -- vcc -- bond 1 nH -- supply
                        |       |                                                                  |
@@ -169,7 +170,7 @@ cascode bases' feedback from the output lifts the high-gain mode more than the l
 | Group base resistors | rppd 0.5 um long, A 22.9 um wide, B and S 57.1 um | the 2.5 ohm of the 210 on units scaled by each group's share, for mu |
 | Steer node cs | 20 ohm from vcc, 20 pF to gnds, own downbond | the steered 9.5 mA returns through neither the load's supply nor gndc; S keeps 0.53 V or more of collector-emitter voltage at the corners and 0.50 V at the crossings |
 | Switch cell fagel_steer | 100 um PMOS (16 ohm) at the vcc end of each switched feed, 10 um NMOS base pull-down to gndc, inverter on vccd | an off group draws no feed current and its base is emptied in a few nanoseconds; no base is ever connected to another |
-| gndc | two exposed-paddle downbonds, 0.1 nH together | with one, mu falls to 1.07 in the high-gain mode on the extracted core (R1) |
+| gndc | two exposed-paddle downbonds, 0.1 nH together | the cascode bases' own return, whose inductance turns the groups' emitter impedance negative above the band (R1, Stability above the band) |
 
 The off group's base-emitter junction is reverse biased by c1, by 0.49 V at slow_cold to 0.81 V at fast_cold
 (gainstep's vbe_off_v in the sign-off run), and by 0.93 V at the fast and hot crossing at 1.65 V (Crossings). The
@@ -362,7 +363,7 @@ extracted, each signed off on its own as well (signoff/core.toml, load.toml, ste
 
 | Cell | Ports | Contents |
 |---|---|---|
-| fagel_core | rfin e c2 vcc iref gndc vss feedb feeds vbb vbs gnds ref chain2 lin | fagel_input, fagel_cascode, fagel_bias, fagel_cbias, fagel_steer_node and fagel_decap |
+| fagel_core | rfin e c2 vcc iref gndc vss feedb feeds vbb vbs gnds ref chain2 lin | fagel_input, fagel_cascode, fagel_bias, fagel_cbias, fagel_steer_node, fagel_decap and fagel_snubber |
 | fagel_input | in b c e lin vcc vss | 7 pF DC block, 0.75 pF base-emitter MIM, 0.75 pF switched by a 160 um LV NMOS to e (gate through about 20 kohm from lin, drain pulled to vcc through about 50 kohm), 210 npn13G2 (Nx = 1) |
 | fagel_cascode | e c cs vb vbb vbs vss | groups A (60 units, to c), B (150, to c) and S (150, to cs), each with its base resistor |
 | fagel_bias | iref ref b e chain2 vss | fagel_bias_feed and fagel_replica |
@@ -371,6 +372,7 @@ extracted, each signed off on its own as well (signoff/core.toml, load.toml, ste
 | fagel_cbias | vcc feedb feeds vb vbb vbs gndc vss | A's feed from vcc, B's and S's feeds from the switch cell, one bypass to gndc a group |
 | fagel_steer_node | vcc cs gnds vss | 20 ohm feed from vcc, 20 pF bypass to gnds |
 | fagel_decap | vcc vss | 20 pF supply bypass with a 10 ohm damping resistor |
+| fagel_snubber | c2 cs gndc vss | 20 ohm and 0.5 pF from c2, 10 ohm and 1 pF from cs, both to gndc |
 | fagel_steer | vcc vccd en_b en_s feedb feeds vbb vbs gndc vss | two fagel_switch cells on the kit's LV MOS: gate inverter on vccd, 16 ohm PMOS feed switch, NMOS base pull-down |
 | fagel_bias_switch | lin ref top e vss | 10 um PMOS from ref to R2's chain, well on ref, and 1 um NMOS pulling the chain to e, both gates on lin |
 | fagel_load | vcc c out gndv vss | 300 ohm de-Q resistor, 1.7 pF output capacitor, 450 ohm bleed to gndv |
@@ -381,7 +383,8 @@ Every npn13G2 in the schematic is its own instance line with selft=0, since the 
 zero current and at -40 C while the rise here is under 1 K. The extracted netlist writes every HBT without
 selft=0, so every extracted figure has self-heating on, the cold power-ups included (slow_cold and fast_cold).
 The coils and bond wires are lumped models with their loss split between series and parallel resistance, so that
-Q holds at 1.8 GHz, and with a winding capacitance for their self-resonance.
+Q holds at 1.8 GHz, and with a winding capacitance for their self-resonance. The board fixture's package coils can
+hold their Q at every frequency instead (Benches).
 
 | Port | Function |
 |---|---|
@@ -443,9 +446,17 @@ logic_lvs); its routing DRC and its timing on the routed database are the checks
 ## Benches
 
 Every bench is a plain ngspice deck around the top cell and the board fixture (benches/board.sp). The fixture
-holds LB (3.85 nH, Q 30), the 1 nH bond wires (Q 20) of every pin, vccd's included, the 0.15 nH downbonds (Q 20;
+holds LB (3.9 nH, Q 30), the 1 nH bond wires (Q 20) of every pin, vccd's included, the 0.15 nH downbonds (Q 20;
 gndc's two together 0.1 nH), 100 fF of pad and ESD capacitance on each pin, and 5 pF of board capacitance on the
-iref pin (1 fF to 10 pF in the rows that name cext_iref). The reference is a current source hung from the supply,
+iref pin (1 fF to 10 pF in the rows that name cext_iref). Each Q is given at 1.8 GHz. The fixture's coils split
+their loss between a series and a parallel resistance, which holds Q at 1.8 GHz and lowers it above the band, to
+about 9 at 8 GHz and under 4 at 20 GHz for Q 20. With constant_q = 1 each package coil (LB, the bond wires and the
+downbonds) holds its Q from 10 MHz to 20 GHz instead, within 1 %. The stability rows mu_constant_q,
+mu_constant_q_low_gain and mu_constant_q_linearity assume that the package's Q holds above the band in this way,
+and every other figure takes the fixture's usual coils. The constant-Q coil is a ladder of R-L sections two a
+decade from 100 kHz to 1 THz, whose resistances grow as omega^alpha with tan(alpha pi / 2) = Q, in series with the
+inductance of the sections above; its inductance is the stated one at 1.8 GHz and falls above it as a constant
+phase requires, by 5 % at 9 GHz for Q 20 (tests/test_package.py holds Q and the inductance to 1 %). The reference is a current source hung from the supply,
 whose current falls off as its headroom goes (tanh of the headroom over 50 mV), so at power-up it cannot hold the
 pin above the supply. The small-signal benches set the mode with the logic's output buffers (sg13g2_buf_2, at
 transistor level) held at their settled levels: gain_low = 0 or 1, and lin = 1 for the linearity mode, which the
@@ -458,8 +469,8 @@ sparam and model decks, which set 1e-11 (doc/failures.rst).
 | Bench | Analysis | Prints |
 |---|---|---|
 | noise | .op and .noise at 1.8 GHz, noiseless 50 ohm ports, F = 1 + S_added / (4 k 290 K 50 ohm) | nf_db, idd_op_ma, vcc_op_ma |
-| sparam | .sp over the band in 5 MHz steps with noise parameters, and from 10 MHz to 20 GHz at 100 points a decade | s21_db, s11_db, nfmin_db, nf_minus_nfmin_db, zopt, zin, mu_min, mu_10meg |
-| gainstep | .op and .sp in both modes and in the linearity mode, .noise in the low-gain mode, mu from 10 MHz to 20 GHz in the low-gain mode | step_db, s21_low_db, s11_low_db, nf_low_db, mu_min, vce_steer_v, vbe_off_v, feed_mismatch_mv, s21_lin_db, step_lin_db (the step from the linearity mode to the low-gain mode) |
+| sparam | .sp over the band in 5 MHz steps with noise parameters, and from 10 MHz to 20 GHz at 100 points a decade; constant_q = 1 for the stability rows at the package's stated Q | s21_db, s11_db, nfmin_db, nf_minus_nfmin_db, zopt, zin, mu_min, mu_min_ghz (where mu is least), mu_10meg |
+| gainstep | .op and .sp in both modes and in the linearity mode, .noise in the low-gain mode, mu from 10 MHz to 20 GHz in the low-gain mode | step_db, s21_low_db, s11_low_db, nf_low_db, mu_min, mu_min_ghz, vce_steer_v, vbe_off_v, feed_mismatch_mv, s21_lin_db, step_lin_db (the step from the linearity mode to the low-gain mode) |
 | linop | .op in the normal and the linearity mode | idd_normal_ma, idd_lin_ma, current_ratio, iref_compliance_lin_v, vce_max_lin_v, vce_input_lin_v |
 | twotone | transient at 10 ps steps, tones at -40 and -35 dBm, 25 ns coherent window after 75 ns; lin = 1 for the linearity mode | iip3_dbm, IM3 slopes, gain_db, drift_db |
 | powerup | transient on the logic board, supply and IREF ramped in 20 ns from 10 mV and 10 uA with rst_n held low until 40 ns, supply current read from 300 to 345 ns, tone at -35 dBm from 350 ns, window from 500 ns, 20 ps steps | idd_ma, vce_max_v, iref_compliance_v, gain_db, drift_db, the switch drives |
@@ -561,6 +572,7 @@ signoff/core.toml` beside the sign-off run of Results, which ended SIGNOFF PASS)
 | DC block | below the array, right of the replica chains and r_b, one 68.5 um plate; top plate on b and joined to the base strap by a 20 um TopMetal1 tab under its centre, bottom plate on rfin |
 | Cascode bases | each group's base rows on Metal2, its spines up under its own part of the feed; above the array from left to right half of S, half of B, A, half of B, half of S, each part with its base resistor on a TopMetal2 strap and its bypass straight above, so each base net's bypass sits at the centre of its group's spines; gndc pin on the joined bottom plates |
 | Steer node | the S collectors' cs spines down to a strap along the shared dummy row, the 20 pF bypass right of the array with its top plate on the strap, the 20 ohm feed below it, the gnds pin on the bypass's bottom-plate bar |
+| Collector snubbers | right of the cascode array: c2's resistor hangs from the end of the c2 strap with its capacitor below, cs's resistor stands on the steer bypass's top plate with its capacitor above; the two bottom plates meet between them and rise on Metal5 to the bottom plate of the right bypass of S, so both snubbers close on gndc beside the bypasses |
 | Replica chains | two tiers of seven rhigh segments below the left of the array, all the same way up, R2 in the even and R1 in the odd columns of each tier, so both chains have their centroid at the bank's centre; R1's links run on Metal3 and R2's on Metal2 |
 | Bias | r_b right of the upper tier of the bank, its top straight into the base strap, its bottom and the top of R1's chain on a ref track above the bank; replica bypass and pin bypass on the left |
 | Supply bypass | lower left corner with its damping resistor, vcc along the bottom to the steer feed and up the right side to the cascode feeds |
