@@ -15,6 +15,7 @@ CONTRIBUTORS = [
     ("cascode bias feed", r"xdut\.xcore\.xcbias\."),
     ("steer node feed", r"xdut\.xcore\.xsteer\."),
     ("supply damping", r"xdut\.xcore\.xdecap\."),
+    ("collector snubbers", r"xdut\.xcore\.xsnubber\."),
     ("switch cell", r"xdut\.xswitch\."),
     ("mode logic buffers", r"xboard\.xmode\."),
     ("de-Q resistor", r"xdut\.xperiphery\.xload\.xrdeq\."),
