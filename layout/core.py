@@ -835,27 +835,27 @@ def main(out):
     rect("M5", cs_x + CBYP_CS[1] + 0.6, cs_y - 0.6, cs_x + CBYP_CS[1] + 0.6 + GNDS_BAR, cs_y + cs_span + 0.6)
     label("M5", "gnds", gnds_x, cs_y + cs_span / 2)
 
-    # collector snubbers right of the array: c2's capacitor hangs from the end of the c2 strap with its resistor
-    # below, cs's capacitor stands on the steer bypass's top plate with its resistor above, and the two resistors'
-    # gndc ends meet between them on a Metal5 plate taken up to the bottom plate of the right bypass of S
-    # Metal5 wider than 5 um keeps 0.6 um from its neighbours (M5.f)
+    # collector snubbers right of the array: c2's resistor hangs from the c2 strap with its capacitor below,
+    # cs's resistor stands on the steer bypass's top plate with its capacitor above, and the two bottom plates
+    # meet between them and are taken up to the bottom plate of the right bypass of S
     snub_x = c2_right + SNUB_GAP
-    rect("TM1", c2_right - 0.5, C2_STRAP[1] - 2.4, snub_x + capacitor_width(CSNUB_C2) - 0.05, C2_STRAP[1])
-    c2_cap_y = C2_STRAP[1] - 3.0 - CSNUB_C2[1]
+    c2_low, c2_high = wide_resistor(snub_x, C2_STRAP[1] - 3.5 - RSNUB_C2[1], RSNUB_C2)
+    rect("TM1", c2_right - 0.5, C2_STRAP[1] - 2.4, snub_x + RSNUB_C2[0] - 0.02, C2_STRAP[1])
+    c2_cap_y = c2_low[0] - 5.0 - CSNUB_C2[1]
     capacitor(snub_x, c2_cap_y, CSNUB_C2, "top")
-    c2_bar = c2_cap_y - 6.0
-    c2_low, c2_high = wide_resistor(snub_x, c2_bar - 0.56, RSNUB_C2)
+    rect("TM1", snub_x + 0.02, c2_cap_y + CSNUB_C2[1] + 1.0, snub_x + RSNUB_C2[0] - 0.02, c2_low[0] + 1.9)
     steer_top = cs_y + cs_span
-    cs_cap_y = steer_top + 3.0
+    cs_low, cs_high = wide_resistor(snub_x, steer_top + 0.6 + 1.2 + 3.8, RSNUB_CS)
+    rect("TM1", snub_x + 0.02, steer_top - 1.0, snub_x + RSNUB_CS[0] - 0.02, cs_low[0] + 1.9)
+    cs_cap_y = cs_high[1] + 5.0
     capacitor(snub_x, cs_cap_y, CSNUB_CS, "bottom")
-    rect("TM1", snub_x + 0.05, steer_top - 1.0, snub_x + capacitor_width(CSNUB_CS) - 0.05, cs_cap_y - 1.0)
-    cs_bar = cs_cap_y + CSNUB_CS[1] + 6.0
-    cs_low, cs_high = wide_resistor(snub_x, cs_bar + 0.2, RSNUB_CS)
-    if cs_high[0] > c2_low[1] - 1.0:
-        raise ValueError("the snubbers' resistors overlap")
+    rect("TM1", snub_x + 0.02, cs_high[1] - 1.9, snub_x + RSNUB_CS[0] - 0.02, cs_cap_y - 1.0)
+    if cs_cap_y + CSNUB_CS[1] + 6.0 < c2_cap_y - 6.0 + 1.0:
+        raise ValueError("the snubbers' bottom plates do not meet")
     riser = max(capacitor_width(CSNUB_C2), capacitor_width(CSNUB_CS)) + 2.0
-    rect("M5", snub_x + 0.02, cs_high[0], snub_x + riser + 6.0, c2_low[1])
-    rect("M5", snub_x + riser, cs_high[0], snub_x + riser + 6.0, cap_y + 4.5)
+    rect("M5", snub_x + riser, cs_cap_y + CSNUB_CS[1] + 0.6, snub_x + riser + 6.0, cap_y + 4.5)
+    rect("M5", snub_x + capacitor_width(CSNUB_CS), cs_cap_y + CSNUB_CS[1] + 0.6, snub_x + riser + 6.0,
+         cs_cap_y + CSNUB_CS[1] + 6.0)
     rect("M5", feed_right, cap_y, snub_x + riser + 6.0, cap_y + 4.5)
 
     # supply bypass with its damping resistor in the lower left corner, vss from the left tie
