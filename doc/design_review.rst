@@ -7,8 +7,8 @@ a review of its own (L1 to L6). Each finding is kept below with the fix in the d
 it. In those rows "signoff run" means ``signoff run signoff/fagel.toml`` of 2026-12-23, 12:34 UTC on the core
 before the gain step (runs/signoff_runs.csv as committed in 74500c5), which simulates the extracted core inside the
 whole circuit and board fixture at the four corners, and the figures are that core's. The gain step's review
-(G1 to G4), the review of the gain step as built (H1 to H6) and the linearity mode's review (M1 to M5, K1,
-K2) follow the first table with their own runs. "findings" means ``make findings``
+(G1 to G4), the review of the gain step as built (H1 to H6) and the linearity mode's review (M1 to M5, K1 to
+K3) follow the first table with their own runs. "findings" means ``make findings``
 (runs/findings.csv), whose cases each edit one thing in a copy of the project and run the schematic
 (``signoff sim --schematic``), without wire loads unless the case adds the drawn loads of L2.
 
@@ -301,9 +301,9 @@ runs/findings_gain_step_drawn.csv), the same on the drawn core; and the sign-off
      - serious
      - gndc has two exposed-paddle downbonds, 0.1 nH together.
      - Findings, gndc on one downbond: mu 0.91 to 0.99; doubling the cascode bypasses makes it worse (0.85 to
-       0.96). On the drawn core the sparam bench gives mu of at least 1.15 in the high-gain mode with two
-       downbonds (the sign-off run) and 1.07 to 1.10 over the corners with one (extracted findings, least at
-       fast_cold); the low-gain mode stays at 1.22 or more either way.
+       0.96). On the drawn core the sparam bench gives mu of at least 1.23 with two downbonds and the collector
+       snubbers (the sign-off run), and the core before the snubbers gave 1.07 to 1.10 over the corners with one
+       (extracted findings, least at fast_cold), with the low-gain mode at 1.22 or more either way.
 
 Gain step as built
 ------------------
@@ -326,10 +326,11 @@ project does not keep; the rows below give the project's runs that cover each fi
      - serious
      - scripts/crossings.py runs the gainstep bench at every crossing, and modechange at slow and cold and at fast
        and hot, both at 1.65 V, where the collector-emitter voltages are least and greatest.
-     - ``make crossings`` (runs/crossings.csv): every row holds at every crossing. The step is 11.63 to 12.20 dB,
-       the low-gain S11 at most -12.6 dB and NF at most 6.57 dB, and the mode change at 1.65 V steps by 11.87 to
-       11.97 dB and settles in at most 72.9 ns, with the input array's collector-emitter voltage at 0.77 V or
-       more and vb within 14.3 mV.
+     - ``make crossings`` (runs/crossings.csv): every figure given meets its row; four runs stopped at the
+       time-out unconverged (crossing_convergence in signoff/pending). The step is 11.64 to 12.15 dB, the
+       low-gain S11 at most -12.3 dB and NF at most 6.71 dB, and the mode change at 1.65 V steps by 11.85 to
+       11.93 dB and settles in at most 72.9 ns, with the input array's collector-emitter voltage at 0.77 V or
+       more and vb within 12.8 mV.
    * - H2
      - A reset in the low-gain mode switches S off and B on in the same edge, so for a few nanoseconds only A
        carries the array current, against the make-before-break of the sequencer.
@@ -370,7 +371,7 @@ project does not keep; the rows below give the project's runs that cover each fi
 Linearity mode
 --------------
 
-The linearity mode was reviewed as a plan (M1 to M5), together with two findings on the design as built (K1, K2).
+The linearity mode was reviewed as a plan (M1 to M5), together with three findings on the design as built (K1 to K3).
 "The sign-off run" below is the run of Results in the README, on the extracted core at the four corners.
 
 .. list-table::
@@ -391,9 +392,9 @@ The linearity mode was reviewed as a plan (M1 to M5), together with two findings
        off. The fixed MIM went from 0.8 to 0.75 pF and LB from 3.9 to 3.85 nH to absorb the off switch in the
        normal mode. The switch's width trades its on-resistance noise against its off capacitance on b
        (doc/failures.rst).
-     - Row s11_linearity in the sign-off run: -15.3, -13.6, -14.7 and -11.0 dB at typical, slow_hot, slow_cold and
-       fast_cold. Row nf_linearity: 1.26, 1.99, 1.09 and 0.75 dB, 0.25 dB above the normal mode at typical
-       (1.00 dB). The switch is 9 % of the added noise in the linearity mode at typical and 1 % in the normal mode
+     - Row s11_linearity in the sign-off run: -16.2, -13.9, -15.4 and -11.4 dB at typical, slow_hot, slow_cold and
+       fast_cold. Row nf_linearity: 1.27, 2.01, 1.11 and 0.76 dB, 0.25 dB above the normal mode at typical
+       (1.02 dB). The switch is 9 % of the added noise in the linearity mode at typical and 1 % in the normal mode
        (runs/noise_budget.csv, ``make budget``).
    * - M2
      - The raised base current drops across r_b and leaves the reference 0.13 V at slow_hot.
@@ -402,14 +403,14 @@ The linearity mode was reviewed as a plan (M1 to M5), together with two findings
        100 ohm, since halving it let the iref pin's network load the emitter again (doc/failures.rst).
      - Row iref_compliance_linearity (linop bench): 0.205 V at slow_hot and 0.202 V at slow_cold, 0.47 V at
        typical. Rows s11_iref_pin, mu_iref_pin and replica_pm hold over 0 to 10 pF on the pin in the normal mode:
-       S11 -10.6 dB at worst (slow_hot, 10 pF) and a phase margin of 54 degrees at worst (fast_cold, 1 fF).
+       S11 -10.8 dB at worst (slow_hot, 10 pF) and a phase margin of 54 degrees at worst (fast_cold, 1 fF).
    * - M3
      - Applied in the low-gain mode, the linearity mode takes the step past 13 dB at fast_cold.
      - serious
      - The linearity mode is applied in the high-gain mode only (M4), so the locked step is measured between the
        normal modes.
-     - Rows gain_step and gain_step_mismatch: 11.57 to 12.31 dB. The step from the linearity mode's high gain to
-       the low-gain mode (gainstep's step_lin_db in the sign-off run) is 12.70, 12.51, 12.63 and 12.99 dB at
+     - Rows gain_step and gain_step_mismatch: 11.56 to 12.29 dB. The step from the linearity mode's high gain to
+       the low-gain mode (gainstep's step_lin_db in the sign-off run) is 12.69, 12.51, 12.62 and 12.99 dB at
        typical, slow_hot, slow_cold and fast_cold.
    * - M4
      - Applied in the low-gain mode, the linearity mode takes the low-gain NF past 8 dB at slow_hot.
@@ -426,9 +427,9 @@ The linearity mode was reviewed as a plan (M1 to M5), together with two findings
      - minor
      - The target is +3 dBm with an own row at +2 dBm, and the two-tone bench in the linearity mode at typical and
        fast_cold set the design.
-     - Not met. Row iip3_linearity in the sign-off run: +1.16, +1.11, +1.99 and -0.54 dBm at typical, slow_hot,
-       slow_cold and fast_cold, against -1.14, -1.10, -1.31 and -2.46 dBm in the normal mode, so the current gives
-       1.9 to 3.3 dB. Three attempts on the drawn core are recorded (runs/findings_linearity.csv,
+     - Not met. Row iip3_linearity in the sign-off run: +1.21, +1.34, +1.85 and -0.51 dBm at typical, slow_hot,
+       slow_cold and fast_cold, against -1.12, -1.06, -1.38 and -2.44 dBm in the normal mode, so the current gives
+       1.9 to 3.2 dB. Three attempts on the drawn core are recorded (runs/findings_linearity.csv,
        ``make findings-linearity``), and the row stays in signoff/pending with its best figure.
    * - K1
      - S11 stays near -11 dB at the worst corners after three recorded attempts, and the input resistance does
@@ -436,15 +437,21 @@ The linearity mode was reviewed as a plan (M1 to M5), together with two findings
      - minor
      - No requirement moves. The README's input match section states the bound of a shunt capacitance at b on the
        transformed resistance, near 1 / (2 a omega Cp), about 32 ohm for Cp near 1 pF, as an estimate.
-     - The sparam bench's Re(Zin) in the sign-off run. Rows s11 and s11_low_gain: -10.6 dB at worst (slow_hot in
-       the high-gain mode, fast_cold in the low-gain mode); s11_margin stays in signoff/pending.
+     - The sparam bench's Re(Zin) in the sign-off run. Rows s11 and s11_low_gain: -10.8 dB at worst in the
+       high-gain mode (slow_hot) and -10.7 dB in the low-gain mode (fast_cold); s11_margin stays in
+       signoff/pending.
    * - K2
      - No project bench ran the asynchronous reset from the low-gain mode, which switches S off and B on in one
        edge.
      - minor
      - ``make reset-low`` runs the mode-change bench with the reset at its pad after the low-gain mode has
        settled (reset_low = 1), at typical and at the fast and hot crossing at 1.65 V.
-     - runs/reset_low_gain.csv: the tone gain returns from 6.24 to 18.08 dB at typical and from 5.85 to 17.72 dB at the
-       crossing, within 0.2 dB 10.2 and 7.8 ns after rst_n reaches its pad, since the reset needs no clock. vb
-       moves by 14.5 and 15.6 mV at most (vb target 30 mV), and the input array keeps at least 0.64 and 0.86 V of
+     - runs/reset_low_gain.csv: the tone gain returns from 5.65 to 17.48 dB at typical and from 5.40 to 17.25 dB at the
+       crossing, within 0.2 dB 10.2 and 7.9 ns after rst_n reaches its pad, since the reset needs no clock. vb
+       moves by 14.3 and 17.5 mV at most (vb target 30 mV), and the input array keeps at least 0.64 and 0.86 V of
        collector-emitter voltage.
+   * - K3
+     - With the bond wires, downbonds and LB at their stated Q at every frequency, mu fell to 0.68 near 9 GHz.
+     - serious
+     - Snubbers from c2 and cs to gndc (doc/failures.rst).
+     - Rows mu_constant_q, mu_constant_q_low_gain and mu_constant_q_linearity: at least 1.05.

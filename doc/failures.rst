@@ -421,3 +421,28 @@ ladder had no DC resistance, and the extracted core's operating point at slow_ho
 the pin bypass, fell through to true gmin stepping and ran past the bench's time-out. Each ladder now keeps its
 wire's DC resistance (fagel_coil's series part) in series, bypassed above 10 kHz, and converges as fast as the
 usual coils.
+
+Operating points with the snubbers turned round
+-----------------------------------------------
+
+With each snubber's resistor on its collector, the rppd sits at the collector's DC potential with the node
+between resistor and capacitor held only through it, and the extracted core's operating point takes longer at
+slow_hot than without snubbers (two operating points in 43 s against 9 s; the sparam runs 123 to 140 s of CPU
+against 41 s), within the bench's 5 minutes. Turned round, with each capacitor on its collector and each resistor
+on gndc, two operating points took 9 s again, but a whole sign-off run then met two runs that never converged:
+the model bench at fast_cold stalled in its polynomial's DC sweep, in ``make model-records`` as well, and gainstep
+at slow_hot with constant_q = 1 stalled in the operating point before its noise run. Both are the same series RC;
+the extracted core's operating point, with self-heating on, turns on small changes. The resistors stay on the
+collectors, the orientation whose sign-off run converged in every run.
+
+Crossings whose operating point did not converge
+------------------------------------------------
+
+``make crossings`` on the blocks with the snubbers' resistors on the collectors gave every figure of 127 of its
+131 runs, but four stopped at the 5-minute time-out in dynamic gmin stepping: gainstep at fast and hot at 1.35 V,
+gainstep with constant_q = 1 at fast and hot at 1.65 V and with slow HBTs and fast passives at 85 C, and sparam
+with constant_q = 1 with fast HBTs and slow passives at 85 C. Each stopped in a later analysis of its deck,
+after an operating point of the same deck had converged (ngspice recomputes it for every .noise and .sp). Run
+again alone, with two workers, the same three stopped at the time-out again and the fourth gave every figure in
+319 s, so that one ran out of time beside the other jobs. No fix is built, and the three runs' rows stay unjudged at those crossings
+(crossing_convergence in signoff/pending).

@@ -541,11 +541,15 @@ def measure_mode_change(directory):
             "where the end window opens"
         )
 
+    # a change that is no make-before-break drops below both modes' gain on the way
+    dip = min(before, end) - SETTLE_TOLERANCE_DB
     return {
         "gain_before_db": before,
         "gain_end_db": end,
         "step_db": before - end,
         "settle_ns": (settled - request) * 1e9,
+        "least_gain_db": min(gains),
+        "dip_ns": sum(gain < dip for gain in gains) * slide * step * 1e9,
         "drift_db": drift,
     }
 

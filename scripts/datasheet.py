@@ -179,8 +179,7 @@ class Records:
         self.mu = curves(self.mu_record, ["mu"])
 
         self.areas = Record(self.folder / "areas.csv", ["cell", "width_um", "height_um", "area_um2"])
-        self.way_back = Record(self.folder / "modechange_back.csv",
-                               ["corner", "step_db", "settle_ns", "vce_input_min_v", "vb_droop_v"])
+        self.way_back = Record(self.folder / "modechange_back.csv", CHANGE_COLUMNS)
         self.read = [self.signoff, self.findings, self.model, self.sweep_record, self.mu_record, self.way_back,
                      self.areas]
 
@@ -395,7 +394,7 @@ def high_gain_figures():
                (Schematic("sparam", "mu_min"), Extracted("sparam", "mu_min"), ModelMu())),
         Figure("mu with 1 fF to 10 pF on the iref pin", "", 2, ("mu_iref_pin",),
                (Extracted("sparam", "mu_min", loads=CEXT_IREF, worst=min),)),
-        Figure("mu, package at its stated Q at every frequency", "", 2, ("mu_constant_q",),
+        Figure("mu, package at its stated Q at every frequency", "", 3, ("mu_constant_q",),
                (Extracted("sparam", "mu_min", HELD),)),
         Figure("Frequency of that least mu", "GHz", 1, (), (Extracted("sparam", "mu_min_ghz", HELD),)),
         Figure("Supply current, vcc and iref", "mA", 2, ("idd",),
@@ -423,7 +422,7 @@ def low_gain_figures():
         Figure("IIP3 of the cubic term", "dBm", 1, (), (Model("iip3", "_dbm"),)),
         Figure("mu, least from 10 MHz to 20 GHz", "", 2, ("mu_low_gain",),
                (Schematic("gainstep", "mu_min"), Extracted("gainstep", "mu_min"), ModelMu())),
-        Figure("mu, package at its stated Q at every frequency", "", 2, ("mu_constant_q_low_gain",),
+        Figure("mu, package at its stated Q at every frequency", "", 3, ("mu_constant_q_low_gain",),
                (Extracted("gainstep", "mu_min", HELD),)),
         Figure("Frequency of that least mu", "GHz", 1, (), (Extracted("gainstep", "mu_min_ghz", HELD),)),
         Figure("Supply current at the operating point", "mA", 2, (),
@@ -448,7 +447,7 @@ def linearity_figures():
                (Extracted("twotone", "iip3_dbm", lin), Model("iip3", "_dbm"))),
         Figure("mu, least from 10 MHz to 20 GHz", "", 2, ("mu_linearity",),
                (Extracted("sparam", "mu_min", lin), ModelMu())),
-        Figure("mu, package at its stated Q at every frequency", "", 2, ("mu_constant_q_linearity",),
+        Figure("mu, package at its stated Q at every frequency", "", 3, ("mu_constant_q_linearity",),
                (Extracted("sparam", "mu_min", lin | HELD),)),
         Figure("Frequency of that least mu", "GHz", 1, (), (Extracted("sparam", "mu_min_ghz", lin | HELD),)),
         Figure("Array current over that of the high-gain mode", "", 3, ("linearity_current_ratio",),
@@ -721,12 +720,15 @@ def clock_period_ns():
     return float(found[0])
 
 
+# the mode-change records' columns; the least tone gain and the time below both modes' gain show a dip
+CHANGE_COLUMNS = ["corner", "step_db", "settle_ns", "least_gain_db", "dip_ns", "vce_input_min_v", "vb_droop_v"]
+
+
 def other_changes(records):
-    columns = ["corner", "step_db", "settle_ns", "vce_input_min_v", "vb_droop_v"]
     changes = [("Low to high gain", records.way_back)]
     missing = {}
     try:
-        changes.append(("Linearity on", records.optional("linearity_change.csv", columns, "linearity")))
+        changes.append(("Linearity on", records.optional("linearity_change.csv", CHANGE_COLUMNS, "linearity")))
     except Missing as error:
         if error.subject not in PENDING:
             raise
@@ -737,10 +739,12 @@ def other_changes(records):
             if str(row["step_db"]).startswith("FAILED"):
                 raise InputError(f"{record.name}: the {row['corner']} run failed ({row['step_db']})")
             table.append([label, row["corner"], f"{record.number(row, 'step_db'):.2f}",
-                          f"{record.number(row, 'settle_ns'):.1f}", f"{record.number(row, 'vce_input_min_v'):.2f}",
+                          f"{record.number(row, 'settle_ns'):.1f}", f"{record.number(row, 'least_gain_db'):.1f}",
+                          f"{record.number(row, 'dip_ns'):.1f}", f"{record.number(row, 'vce_input_min_v'):.2f}",
                           f"{1e3 * record.number(row, 'vb_droop_v'):.1f}", f"{record.name} (``{record.command}``)"])
-    return list_table(["Change", "Corner", "Step (dB)", "Settling (ns)", "Least Vce, input array (V)",
-                       "vb excursion (mV)", "Record"], table, [14, 10, 9, 9, 10, 10, 38]) + not_run(missing)
+    return list_table(["Change", "Corner", "Step (dB)", "Settling (ns)", "Least tone gain (dB)",
+                       "Below both modes (ns)", "Least Vce, input array (V)", "vb excursion (mV)", "Record"], table,
+                      [12, 9, 7, 8, 8, 8, 9, 9, 30]) + not_run(missing)
 
 
 def mode_change(records, rows, names):

@@ -3,7 +3,10 @@
 * collector snubbers to the cascode bases' own ground, beside their bypasses
 * above the band the collectors' current then closes on gndc and not through the downbonds, which damps the
 * cascode's 8 to 10 GHz mode, where the base return's inductance turns its emitter impedance negative
-* c2: 20 ohm and 0.5 pF, about 180 ohm beside the load at 1.8 GHz, 0.5 dB of gain
+* the resistors stay on the collectors: turned round, the extracted core's operating point stalled at fast_cold
+* and at slow_hot in two benches of the sign-off
+
+* c2: 20 ohm and 0.5 pF, about 180 ohm beside the load at 1.8 GHz, 0.6 dB of S21
 xrc2 c2 snubc2 vss rppd w=10u l=0.5u b=0
 xcc2 snubc2 gndc cap_cmim w=18.26u l=18.26u
 

@@ -34,8 +34,8 @@ def records(folder, runs):
         f"{corner},{mode},{frequency},{mu}\n" for corner in CORNERS for mode in ("high", "low")
         for frequency, mu in ((0.01, 1.3), (1.8, 5.0), (20.0, 1.2))))
     write(folder, "areas.csv", "cell,width_um,height_um,area_um2\nfagel_core,10,20,200\n")
-    write(folder, "modechange_back.csv", "corner,step_db,settle_ns,vce_input_min_v,vb_droop_v\n"
-          "typical,-11.85,72.9,0.69,0.0086\n")
+    write(folder, "modechange_back.csv", "corner,step_db,settle_ns,least_gain_db,dip_ns,vce_input_min_v,vb_droop_v\n"
+          "typical,-11.85,72.9,5.6,0,0.69,0.0086\n")
     return datasheet.Records(folder)
 
 

@@ -548,7 +548,7 @@ PIN_VOLTS = 1.5
 
 
 def mode_change_record(directory, step_db=12.0, tau=4e-9, rising=True, start=0.0, stop=MODE_STOP,
-                       request=REQUEST, edges=None, header="time v(src) v(out) request", time=None):
+                       request=REQUEST, edges=None, header="time v(src) v(out) request", time=None, dip=None):
     if time is None:
         time = start + MODE_STEP * np.arange(int(round((stop - start) / MODE_STEP)) + 1)
     amplitude = amplitude_for(-35.0)
@@ -559,6 +559,11 @@ def mode_change_record(directory, step_db=12.0, tau=4e-9, rising=True, start=0.0
     final = before * 10 ** (-step_db / 20)
     elapsed = np.maximum(time - request - LATENCY, 0.0)
     gain = np.where(time < request + LATENCY, before, final + (before - final) * np.exp(-elapsed / tau))
+    if dip is not None:
+        # depth in dB for a length in s, from LATENCY after the request
+        depth, length = dip
+        inside = (time >= request + LATENCY) & (time < request + LATENCY + length)
+        gain = np.where(inside, gain * 10 ** (-depth / 20), gain)
     output = gain * amplitude * np.cos(2 * np.pi * F1 * time - 1.3)
     output += tones(time, [(2 * F1, 0.01 * before * amplitude, 0.2), (3 * F1, 0.003 * before * amplitude, 1.0)])
 
@@ -598,7 +603,23 @@ def test_mode_change_step_down(tmp_path, tau):
     assert figures["gain_before_db"] == pytest.approx(20 * math.log10(12.0), abs=1e-3)
     assert figures["step_db"] == pytest.approx(12.0, abs=1e-3)
     assert figures["settle_ns"] == pytest.approx(expected_settle_ns(12.0, tau), abs=0.2)
+    assert figures["least_gain_db"] == pytest.approx(figures["gain_end_db"], abs=0.01)
+    assert figures["dip_ns"] == 0.0
     assert figures["drift_db"] < 1e-4
+
+
+def test_mode_change_dip(tmp_path):
+    # 25 dB down for 20 ns with no step, as a change that is no make-before-break: each 5 ns window that
+    # overlaps the dip by more than a few samples reads under the tolerance, so the dip reads about 5 ns longer
+    # and settles about 2.5 ns after the dip ends
+    mode_change_record(tmp_path, step_db=0.0, dip=(25.0, 20e-9))
+
+    figures = measure_mode_change(tmp_path)
+
+    assert figures["step_db"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["least_gain_db"] == pytest.approx(20 * math.log10(12.0) - 25.0, abs=0.05)
+    assert figures["dip_ns"] == pytest.approx(25.0, abs=0.5)
+    assert figures["settle_ns"] == pytest.approx(LATENCY * 1e9 + 22.5, abs=0.5)
 
 
 def test_mode_change_raw_record(tmp_path):
@@ -619,6 +640,8 @@ def test_mode_change_step_up(tmp_path, tau):
     assert figures["step_db"] == pytest.approx(-12.0, abs=1e-3)
     assert figures["gain_end_db"] == pytest.approx(20 * math.log10(12.0) + 12.0, abs=1e-3)
     assert figures["settle_ns"] == pytest.approx(expected_settle_ns(-12.0, tau), abs=0.2)
+    assert figures["least_gain_db"] == pytest.approx(figures["gain_before_db"], abs=0.01)
+    assert figures["dip_ns"] == 0.0
 
 
 def test_mode_change_settles_from_the_request(tmp_path):
@@ -773,7 +796,8 @@ def test_command_line_mode_change(tmp_path):
 
     assert result.returncode == 0, result.stderr
     figures = printed_figures(result.stdout)
-    assert set(figures) == {"gain_before_db", "gain_end_db", "step_db", "settle_ns", "drift_db"}
+    assert set(figures) == {"gain_before_db", "gain_end_db", "step_db", "settle_ns", "least_gain_db", "dip_ns",
+                            "drift_db"}
     assert figures["step_db"] == pytest.approx(12.0, abs=1e-3)
 
 

@@ -41,37 +41,40 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`), gives 
 each corner from the extracted core and the model, with the pins, the operating conditions, the main curves and
 the mode change. The table below is the short form.
 
-Every figure in the table is from `signoff run signoff/fagel.toml` in the clean-clone .ci/run of 2026-12-24 (19:52 to 20:27 UTC, commit d1333bf), on the blocks drawn by `make gds`:
-the whole circuit and board fixture with the extracted core, switch cells and output network at the four corners
-(runs/signoff_runs.csv, written by `make runs`, holds every bench run of it with its CPU time). The limits are
-those of the specification, except the rows that the design adds: mu_iref_pin, s11_iref_pin, replica_pm,
-nf_match, s11_match, idd_mismatch, nf_low_gain, s11_low_gain, gain_step_mismatch, mode_change_settle,
-mode_change_vce_input, mode_change_vb_droop, logic_checks and the linearity mode's rows (nf_linearity,
-s21_linearity, s11_linearity, mu_linearity, iip3_linearity, idd_linearity, idd_linearity_mismatch,
-iref_compliance_linearity, vce_max_linearity, linearity_current_ratio).
+Every figure in the table is from `signoff run signoff/fagel.toml -j 6` in the working tree at commit a37403b
+(2026-12-25, 06:00 to 06:27 UTC), on the blocks drawn by `make gds`: the whole circuit and board fixture with the
+extracted core, switch cells and output network at the four corners (runs/signoff_runs.csv, written by `make runs`,
+holds every bench run of it with its CPU time). The limits are those of the specification, except the rows that
+the design adds: mu_iref_pin, s11_iref_pin, replica_pm, nf_match, s11_match, idd_mismatch, nf_low_gain,
+s11_low_gain, gain_step_mismatch, mode_change_settle, mode_change_vce_input, mode_change_vb_droop, logic_checks,
+the stability rows with the package at its stated Q (mu_constant_q, mu_constant_q_low_gain,
+mu_constant_q_linearity) and the linearity mode's rows (nf_linearity, s21_linearity, s11_linearity, mu_linearity,
+iip3_linearity, idd_linearity, idd_linearity_mismatch, iref_compliance_linearity, vce_max_linearity,
+linearity_current_ratio).
 
 | Figure | High gain, typical | High gain, worst | Low gain, typical | Low gain, worst | Linearity, typical | Linearity, worst | Limit |
 |---|---|---|---|---|---|---|---|
-| NF at 1.8 GHz | 1.00 dB | 1.52 dB (slow_hot) | 6.00 dB | 6.92 dB (slow_hot) | 1.26 dB | 1.99 dB (slow_hot) | at most 2.8 dB; low gain at most 8 dB |
-| NF - NFmin at 1.8 GHz | 0.080 dB | | | | | | at most 0.1 dB, typical |
-| S21 at 1.8 GHz | 18.1 dB | 16.7 dB (slow_hot) | 6.27 dB | 5.15 dB (slow_hot) | 19.0 dB | 17.7 dB (slow_hot) | at least 12 dB (high gain and linearity) |
-| Gain step at 1.8 GHz | 11.85 dB | 11.57 dB (slow_hot), 12.31 dB (fast_cold) | | | 12.70 dB | 12.51 dB (slow_hot), 12.99 dB (fast_cold) | 11 to 13 dB, between the normal modes |
-| Gain step under mismatch (10 samples at typical) | 11.80 to 11.94 dB | | | | | | 11 to 13 dB |
-| S11, 1.75 to 1.85 GHz | -12.9 dB | -10.6 dB (slow_hot) | -14.2 dB | -10.6 dB (fast_cold) | -15.3 dB | -11.0 dB (fast_cold) | at most -10 dB |
-| S11 with 0 to 10 pF on the iref pin | -12.9 dB | -10.6 dB (slow_hot, 10 pF) | | | | | at most -10 dB |
-| S11 at typical, beside the noise match | -12.9 dB | | | | | | at most -15 dB (stretch) |
-| IIP3, tones at 1.80 and 1.84 GHz | -1.14 dBm | -2.46 dBm (fast_cold) | | | +1.16 dBm | -0.54 dBm (fast_cold) | at least -12 dBm; linearity at least +2 dBm |
-| mu, 10 MHz to 20 GHz | 1.18 | 1.16 (slow_cold) | 1.25 | 1.23 (slow_hot) | 1.15 | 1.14 (slow_cold) | above 1 |
+| NF at 1.8 GHz | 1.02 dB | 1.54 dB (slow_hot) | 6.04 dB | 6.99 dB (slow_hot) | 1.27 dB | 2.01 dB (slow_hot) | at most 2.8 dB; low gain at most 8 dB |
+| NF - NFmin at 1.8 GHz | 0.083 dB | | | | | | at most 0.1 dB, typical |
+| S21 at 1.8 GHz | 17.5 dB | 16.0 dB (slow_hot) | 5.69 dB | 4.42 dB (slow_hot) | 18.4 dB | 16.9 dB (slow_hot) | at least 12 dB (high gain and linearity) |
+| Gain step at 1.8 GHz | 11.84 dB | 11.56 dB (slow_hot), 12.29 dB (fast_cold) | | | 12.69 dB | 12.51 dB (slow_hot), 12.99 dB (fast_cold) | 11 to 13 dB, between the normal modes |
+| Gain step under mismatch (10 samples at typical) | 11.76 to 11.92 dB | | | | | | 11 to 13 dB |
+| S11, 1.75 to 1.85 GHz | -13.4 dB | -10.8 dB (slow_hot) | -14.4 dB | -10.7 dB (fast_cold) | -16.2 dB | -11.4 dB (fast_cold) | at most -10 dB |
+| S11 with 0 to 10 pF on the iref pin | -13.4 dB | -10.8 dB (slow_hot, 10 pF) | | | | | at most -10 dB |
+| S11 at typical, beside the noise match | -13.4 dB | | | | | | at most -15 dB (stretch) |
+| IIP3, tones at 1.80 and 1.84 GHz | -1.12 dBm | -2.44 dBm (fast_cold) | | | +1.21 dBm | -0.51 dBm (fast_cold) | at least -12 dBm; linearity at least +2 dBm |
+| mu, 10 MHz to 20 GHz | 1.25 | 1.23 (slow_hot) | 1.25 | 1.23 (slow_hot) | 1.25 | 1.23 (slow_hot) | above 1 |
+| mu, 10 MHz to 20 GHz, package at its stated Q at every frequency | 1.050 | 1.050 (slow_cold) | 1.052 | 1.051 (slow_hot) | 1.050 | 1.049 (slow_cold) | above 1 |
 | Supply current, with the 1.34 mA reference | 14.6 mA | | 14.6 mA | | 24.3 mA | | at most 28 mA, typical |
 | Array current over the normal mode's | | | | | 1.733 | 1.709 (slow_hot), 1.744 (fast_cold) | 1.65 to 1.80 |
 | Largest collector-emitter voltage | 1.00 V | 1.16 V (slow_cold) | | | 0.88 V | 0.99 V (slow_cold) | below 1.5 V |
-| Tone gain after power-up | 18.1 dB | 16.7 dB (slow_hot) | | | | | at least 12 dB |
-| Mode change, tone step through the logic | 11.84 dB | 11.56 dB (slow_hot), 12.29 dB (fast_cold) | | | | | 11 to 13 dB |
-| Mode change, settling within 0.2 dB after the request | 72.9 ns | 73.4 ns (slow_cold) | | | | | at most 100 ns |
+| Tone gain after power-up | 17.5 dB | 15.9 dB (slow_hot) | | | | | at least 12 dB |
+| Mode change, tone step through the logic | 11.82 dB | 11.55 dB (slow_hot), 12.28 dB (fast_cold) | | | | | 11 to 13 dB |
+| Mode change, settling within 0.2 dB after the request | 73.0 ns | 73.5 ns (slow_cold) | | | | | at most 100 ns |
 | Mode change, least collector-emitter voltage of the input array | 0.69 V | 0.47 V (slow_cold) | | | | | at least 0.3 V |
-| Mode change, vb excursion | 9.9 mV | 18.1 mV (fast_cold) | | | | | at most 30 mV (stretch) |
-| NF, S21, S11 under mismatch (10 samples at typical, worst) | 1.00 dB, 18.1 dB, -12.8 dB | | | | | | as above |
-| Supply current under mismatch (10 samples at typical) | 14.35 to 14.75 mA | | | | 23.77 to 24.64 mA | | at most 28 mA |
+| Mode change, vb excursion | 8.9 mV | 14.9 mV (fast_cold) | | | | | at most 30 mV (stretch) |
+| NF, S21, S11 under mismatch (10 samples at typical, worst) | 1.02 dB, 17.5 dB, -13.3 dB | | | | | | as above |
+| Supply current under mismatch (10 samples at typical) | 14.41 to 14.79 mA | | | | 23.96 to 24.77 mA | | at most 28 mA |
 | Replica loop phase margin, 0 to 10 pF on the iref pin | 67 deg | 54 deg (fast_cold, 1 fF) | | | | | at least 45 deg |
 | IREF compliance below vcc | 0.53 V | 0.27 V (slow_cold) | | | 0.47 V | 0.20 V (slow_cold) | at least 0.15 V (linearity) |
 | Logic bench, failed and made checks | 0 and 774,213 | | | | | | at most 0; at least 400,000 |
@@ -81,23 +84,25 @@ iref_compliance_linearity, vce_max_linearity, linearity_current_ratio).
 
 The linearity mode's step is from its high gain to the low-gain mode (gainstep's step_lin_db), which the logic
 never applies in one change, since the linearity mode is left at the first edge of a change to the low-gain mode.
+mu with the package at its stated Q is least at 20 GHz, the end of the sweep, in every mode at every corner
+(sparam's and gainstep's mu_min_ghz); Stability above the band gives the reason and the package that the row
+assumes.
 
 Every row of the specification and every own row is met on the extracted blocks at the four corners, in every
 mode where the row applies, except two. The stretch row s11_match gates nothing, and the linearity mode's own
-IIP3 row (at least +2 dBm) is missed at every corner: +1.16, +1.11, +1.99 and -0.54 dBm at typical, slow_hot,
-slow_cold and fast_cold. The raised current gives 1.9 to 3.3 dB over the normal mode, not the 3 dB at every corner
+IIP3 row (at least +2 dBm) is missed at every corner: +1.21, +1.34, +1.85 and -0.51 dBm at typical, slow_hot,
+slow_cold and fast_cold. The raised current gives 1.9 to 3.2 dB over the normal mode, not the 3 dB at every corner
 that the plan expected, and three recorded attempts did not reach the row (doc/failures.rst, "Linearity mode's
 IIP3 short of its row"). It stays in signoff/pending with its best figures, so `signoff run signoff/fagel.toml`
-ends SIGNOFF OPEN. That .ci/run ended it so, with its seven faults caught, and ended the drawn blocks'
-configurations (core, steer, load and bias_switch) with SIGNOFF PASS: DRC clean, LVS matched and the core's layout
-fault caught. signoff/pending also holds the project's own keys s11_match, s11_margin, logic_lvs, model_iip3,
-model_nf_linearity and model_records_slow_hot, which gate nothing in the sign-off.
+ends SIGNOFF OPEN. signoff/pending also holds the project's own keys s11_match, s11_margin, logic_lvs,
+model_iip3, model_nf_linearity, model_records_slow_hot, ci_time and crossing_convergence, which gate nothing in
+the sign-off.
 
 The S11 margin is the weakest row of the specification. The design review asked for S11 of at most -13 dB at
-every corner in both gain modes (G1, G4); the extracted core reaches -10.6 dB in the high-gain mode at slow_hot and
--10.6 dB in the low-gain mode at fast_cold, against the -10 dB limit, and three recorded attempts did not lift the
+every corner in both gain modes (G1, G4); the extracted core reaches -10.8 dB in the high-gain mode at slow_hot and
+-10.7 dB in the low-gain mode at fast_cold, against the -10 dB limit, and three recorded attempts did not lift the
 worst of the eight (doc/design_review.rst, G1). The input resistance is held near 30 to 36 ohm by the shunt
-capacitance at b (Input match and noise match). S11 at typical is -12.9 dB, not the -15 dB that the noise match
+capacitance at b (Input match and noise match). S11 at typical is -13.4 dB, not the -15 dB that the noise match
 aimed at. Both stay open in signoff/pending (s11_margin, s11_match).
 
 ![S-parameters](doc/sparam.png)
@@ -139,9 +144,9 @@ samples (Results).
 ### Input match and noise match
 
 LE is 0.45 nH in all (0.3 nH on chip and the 0.15 nH downbond), with 0.75 pF of fixed base-emitter MIM, the
-off switch of the linearity mode's 0.75 pF beside it, a 7 pF DC block and LB at 3.85 nH, set on the extracted core
-with the gain step and the linearity mode in place for the best worst-case S11 over the corners in the three
-modes. The noise match is within 0.1 dB of NFmin at typical (0.080 dB extracted). The optimum source and the
+off switch of the linearity mode's 0.75 pF beside it, a 7 pF DC block and LB at 3.9 nH, set on the extracted core
+with the gain step, the linearity mode and the collector snubbers in place for the best worst-case S11 over the
+corners in the three modes. The noise match is within 0.1 dB of NFmin at typical (0.083 dB extracted). The optimum source and the
 power match both move with the HBTs' capacitance, so S11 stays short of the -13 dB that the design review asked
 for at every corner in both gain modes (G1, signoff/pending s11_margin).
 
@@ -149,9 +154,9 @@ A shunt capacitance Cp at b bounds the real part of the input impedance that the
 towards 50 ohm, near 1 / (2 a omega Cp), where a = 1 + omega Cp X and X is the series branch's reactance (design
 review K1). Cp is mostly the array's Cbc, doubled by the cascode's emitter, about 1 pF, which gives about 32 ohm.
 This is an estimate from the extracted impedances, not a proof, and it agrees with the sparam bench's Re(Zin) in
-the sign-off run of Results, 29 to 34 ohm over the corners in the normal mode and 35 to 38 ohm in the linearity
+the sign-off run of Results, 30 to 35 ohm over the corners in the normal mode and 36 to 40 ohm in the linearity
 mode. With the resistance held there, the worst corners lose their margin to reactance, which spreads from
--14 ohm at fast_cold to +8 ohm at slow_hot with the HBTs' capacitance while LB is fixed. A larger margin needs a topology whose shunt at b is smaller or whose match does not lean on the HBTs' capacitance.
+-14 ohm at fast_cold to +9 ohm at slow_hot with the HBTs' capacitance while LB is fixed. A larger margin needs a topology whose shunt at b is smaller or whose match does not lean on the HBTs' capacitance.
 doc/design_review.rst (F1, F3, F6, L2, G1, K1) and doc/failures.rst give the runs.
 
 ### Gain step
@@ -178,7 +183,7 @@ kit's npn13G2 model card sets vbe_max = 1.6 V, the limit of ngspice's safe-opera
 stated valid range covers forward bias only (0.65 to 0.96 V); a search of the kit's files on this machine for an
 emitter-base breakdown figure (BVebo) found none, so 1.6 V is the rating taken here, 0.67 V above the worst case.
 
-The low-gain mode pays in partition noise: the low-gain NF is 5.2 to 6.9 dB over the corners (own row
+The low-gain mode pays in partition noise: the low-gain NF is 5.3 to 7.0 dB over the corners (own row
 nf_low_gain, at most 8 dB), while the specification's NF row is judged in the high-gain mode (G3).
 
 ### Linearity mode
@@ -204,6 +209,30 @@ driven from the mode logic's lin output (lin_on), which is high only while the h
 a change to the low-gain mode returns to the normal current at its first edge and a pending request is applied
 again once the high-gain mode is back.
 
+### Stability above the band
+
+Each cascode group's base returns through its bypass to gndc and the two gndc downbonds, and above the band the
+inductance of that return turns the group's emitter impedance negative in its real part. With the bond wires,
+downbonds and LB at their stated Q at every frequency (the fixture's constant_q, Benches), the package does little
+to damp it, and without snubbers mu falls under 1 near 8 to 10 GHz in every mode at every corner
+(doc/failures.rst). fagel_snubber ties each collector node of the cascode to gndc through a series RC beside the
+bypasses, so that above the band the collectors' current closes on the bases' own return and not through the
+downbonds.
+
+| Snubber | Size | Reason |
+|---|---|---|
+| c2 to gndc | 20 ohm (rppd 10 x 0.5 um) and 0.5 pF | damps A and B; about 180 ohm beside the load at 1.8 GHz, which takes 0.6 dB of S21 |
+| cs to gndc | 10 ohm (rppd 20 x 0.5 um) and 1 pF | damps S and the steer node in the low-gain mode; with 0.5 pF the steer node's own loop rang near 7 GHz |
+
+
+With the package at its stated Q, mu is 1.049 to 1.052 over the corners in the three modes (rows mu_constant_q,
+mu_constant_q_low_gain and mu_constant_q_linearity in the sign-off run of Results), least at 20 GHz, where the
+pads and bond wires are most of what the ports see; with the fixture's usual coils it is 1.23 to 1.25. The
+snubbers' capacitance on c2 and cs moves the input match too, and LB is tuned with them in place. A package whose loss
+grows more slowly than its reactance above the band is damped less than these rows assume: with a constant
+series resistance set for the stated Q at 1.8 GHz, what-if runs on copies of the sparam deck gave mu of 0.91 to
+1.01 (doc/failures.rst), and no row holds such a package.
+
 ### Noise budget
 
 `make budget` (runs/noise_budget.csv) splits the added noise at 1.8 GHz by contributor in the three modes at
@@ -211,18 +240,18 @@ typical and slow_hot, twice: from ngspice's .noise device summary of the whole c
 mode's gain_low and lin given by `--at`), and from the model (see Model), whose die contributors come from the same
 device summary in its six die runs of the same mode, each fitted against the source admittance and taken at the
 admittance that LB and the input bond wire present. Both run on the schematic core, since the extraction renames
-the devices. NF there is 0.90 and 1.36 dB in the high-gain mode, 1.16 and 1.84 dB in the linearity mode and 5.67
-and 6.44 dB in the low-gain mode, and the model's shares add up to the same NF in every case. Every contributor
+the devices. NF there is 0.91 and 1.37 dB in the high-gain mode, 1.17 and 1.86 dB in the linearity mode and 5.69
+and 6.49 dB in the low-gain mode, and the model's shares add up to the same NF in every case. Every contributor
 above 5 % is kept, for the reasons below.
 
 | Contributor | High gain, typical | High gain, slow_hot | Linearity, typical | Linearity, slow_hot | Reason it stays |
 |---|---|---|---|---|---|
-| Input array | 37.1 % | 50.0 % | 44.9 % | 56.8 % | the array's own noise at the noise match; the density is 0.015 dB above the NFmin floor |
+| Input array | 36.9 % | 49.7 % | 44.8 % | 56.6 % | the array's own noise at the noise match; the density is 0.015 dB above the NFmin floor |
 | LB | 17.2 % | 12.9 % | 13.0 % | 9.0 % | off-chip, Q 30 by the specification |
 | r_b | 16.0 % | 11.1 % | 12.1 % | 7.8 % | 3.2 kohm leaves the reference 0.2 V in the linearity mode at slow_hot and slow_cold |
 | Base-emitter switch | 1.1 % | 0.8 % | 9.0 % | 9.7 % | the 160 um NMOS's on-resistance in series with the 0.75 pF MIM is a shunt of about Q^2 Ron on b; wider, its off capacitance costs the normal mode's S11 |
-| Drawn straps | 7.4 % | 5.6 % | 5.6 % | 3.9 % | base and emitter strap resistance; wider straps add capacitance on b, which S11 cannot spare |
-| Input bond wire | 5.1 % | 3.8 % | 3.8 % | 2.7 % | package, Q 20 by the specification |
+| Drawn straps | 7.2 % | 5.5 % | 5.5 % | 3.8 % | base and emitter strap resistance; wider straps add capacitance on b, which S11 cannot spare |
+| Input bond wire | 5.0 % | 3.8 % | 3.8 % | 2.6 % | package, Q 20 by the specification |
 | Cascode HBTs | 3.0 % | 4.0 % | 1.8 % | 2.4 % | A and B, the groups on in the high-gain mode, below the input array |
 | Cascode base resistors | 2.6 % | 2.8 % | 2.0 % | 2.0 % | 2.5 ohm for the on groups; with none mu falls to 0.8 |
 
@@ -237,14 +266,14 @@ load at full weight, while 60 / 210 of the signal does.
 
 | Contributor, low-gain mode | Typical | slow_hot | Reason it stays |
 |---|---|---|---|
-| Cascode base resistors | 43.6 % | 39.5 % | partition noise; the resistors are the on groups' share of the 2.5 ohm that mu needs |
-| Cascode HBTs | 38.1 % | 41.0 % | partition noise, set by the split of A against S that gives the step |
-| Cascode bias feed | 5.2 % | 3.4 % | A's and S's feeds (980 ohm, and 376 ohm with the switch) behind their 2.86 and 7.14 pF bypasses, sized for the 2.8 ns ramp of an incoming base (design review G2) |
-| Input array | 3.2 % | 5.4 % | the same array noise as in the high-gain mode, small beside the partition noise |
+| Cascode base resistors | 43.3 % | 39.1 % | partition noise; the resistors are the on groups' share of the 2.5 ohm that mu needs |
+| Cascode HBTs | 37.9 % | 40.5 % | partition noise, set by the split of A against S that gives the step |
+| Cascode bias feed | 5.1 % | 3.4 % | A's and S's feeds (980 ohm, and 376 ohm with the switch) behind their 2.86 and 7.14 pF bypasses, sized for the 2.8 ns ramp of an incoming base (design review G2) |
+| Input array | 3.2 % | 5.3 % | the same array noise as in the high-gain mode, small beside the partition noise |
 
 The transistors' and the model's shares agree to the 0.1 % of rounding in every mode and at both corners, so the
-tables give one figure for both. The steer node's feed adds 0.3 to 0.6 %, the switch cell 0.1 % in the low-gain
-mode and nothing in the high-gain mode, and the logic's buffers nothing. The one difference is in the naming: the
+tables give one figure for both. The steer node's feed adds 0.3 to 0.6 %, the collector snubbers 0.2 to 0.5 %,
+the switch cell 0.1 % in the low-gain mode and nothing in the high-gain mode, and the logic's buffers nothing. The one difference is in the naming: the
 model holds the output bond wire as its own two-port (0.1 %), while the transistors' summary counts it with the
 other bonds and downbonds. LB and the input bond wire are analytic in the model, and their shares there are
 Re Z / 50 ohm at the corner's temperature, scaled to 290 K.
@@ -289,34 +318,36 @@ so the bench with both modes took 68.0 s of CPU in one run at typical (`signoff 
 low-gain mode without its polynomial and probes.
 
 The figures below are `make model-records` (runs/model.csv and runs/model_mu.csv) on the extracted blocks from
-`make gds`, in the three modes. The transistors' NF is the model bench's own whole-circuit run, and the two-tone
-IIP3 is the twotone bench of the sign-off run in Results. At slow_hot the records' model run, three modes with the
-wide sweeps, ran past the bench's 10 minutes beside three other runs, so that corner is missing here
-(signoff/pending, model_records_slow_hot); the sign-off's own model bench runs it in both gain modes.
+`make gds` at commit b6b59c4 (the blocks of a37403b), in the three modes. The transistors' NF is the model bench's own whole-circuit run,
+and the two-tone IIP3 is the twotone bench of the sign-off run in Results. The model's board coils are the
+fixture's usual ones, so its mu is the mu row's and not the one with the package at its stated Q.
 
 | Corner | Mode | NF, model | NF, transistors | Gain, model | Step to low gain, model | S11 worst in band, model | IIP3, model (cubic term) | IIP3, twotone bench | mu, model |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | high | 1.004 dB | 1.004 dB | 18.12 dB | | -12.88 dB | -4.4 dBm | -1.14 dBm | 1.17 |
-| typical | low | 6.000 dB | 6.000 dB | 6.27 dB | 11.85 dB | -14.24 dB | -4.9 dBm | not run | 1.25 |
-| typical | linearity | 1.256 dB | 1.256 dB | 18.96 dB | 12.69 dB | -15.32 dB | +0.6 dBm | +1.16 dBm | 1.14 |
-| slow_cold | high | 0.815 dB | 0.815 dB | 18.69 dB | | -12.66 dB | -3.6 dBm | -1.31 dBm | 1.15 |
-| slow_cold | low | 6.033 dB | 6.033 dB | 6.77 dB | 11.92 dB | -13.95 dB | -4.2 dBm | not run | 1.23 |
-| slow_cold | linearity | 1.094 dB | 1.094 dB | 19.39 dB | 12.62 dB | -14.70 dB | +2.7 dBm | +1.99 dBm | 1.13 |
-| fast_cold | high | 0.639 dB | 0.639 dB | 19.43 dB | | -11.09 dB | -6.1 dBm | -2.46 dBm | 1.17 |
-| fast_cold | low | 5.281 dB | 5.281 dB | 7.13 dB | 12.30 dB | -10.59 dB | -6.5 dBm | not run | 1.26 |
-| fast_cold | linearity | 0.752 dB | 0.752 dB | 20.11 dB | 12.98 dB | -10.96 dB | -0.9 dBm | -0.54 dBm | 1.15 |
+| typical | high | 1.018 dB | 1.018 dB | 17.54 dB | | -13.38 dB | -4.4 dBm | -1.12 dBm | 1.25 |
+| typical | low | 6.042 dB | 6.042 dB | 5.70 dB | 11.83 dB | -14.35 dB | -4.9 dBm | not run | 1.25 |
+| typical | linearity | 1.272 dB | 1.272 dB | 18.40 dB | 12.69 dB | -16.16 dB | +0.6 dBm | +1.21 dBm | 1.25 |
+| slow_hot | high | 1.543 dB | 1.543 dB | 15.98 dB | | -10.76 dB | -2.9 dBm | -1.06 dBm | 1.23 |
+| slow_hot | low | 6.987 dB | 6.987 dB | 4.43 dB | 11.55 dB | -12.37 dB | -3.4 dBm | not run | 1.23 |
+| slow_hot | linearity | 2.011 dB | 2.011 dB | 16.94 dB | 12.51 dB | -13.93 dB | +1.9 dBm | +1.34 dBm | 1.23 |
+| slow_cold | high | 0.827 dB | 0.827 dB | 17.99 dB | | -13.11 dB | -3.7 dBm | -1.38 dBm | 1.23 |
+| slow_cold | low | 6.069 dB | 6.069 dB | 6.09 dB | 11.90 dB | -14.03 dB | -4.2 dBm | not run | 1.23 |
+| slow_cold | linearity | 1.108 dB | 1.108 dB | 18.71 dB | 12.62 dB | -15.38 dB | +2.7 dBm | +1.85 dBm | 1.23 |
+| fast_cold | high | 0.647 dB | 0.647 dB | 19.00 dB | | -11.69 dB | -6.0 dBm | -2.44 dBm | 1.25 |
+| fast_cold | low | 5.302 dB | 5.302 dB | 6.71 dB | 12.29 dB | -10.73 dB | -6.5 dBm | not run | 1.26 |
+| fast_cold | linearity | 0.761 dB | 0.761 dB | 19.69 dB | 12.98 dB | -11.44 dB | -0.9 dBm | -0.51 dBm | 1.25 |
 
 The NF error is under 1e-6 dB at every corner in every mode (limit 0.5 dB, design target 0.2 dB): a linear
 circuit is exactly a noisy two-port, and the fit of four noise parameters from six runs leaves only round-off. The
 row therefore holds the fit and the cascade code to the transistors rather than an approximation of the circuit.
 The model's gain, step and S11 lie within 0.01 dB of the sparam and gainstep benches of the sign-off run. Over the
-20 mismatch samples at typical of that sign-off run (Results), the model's gain has a sigma of 0.036 dB (stretch
+20 mismatch samples at typical of that sign-off run (Results), the model's gain has a sigma of 0.048 dB (stretch
 row model_gain_spread, at most 0.1667 dB).
 
 The model's IIP3 comes from the cubic term alone, carried to the output as the fundamental current is. The
 second-order products fed back at the tone difference and at twice the tone frequency partly cancel it in the
-transistors, and the model leaves them out, so in the high-gain mode its IIP3 reads 2.3 to 3.6 dB below the
-two-tone bench and is a lower bound. In the linearity mode it lies within 0.4 to 0.7 dB of the bench, on either
+transistors, and the model leaves them out, so in the high-gain mode its IIP3 reads 1.9 to 3.6 dB below the
+two-tone bench and is a lower bound. In the linearity mode it lies within 0.4 to 0.8 dB of the bench, on either
 side, since the raised current changes the balance of the two effects. The model's low-gain IIP3 lies 0.5 to
 0.6 dB below its high-gain figure at every corner, and no bench runs two tones in the low-gain mode. Bringing the
 second-order terms into the model is not built, and it stays in signoff/pending (model_iip3). The same holds for
@@ -331,10 +362,10 @@ transistor-level compression sweep gives the real figure.
 
 The reference-current sweep answers the design review's R4. By the model's cubic IIP3, a lower bound, IIP3 stays
 above the -12 dBm limit in the high-gain mode down to the sweep's least array current, 1.48 mA at typical and
-1.45 mA at slow_hot. In the low-gain mode it reaches -12 dBm at an array current of 1.52 mA at typical and stays
-above it down to 1.45 mA at slow_hot. The array runs at 13.2 mA because the noise match needs it (Rs-opt = 50 ohm
-at the design density), not because of IIP3. At slow_hot the sweep misses the 0.67 and 1 mA references, whose
-runs timed out beside the others.
+2.42 mA at slow_hot. In the low-gain mode it reaches -12 dBm at an array current of 1.51 mA at typical and stays
+above it down to 2.42 mA at slow_hot. The array runs at 13.2 mA because the noise match needs it (Rs-opt = 50 ohm
+at the design density), not because of IIP3. At slow_hot the sweep misses the 0.15, 0.4 and 1 mA references,
+whose runs timed out beside the others, so its least array current there is that of 0.25 mA.
 
 ### Transient records
 
@@ -372,7 +403,7 @@ extracted, each signed off on its own as well (signoff/core.toml, load.toml, ste
 | fagel_cbias | vcc feedb feeds vb vbb vbs gndc vss | A's feed from vcc, B's and S's feeds from the switch cell, one bypass to gndc a group |
 | fagel_steer_node | vcc cs gnds vss | 20 ohm feed from vcc, 20 pF bypass to gnds |
 | fagel_decap | vcc vss | 20 pF supply bypass with a 10 ohm damping resistor |
-| fagel_snubber | c2 cs gndc vss | 20 ohm and 0.5 pF from c2, 10 ohm and 1 pF from cs, both to gndc |
+| fagel_snubber | c2 cs gndc vss | 20 ohm and 0.5 pF in series from c2, 10 ohm and 1 pF from cs, each capacitor's bottom plate on gndc |
 | fagel_steer | vcc vccd en_b en_s feedb feeds vbb vbs gndc vss | two fagel_switch cells on the kit's LV MOS: gate inverter on vccd, 16 ohm PMOS feed switch, NMOS base pull-down |
 | fagel_bias_switch | lin ref top e vss | 10 um PMOS from ref to R2's chain, well on ref, and 1 um NMOS pulling the chain to e, both gates on lin |
 | fagel_load | vcc c out gndv vss | 300 ohm de-Q resistor, 1.7 pF output capacitor, 450 ohm bleed to gndv |
@@ -474,7 +505,7 @@ sparam and model decks, which set 1e-11 (doc/failures.rst).
 | linop | .op in the normal and the linearity mode | idd_normal_ma, idd_lin_ma, current_ratio, iref_compliance_lin_v, vce_max_lin_v, vce_input_lin_v |
 | twotone | transient at 10 ps steps, tones at -40 and -35 dBm, 25 ns coherent window after 75 ns; lin = 1 for the linearity mode | iip3_dbm, IM3 slopes, gain_db, drift_db |
 | powerup | transient on the logic board, supply and IREF ramped in 20 ns from 10 mV and 10 uA with rst_n held low until 40 ns, supply current read from 300 to 345 ns, tone at -35 dBm from 350 ns, window from 500 ns, 20 ps steps | idd_ma, vce_max_v, iref_compliance_v, gain_db, drift_db, the switch drives |
-| modechange | transient on the logic board from the high-gain operating point, -35 dBm tone, one low-gain request at 55.5 ns, just after a clock edge so the synchroniser waits its longest; 200 ns, 20 ps steps. way_back = 1, lin_request = 1 and reset_low = 1 run the way back to high gain, a linearity request (to 360 ns) and a reset from the low-gain mode instead, for the records | step_db, settle_ns, vce_input_min_v, vb_rise_v, vb_fall_v, vb_droop_v, the logic's edge times |
+| modechange | transient on the logic board from the high-gain operating point, -35 dBm tone, one low-gain request at 55.5 ns, just after a clock edge so the synchroniser waits its longest; 200 ns, 20 ps steps. way_back = 1, lin_request = 1 and reset_low = 1 run the way back to high gain, a linearity request (to 360 ns) and a reset from the low-gain mode instead, for the records | step_db, settle_ns, least_gain_db, dip_ns, vce_input_min_v, vb_rise_v, vb_fall_v, vb_droop_v, the logic's edge times |
 | replica_loop | .ac with the replica mirror opened between the replica collectors and ref (voltage and current injection), beside the closed circuit, at 1 fF, 5 pF and 10 pF on the pin | loop_gain_db, phase_margin_deg, both operating points |
 | logic | Icarus: the self-checking bench tests/logic/fagel_mode_tb.sv, at settle delays of 4 and 7 cycles | failures, checks |
 | reset | Icarus: tests/logic/fagel_mode_reset.sv, every input unknown or random before reset | unknown outputs after reset |
@@ -482,7 +513,9 @@ sparam and model decks, which set 1e-11 (doc/failures.rst).
 
 The modechange bench measures the tone gain in windows of whole cycles (model/spectrum.py): the step between the
 windows before the request and at the end, and settle_ns, the time from the request at its pad (gain_low,
-lin_high, or rst_n for the reset) until the gain stays within 0.2 dB of its final value. vb_droop_v is the larger of vb's rise and fall about its mean before
+lin_high, or rst_n for the reset) until the gain stays within 0.2 dB of its final value. least_gain_db is the
+least gain of 5 ns windows 100 ps apart from the request on, and dip_ns the time that they read more than 0.2 dB
+under both the gain before the request and the final gain. vb_droop_v is the larger of vb's rise and fall about its mean before
 the request. The logic bench's reference sequencer and its real-number model of the amplifier's gain in each
 switch state (the area ratios of A, B and S) check the order and the gain on every cycle, with random requests
 against the clock and resets in mid-sequence; it prints failures and checks, and exits non-zero if it could not
@@ -490,9 +523,9 @@ run. The records run the same bench through the logic on the extracted core (`si
 
 | Record | Corners | Result |
 |---|---|---|
-| Way back from low to high gain (`make modechange-back`, runs/modechange_back.csv) | typical | the tone gain steps from 6.24 to 18.08 dB and settles within 0.2 dB 72.9 ns after the request, with the input array's collector-emitter voltage at 0.69 V or more |
-| Linearity request in the high-gain mode (`make linearity-change`, runs/linearity_change.csv) | typical, slow_cold | lin rises 29.8 ns after the request; the gain rises by 0.85 and 0.71 dB and settles within 0.2 dB 83.3 and 92.7 ns after the request (target 300 ns), with the input array at 0.67 and 0.45 V or more |
-| Reset from the low-gain mode (`make reset-low`, runs/reset_low_gain.csv) | typical, fast and hot at 1.65 V | the gain returns to 18.08 and 17.72 dB within 0.2 dB 10.2 and 7.8 ns after rst_n reaches its pad; vb moves by 14.5 and 15.6 mV at most, and the input array keeps 0.64 and 0.86 V |
+| Way back from low to high gain (`make modechange-back`, runs/modechange_back.csv) | typical | the tone gain steps from 5.65 to 17.48 dB and settles within 0.2 dB 72.9 ns after the request, with the input array's collector-emitter voltage at 0.69 V or more; on the way it falls to 5.17 dB, under both modes' gain for 4.9 ns |
+| Linearity request in the high-gain mode (`make linearity-change`, runs/linearity_change.csv) | typical, slow_cold | lin rises 29.8 ns after the request; the gain rises by 0.87 and 0.73 dB and settles within 0.2 dB 83.4 and 92.7 ns after the request (target 300 ns), with the input array at 0.67 and 0.45 V or more; on the way it falls to -6.5 and -9.7 dB, under both modes' gain for 37.6 and 45.3 ns |
+| Reset from the low-gain mode (`make reset-low`, runs/reset_low_gain.csv) | typical, fast and hot at 1.65 V | the gain returns to 17.48 and 17.25 dB within 0.2 dB 10.2 and 7.9 ns after rst_n reaches its pad, never under the low-gain mode's; vb moves by 14.3 and 17.5 mV at most, and the input array keeps 0.64 and 0.86 V |
 
 The replica loop's open copy is built from the schematic sub-blocks, since the extraction flattens the core, and
 the closed circuit beside it is the extracted one. The transients use ngspice's KLU solver. The transients write the simulator's own time points, and the spectrum code (model/spectrum.py) puts them on a
@@ -503,33 +536,40 @@ the window.
 
 ## Crossings
 
-`make crossings` (runs/crossings.csv, run on 2026-12-24 on the blocks as built) runs the noise, sparam, gainstep,
-linop and replica_loop benches, each in every mode that a row names (the linearity mode and the iref pin's
-loads included), and powerup and modechange where the collector-emitter voltages are least and greatest, on the
-extracted blocks outside the four corners: slow and cold at 1.65 V, fast and hot at 1.35 and 1.65 V, and the HBTs
-at one extreme with the resistors and capacitors at the other, at -40, 27 and 85 C. Every row holds at every
-crossing.
+`make crossings` (runs/crossings.csv, run on 2026-12-25 on the blocks of commit a37403b, which b6b59c4 restores)
+runs the noise, sparam, gainstep, linop and replica_loop benches, each in every mode that a row names (the
+linearity mode, the iref pin's loads and the package at its stated Q included), and powerup and modechange where
+the collector-emitter voltages are least and greatest, on the extracted blocks outside the four corners: slow and
+cold at 1.65 V, fast and hot at 1.35 and 1.65 V, and the HBTs at one extreme with the resistors and capacitors at
+the other, at -40, 27 and 85 C. Every figure that the runs gave meets its row. Four of the 131 runs gave no figures
+for part of their rows: ngspice's operating point did not converge within the time-out (5 minutes), in the
+gainstep bench at fast and hot at 1.35 V (step, S21, S11 and mu of the usual package missing) and, with the package
+at its stated Q, at fast and hot at 1.65 V (step missing) and with slow HBTs and fast passives at 85 C (every
+figure after the low-gain operating point missing), and in the sparam bench with the package at its stated Q with
+fast HBTs and slow passives at 85 C (every figure missing). Those rows are unjudged there (signoff/pending,
+crossing_convergence).
 
 | Figure | Worst crossing | Value |
 |---|---|---|
-| NF, high gain and linearity | slow HBTs, fast passives, 85 C | 1.53 and 1.85 dB |
-| S21, high gain and linearity | slow HBTs, fast passives, 85 C | 16.5 and 17.5 dB |
-| S11, high gain | slow HBTs, fast passives, 85 C | -11.2 dB |
-| S11, low gain and linearity | fast HBTs, slow passives, -40 C | -12.1 and -12.5 dB |
-| mu, high gain and linearity | fast HBTs, slow passives, -40 C | 1.15 and 1.13 |
-| mu, low gain | fast HBTs, slow passives, 85 C | 1.23 |
-| Gain step | fast HBTs, slow passives, 85 C; slow HBTs, fast passives, -40 C | 11.63 dB; 12.20 dB |
-| Step from the linearity mode to low gain | the same two | 12.47 dB; 12.96 dB |
-| Low-gain NF | slow HBTs, fast passives, 85 C | 6.65 dB |
+| NF, high gain and linearity | slow HBTs, fast passives, 85 C | 1.55 and 1.87 dB |
+| S21, high gain and linearity | slow HBTs, fast passives, 85 C | 15.9 and 16.9 dB |
+| S11, high gain | slow HBTs, fast passives, 85 C | -11.6 dB |
+| S11, low gain and linearity | fast HBTs, slow passives, -40 C | -12.3 and -12.9 dB |
+| mu, every mode | fast HBTs, slow passives, 85 C | 1.23 |
+| mu, package at its stated Q, high gain and linearity | slow and cold, 1.65 V | 1.050 and 1.049 |
+| mu, package at its stated Q, low gain | slow HBTs, fast passives, 27 C | 1.051 |
+| Gain step | fast HBTs, slow passives, 85 C; slow HBTs, fast passives, -40 C | 11.64 dB; 12.15 dB |
+| Step from the linearity mode to low gain | the same two | 12.50 dB; 12.93 dB |
+| Low-gain NF | slow HBTs, fast passives, 85 C | 6.71 dB |
 | Linearity mode's current step | slow HBTs, fast passives, 85 C; fast HBTs, slow passives, -40 C | 1.708; 1.745 |
 | Linearity mode's supply current | fast HBTs, slow passives, -40 C | 24.6 mA |
 | Linearity mode's IREF compliance | slow HBTs, fast passives, -40 C | 0.42 V |
 | Replica loop phase margin | fast HBTs, slow passives, -40 C, 1 fF on the pin | 57.2 deg |
 | Largest collector-emitter voltage | fast and hot, 1.65 V | 1.19 V |
-| Tone gain after power-up | fast and hot, 1.65 V | 17.7 dB |
-| Mode change, step and settling | fast and hot, 1.65 V; slow and cold, 1.65 V | 11.86 to 11.96 dB, at most 72.8 ns |
+| Tone gain after power-up | fast and hot, 1.65 V | 17.2 dB |
+| Mode change, step and settling | fast and hot, 1.65 V; slow and cold, 1.65 V | 11.85 to 11.93 dB, at most 72.9 ns |
 | Mode change, least collector-emitter voltage of the input array | slow and cold, 1.65 V | 0.77 V |
-| Mode change, vb excursion | fast and hot, 1.65 V | 15.1 mV |
+| Mode change, vb excursion | fast and hot, 1.65 V | 12.8 mV |
 | Reverse base-emitter voltage of the off group | fast and hot, 1.65 V | 0.93 V |
 
 The first run of the crossings, on the schematic core before the input was retuned, missed S11 with fast HBTs,
@@ -539,11 +579,11 @@ slow passives and -40 C (-9.7 dB). Two-tone runs are not part of the crossings.
 
 | Fault | Patch | Configuration | Must fail | Caught in the sign-off run of Results by |
 |---|---|---|---|---|
-| Each replica group's base resistor chain left at its first segment, drawn and written | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s11 | S11 -5.6 dB at slow_hot |
-| the same, second entry | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s21 | S21 11.5 dB at slow_hot |
+| Each replica group's base resistor chain left at its first segment, drawn and written | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s11 | S11 -5.64 dB at slow_hot |
+| the same, second entry | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s21 | S21 10.75 dB at slow_hot |
 | the same, seen by the model | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds`, command `make model-check` | model gain moved | model gain 15.1 dB against 18.1 dB at typical, -2.6 dB in the low-gain mode |
 | R2's chain left at R1's scaling, six segments instead of eight, drawn and written | tests/faults/linearity_chain.patch | fagel, rebuilt with `make gds` | spec:linearity_current_ratio | current step 1.82 to 1.91 over the corners, above 1.80 at every one |
-| gndc bonded by a 1 nH wire instead of its downbonds | tests/faults/cascode_ground_wire.patch | fagel | spec:mu | mu 0.02 at slow_cold, under 1 at every corner |
+| gndc bonded by a 1 nH wire instead of its downbonds | tests/faults/cascode_ground_wire.patch | fagel | spec:mu | mu -0.066 at fast_cold, under 1 at every corner |
 | Sequencer disabling the outgoing group on the cycle that it enables the incoming one | tests/faults/break_before_make.patch | fagel | spec:logic_bench | 65,359 failed checks |
 | lin_on following the linearity request whatever the gain state | tests/faults/linearity_in_low_gain.patch | fagel | spec:logic_bench | 83,310 failed checks |
 | One replica unit's emitter left unconnected in the layout | tests/faults/replica_emitter_open.patch | core, rebuilt with `make gds` | lvs | LVS mismatch |
@@ -553,8 +593,8 @@ slow passives and -40 C (-9.7 dB). Two-tone runs are not part of the crossings.
 The core (fagel_core) is drawn by layout/core.py, which `make gds` runs into build/gds/fagel_core.gds. It places
 the kit's fixed npn13G2 cell (6.7 x 7.11 um) from sg13g2_pr.gds and the kit's cmim, rppd, rhigh, nmos and ptap1
 PCells, and draws the wiring as rectangles. The device sizes are constants at the top of the script, one line a
-device. As built the core is 209,561 um2 with 3,884 fF of extracted wiring capacitance (`signoff run
-signoff/core.toml` beside the sign-off run of Results, which ended SIGNOFF PASS).
+device. As built the core is 209,561 um2 with 3,960 fF of extracted wiring capacitance (`signoff run
+signoff/core.toml -j 2` at commit a37403b, which ended SIGNOFF PASS).
 
 ![layout](doc/layout.png)
 
@@ -661,8 +701,8 @@ The pictures are made by `make png`.
 ![fagel_bias_switch](doc/layout_bias_switch.png)
 
 The figures below are from `signoff run signoff/steer.toml -j 2`, `signoff run signoff/load.toml -j 2` and
-`signoff run signoff/bias_switch.toml -j 2 --only drc,lvs,pex` on the GDS that `make gds` builds. Their rows
-simulate the extracted cell with the core from its schematic.
+`signoff run signoff/bias_switch.toml -j 2` at commit a37403b on the GDS that `make gds` builds, each ending
+SIGNOFF PASS. Their rows simulate the extracted cell with the core from its schematic.
 
 | Cell | Size | Area | Extracted wiring capacitance | DRC | LVS |
 |---|---|---|---|---|---|
@@ -672,14 +712,9 @@ simulate the extracted cell with the core from its schematic.
 
 | Row | Figure | typical | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|---|
-| gain_step_steer | gain step at 1.8 GHz | 11.82 dB | 11.55 dB | 11.88 dB | 12.22 dB | 11 to 13 dB |
-| s21_load | S21 at 1.8 GHz | 18.91 dB | 17.62 dB | 19.49 dB | 20.03 dB | at least 12 dB |
-
-The steer run took 56 s of CPU (28 s on two workers) and the load run 35 s (19 s), measured with `time`
-around the commands above. DRC and LVS of fagel_bias_switch (`--only drc,lvs`) took 17 s of CPU.
-
-signoff/bias_switch.toml holds DRC and LVS only, since its row comes with the linearity mode's operating-point
-bench. Until that row is written, a whole run of it fails on its spec check.
+| gain_step_steer | gain step at 1.8 GHz | 11.83 dB | 11.54 dB | 11.91 dB | 12.28 dB | 11 to 13 dB |
+| s21_load | S21 at 1.8 GHz | 18.74 dB | 17.30 dB | 19.20 dB | 20.00 dB | at least 12 dB |
+| idd_linearity_bias_switch | supply current in the linearity mode | 24.27 mA | 23.51 mA | 24.28 mA | 24.62 mA | at most 28 mA |
 
 Inside the whole circuit with the extracted core, the drawn cells leave the figures at typical almost as they
 were (`signoff sim signoff/fagel.toml gainstep --corner typical -j 2` and the same for sparam, before and after
@@ -737,7 +772,8 @@ The project needs these tools on the machine:
 | `make datasheet` | doc/datasheet.rst and its two plots from runs/ |
 
 The test command is `make test`, which .ci/run calls after setting up the venv. The clean-clone .ci/run of
-Results took 34.5 minutes on 8 cores (the whole circuit's rows 29.6 minutes, its faults 3.7 minutes), with another
-job's model records sharing the cores for most of it; a run of the commit before it took 26.5 minutes with the
-same job on two cores for part of the time. The target of 25 minutes is therefore not shown, and it stays in
-signoff/pending (ci_time).
+commit d1333bf took 34.5 minutes on 8 cores (the whole circuit's rows 29.6 minutes, its faults 3.7 minutes), with
+another job's model records sharing the cores for most of it; a run of the commit before it took 26.5 minutes with
+the same job on two cores for part of the time. The sign-off run of Results, the whole circuit's configuration
+alone with the stability rows at the package's stated Q, took 26.7 minutes with -j 6 beside the model records on
+two cores. The target of 25 minutes is therefore not shown, and it stays in signoff/pending (ci_time).
