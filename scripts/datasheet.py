@@ -399,7 +399,7 @@ def high_gain_figures():
         Figure("Frequency of that least mu", "GHz", 1, (), (Extracted("sparam", "mu_min_ghz", HELD),)),
         Figure("Supply current, vcc and iref", "mA", 2, ("idd",),
                (Extracted("powerup", "idd_ma"), Model("idd_op", "_ma"))),
-        Figure("Largest collector-emitter voltage, power-up and tone", "V", 2, ("vce_max",),
+        Figure("Largest collector-emitter voltage, power-up and -35 dBm tone", "V", 2, ("vce_max",),
                (Extracted("powerup", "vce_max_v"),)),
         Figure("Reference headroom below vcc", "V", 2, (), (Extracted("powerup", "iref_compliance_v"),)),
         Figure("Tone gain at 1.8 GHz after power-up", "dB", 2, ("function",), (Extracted("powerup", "gain_db"),)),
@@ -609,10 +609,24 @@ def board_rows():
     ]
 
 
+def tone_levels():
+    """The power-up bench's tone and the two-tone bench's two levels, as the decks set them, in dBm."""
+    found = {}
+    for name in ("powerup", "twotone"):
+        path = ROOT / "benches" / f"{name}.sp"
+        found[name] = [float(value) for value in
+                       re.findall(r"^(?:\.param|alterparam)\s+tone_dbm\s*=\s*(-?[0-9.]+)\s*$", path.read_text(), re.M)]
+    if len(found["powerup"]) != 1 or len(found["twotone"]) != 2:
+        raise InputError(f"benches: {len(found['powerup'])} power-up and {len(found['twotone'])} two-tone levels of "
+                         "tone_dbm, not one and two")
+    return found["powerup"][0], found["twotone"]
+
+
 def operating_conditions(corners):
     supply = [corner["vdd"] for corner in corners]
     temperature = [corner["temp"] for corner in corners]
     reference = 1e3 * deck_param(ROOT / "benches" / "noise.sp", "iref")
+    single, levels = tone_levels()
     corner_rows = [[corner["name"], corner["process"], corner.get("hbt", corner["process"]),
                     corner.get("res", corner["process"]), f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
                    for corner in corners]
@@ -625,6 +639,16 @@ def operating_conditions(corners):
             below."""),
         list_table(["Board element", "Value"], board_rows(), [50, 50]),
         paragraph(PACKAGE_Q),
+        paragraph(f"""The specification's rule that every collector-emitter voltage stays below 1.5 V is held at the
+            operating point, through power-up and with the power-up bench's single tone of {single:g} dBm at
+            1.8 GHz (vce_max), and at the operating point alone in the linearity mode (vce_max_linearity). The
+            two-tone bench drives two tones of {levels[0]:g} and then {levels[1]:g} dBm each at 1.80 and 1.84 GHz,
+            and no row reads the collector-emitter voltages there. The rule does not hold near compression. At
+            typical in the high-gain mode one tone at 1.8 GHz takes the cascode's collector-emitter voltage past
+            1.5 V from -13 dBm up (the compression record, runs/compression.csv, run on the core before the gain
+            step), and two tones of -15 dBm each, whose peaks reach twice one tone's amplitude as a single -9 dBm
+            tone's do, take it above 1.5 V and past the 1.6 V vce_max of the kit's model card (1.91 V at -9 dBm
+            in that record)."""),
         paragraph(f"""Every figure is given at the {len(corners)} corners of the specification's limits
             ({LIMITS.relative_to(ROOT)})."""),
         list_table(["Corner", "Process", "HBT", "Resistors and capacitors", "Supply", "Temperature"], corner_rows),
@@ -763,6 +787,14 @@ def mode_change(records, rows, names):
         corner_table(records, rows, names, "high", mode_change_figures()),
         paragraph("""The other changes run the same bench at fewer corners, outside the sign-off."""),
         other_changes(records),
+        paragraph("""Switching the linearity mode on is no make-before-break change: when lin rises, the
+            switched base-emitter MIM's bottom plate is pulled from vcc to e, its charge pulls the input base down,
+            and the array current collapses and recovers through r_b. For part of the settling time the tone gain
+            falls far below either mode's (the least tone gain, in 5 ns windows, and the time it stays more than
+            0.2 dB below both modes' gain), and the amplifier does not receive, so a receiver should not change the
+            linearity mode inside a receive slot. The change from the linearity mode to the low-gain mode is not in
+            the table, and no record of the project times it; a run outside the project's records settled later
+            than the change from the high-gain mode, past that change's 100 ns, so it fails that figure."""),
     ])
 
 

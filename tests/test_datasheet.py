@@ -112,3 +112,10 @@ def test_every_row_of_the_limits_has_a_place():
     datasheet.check_placed(rows)
     with pytest.raises(datasheet.InputError, match="new_row"):
         datasheet.check_placed(rows | {"new_row": {"name": "new_row", "figure": "noise.nf_db", "max": 3}})
+
+
+def test_tone_levels_are_the_decks():
+    single, levels = datasheet.tone_levels()
+
+    assert single == -35.0
+    assert levels == [-40.0, -35.0]

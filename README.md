@@ -67,7 +67,7 @@ linearity_current_ratio).
 | mu, 10 MHz to 20 GHz, package at its stated Q at every frequency | 1.050 | 1.050 (slow_cold) | 1.052 | 1.051 (slow_hot) | 1.050 | 1.049 (slow_cold) | above 1 |
 | Supply current, with the 1.34 mA reference | 14.6 mA | | 14.6 mA | | 24.3 mA | | at most 28 mA, typical |
 | Array current over the normal mode's | | | | | 1.733 | 1.709 (slow_hot), 1.744 (fast_cold) | 1.65 to 1.80 |
-| Largest collector-emitter voltage | 1.00 V | 1.16 V (slow_cold) | | | 0.88 V | 0.99 V (slow_cold) | below 1.5 V |
+| Largest collector-emitter voltage, at the operating point and with a -35 dBm tone | 1.00 V | 1.16 V (slow_cold) | | | 0.88 V | 0.99 V (slow_cold) | below 1.5 V |
 | Tone gain after power-up | 17.5 dB | 15.9 dB (slow_hot) | | | | | at least 12 dB |
 | Mode change, tone step through the logic | 11.82 dB | 11.55 dB (slow_hot), 12.28 dB (fast_cold) | | | | | 11 to 13 dB |
 | Mode change, settling within 0.2 dB after the request | 73.0 ns | 73.5 ns (slow_cold) | | | | | at most 100 ns |
@@ -86,7 +86,11 @@ The linearity mode's step is from its high gain to the low-gain mode (gainstep's
 never applies in one change, since the linearity mode is left at the first edge of a change to the low-gain mode.
 mu with the package at its stated Q is least at 20 GHz, the end of the sweep, in every mode at every corner
 (sparam's and gainstep's mu_min_ghz); Stability above the band gives the reason and the package that the row
-assumes.
+assumes. The collector-emitter voltages are held at the operating point, through power-up and with the power-up
+bench's single tone of -35 dBm, and in the linearity mode at the operating point alone. The two-tone bench's tones
+(-40 and -35 dBm each) are not read for them, and the rule does not hold near compression: two tones of -15 dBm
+each at 1.80 and 1.84 GHz peak as one tone of -9 dBm does, which takes the cascode's collector-emitter voltage to
+1.91 V at typical in the high-gain mode (Transient records).
 
 Every row of the specification and every own row is met on the extracted blocks at the four corners, in every
 mode where the row applies, except two. The stretch row s11_match gates nothing, and the linearity mode's own
@@ -526,6 +530,14 @@ run. The records run the same bench through the logic on the extracted core (`si
 | Way back from low to high gain (`make modechange-back`, runs/modechange_back.csv) | typical | the tone gain steps from 5.65 to 17.48 dB and settles within 0.2 dB 72.9 ns after the request, with the input array's collector-emitter voltage at 0.69 V or more; on the way it falls to 5.17 dB, under both modes' gain for 4.9 ns |
 | Linearity request in the high-gain mode (`make linearity-change`, runs/linearity_change.csv) | typical, slow_cold | lin rises 29.8 ns after the request; the gain rises by 0.87 and 0.73 dB and settles within 0.2 dB 83.4 and 92.7 ns after the request (target 300 ns), with the input array at 0.67 and 0.45 V or more; on the way it falls to -6.5 and -9.7 dB, under both modes' gain for 37.6 and 45.3 ns |
 | Reset from the low-gain mode (`make reset-low`, runs/reset_low_gain.csv) | typical, fast and hot at 1.65 V | the gain returns to 17.48 and 17.25 dB within 0.2 dB 10.2 and 7.9 ns after rst_n reaches its pad, never under the low-gain mode's; vb moves by 14.3 and 17.5 mV at most, and the input array keeps 0.64 and 0.86 V |
+
+The linearity request is no make-before-break change: when lin rises, the switched base-emitter MIM's bottom plate
+is pulled from vcc to e, its charge pulls the input base down, and the array current collapses and recovers through
+r_b. The tone gain falls to -6.5 and -9.7 dB in 5 ns windows at typical and slow_cold, and stays more
+than 0.2 dB below both modes' gain for 37.6 and 45.3 ns (least_gain_db and dip_ns), so the amplifier does not
+receive for that time and a receiver should not change the linearity mode inside a receive slot. The change from
+the linearity mode to the low-gain mode is not recorded by the project; a run outside its records settled later
+than the change from the high-gain mode, past that change's 100 ns, so it fails that figure.
 
 The replica loop's open copy is built from the schematic sub-blocks, since the extraction flattens the core, and
 the closed circuit beside it is the extracted one. The transients use ngspice's KLU solver. The transients write the simulator's own time points, and the spectrum code (model/spectrum.py) puts them on a
