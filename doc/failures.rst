@@ -446,3 +446,14 @@ after an operating point of the same deck had converged (ngspice recomputes it f
 again alone, with two workers, the same three stopped at the time-out again and the fourth gave every figure in
 319 s, so that one ran out of time beside the other jobs. No fix is built, and the three runs' rows stay unjudged at those crossings
 (crossing_convergence in signoff/pending).
+
+Model records left behind a design change
+-----------------------------------------
+
+The .ci/run of the commit that put the snubbers back on the collectors failed after 21 minutes; only the end of
+its output was kept, past the whole circuit's verdict. The model fault's clean check runs the model at typical
+against runs/model.csv and allows 0.5 dB of gain, and that commit's runs/model.csv still held the core before the
+snubbers, 18.12 dB against the 17.54 dB that the model gives on the blocks as built, so the check fails there.
+``make model-records`` rerun on the blocks as built brought the record to the design, and the next clean-clone
+.ci/run's clean check moved by 0.000 dB. Every change to the blocks is followed by ``make model-records`` before
+the commit.

@@ -14,17 +14,17 @@ WORKERS = 2
 
 TARGETS = {"way-back": "modechange-back", "linearity": "linearity-change", "reset-low": "reset-low"}
 
+# every record's first figures, as the spectrum code and the bench print them
+GAIN = ["gain_before_db", "gain_end_db", "step_db", "settle_ns", "least_gain_db", "dip_ns", "vce_input_min_v"]
+
 # record, bench parameter, corners (a crossing takes the crossings' configuration), figures, output
 RECORDS = {
-    "way-back": ("way_back", ["typical"],
-                 ["gain_before_db", "gain_end_db", "step_db", "settle_ns", "least_gain_db", "dip_ns",
-                  "vce_input_min_v", "vb_droop_v", "en_b_ns", "en_s_ns", "mode_ack_ns"], "modechange_back.csv"),
-    "linearity": ("lin_request", ["typical", "slow_cold"],
-                  ["gain_before_db", "gain_end_db", "step_db", "settle_ns", "least_gain_db", "dip_ns",
-                   "vce_input_min_v", "vb_droop_v", "lin_ns", "lin_ack_ns"], "linearity_change.csv"),
-    "reset-low": ("reset_low", ["typical", "fast_hot_1v65"],
-                  ["gain_before_db", "gain_end_db", "step_db", "settle_ns", "least_gain_db", "dip_ns",
-                   "vce_input_min_v", "vb_rise_v", "vb_fall_v", "vb_droop_v"], "reset_low_gain.csv"),
+    "way-back": ("way_back", ["typical"], GAIN + ["vb_droop_v", "en_b_ns", "en_s_ns", "mode_ack_ns"],
+                 "modechange_back.csv"),
+    "linearity": ("lin_request", ["typical", "slow_cold"], GAIN + ["vb_droop_v", "lin_ns", "lin_ack_ns"],
+                  "linearity_change.csv"),
+    "reset-low": ("reset_low", ["typical", "fast_hot_1v65"], GAIN + ["vb_rise_v", "vb_fall_v", "vb_droop_v"],
+                  "reset_low_gain.csv"),
 }
 
 

@@ -41,8 +41,8 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`), gives 
 each corner from the extracted core and the model, with the pins, the operating conditions, the main curves and
 the mode change. The table below is the short form.
 
-Every figure in the table is from `signoff run signoff/fagel.toml -j 6` in the working tree at commit a37403b
-(2026-12-25, 06:00 to 06:27 UTC), on the blocks drawn by `make gds`: the whole circuit and board fixture with the
+Every figure in the table is from `signoff run signoff/fagel.toml` in the clean-clone .ci/run of commit f3f3187
+(2026-12-25, 10:25 to 10:48 UTC), on the blocks drawn by `make gds`: the whole circuit and board fixture with the
 extracted core, switch cells and output network at the four corners (runs/signoff_runs.csv, written by `make runs`,
 holds every bench run of it with its CPU time). The limits are those of the specification, except the rows that
 the design adds: mu_iref_pin, s11_iref_pin, replica_pm, nf_match, s11_match, idd_mismatch, nf_low_gain,
@@ -98,9 +98,10 @@ IIP3 row (at least +2 dBm) is missed at every corner: +1.21, +1.34, +1.85 and -0
 slow_cold and fast_cold. The raised current gives 1.9 to 3.2 dB over the normal mode, not the 3 dB at every corner
 that the plan expected, and three recorded attempts did not reach the row (doc/failures.rst, "Linearity mode's
 IIP3 short of its row"). It stays in signoff/pending with its best figures, so `signoff run signoff/fagel.toml`
-ends SIGNOFF OPEN. signoff/pending also holds the project's own keys s11_match, s11_margin, logic_lvs,
-model_iip3, model_nf_linearity, model_records_slow_hot, ci_time and crossing_convergence, which gate nothing in
-the sign-off.
+ends SIGNOFF OPEN. That .ci/run ended it so, with its seven faults caught, and ended the drawn blocks'
+configurations (core, steer, load and bias_switch) with SIGNOFF PASS: DRC clean, LVS matched and the core's layout
+fault caught. signoff/pending also holds the project's own keys s11_match, s11_margin, logic_lvs, model_iip3,
+model_nf_linearity, model_records_slow_hot and crossing_convergence, which gate nothing in the sign-off.
 
 The S11 margin is the weakest row of the specification. The design review asked for S11 of at most -13 dB at
 every corner in both gain modes (G1, G4); the extracted core reaches -10.8 dB in the high-gain mode at slow_hot and
@@ -593,7 +594,7 @@ slow passives and -40 C (-9.7 dB). Two-tone runs are not part of the crossings.
 |---|---|---|---|---|
 | Each replica group's base resistor chain left at its first segment, drawn and written | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s11 | S11 -5.64 dB at slow_hot |
 | the same, second entry | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds` | spec:s21 | S21 10.75 dB at slow_hot |
-| the same, seen by the model | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds`, command `make model-check` | model gain moved | model gain 15.1 dB against 18.1 dB at typical, -2.6 dB in the low-gain mode |
+| the same, seen by the model | tests/faults/replica_ratio.patch | fagel, rebuilt with `make gds`, command `make model-check` | model gain moved | model gain 14.48 dB against 17.54 dB at typical, -2.67 dB in the low-gain mode |
 | R2's chain left at R1's scaling, six segments instead of eight, drawn and written | tests/faults/linearity_chain.patch | fagel, rebuilt with `make gds` | spec:linearity_current_ratio | current step 1.82 to 1.91 over the corners, above 1.80 at every one |
 | gndc bonded by a 1 nH wire instead of its downbonds | tests/faults/cascode_ground_wire.patch | fagel | spec:mu | mu -0.066 at fast_cold, under 1 at every corner |
 | Sequencer disabling the outgoing group on the cycle that it enables the incoming one | tests/faults/break_before_make.patch | fagel | spec:logic_bench | 65,359 failed checks |
@@ -784,8 +785,6 @@ The project needs these tools on the machine:
 | `make datasheet` | doc/datasheet.rst and its two plots from runs/ |
 
 The test command is `make test`, which .ci/run calls after setting up the venv. The clean-clone .ci/run of
-commit d1333bf took 34.5 minutes on 8 cores (the whole circuit's rows 29.6 minutes, its faults 3.7 minutes), with
-another job's model records sharing the cores for most of it; a run of the commit before it took 26.5 minutes with
-the same job on two cores for part of the time. The sign-off run of Results, the whole circuit's configuration
-alone with the stability rows at the package's stated Q, took 26.7 minutes with -j 6 beside the model records on
-two cores. The target of 25 minutes is therefore not shown, and it stays in signoff/pending (ci_time).
+commit f3f3187, the sign-off run of Results, took 23.3 minutes on 8 cores with no other job running (146 CPU
+minutes; the whole circuit's rows 19.1 minutes and its faults 3.3 minutes), within the design target of 25
+minutes.
