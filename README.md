@@ -101,7 +101,8 @@ IIP3 short of its row"). It stays in signoff/pending with its best figures, so `
 ends SIGNOFF OPEN. That .ci/run ended it so, with its seven faults caught, and ended the drawn blocks'
 configurations (core, steer, load and bias_switch) with SIGNOFF PASS: DRC clean, LVS matched and the core's layout
 fault caught. signoff/pending also holds the project's own keys s11_match, s11_margin, logic_lvs, model_iip3,
-model_nf_linearity, model_records_slow_hot and crossing_convergence, which gate nothing in the sign-off.
+model_nf_linearity, model_records_slow_hot, ci_time and crossing_convergence, which gate nothing in the
+sign-off.
 
 The S11 margin is the weakest row of the specification. The design review asked for S11 of at most -13 dB at
 every corner in both gain modes (G1, G4); the extracted core reaches -10.8 dB in the high-gain mode at slow_hot and
@@ -786,5 +787,7 @@ The project needs these tools on the machine:
 
 The test command is `make test`, which .ci/run calls after setting up the venv. The clean-clone .ci/run of
 commit f3f3187, the sign-off run of Results, took 23.3 minutes on 8 cores with no other job running (146 CPU
-minutes; the whole circuit's rows 19.1 minutes and its faults 3.3 minutes), within the design target of 25
-minutes.
+minutes; the whole circuit's rows 19.1 minutes and its faults 3.3 minutes). The next one, of commit 0d7413d,
+which changed only documents and runs/signoff_runs.csv, gave the same figures in 25.8 minutes (rows 21.3 minutes,
+faults 3.8 minutes), so the design target of under 25 minutes is not held every time, and it stays in
+signoff/pending (ci_time).
