@@ -1,4 +1,5 @@
 import csv
+import math
 import re
 import statistics
 import sys
@@ -622,11 +623,32 @@ def tone_levels():
     return found["powerup"][0], found["twotone"]
 
 
-def operating_conditions(corners):
+# two tones of this level each, whose peaks reach twice one tone's amplitude
+NEAR_COMPRESSION_DBM = -15.0
+
+
+def compression_vce(records, limit=1.5):
+    """From the compression record at typical: the least tone level whose largest Vce passes the limit, and the
+    largest Vce at the single-tone level whose peak equals two tones of NEAR_COMPRESSION_DBM each."""
+    record = records.optional("compression.csv", ["row", "corner", "pin_dbm", "vce_max_v"], "compression")
+    levels = sorted((record.number(row, "pin_dbm"), record.number(row, "vce_max_v")) for row in record.rows
+                    if row["row"] == "level" and row["corner"] == "typical")
+    over = [level for level, vce in levels if vce > limit]
+    if not over:
+        raise InputError(f"{record.name}: no level at typical takes Vce past {limit:g} V")
+    peak = NEAR_COMPRESSION_DBM + 20 * math.log10(2)
+    level, vce = min(levels, key=lambda found: abs(found[0] - peak))
+    if abs(level - peak) > 0.1:
+        raise InputError(f"{record.name}: no level at typical within 0.1 dB of {peak:.2f} dBm")
+    return over[0], level, vce
+
+
+def operating_conditions(corners, records):
     supply = [corner["vdd"] for corner in corners]
     temperature = [corner["temp"] for corner in corners]
     reference = 1e3 * deck_param(ROOT / "benches" / "noise.sp", "iref")
     single, levels = tone_levels()
+    first_over, peak_level, peak_vce = compression_vce(records)
     corner_rows = [[corner["name"], corner["process"], corner.get("hbt", corner["process"]),
                     corner.get("res", corner["process"]), f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
                    for corner in corners]
@@ -645,10 +667,10 @@ def operating_conditions(corners):
             two-tone bench drives two tones of {levels[0]:g} and then {levels[1]:g} dBm each at 1.80 and 1.84 GHz,
             and no row reads the collector-emitter voltages there. The rule does not hold near compression. At
             typical in the high-gain mode one tone at 1.8 GHz takes the cascode's collector-emitter voltage past
-            1.5 V from -13 dBm up (the compression record, runs/compression.csv, run on the core before the gain
-            step), and two tones of -15 dBm each, whose peaks reach twice one tone's amplitude as a single -9 dBm
-            tone's do, take it above 1.5 V and past the 1.6 V vce_max of the kit's model card (1.91 V at -9 dBm
-            in that record)."""),
+            1.5 V from {first_over:g} dBm up (the compression record, runs/compression.csv, run on the core before
+            the gain step), and two tones of {NEAR_COMPRESSION_DBM:g} dBm each, whose peaks reach twice one tone's
+            amplitude as a single {peak_level:g} dBm tone's do, take it to {peak_vce:.2f} V in that record,
+            {"past" if peak_vce > 1.6 else "under"} the 1.6 V vce_max of the kit's model card."""),
         paragraph(f"""Every figure is given at the {len(corners)} corners of the specification's limits
             ({LIMITS.relative_to(ROOT)})."""),
         list_table(["Corner", "Process", "HBT", "Resistors and capacitors", "Supply", "Temperature"], corner_rows),
@@ -958,7 +980,7 @@ def main():
             "Fagel datasheet\n===============",
             introduction(),
             pin_table(),
-            operating_conditions(corners),
+            operating_conditions(corners, records),
             operating_modes(),
             "Results\n-------\n\n" + sources_text(records),
             mode_results(records, rows, names, "high"),

@@ -119,3 +119,16 @@ def test_tone_levels_are_the_decks():
 
     assert single == -35.0
     assert levels == [-40.0, -35.0]
+
+
+def test_compression_figures_come_from_the_record(folder):
+    levels = "".join(f"level,typical,{level},{vce}\n" for level, vce in ((-17, 1.27), (-15, 1.40), (-13, 1.55),
+                                                                        (-9, 1.91)))
+    write(folder, "compression.csv", "row,corner,pin_dbm,vce_max_v\n" + levels + "level,slow_hot,-15,1.6\n")
+    found = records(folder, ["noise,typical,,nf_db=1.0"])
+
+    assert datasheet.compression_vce(found) == (-13.0, -9.0, 1.91)
+
+    write(folder, "compression.csv", "row,corner,pin_dbm,vce_max_v\n" + levels.replace("-9,", "-7,"))
+    with pytest.raises(datasheet.InputError, match="within 0.1 dB"):
+        datasheet.compression_vce(records(folder, ["noise,typical,,nf_db=1.0"]))
