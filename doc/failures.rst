@@ -457,3 +457,14 @@ snubbers, 18.12 dB against the 17.54 dB that the model gives on the blocks as bu
 ``make model-records`` rerun on the blocks as built brought the record to the design, and the next clean-clone
 .ci/run's clean check moved by 0.000 dB. Every change to the blocks is followed by ``make model-records`` before
 the commit.
+
+Metal1 rail too close to the cascode base pads
+----------------------------------------------
+
+In the two mixed cascode rows, the Metal1 vss rail under the dummies runs the length of the row. It was 0.4 um
+wide and 0.2 um below the base pad of each of the 24 cascode units in those rows, over the pad's 2.45 um. M1.e
+asks for 0.22 um beside a line wider than 0.3 um over a run of more than 1 um. The kit's deck, as the sign-off
+runs it, gives no marker there. It checks M1.e, and Mn.e and the .f rules alike, as a separation between the
+metal and its own wide part, with KLayout's default shielding. A two-rectangle case of this geometry gives no
+marker with the shielding and two without it. The rail is now 0.35 um wide (RAIL in layout/core.py), 0.25 um from
+the pads.

@@ -64,6 +64,9 @@ B_COLS = [4, 10, 16]
 E_COLS = [2, 6, 14, 18]
 # input base row, from the unit centre
 B_ROW = (-1.725, -1.425)
+# Metal1 vss rail under the dummies, from the unit centre; in the mixed rows it runs 0.25 um below the
+# cascode base pads, and M1.e asks 0.22 um beside a line wider than 0.3 um
+RAIL = (-3.0, -2.65)
 
 # cascode rows from the middle outwards, the lower half being the upper half turned about the centre
 # X and Y rows each hold two groups; the outer six units at each end are B in X and S in Y, so that
@@ -294,7 +297,7 @@ def unit(row, col, kind):
     place(npn, x, y)
     if kind.startswith("dummy"):
         rect("M1", x - 0.35, y - 3.0, x + 0.35, y + 1.25)
-        rect("M1", x - 3.35, y - 3.0, x + 3.35, y - 2.6)
+        rect("M1", x - 3.35, y + RAIL[0], x + 3.35, y + RAIL[1])
         if kind == "dummy_column":
             rect("M1", x - 0.35, y - 3.33, x + 0.35, y + 3.78)
     elif kind == "replica":
@@ -483,7 +486,7 @@ def main(out):
         if k in C1_JOIN:
             row_bus("M5", row, -0.7, 0.7)
         if "D" in units:
-            rect("M1", -3.35, row * PY - 3.0, (COLS - 1) * PX + 3.35, row * PY - 2.6)
+            rect("M1", -3.35, row * PY + RAIL[0], (COLS - 1) * PX + 3.35, row * PY + RAIL[1])
         for group, cols in BASE_COLS.items():
             for col in cols:
                 if units[col] == group:
@@ -516,8 +519,8 @@ def main(out):
         for row in range(-1, TOP_ROW + 1):
             stack("M1", "M5", x - 0.05, row * PY - 0.6, x + 1.05, row * PY + 0.6)
     for row in range(-1, TOP_ROW + 1):
-        rect("M1", -PX - 4.9, row * PY - 3.0, -PX, row * PY - 2.6)
-        rect("M1", COLS * PX, row * PY - 3.0, COLS * PX + 4.9, row * PY - 2.6)
+        rect("M1", -PX - 4.9, row * PY + RAIL[0], -PX, row * PY + RAIL[1])
+        rect("M1", COLS * PX, row * PY + RAIL[0], COLS * PX + 4.9, row * PY + RAIL[1])
 
     # c1 from each input collector straight up to the cascode emitters
     for col in range(COLS):
