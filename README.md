@@ -324,7 +324,10 @@ so the bench with both modes took 68.0 s of CPU in one run at typical (`signoff 
 low-gain mode without its polynomial and probes.
 
 The figures below are `make model-records` (runs/model.csv and runs/model_mu.csv) on the extracted blocks from
-`make gds` at commit b6b59c4 (the blocks of a37403b), in the three modes. The transistors' NF is the model bench's own whole-circuit run,
+`make gds` at commit b6b59c4 (the blocks of a37403b), in the three modes. The core of commit 2800feb differs from
+it only in the Metal1 vss rail under the dummies (Layout); `make model-records` there, run twice, gave typical,
+slow_cold and fast_cold within 0.0002 dB of the records and ran out of time at slow_hot both times, so the records
+stay those of b6b59c4 (model_records_slow_hot in signoff/pending). The transistors' NF is the model bench's own whole-circuit run,
 and the two-tone IIP3 is the twotone bench of the sign-off run in Results. The model's board coils are the
 fixture's usual ones, so its mu is the mu row's and not the one with the package at its stated Q.
 
@@ -529,8 +532,8 @@ run. The records run the same bench through the logic on the extracted core (`si
 
 | Record | Corners | Result |
 |---|---|---|
-| Way back from low to high gain (`make modechange-back`, runs/modechange_back.csv) | typical | the tone gain steps from 5.65 to 17.48 dB and settles within 0.2 dB 72.9 ns after the request, with the input array's collector-emitter voltage at 0.69 V or more; on the way it falls to 5.17 dB, under both modes' gain for 4.9 ns |
-| Linearity request in the high-gain mode (`make linearity-change`, runs/linearity_change.csv) | typical, slow_cold | lin rises 29.8 ns after the request; the gain rises by 0.87 and 0.73 dB and settles within 0.2 dB 83.4 and 92.7 ns after the request (target 300 ns), with the input array at 0.67 and 0.45 V or more; on the way it falls to -6.5 and -9.7 dB, under both modes' gain for 37.6 and 45.3 ns |
+| Way back from low to high gain (`make modechange-back`, runs/modechange_back.csv) | typical | the tone gain steps from 5.65 to 17.48 dB and settles within 0.2 dB 72.9 ns after the request, with the input array's collector-emitter voltage at 0.69 V or more; on the way it falls to 5.18 dB, under both modes' gain for 4.9 ns |
+| Linearity request in the high-gain mode (`make linearity-change`, runs/linearity_change.csv) | typical, slow_cold | lin rises 29.8 ns after the request; the gain rises by 0.87 and 0.73 dB and settles within 0.2 dB 83.4 and 92.8 ns after the request (target 300 ns), with the input array at 0.67 and 0.45 V or more; on the way it falls to -6.5 and -9.7 dB, under both modes' gain for 37.6 and 45.3 ns |
 | Reset from the low-gain mode (`make reset-low`, runs/reset_low_gain.csv) | typical, fast and hot at 1.65 V | the gain returns to 17.48 and 17.25 dB within 0.2 dB 10.2 and 7.9 ns after rst_n reaches its pad, never under the low-gain mode's; vb moves by 14.3 and 17.5 mV at most, and the input array keeps 0.64 and 0.86 V |
 
 The linearity request is no make-before-break change: when lin rises, the switched base-emitter MIM's bottom plate
@@ -607,8 +610,8 @@ slow passives and -40 C (-9.7 dB). Two-tone runs are not part of the crossings.
 The core (fagel_core) is drawn by layout/core.py, which `make gds` runs into build/gds/fagel_core.gds. It places
 the kit's fixed npn13G2 cell (6.7 x 7.11 um) from sg13g2_pr.gds and the kit's cmim, rppd, rhigh, nmos and ptap1
 PCells, and draws the wiring as rectangles. The device sizes are constants at the top of the script, one line a
-device. As built the core is 209,561 um2 with 3,960 fF of extracted wiring capacitance (`signoff run
-signoff/core.toml -j 2` at commit a37403b, which ended SIGNOFF PASS).
+device. As built the core is 209,561 um2 with 3,957 fF of extracted wiring capacitance (`signoff run
+signoff/core.toml -j 2` at commit 2800feb, which ended SIGNOFF PASS).
 
 ![layout](doc/layout.png)
 
@@ -647,6 +650,15 @@ constants like the passives. The layout leaves room for the switched MIM from 0.
 of the build signed off. Builds with every
 one of these at its low end, and with every one at its high end, passed DRC and LVS (`signoff run
 signoff/core.toml -j 2 --only drc,lvs` in copies whose schematic was changed to match).
+
+The Metal1 vss rail under the dummies is 0.35 um wide and keeps 0.25 um from the cascode base pads beside it in
+the two mixed rows, where M1.e asks 0.22 um beside a line wider than 0.3 um. The kit's deck, as the sign-off runs
+it, checks that rule, Mn.e and the .f rules as a separation between a metal and its own wide part with KLayout's
+default shielding, and a two-rectangle case of a 0.4 um line 0.2 um from a wider pad gets no marker from it. So
+the four drawn cells were also run through the kit's deck with every separation between polygon layers made
+transparent: KLayout 0.30.8, run_drc.py with its main and extra rules and --no_density, on the GDS that `make gds`
+builds at commit 2800feb. It found nothing in any of the four. The range builds above were not run that way.
+This run was made by hand and is not part of CI; the project's DRC gate is the sign-off's.
 
 The extraction is capacitance only. `make gds` also writes the strap lengths and widths, and scripts/straps.py
 turns them into the series resistance and an inductance estimate of each loop, which `make straps` copies to
