@@ -427,8 +427,8 @@ The linearity mode was reviewed as a plan (M1 to M5), together with three findin
      - minor
      - The target is +3 dBm with an own row at +2 dBm, and the two-tone bench in the linearity mode at typical and
        fast_cold set the design.
-     - Not met. Row iip3_linearity in the sign-off run: +1.21, +1.34, +1.85 and -0.51 dBm at typical, slow_hot,
-       slow_cold and fast_cold, against -1.12, -1.06, -1.38 and -2.44 dBm in the normal mode, so the current gives
+     - Not met. Row iip3_linearity in the sign-off run: +1.20, +1.33, +1.84 and -0.51 dBm at typical, slow_hot,
+       slow_cold and fast_cold, against -1.12, -1.06, -1.37 and -2.44 dBm in the normal mode, so the current gives
        1.9 to 3.2 dB. Three attempts on the drawn core are recorded (runs/findings_linearity.csv,
        ``make findings-linearity``), and the row stays in signoff/pending with its best figure.
    * - K1

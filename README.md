@@ -41,8 +41,8 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`), gives 
 each corner from the extracted core and the model, with the pins, the operating conditions, the main curves and
 the mode change. The table below is the short form.
 
-Every figure in the table is from `signoff run signoff/fagel.toml` in the clean-clone .ci/run of commit f3f3187
-(2026-12-25, 10:25 to 10:48 UTC), on the blocks drawn by `make gds`: the whole circuit and board fixture with the
+Every figure in the table is from `signoff run signoff/fagel.toml` in the clean-clone .ci/run of commit 6b10d0a
+(2026-12-26, 08:03 to 08:29 UTC), on the blocks drawn by `make gds`: the whole circuit and board fixture with the
 extracted core, switch cells and output network at the four corners (runs/signoff_runs.csv, written by `make runs`,
 holds every bench run of it with its CPU time). The limits are those of the specification, except the rows that
 the design adds: mu_iref_pin, s11_iref_pin, replica_pm, nf_match, s11_match, idd_mismatch, nf_low_gain,
@@ -62,7 +62,7 @@ linearity_current_ratio).
 | S11, 1.75 to 1.85 GHz | -13.4 dB | -10.8 dB (slow_hot) | -14.4 dB | -10.7 dB (fast_cold) | -16.2 dB | -11.4 dB (fast_cold) | at most -10 dB |
 | S11 with 0 to 10 pF on the iref pin | -13.4 dB | -10.8 dB (slow_hot, 10 pF) | | | | | at most -10 dB |
 | S11 at typical, beside the noise match | -13.4 dB | | | | | | at most -15 dB (stretch) |
-| IIP3, tones at 1.80 and 1.84 GHz | -1.12 dBm | -2.44 dBm (fast_cold) | | | +1.21 dBm | -0.51 dBm (fast_cold) | at least -12 dBm; linearity at least +2 dBm |
+| IIP3, tones at 1.80 and 1.84 GHz | -1.12 dBm | -2.44 dBm (fast_cold) | | | +1.20 dBm | -0.51 dBm (fast_cold) | at least -12 dBm; linearity at least +2 dBm |
 | mu, 10 MHz to 20 GHz | 1.25 | 1.23 (slow_hot) | 1.25 | 1.23 (slow_hot) | 1.25 | 1.23 (slow_hot) | above 1 |
 | mu, 10 MHz to 20 GHz, package at its stated Q at every frequency | 1.050 | 1.050 (slow_cold) | 1.052 | 1.051 (slow_hot) | 1.050 | 1.049 (slow_cold) | above 1 |
 | Supply current, with the 1.34 mA reference | 14.6 mA | | 14.6 mA | | 24.3 mA | | at most 28 mA, typical |
@@ -94,7 +94,7 @@ each at 1.80 and 1.84 GHz peak as one tone of -9 dBm does, which takes the casco
 
 Every row of the specification and every own row is met on the extracted blocks at the four corners, in every
 mode where the row applies, except two. The stretch row s11_match gates nothing, and the linearity mode's own
-IIP3 row (at least +2 dBm) is missed at every corner: +1.21, +1.34, +1.85 and -0.51 dBm at typical, slow_hot,
+IIP3 row (at least +2 dBm) is missed at every corner: +1.20, +1.33, +1.84 and -0.51 dBm at typical, slow_hot,
 slow_cold and fast_cold. The raised current gives 1.9 to 3.2 dB over the normal mode, not the 3 dB at every corner
 that the plan expected, and three recorded attempts did not reach the row (doc/failures.rst, "Linearity mode's
 IIP3 short of its row"). It stays in signoff/pending with its best figures, so `signoff run signoff/fagel.toml`
@@ -335,13 +335,13 @@ fixture's usual ones, so its mu is the mu row's and not the one with the package
 |---|---|---|---|---|---|---|---|---|---|
 | typical | high | 1.018 dB | 1.018 dB | 17.54 dB | | -13.38 dB | -4.4 dBm | -1.12 dBm | 1.25 |
 | typical | low | 6.042 dB | 6.042 dB | 5.70 dB | 11.83 dB | -14.35 dB | -4.9 dBm | not run | 1.25 |
-| typical | linearity | 1.272 dB | 1.272 dB | 18.40 dB | 12.69 dB | -16.16 dB | +0.6 dBm | +1.21 dBm | 1.25 |
+| typical | linearity | 1.272 dB | 1.272 dB | 18.40 dB | 12.69 dB | -16.16 dB | +0.6 dBm | +1.20 dBm | 1.25 |
 | slow_hot | high | 1.543 dB | 1.543 dB | 15.98 dB | | -10.76 dB | -2.9 dBm | -1.06 dBm | 1.23 |
 | slow_hot | low | 6.987 dB | 6.987 dB | 4.43 dB | 11.55 dB | -12.37 dB | -3.4 dBm | not run | 1.23 |
-| slow_hot | linearity | 2.011 dB | 2.011 dB | 16.94 dB | 12.51 dB | -13.93 dB | +1.9 dBm | +1.34 dBm | 1.23 |
-| slow_cold | high | 0.827 dB | 0.827 dB | 17.99 dB | | -13.11 dB | -3.7 dBm | -1.38 dBm | 1.23 |
+| slow_hot | linearity | 2.011 dB | 2.011 dB | 16.94 dB | 12.51 dB | -13.93 dB | +1.9 dBm | +1.33 dBm | 1.23 |
+| slow_cold | high | 0.827 dB | 0.827 dB | 17.99 dB | | -13.11 dB | -3.7 dBm | -1.37 dBm | 1.23 |
 | slow_cold | low | 6.069 dB | 6.069 dB | 6.09 dB | 11.90 dB | -14.03 dB | -4.2 dBm | not run | 1.23 |
-| slow_cold | linearity | 1.108 dB | 1.108 dB | 18.71 dB | 12.62 dB | -15.38 dB | +2.7 dBm | +1.85 dBm | 1.23 |
+| slow_cold | linearity | 1.108 dB | 1.108 dB | 18.71 dB | 12.62 dB | -15.38 dB | +2.7 dBm | +1.84 dBm | 1.23 |
 | fast_cold | high | 0.647 dB | 0.647 dB | 19.00 dB | | -11.69 dB | -6.0 dBm | -2.44 dBm | 1.25 |
 | fast_cold | low | 5.302 dB | 5.302 dB | 6.71 dB | 12.29 dB | -10.73 dB | -6.5 dBm | not run | 1.26 |
 | fast_cold | linearity | 0.761 dB | 0.761 dB | 19.69 dB | 12.98 dB | -11.44 dB | -0.9 dBm | -0.51 dBm | 1.25 |
@@ -798,8 +798,7 @@ The project needs these tools on the machine:
 | `make datasheet` | doc/datasheet.rst and its two plots from runs/ |
 
 The test command is `make test`, which .ci/run calls after setting up the venv. The clean-clone .ci/run of
-commit f3f3187, the sign-off run of Results, took 23.3 minutes on 8 cores with no other job running (146 CPU
-minutes; the whole circuit's rows 19.1 minutes and its faults 3.3 minutes). The next one, of commit 0d7413d,
-which changed only documents and runs/signoff_runs.csv, gave the same figures in 25.8 minutes (rows 21.3 minutes,
-faults 3.8 minutes), so the design target of under 25 minutes is not held every time, and it stays in
-signoff/pending (ci_time).
+commit 6b10d0a, the sign-off run of Results, took 26.2 minutes on 8 cores with no other job running (167 CPU
+minutes; the whole circuit's rows 21.6 minutes and its faults 3.7 minutes). Earlier ones took 23.3 minutes
+(commit f3f3187) and 25.8 minutes (commit 0d7413d), so the design target of under 25 minutes is not held every
+time, and it stays in signoff/pending (ci_time).
