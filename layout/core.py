@@ -486,7 +486,7 @@ def main(out):
         if k in C1_JOIN:
             row_bus("M5", row, -0.7, 0.7)
         if "D" in units:
-            rect("M1", -3.35, row * PY + RAIL[0], (COLS - 1) * PX + 3.35, row * PY + RAIL[1])
+            row_bus("M1", row, *RAIL)
         for group, cols in BASE_COLS.items():
             for col in cols:
                 if units[col] == group:
